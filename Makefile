@@ -1,0 +1,149 @@
+# Canvey: the OFCC cell `ofcc` on IHP SG13G2, from schematic to sign-off.
+#
+#   make          netlist, layout and `signoff run`: prints the verdict and spec/table.md
+#   make test     make check (pytest), then make signoff
+#
+# Tools expected on the PATH: xschem, magic, netgen, klayout, ngspice, openvaf, signoff.
+
+export PDK := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+XSCHEM  ?= xschem
+MAGIC   ?= magic
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+# A Python with the klayout module (the layout's GDS step).
+PYTHON_EXE ?= python3
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.ONESHELL:
+.DELETE_ON_ERROR:
+
+KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+PORTS   := Y X W ZP ZN IBM VDD VSS
+BENCHES := app zt step
+
+CELL_VIEWS := design/ofcc.sch design/ofcc.param design/xschemrc \
+              $(wildcard design/*.sch design/*.sym)
+
+XSCHEM_NETLIST := $(XSCHEM) -n -s -q -x --rcfile design/xschemrc
+
+# The .param lines of design/ofcc.param, with their '+' continuation lines.
+param_lines = awk 'BEGIN { n = 0 } \
+  tolower($$1) == ".param" { p = 1; n++; print; next } \
+  /^\+/ && p { print; next } { p = 0 } \
+  END { if (n == 0) { print "design/ofcc.param holds no .param line" > "/dev/stderr"; exit 1 } }' \
+  design/ofcc.param
+
+# xschem's exit status says nothing (3.4.7 gives 10 after a good netlist and 0
+# after an unreadable schematic), so the netlist it wrote is judged instead:
+# $(call judge_netlist,NETLIST,XSCHEM_OUTPUT)
+judge_netlist = \
+  if [ ! -s $(1) ]; then cat $(2); echo "$@: xschem wrote no netlist $(1)"; exit 1; fi; \
+  if grep -q 'IS MISSING' $(1); then grep 'IS MISSING' $(1); echo "$@: a symbol is missing"; exit 1; fi
+
+# Prints "TARGET took M.D min" when the recipe ends, passed or failed.
+took = trap 'printf "%s took %d.%d min\n" $@ $$((SECONDS / 60)) $$((SECONDS % 60 / 6))' EXIT
+
+.PHONY: all netlist layout check signoff test clean
+
+all: netlist layout signoff
+
+# --- schematic netlists ------------------------------------------------------
+
+netlist: build/netlist/ofcc.spice $(BENCHES:%=build/benches/%.spice) build/benches/.spiceinit
+
+# The schematic that signoff compares: the top level as `.subckt ofcc PORTS`,
+# its subcircuits after it, and the sizes' .param lines first.
+build/netlist/ofcc.spice: $(CELL_VIEWS)
+	@out=build/netlist/xschem
+	rm -rf $$out && mkdir -p $$out
+	echo "$(XSCHEM_NETLIST) --tcl 'set top_is_subckt 1' -o $$out design/ofcc.sch"
+	$(XSCHEM_NETLIST) --tcl 'set top_is_subckt 1' -o $$out design/ofcc.sch > $$out/ofcc.out 2>&1 || true
+	$(call judge_netlist,$$out/ofcc.spice,$$out/ofcc.out)
+	if ! grep -qixF '.subckt ofcc $(PORTS)' $$out/ofcc.spice; then
+	  grep -i '^\.subckt ofcc' $$out/ofcc.spice || true
+	  echo "$@: no '.subckt ofcc $(PORTS)' (the ports of design/ofcc.sym, in this order)"; exit 1
+	fi
+	if ! awk 'tolower($$1) == ".subckt" && tolower($$2) == "ofcc" { body = 1; next }
+	          body && tolower($$1) == ".ends" { exit }
+	          body && /^[A-Za-z]/ { n++ }
+	          END { exit n == 0 }' $$out/ofcc.spice; then
+	  echo "$@: the subcircuit ofcc holds no device (design/ofcc.sch unreadable or empty)"; exit 1
+	fi
+	{ echo "* cell ofcc: written by make netlist from design/ofcc.sch, sizes from design/ofcc.param"
+	  $(param_lines)
+	  cat $$out/ofcc.spice; } > $@
+
+# A bench deck: xschem's netlist of benches/NAME.sch, its title line first,
+# then the .param lines of design/ofcc.param, so that the deck stands alone.
+build/benches/%.spice: benches/%.sch $(CELL_VIEWS)
+	@out=build/benches/xschem-$*
+	rm -rf $$out && mkdir -p $$out
+	echo "$(XSCHEM_NETLIST) -o $$out $<"
+	$(XSCHEM_NETLIST) -o $$out $< > $$out/$*.out 2>&1 || true
+	$(call judge_netlist,$$out/$*.spice,$$out/$*.out)
+	if ! grep -qiE '^x[^ ]* .* ofcc$$' $$out/$*.spice; then
+	  echo "$@: benches/$*.sch holds no instance of ofcc"; exit 1
+	fi
+	{ head -n 1 $$out/$*.spice
+	  $(param_lines)
+	  tail -n +2 $$out/$*.spice; } > $@
+
+# The kit's ngspice settings, beside each deck.
+build/benches/.spiceinit: $(KIT)/ngspice/.spiceinit
+	mkdir -p $(@D)
+	cp $< $@
+
+# --- layout ------------------------------------------------------------------
+
+# Magic in batch draws build/gds/ofcc.gds from layout/ofcc.tcl: sizes from
+# design/ofcc.param, wiring from build/netlist/ofcc.spice, placement from the script.
+# The GDS step then adds EXTBlock (111/0) over each rppd body, as many as Magic drew
+# (build/gds/ofcc.devices). Magic went on with exit status 0 after "couldn't read
+# file layout/ofcc.tcl" (8.3.629), so the GDS is removed first and looked for after.
+layout: build/netlist/ofcc.spice
+	@$(took)
+	mkdir -p build/gds
+	rm -f build/gds/ofcc.gds build/gds/ofcc.devices
+	$(MAGIC) -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc layout/ofcc.tcl < /dev/null
+	test -s build/gds/ofcc.gds || { echo "$@: magic wrote no build/gds/ofcc.gds"; exit 1; }
+	test -s build/gds/ofcc.devices || { echo "$@: magic wrote no build/gds/ofcc.devices"; exit 1; }
+	rppd=$$(awk '$$1 == "rppd" { print $$2 }' build/gds/ofcc.devices)
+	$(PYTHON_EXE) layout/add_extblock.py build/gds/ofcc.gds --expect "$${rppd:-0}"
+
+# --- tests and sign-off ------------------------------------------------------
+
+check:
+	@$(took)
+	echo "$(PYTHON) -m pytest tests/"
+	$(PYTHON) -m pytest tests/
+
+# `signoff run` judges the built views; its last line is the verdict. SIGNOFF PASS
+# and SIGNOFF OPEN (all that fails is on signoff/pending) pass here; FAIL, ERROR,
+# PARTIAL, anything else and a missing line fail. Only SIGNOFF PASS is signed off.
+signoff: netlist layout
+	@$(took)
+	mkdir -p build spec
+	touch build/signoff-start
+	echo "$(SIGNOFF) run signoff/ofcc.toml"
+	$(SIGNOFF) run signoff/ofcc.toml 2>&1 | tee build/signoff-run.txt || true
+	verdict=$$(tail -n 1 build/signoff-run.txt)
+	if [ spec/table.md -nt build/signoff-start ]; then
+	  echo; cat spec/table.md; echo
+	else
+	  echo "note: this run wrote no spec/table.md"
+	fi
+	case "$$verdict" in
+	  "SIGNOFF PASS" | "SIGNOFF PASS "* | "SIGNOFF OPEN" | "SIGNOFF OPEN "*)
+	    echo "make signoff: $$verdict" ;;
+	  *)
+	    echo "make signoff: fails on the last line of signoff run: '$$verdict'"; exit 1 ;;
+	esac
+
+test: check signoff
+
+clean:
+	rm -rf build

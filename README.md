@@ -1,0 +1,44 @@
+# Canvey
+
+Canvey sizes, draws and signs off an operational floating current conveyor (OFCC) and its
+bias as one cell, `ofcc`, on IHP SG13G2 1.2 V CMOS, for instrumentation amplifiers that must
+still work at 1.08 V. The cell has the ports `Y X W ZP ZN IBM VDD VSS`; its specification is
+signoff/ofcc.limits.toml (beta, alpha, gamma, Zt0, supply current, overshoot, bias, start-up,
+area and the amplifier's CMRR), each binding row held after extraction at 45 points: five
+corners, 1.08 / 1.2 / 1.32 V, -40 / 27 / 125 C.
+
+## Commands
+
+    make          netlist, layout and `signoff run`; prints the verdict and spec/table.md
+    make test     the tests: `make check` (pytest), then `make signoff`
+
+`make netlist`, `make layout`, `make check`, `make signoff` and `make clean` run the parts
+alone. `bash .ci/run` is what CI runs: it installs a venv in build/venv from pyproject.toml,
+then runs `make test` and prints the minutes of each part.
+
+## Tools
+
+On the PATH: `xschem`, `magic`, `netgen`, `klayout`, `ngspice`, `openvaf` and `signoff`, the
+machine's sign-off command (`signoff help`). The kit is IHP SG13G2 under `PDK_ROOT`
+(default /opt/pdk); the Makefile sets `PDK=ihp-sg13g2`. `PYTHON_EXE` names a Python with the
+klayout module. Python 3.11 or later for the package `canvey`.
+
+## The verdict
+
+The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that fails is listed, with its reason, in
+signoff/pending; `make signoff` passes on PASS or OPEN and fails on anything else.
+
+## Repository
+
+    README.md  Makefile  pyproject.toml  .ci/run
+    canvey/        the Python package (its commands come in later steps)
+    design/        ofcc.param (every size)  xschemrc  ofcc.sch ofcc.sym ofcc_core.sch ofcc_bias.sch
+    benches/       app.sch zt.sch step.sch (ngspice benches drawn in xschem)
+    layout/        ofcc.tcl lib.tcl (Magic, run in batch)
+    signoff/       ofcc.toml  ofcc.limits.toml (equal copy of the locked file)  pending
+    spec/          table.md values.csv (written by signoff)
+    docs/          review.md (the design review's faults and what covers each)
+    tests/         pytest
+
+Everything built goes to build/ and is not committed.
