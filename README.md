@@ -33,12 +33,13 @@ signoff/pending; `make signoff` passes on PASS or OPEN and fails on anything els
 
     README.md  Makefile  pyproject.toml  .ci/run
     canvey/        the Python package (its commands come in later steps)
-    design/        ofcc.param (every size)  xschemrc  ofcc.sch ofcc.sym ofcc_core.sch ofcc_bias.sch
+    design/        ofcc.param (every size)  xschemrc  ofcc.sch ofcc.sym ofcc_core.sch ofcc_buf.sch ofcc_bias.sch
     benches/       app.sch zt.sch step.sch (ngspice benches drawn in xschem)
     layout/        ofcc.tcl lib.tcl (Magic, run in batch)
     signoff/       ofcc.toml  ofcc.limits.toml (equal copy of the locked file)  pending
     spec/          table.md values.csv (written by signoff)
     docs/          review.md (the design review's faults and what covers each)
+    doc/           design_review.rst (cases of the second review of the plan)
     tests/         pytest
 
 Everything built goes to build/ and is not committed.
