@@ -1,0 +1,200 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {step: overshoot_pct of cell ofcc, the worst at X, W and ZP over four cases (architecture, section 2; design review, D2)} -40 -760 0 0 0.5 0.5 {}
+T {one instance, four cases one after another (y_step, x_step, r_wx, r_xm, r_wm set by alterparam); steps at 1 us; ZP's current read by Vzp; ZN held at VMID; IBM tied to VSS} -40 -720 0 0 0.3 0.3 {}
+C {vsource.sym} 0 -560 0 0 {name=Vdd value=\{vdd\}}
+C {lab_pin.sym} 0 -590 0 0 {name=p1 sig_type=std_logic lab=vdd}
+C {gnd.sym} 0 -530 0 0 {name=l2 lab=GND}
+C {vsource.sym} 100 -560 0 0 {name=Vmid value=\{vdd/2\}}
+C {lab_pin.sym} 100 -590 0 0 {name=p3 sig_type=std_logic lab=vmid}
+C {gnd.sym} 100 -530 0 0 {name=l4 lab=GND}
+T {supply; VMID = vdd/2} -40 -640 0 0 0.25 0.25 {}
+T {xdut: step y_step at Y, step x_step into X; RF = r_wx, r_xm X to VMID, r_wm W to VMID} 460 -620 0 0 0.3 0.3 {}
+C {ofcc.sym} 560 -440 0 0 {name=xdut}
+C {lab_pin.sym} 480 -480 0 0 {name=p5 sig_type=std_logic lab=y}
+C {lab_pin.sym} 480 -440 0 0 {name=p6 sig_type=std_logic lab=x}
+C {gnd.sym} 480 -400 0 0 {name=l7 lab=GND}
+C {lab_pin.sym} 640 -480 0 1 {name=p8 sig_type=std_logic lab=w}
+C {lab_pin.sym} 640 -440 0 1 {name=p9 sig_type=std_logic lab=zp}
+C {lab_pin.sym} 640 -400 0 1 {name=p10 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 560 -540 0 0 {name=p11 sig_type=std_logic lab=vdd}
+C {gnd.sym} 560 -340 0 0 {name=l12 lab=GND}
+C {vsource.sym} 760 -520 0 0 {name=Vy value="pulse(0 \{y_step\} 1u 1n 1n 1 2)"}
+C {lab_pin.sym} 760 -550 0 0 {name=p13 sig_type=std_logic lab=y}
+C {lab_pin.sym} 760 -490 0 0 {name=p14 sig_type=std_logic lab=vmid}
+C {isource.sym} 860 -520 0 0 {name=Ix value="pulse(0 \{x_step\} 1u 1n 1n 1 2)"}
+C {lab_pin.sym} 860 -550 0 0 {name=p15 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 860 -490 0 0 {name=p16 sig_type=std_logic lab=x}
+C {res.sym} 960 -520 0 0 {name=Rf value=\{r_wx\}}
+C {lab_pin.sym} 960 -550 0 0 {name=p17 sig_type=std_logic lab=w}
+C {lab_pin.sym} 960 -490 0 0 {name=p18 sig_type=std_logic lab=x}
+C {res.sym} 1060 -520 0 0 {name=Rx value=\{r_xm\}}
+C {lab_pin.sym} 1060 -550 0 0 {name=p19 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1060 -490 0 0 {name=p20 sig_type=std_logic lab=vmid}
+C {res.sym} 1160 -520 0 0 {name=Rl value=\{r_wm\}}
+C {lab_pin.sym} 1160 -550 0 0 {name=p21 sig_type=std_logic lab=w}
+C {lab_pin.sym} 1160 -490 0 0 {name=p22 sig_type=std_logic lab=vmid}
+C {vsource.sym} 1260 -520 0 0 {name=Vzp value=0}
+C {lab_pin.sym} 1260 -550 0 0 {name=p23 sig_type=std_logic lab=zp}
+C {lab_pin.sym} 1260 -490 0 0 {name=p24 sig_type=std_logic lab=vmid}
+C {code_shown.sym} -40 -360 0 0 {name=MODELS only_toplevel=true value="
+* Models for a plain ngspice run of this deck (tt, typical rppd). signoff supplies
+* its own models for each corner and drops these lines.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+"}
+C {code_shown.sym} -40 -220 0 0 {name=PARAMS only_toplevel=true value="
+* The supply; signoff sets vdd for each corner and supply of a run.
+.param vdd=1.2
+* Starting guesses for the operating point: the bias nets of cell ofcc at tt,
+* 27 C (first cut). Without them the extracted cell's op at tt, 27 C, 1.32 V
+* in the zt bench failed gmin and source stepping and ran on in a transient op.
+.nodeset v(xdut.vbn)=0.3 v(xdut.vbp)=\{vdd-0.43\} v(xdut.vcn)=0.52 v(xdut.vcp)=\{vdd-0.66\} v(xdut.vabn)=0.62
+"}
+C {code_shown.sym} -40 -120 0 0 {name=CASES only_toplevel=true value="
+* The four cases' settings: y_step (V) at Y, x_step (A) into X, and the
+* resistors r_wx (RF, W to X), r_xm (X to VMID), r_wm (W to VMID), in Ohm.
+* These are the first case's (y1k); the .control sets each case in turn.
+.param y_step=10m x_step=0 r_wx=1k r_xm=1k r_wm=1g
+"}
+C {code_shown.sym} 700 -300 0 0 {name=NGSPICE only_toplevel=true value="
+.control
+* step: the worst small-step overshoot of cell ofcc at X, W and ZP over four
+* cases (architecture, section 2; design review D2), run one after another on
+* the one instance xdut; alterparam and reset set each case:
+*   case  y_step  x_step  r_wx     r_xm     r_wm
+*   y1k   10 mV   0       1 kOhm   1 kOhm   1 GOhm
+*   y10k  10 mV   0       10 kOhm  1 kOhm   1 GOhm
+*   i1k   0       1 uA    1 kOhm   1 GOhm   2 kOhm
+*   i10k  0       1 uA    10 kOhm  1 GOhm   2 kOhm
+* y_step is a step at Y from VMID (Vy); x_step a current step into X from
+* VMID (Ix); r_wm is the second stage's R2 in the amplifier; 1 GOhm stands for
+* a resistor that the case does not have. ZP is read as the current out of
+* its pin through Vzp to VMID; ZN is held at VMID; IBM is tied to VSS.
+* In the current-step cases X is a virtual ground: it ends where it started,
+* give or take the loop's small error, so its overshoot has no step to be
+* measured against; X is measured in the voltage-step cases only.
+*
+* Overshoot of a signal s with its step at t0 = 1 us:
+*   s0 = mean of s before t0 (the operating point), sf = s at the end (41 us),
+*   os = 100 * max over t >= t0 of (s - sf)/(sf - s0), or 0 where that is < 0;
+*   this holds for either sign of step. os is rounded to 1e-4 %.
+*   overshoot_pct is the largest os of all ten signals.
+* A failed measure stops the run with exit code 1 and no figure printed: a
+* transient that ends before 41 us, or a signal that is missing, that moves by
+* less than 0.1 mV (0.1 uA at ZP), that strays more than 1 % of its step from
+* sf in the last 4 us (not settled: it has no final value), or that leaves
+* +-100 V (A).
+*
+* Time: 41 us a case, the step at 1 us. On the first cut at tt, 1.2 V, W
+* settled with a time constant of about 2 us at 27 C with RF = 10 kOhm, and at
+* -40 C a quarter of its step came with one of about 10 us: 40 us is 4 of
+* those. Steps are ngspice's own, at most 200 ns, with its truncation error
+* held tighter than its defaults: trtol=0.2 and chgtol=1e-18 (reset drops what
+* the option command set, so each case sets them again). On the schematic at
+* tt, 27 C, 1.2 V this read every overshoot within 0.02 % (absolute) of a run
+* with 2 ns steps, in 273 to 306 steps a case; at the defaults with at most
+* 200 ns, X's overshoot in y1k read 8.20 % against 7.15 %, and W's in i1k
+* 7.90 % against 0 (the trapezoidal rule's own ringing). On the test fixture's
+* second-order responses (1.5 to 37 %) it read within 0.2 % (absolute) of the
+* hand formula.
+* The sources' pulses start at 1 us, as t0 and the windows here assume: change
+* them together. One thread.
+set num_threads=1
+let vmin = 1e-4
+let imin = 1e-7
+*        case      y1k  y10k  i1k  i10k
+compose c_y_step values 10m  10m   0    0
+compose c_x_step values 0    0     1u   1u
+compose c_r_wx   values 1k   10k   1k   10k
+compose c_r_xm   values 1k   1k    1g   1g
+compose c_r_wm   values 1g   1g    2k   2k
+let osv = vector(10) * 0 - 1
+let done = vector(4) * 0
+let c = 0
+let k = 0
+foreach case y1k y10k i1k i10k
+  let p = c_y_step[c]
+  alterparam y_step = $&p
+  let p = c_x_step[c]
+  alterparam x_step = $&p
+  let p = c_r_wx[c]
+  alterparam r_wx = $&p
+  let p = c_r_xm[c]
+  alterparam r_xm = $&p
+  let p = c_r_wm[c]
+  alterparam r_wm = $&p
+  reset
+  option trtol=0.2 chgtol=1e-18
+  save v(x) v(w) i(vzp)
+* A new empty plot first, so that a transient that makes no plot of its own
+* leaves no vector of the case before to be measured.
+  setplot new
+  let dn = 0
+  tran 10n 41u 0 200n
+  let dn = time[length(time) - 1] ge 41u - 1n
+  let done[c] = dn
+  let mpre = time lt 1u
+  let mpost = time ge 1u
+  let mlast = time ge 37u
+* signals: v(x) in cases y1k and y10k only, then v(w) and i(vzp)
+  let j = 0
+  foreach sig v(x) v(w) i(vzp)
+    if c lt 2 or j gt 0
+      unlet sg s0 sf ds smin d os stray
+      let sg = $sig
+      let s0 = mean(sg * mpre) / mean(mpre)
+      let sf = sg[length(sg) - 1]
+      let ds = sf - s0
+      let smin = vmin
+      if j eq 2
+        let smin = imin
+      end
+      let d = vecmax((sg - sf) / ds * mpost) * 100
+      let os = floor((d + abs(d)) / 2 * 1e4 + 0.5) / 1e4
+      let stray = vecmax(abs(sg - sf) * mlast) / abs(ds)
+      if abs(ds) ge smin and stray le 0.01 and vecmax(abs(sg)) lt 100 and os lt 1e6
+        let osv[k] = os
+      else
+        echo \\"step: $sig of case $case not measured (missing, no step, not settled, or out of range)\\"
+      end
+      let k = k + 1
+    end
+    let j = j + 1
+  end
+  let c = c + 1
+end
+let ok = (vecmin(done) eq 1) and (vecmin(osv) ge 0)
+if ok eq 1
+  let os = osv[0]
+  echo \\"os_y1k_x = $&os\\"
+  let os = osv[1]
+  echo \\"os_y1k_w = $&os\\"
+  let os = osv[2]
+  echo \\"os_y1k_zp = $&os\\"
+  let os = osv[3]
+  echo \\"os_y10k_x = $&os\\"
+  let os = osv[4]
+  echo \\"os_y10k_w = $&os\\"
+  let os = osv[5]
+  echo \\"os_y10k_zp = $&os\\"
+  let os = osv[6]
+  echo \\"os_i1k_w = $&os\\"
+  let os = osv[7]
+  echo \\"os_i1k_zp = $&os\\"
+  let os = osv[8]
+  echo \\"os_i10k_w = $&os\\"
+  let os = osv[9]
+  echo \\"os_i10k_zp = $&os\\"
+  let os = vecmax(osv)
+  echo \\"overshoot_pct = $&os\\"
+else
+  echo \\"step: a signal was not measured, or a case did not reach 41 us: no figure is printed\\"
+  quit 1
+end
+.endc
+"}

@@ -1,0 +1,210 @@
+"""Tests of the step bench's own measurement: overshoot per signal and the worst pick.
+
+The .control block is taken from xschem's netlist of benches/step.sch, so the code
+under test is the bench's own. It runs on tests/fixtures/step_fixture.spice, which has
+the bench's nodes x and w, its source Vzp and its case parameters: the bench sets each
+of its four cases in turn (alterparam and reset), and each case's setting gives each
+signal a second-order step response with a zeta of its own
+(overshoot = exp(-pi zeta / sqrt(1 - zeta^2))). Needs xschem and ngspice on the
+PATH: without them these tests fail.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "tests" / "fixtures" / "step_fixture.spice"
+SIGNALS = ["y1k_x", "y1k_w", "y1k_zp", "y10k_x", "y10k_w", "y10k_zp",
+           "i1k_w", "i1k_zp", "i10k_w", "i10k_zp"]
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+
+
+def hand_os(zeta):
+    """Overshoot of a second-order step response, in percent."""
+    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta))
+
+
+def env():
+    e = dict(os.environ, PDK="ihp-sg13g2")
+    e.setdefault("PDK_ROOT", "/opt/pdk")
+    return e
+
+
+@pytest.fixture(scope="module")
+def step_control(tmp_path_factory):
+    """The .control ... .endc block of the step bench, from xschem's netlist."""
+    for tool in ("xschem", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not on the PATH: the step bench's tests cannot run"
+    out = tmp_path_factory.mktemp("step_netlist")
+    run = subprocess.run(
+        ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "design" / "xschemrc"),
+         "-o", str(out), str(ROOT / "benches" / "step.sch")],
+        capture_output=True, text=True, env=env(), cwd=ROOT)
+    netlist = out / "step.spice"
+    assert netlist.is_file(), f"xschem wrote no netlist of benches/step.sch:\n{run.stdout}{run.stderr}"
+    lines = netlist.read_text().splitlines()
+    starts = [i for i, l in enumerate(lines) if l.strip().lower() == ".control"]
+    ends = [i for i, l in enumerate(lines) if l.strip().lower() == ".endc"]
+    assert len(starts) == 1 and len(ends) == 1 and starts[0] < ends[0], \
+        "the step bench's netlist must hold one .control ... .endc block"
+    return "\n".join(lines[starts[0]:ends[0] + 1]) + "\n"
+
+
+def run_fixture(folder, control, params=None, edit=None):
+    """Runs the fixture with .param overrides and the bench's .control block.
+
+    Returns (exit code, {figure: printed text}, whole output)."""
+    text = FIXTURE.read_text()
+    if edit:
+        text = edit(text)
+    lines = [f".param {k}={v}" for k, v in (params or {}).items()]
+    deck = text + "\n" + "\n".join(lines) + "\n" + control + ".end\n"
+    (folder / "deck.spice").write_text(deck)
+    shutil.copy(Path(env()["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    run = subprocess.run(["ngspice", "-b", "deck.spice"], capture_output=True, text=True,
+                         cwd=folder, env=env())
+    figures = {}
+    for line in run.stdout.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            figures[m.group(1)] = m.group(2)
+    return run.returncode, figures, run.stdout + run.stderr
+
+
+def zetas(**chosen):
+    """zeta of every signal: 0.8 (1.5 %) unless chosen."""
+    return {f"z_{s}": chosen.get(s, 0.8) for s in SIGNALS}
+
+
+def figures_as_numbers(code, figures, output):
+    assert code == 0, output
+    names = [f"os_{s}" for s in SIGNALS] + ["overshoot_pct"]
+    assert sorted(figures) == sorted(names), output
+    return {k: float(v) for k, v in figures.items()}
+
+
+# --- the worst pick, in both orders --------------------------------------------
+
+@pytest.mark.parametrize("larger, smaller", [("y1k_w", "i10k_zp"), ("i10k_zp", "y1k_w")])
+def test_worst_pick_takes_the_larger(tmp_path, step_control, larger, smaller):
+    # zeta 0.25 gives 44.4 %, zeta 0.4 gives 25.4 %; every other signal 1.5 %.
+    code, figs, out = run_fixture(tmp_path, step_control, zetas(**{larger: 0.25, smaller: 0.4}))
+    f = figures_as_numbers(code, figs, out)
+    assert f["overshoot_pct"] == f[f"os_{larger}"], out
+    assert f["overshoot_pct"] == pytest.approx(hand_os(0.25), rel=0.02), out
+    assert f[f"os_{smaller}"] == pytest.approx(hand_os(0.4), rel=0.02), out
+
+
+def test_worst_pick_over_nodes_of_one_case(tmp_path, step_control):
+    # X larger than W and ZP in the same case
+    code, figs, out = run_fixture(tmp_path, step_control,
+                                  zetas(y10k_x=0.3, y10k_w=0.5, y10k_zp=0.6))
+    f = figures_as_numbers(code, figs, out)
+    assert f["overshoot_pct"] == f["os_y10k_x"] == pytest.approx(hand_os(0.3), rel=0.02), out
+
+
+# --- one figure against the hand formula ---------------------------------------
+
+def test_overshoot_matches_hand_formula(tmp_path, step_control):
+    # zeta 0.3: 37.2 %. A factor of 2 (18.6 or 74.5) or the undershoot side
+    # measured instead (100 % at the step) is far outside 2 %.
+    code, figs, out = run_fixture(tmp_path, step_control, zetas(y10k_w=0.3))
+    f = figures_as_numbers(code, figs, out)
+    assert f["os_y10k_w"] == pytest.approx(hand_os(0.3), rel=0.02), out
+
+
+def test_overshoot_of_a_falling_step(tmp_path, step_control):
+    # ZP and the W of the current cases step negative in the fixture
+    code, figs, out = run_fixture(tmp_path, step_control, zetas(i1k_zp=0.35, i1k_w=0.45))
+    f = figures_as_numbers(code, figs, out)
+    assert f["os_i1k_zp"] == pytest.approx(hand_os(0.35), rel=0.02), out
+    assert f["os_i1k_w"] == pytest.approx(hand_os(0.45), rel=0.02), out
+
+
+def test_no_overshoot_is_zero(tmp_path, step_control):
+    # zeta 1.5 never passes its final value: the figure is 0 (the bench rounds
+    # to 1e-4 %, above its final value's own error), never negative
+    code, figs, out = run_fixture(tmp_path, step_control, zetas(y1k_x=1.5))
+    f = figures_as_numbers(code, figs, out)
+    assert f["os_y1k_x"] == 0 and not figs["os_y1k_x"].startswith("-"), out
+
+
+# --- the smallest step that is measured: 0.1 mV, 0.1 uA --------------------------
+
+@pytest.mark.parametrize("name, value, measured", [
+    ("a_i1k_w", "-0.11m", True), ("a_i1k_w", "-0.09m", False),
+    ("a_i10k_zp", "-0.11u", True), ("a_i10k_zp", "-0.09u", False),
+])
+def test_smallest_step(tmp_path, step_control, name, value, measured):
+    params = zetas()
+    params[name] = value
+    code, figs, out = run_fixture(tmp_path, step_control, params)
+    if measured:
+        figures_as_numbers(code, figs, out)
+    else:
+        assert code != 0 and not figs, out
+
+
+# --- settling: a signal must stay within 1 % of its step in the last 4 us ----------
+
+@pytest.mark.parametrize("zeta, measured", [(0.013, True), (0.008, False)])
+def test_settling(tmp_path, step_control, zeta, measured):
+    # wn = 2 pi 2 MHz: the ringing's envelope 36 us after the step is
+    # exp(-zeta wn 36 us), 0.3 % at zeta 0.013 and 2.7 % at zeta 0.008
+    code, figs, out = run_fixture(tmp_path, step_control, zetas(i10k_w=zeta))
+    if measured:
+        f = figures_as_numbers(code, figs, out)
+        assert f["os_i10k_w"] == pytest.approx(hand_os(zeta), rel=0.02), out
+    else:
+        assert code != 0 and not figs, out
+        assert "v(w) of case i10k not measured" in out, out
+
+
+# --- X is measured in the voltage-step cases only ------------------------------
+
+def test_x_of_current_cases_is_not_measured(tmp_path, step_control):
+    # X rings in the current cases (zeta 0.2: 52.7 %): it is no figure and does
+    # not reach overshoot_pct, which stays the largest of the ten, about 1.5 %
+    params = zetas()
+    params.update(a_i_x="10m", z_i_x=0.2)
+    code, figs, out = run_fixture(tmp_path, step_control, params)
+    f = figures_as_numbers(code, figs, out)
+    assert f["overshoot_pct"] == max(f[f"os_{s}"] for s in SIGNALS), out
+    assert f["overshoot_pct"] < 2 * hand_os(0.8), out
+
+
+# --- missing and garbled input: the bench fails and prints no figure --------------
+
+def test_missing_node_fails(tmp_path, step_control):
+    code, figs, out = run_fixture(tmp_path, step_control, zetas(),
+                                  edit=lambda t: t.replace(" s_w w rlc2", " s_w w_gone rlc2"))
+    assert " s_w w_gone rlc2" in (tmp_path / "deck.spice").read_text()
+    assert code != 0 and not figs, out
+
+
+def test_missing_current_fails(tmp_path, step_control):
+    code, figs, out = run_fixture(tmp_path, step_control, zetas(),
+                                  edit=lambda t: t.replace("Vzp   zp 0 0\n", ""))
+    assert "Vzp   zp 0 0" not in (tmp_path / "deck.spice").read_text()
+    assert code != 0 and not figs, out
+
+
+def test_garbled_deck_fails(tmp_path, step_control):
+    # an element line cut short: ngspice cannot read the circuit
+    code, figs, out = run_fixture(tmp_path, step_control, zetas(),
+                                  edit=lambda t: t.replace("L1 m out {lf}", "L1 m out"))
+    assert code != 0 and not figs, out
+
+
+def test_runaway_signal_fails(tmp_path, step_control):
+    # a signal beyond +-100 V is no measurement
+    params = zetas()
+    params["a_y1k_w"] = "200"
+    code, figs, out = run_fixture(tmp_path, step_control, params)
+    assert code != 0 and not figs, out
