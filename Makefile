@@ -131,10 +131,13 @@ signoff: netlist layout
 	echo "$(SIGNOFF) run signoff/ofcc.toml"
 	$(SIGNOFF) run signoff/ofcc.toml 2>&1 | tee build/signoff-run.txt || true
 	verdict=$$(tail -n 1 build/signoff-run.txt)
-	if [ spec/table.md -nt build/signoff-start ]; then
+	# signoff leaves its table in build/signoff/ofcc/spec/; the project keeps a copy in spec/.
+	table=build/signoff/ofcc/spec
+	if [ $$table/table.md -nt build/signoff-start ]; then
+	  cp $$table/table.md $$table/values.csv spec/
 	  echo; cat spec/table.md; echo
 	else
-	  echo "note: this run wrote no spec/table.md"
+	  echo "note: this run wrote no spec/table.md ($$table/table.md is not new)"
 	fi
 	case "$$verdict" in
 	  "SIGNOFF PASS" | "SIGNOFF PASS "* | "SIGNOFF OPEN" | "SIGNOFF OPEN "*)

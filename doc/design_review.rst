@@ -7,8 +7,9 @@ is true of the plan as written.
 
 1. The CMRR budget leaves out the output conductance of the X and W stages.
    Held. An uncascoded X output stage draws goX times the common mode, and ZP3
-   copies it. Run: operating point of the cell at tt, 1.08 V, 27 C, with the app
-   set-up (scratch deck, first-cut sizes). The X stage's drain conductances are
+   copies it. Run: an ngspice .op of the cell in the app set-up at tt, 1.08 V,
+   27 C, on the schematic of commit cb7fd84 (a scratch deck, not in the
+   repository; the X stage's sizes are unchanged since). The X stage's drain conductances are
    gds_p + gds_n = 7.9 uS with no cascode (R2 goX = 1.6e-2 at R2 = 2 kOhm). With
    the first cut's cascodes, it is gds gds_c / gm_c = 0.30 uS (6.1e-4).
    Fixed in part: the X and W output devices are cascoded, and so are their
@@ -30,9 +31,11 @@ is true of the plan as written.
    steps (step 6). Listed: canvey:ia-transient.
 
 4. alpha and gamma are checked only at RF = 1 kOhm.
-   Held for the plan. Run: the app set-up with RF = 10 kOhm at five corners
-   (tt 1.2 V 27 C; ss rhi 1.08 V -40 C and 125 C; ff rlo 1.32 V -40 C and
-   125 C; scratch decks). alpha was 1.001 to 1.007 and gamma 0.988 to 1.020, so
-   the cascoded copies hold it. The app bench now prints alpha_rf10k and
-   gamma_rf10k at every corner, and signoff/ofcc.toml holds them to
-   0.97..1.03 as the project's own rows.
+   Held for the plan. Fixed: the app bench now prints alpha_rf10k and
+   gamma_rf10k, and signoff/ofcc.toml holds them to 0.97..1.03 at every corner
+   as the project's own rows. Run: sign-off of commit 8207d28 (`bash .ci/run`),
+   extracted cell, 45 points: alpha_rf10k 1.0014 to 1.0103, gamma_rf10k 0.9863
+   to 1.0132. The first sign-off run of the cell, with shorter cascode-bias
+   diodes, gave gamma_rf10k 1.0468 at ff, rppd high, -40 C, 1.32 V: the mirrors'
+   drain-source voltage there was at the edge of saturation. The longer diodes of
+   commit dbc05aa mended it.

@@ -34,8 +34,12 @@ def make(folder, *args, **extra_env):
 
 FAKE_SIGNOFF = """#!/bin/bash
 # stand-in for signoff: prints the lines of $FAKE_LINES, writes a table, exits $FAKE_EXIT
-mkdir -p spec
-if [ -n "${FAKE_TABLE:-}" ]; then echo "$FAKE_TABLE" > spec/table.md; fi
+# signoff leaves its table and values in build/signoff/ofcc/spec/
+mkdir -p build/signoff/ofcc/spec
+if [ -n "${FAKE_TABLE:-}" ]; then
+  echo "$FAKE_TABLE" > build/signoff/ofcc/spec/table.md
+  echo "row,worst" > build/signoff/ofcc/spec/values.csv
+fi
 if [ -n "${FAKE_LINES:-}" ]; then printf '%s\\n' "$FAKE_LINES"; fi
 exit "${FAKE_EXIT:-0}"
 """
@@ -103,6 +107,25 @@ def test_signoff_prints_no_stale_table(tmp_path):
     assert run.returncode == 0
     assert "| stale |" not in run.stdout
     assert "wrote no spec/table.md" in run.stdout
+
+
+def test_signoff_copies_no_stale_run_table(tmp_path):
+    built = tmp_path / "build" / "signoff" / "ofcc" / "spec"
+    built.mkdir(parents=True)
+    (built / "table.md").write_text("| stale run |\n")
+    os.utime(built / "table.md", (1, 1))
+    run = run_signoff(tmp_path, ["SIGNOFF OPEN ofcc"], table="")
+    assert run.returncode == 0
+    assert "| stale run |" not in run.stdout
+    assert not (tmp_path / "spec" / "table.md").exists()
+
+
+def test_signoff_copies_the_new_table_and_values(tmp_path):
+    run = run_signoff(tmp_path, ["SIGNOFF OPEN ofcc"], table="| fresh |")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert (tmp_path / "spec" / "table.md").read_text() == "| fresh |\n"
+    assert (tmp_path / "spec" / "values.csv").read_text() == "row,worst\n"
+    assert "| fresh |" in run.stdout
 
 
 # --- make netlist: a stand-in cell of one transistor ---------------------------
