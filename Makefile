@@ -79,7 +79,7 @@ build/netlist/ofcc.spice: $(CELL_VIEWS)
 
 # A bench deck: xschem's netlist of benches/NAME.sch, its title line first,
 # then the .param lines of design/ofcc.param, so that the deck stands alone.
-build/benches/%.spice: benches/%.sch $(CELL_VIEWS)
+build/benches/%.spice: benches/%.sch $(wildcard benches/*.sym) $(CELL_VIEWS)
 	@out=build/benches/xschem-$*
 	rm -rf $$out && mkdir -p $$out
 	echo "$(XSCHEM_NETLIST) -o $$out $<"

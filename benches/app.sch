@@ -50,10 +50,6 @@ C {code_shown.sym} -40 -160 0 0 {name=MODELS only_toplevel=true value="
 C {code_shown.sym} -40 -20 0 0 {name=PARAMS only_toplevel=true value="
 * The supply; signoff sets vdd for each corner and supply of a run.
 .param vdd=1.2
-* Starting guesses for the operating point: the bias nets of cell ofcc at tt,
-* 27 C (first cut). Without them the extracted cell's op at tt, 27 C, 1.32 V
-* in the zt bench failed gmin and source stepping and ran on in a transient op.
-.nodeset v(xdut.vbn)=0.3 v(xdut.vbp)=\{vdd-0.43\} v(xdut.vcn)=0.52 v(xdut.vcp)=\{vdd-0.66\} v(xdut.vabn)=0.62
 "}
 C {code_shown.sym} 700 -160 0 0 {name=NGSPICE only_toplevel=true value="
 .control
@@ -145,3 +141,4 @@ else
 end
 .endc
 "}
+C {ofcc_nodeset.sym} -40 100 0 0 {name=NODESET}
