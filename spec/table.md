@@ -4,7 +4,7 @@
 | current transfer Iz+/Iw at 1 kHz | at least 0.97, at most 1.03 | 1.0028 |  | ff_rlo temp=125 vdd=1.08 | 1.0007 | 1.0028 | met |
 | current transfer -Iz-/Iw at 1 kHz (the fifth port) | at least 0.97, at most 1.03 | 0.98373 |  | ss_rhi temp=125 vdd=1.2 | 0.98373 | 1.0112 | met |
 | open-loop transimpedance Vw/Ix at low frequency | at least 200 | 248.54 | kOhm | ff_rlo temp=125 vdd=1.32 | 248.54 | 4977.3 | met |
-| supply current of the OFCC and its bias | at most 150 | 135.28 | uA | ff_rlo temp=125 vdd=1.32 | 25.449 | 135.28 | met |
+| supply current of the OFCC and its bias | at most 150 | 135.27 | uA | ff_rlo temp=125 vdd=1.32 | 25.449 | 135.27 | met |
 | small-step overshoot at X with the feedback resistor from W to X: the W-X loop is stable | at most 20 | 15.835 | % | ss_rhi temp=-40 vdd=1.08 | 0.0021 | 15.835 | met |
 | largest move of the bias current over a 1.08 to 1.32 V supply sweep, against 1.2 V | at most 5 |  | % |  |  |  | not measured |
 | bias current after a 0 to 1.08 V supply ramp, over its operating point (each ramp) | at least 0.95, at most 1.05 |  |  |  |  |  | not measured |
