@@ -1,7 +1,8 @@
 # Canvey: the OFCC cell `ofcc` on IHP SG13G2, from schematic to sign-off.
 #
 #   make          netlist, layout and `signoff run`: prints the verdict and spec/table.md
-#   make test     make check (pytest), then make signoff
+#   make test     make check (the tables, then pytest), then make signoff
+#   make tables   the gm/ID tables in build/tables (remade when the sweep deck or the kit changes)
 #
 # Tools expected on the PATH: xschem, magic, netgen, klayout, ngspice, openvaf, signoff.
 
@@ -13,6 +14,9 @@ XSCHEM  ?= xschem
 MAGIC   ?= magic
 SIGNOFF ?= signoff
 PYTHON  ?= python3
+CANVEY  ?= $(PYTHON) -m canvey
+# ngspice runs at once for the tables: one a core unless JOBS says otherwise.
+JOBS    ?= $(shell nproc)
 # A Python with the klayout module (the layout's GDS step).
 PYTHON_EXE ?= python3
 
@@ -47,7 +51,7 @@ judge_netlist = \
 # Prints "TARGET took M.D min" when the recipe ends, passed or failed.
 took = trap 'printf "%s took %d.%d min\n" $@ $$((SECONDS / 60)) $$((SECONDS % 60 / 6))' EXIT
 
-.PHONY: all netlist layout check signoff test clean
+.PHONY: all netlist layout tables bench-tables charts check signoff test clean
 
 all: netlist layout signoff
 
@@ -114,9 +118,35 @@ layout: build/netlist/ofcc.spice
 	rppd=$$(awk '$$1 == "rppd" { print $$2 }' build/gds/ofcc.devices)
 	$(PYTHON_EXE) layout/add_extblock.py build/gds/ofcc.gds --expect "$${rppd:-0}"
 
+# --- tables --------------------------------------------------------------------
+
+# The kit's files that the tables rest on (canvey/tables.py, KIT_FILES).
+TABLE_KIT := $(KIT)/ngspice/models/cornerMOSlv.lib $(KIT)/ngspice/models/sg13g2_moslv_mod.lib \
+             $(KIT)/ngspice/models/sg13g2_moslv_parm.lib $(KIT)/ngspice/osdi/psp103.osdi
+
+tables: build/tables/tables.done
+
+# 18 tables: nmos and pmos, tt ff ss, -40 27 125 C. A failed run leaves the old set.
+build/tables/tables.done: benches/sweep.sp canvey/tables.py $(TABLE_KIT)
+	@$(took)
+	rm -f $@
+	$(CANVEY) tables --out build/tables -j $(JOBS)
+	touch $@
+
+# A benchmark, not a test: the full build on 2 cores in a folder of its own, with
+# its points, seconds, points a second and megabytes (architecture, section 5).
+bench-tables:
+	rm -rf build/bench-tables
+	$(CANVEY) tables --out build/bench-tables -j 2
+	echo "bench-tables: $$(nproc) cores on this machine, 2 used"
+
+# The charts of docs/tables.md, from the tables in build/tables.
+charts: tables
+	$(CANVEY) tables --out build/tables --plot docs/tables
+
 # --- tests and sign-off ------------------------------------------------------
 
-check:
+check: tables
 	@$(took)
 	echo "$(PYTHON) -m pytest tests/"
 	$(PYTHON) -m pytest tests/

@@ -1,0 +1,263 @@
+"""Tests of canvey.tables: the loader's checks, the build's failures, the lookups.
+
+The fixture tables in tests/fixtures/tables were made by `canvey tables` (the
+command is in each file and in the folder's README). The comparison with ngspice
+runs the kit's models here, so it needs ngspice and PDK_ROOT, as make check does.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from canvey import tables
+from canvey.tables import TableError
+
+FIX = Path(__file__).parent / "fixtures" / "tables"
+L1 = 1e-6
+
+
+def fixture(type_="nmos"):
+    return tables.load(type_, "tt", 27, FIX)
+
+
+def rewrite(src, dst, **changes):
+    """A copy of a table with some arrays changed (None drops one)."""
+    with np.load(src, allow_pickle=False) as npz:
+        arrays = {name: npz[name] for name in npz.files}
+    for name, value in changes.items():
+        if value is None:
+            arrays.pop(name)
+        else:
+            arrays[name] = np.array(value)
+    with open(dst, "wb") as file:
+        np.savez_compressed(file, **arrays)
+
+
+# --- the loader ---------------------------------------------------------------------
+
+def test_fixture_holds_what_the_build_wrote():
+    t = fixture()
+    assert t.type == "nmos" and t.corner == "tt" and t.temp == 27 and t.temp_ngspice == 27
+    assert t.model == "sg13_lv_nmos" and t.command.startswith("canvey tables")
+    assert t.kit.startswith("ihp-sg13g2 ")
+    assert len(t.axes["vgs"]) == 54 and t.axes["vgs"][-1] == pytest.approx(1.325)
+    assert set(t.data) == set(tables.FIELDS)
+
+
+def test_missing_table_fails_with_its_path(tmp_path):
+    with pytest.raises(TableError, match=r"no table .*nmos_tt_27\.npz"):
+        tables.load("nmos", "tt", 27, tmp_path)
+
+
+def test_garbled_table_fails(tmp_path):
+    data = (FIX / "nmos_tt_27.npz").read_bytes()
+    (tmp_path / "nmos_tt_27.npz").write_bytes(data[: len(data) // 2])
+    with pytest.raises(TableError, match="garbled"):
+        tables.load("nmos", "tt", 27, tmp_path)
+
+
+def test_table_that_is_not_a_table_fails(tmp_path):
+    (tmp_path / "nmos_tt_27.npz").write_text("nmos tt 27\n")
+    with pytest.raises(TableError, match="garbled"):
+        tables.load("nmos", "tt", 27, tmp_path)
+
+
+def test_table_lacking_a_field_fails_with_its_name(tmp_path):
+    rewrite(FIX / "nmos_tt_27.npz", tmp_path / "nmos_tt_27.npz", gm_gds=None)
+    with pytest.raises(TableError, match="lacks the field gm_gds"):
+        tables.load("nmos", "tt", 27, tmp_path)
+
+
+def test_table_with_a_field_of_the_wrong_shape_fails(tmp_path):
+    rewrite(FIX / "nmos_tt_27.npz", tmp_path / "nmos_tt_27.npz", vth=np.zeros((1, 2, 3, 4), np.float32))
+    with pytest.raises(TableError, match="garbled: vth has shape"):
+        tables.load("nmos", "tt", 27, tmp_path)
+
+
+def test_table_of_another_type_fails(tmp_path):
+    shutil.copy(FIX / "nmos_tt_27.npz", tmp_path / "pmos_tt_27.npz")
+    with pytest.raises(TableError, match="holds type nmos, not pmos"):
+        tables.load("pmos", "tt", 27, tmp_path)
+
+
+def test_table_of_another_corner_fails(tmp_path):
+    shutil.copy(FIX / "nmos_tt_27.npz", tmp_path / "nmos_ss_27.npz")
+    with pytest.raises(TableError, match="holds corner tt, not ss"):
+        tables.load("nmos", "ss", 27, tmp_path)
+
+
+def test_table_of_another_temperature_fails(tmp_path):
+    shutil.copy(FIX / "nmos_tt_27.npz", tmp_path / "nmos_tt_125.npz")
+    with pytest.raises(TableError, match="holds temperature 27 C, not 125 C"):
+        tables.load("nmos", "tt", 125, tmp_path)
+
+
+def test_temperature_reported_by_ngspice_within_and_just_past_the_tolerance(tmp_path):
+    rewrite(FIX / "nmos_tt_27.npz", tmp_path / "nmos_tt_27.npz", temp_ngspice=27.009)
+    assert tables.load("nmos", "tt", 27, tmp_path).temp_ngspice == pytest.approx(27.009)
+    rewrite(FIX / "nmos_tt_27.npz", tmp_path / "nmos_tt_27.npz", temp_ngspice=27.011)
+    with pytest.raises(TableError, match="ngspice reported temperature 27.011 C"):
+        tables.load("nmos", "tt", 27, tmp_path)
+
+
+# --- the build ----------------------------------------------------------------------
+
+def test_build_of_one_small_table_records_what_it_ran(tmp_path):
+    said = []
+    summary = tables.build(tmp_path / "t", types=("pmos",), corners=("ss",), temps=(125,), jobs=1,
+                           lengths_um=(1.0,), vsb=(0.0,), command="canvey tables --test", say=said.append)
+    assert said == ["tables: 1 of 1: pmos ss 125 C, " + said[0].split(", ")[-1]]
+    assert summary.tables == 1 and summary.points == 54 * 54
+    t = tables.load("pmos", "ss", 125, tmp_path / "t")
+    assert t.temp_ngspice == 125 and t.command == "canvey tables --test" and t.model == "sg13_lv_pmos"
+    assert os.listdir(tmp_path / "t") == ["pmos_ss_125.npz"]
+
+
+def test_wrong_kit_name_fails_and_writes_nothing(tmp_path):
+    with pytest.raises(TableError, match="no kit nokit"):
+        tables.build(tmp_path / "t", types=("nmos",), corners=("tt",), temps=(27,), kit="nokit")
+    assert not (tmp_path / "t").exists()
+
+
+def test_unknown_corner_fails_before_any_run(tmp_path):
+    with pytest.raises(TableError, match="no corner fs"):
+        tables.build(tmp_path / "t", types=("nmos",), corners=("tt", "fs"), temps=(27,))
+    assert not (tmp_path / "t").exists()
+
+
+def test_deck_without_a_line_the_tool_sets_fails_with_it(tmp_path):
+    deck = tmp_path / "sweep.sp"
+    deck.write_text(re.sub(r"(?m)^\.temp.*\n", "", tables.DECK.read_text()))
+    with pytest.raises(TableError, match="0 lines start with '.temp'"):
+        tables.build(tmp_path / "t", types=("nmos",), corners=("tt",), temps=(27,), deck=deck)
+
+
+def test_failed_ngspice_run_stops_the_build_with_its_log_and_leaves_no_table(tmp_path):
+    # The NMOS run fails (a command that ngspice lacks); the PMOS run passes: neither is kept.
+    deck = tmp_path / "sweep.sp"
+    text = tables.DECK.read_text().replace("let il = 0\n", "if is_pmos = 0\n  nokit_command\nend\nlet il = 0\n", 1)
+    assert "nokit_command" in text
+    deck.write_text(text)
+    out = tmp_path / "t"
+    out.mkdir()
+    with pytest.raises(TableError, match=r"(?s)ngspice failed on nmos tt 27 C.*last lines"):
+        tables.build(out, types=("pmos", "nmos"), corners=("tt",), temps=(27,), jobs=2,
+                     lengths_um=(1.0,), vsb=(0.0,), deck=deck, say=lambda line: None)
+    assert os.listdir(out) == []
+    assert not (tmp_path / ".t.staging").exists()
+
+
+# --- lookups ------------------------------------------------------------------------
+
+def test_lookup_at_the_grid_edge_and_just_past_it():
+    t = fixture()
+    assert t.at("id_w", L1, 1.325, 0.6) > 0
+    with pytest.raises(TableError, match=r"outside the grid: vgs = 1.326 V"):
+        t.at("id_w", L1, 1.326, 0.6)
+    with pytest.raises(TableError, match=r"outside the grid: vds = -0.001 V"):
+        t.at("id_w", L1, 0.6, -0.001)
+    with pytest.raises(TableError, match=r"outside the grid: vsb = 0.21 V"):
+        t.at("id_w", L1, 0.6, 0.6, 0.21)
+    with pytest.raises(TableError, match=r"outside the grid: l_m = 2e-06 m"):
+        t.at("id_w", 2e-6, 0.6, 0.6)
+    with pytest.raises(TableError, match="no quantity gm_over_id"):
+        t.at("gm_over_id", L1, 0.6, 0.6)
+
+
+# Two points off the grid for each type at tt, 27 C, L = 1 um, VSB = 0.1 V (between
+# the fixture's 0 and 0.2 V): weak inversion (VGS 0.213 V) and strong (0.787 V).
+# The device in ngspice is 2 um wide with m = 2: 4 um in all, twice the swept width.
+POINTS = [(0.213, 0.412), (0.787, 0.613)]
+
+
+def ngspice_op(tmp_path):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
+    lines = ["* op of one nmos and one pmos at two points", ".lib cornerMOSlv.lib mos_tt", ".temp 27",
+             "Vbn bn 0 -0.1", "Vbp bp 0 0.1"]
+    probes = []
+    for k, (vgs, vds) in enumerate(POINTS):
+        for type_, sign, bulk in (("nmos", 1, "bn"), ("pmos", -1, "bp")):
+            name = f"{type_}{k}"
+            lines += [f"Vg{name} g{name} 0 {sign * vgs}", f"Vd{name} d{name} 0 {sign * vds}",
+                      f"X{name} d{name} g{name} 0 {bulk} sg13_lv_{type_} w=2u l=1u ng=1 m=2"]
+            probes += [f"@n.x{name}.nsg13_lv_{type_}[ids]", f"@n.x{name}.nsg13_lv_{type_}[gm]"]
+    lines += [".control", "op"] + [f"print {p}" for p in probes] + [".endc", ".end"]
+    (tmp_path / "op.sp").write_text("\n".join(lines) + "\n")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent))
+    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    values = {}
+    for probe in probes:
+        found = re.search(rf"^{re.escape(probe)} = (\S+)", done.stdout, re.M)
+        assert found, f"ngspice printed no {probe}"
+        values[probe] = abs(float(found[1]))
+    return values
+
+
+def test_lookup_agrees_with_an_ngspice_operating_point_within_3_percent(tmp_path):
+    op = ngspice_op(tmp_path)
+    width = 4e-6
+    for type_ in ("nmos", "pmos"):
+        t = fixture(type_)
+        for k, (vgs, vds) in enumerate(POINTS):
+            name = f"@n.x{type_}{k}.nsg13_lv_{type_}"
+            ids = t.at("id_w", L1, vgs, vds, 0.1) * width
+            gm = t.at("gm_w", L1, vgs, vds, 0.1) * width
+            assert ids == pytest.approx(op[f"{name}[ids]"], rel=0.03), (type_, vgs, vds)
+            assert gm == pytest.approx(op[f"{name}[gm]"], rel=0.03), (type_, vgs, vds)
+            # The other type's table misses by far more than 3 %: a swapped map cannot pass.
+            other = fixture("pmos" if type_ == "nmos" else "nmos")
+            assert abs(other.at("id_w", L1, vgs, vds, 0.1) * width / op[f"{name}[ids]"] - 1) > 0.5
+
+
+def test_gm_id_lookups_with_two_targets_in_both_orders():
+    t = fixture()
+    first = [t.at_gm_id("id_w", g, L1, 0.3) for g in (10.0, 20.0)]
+    second = [t.at_gm_id("id_w", g, L1, 0.3) for g in (20.0, 10.0)]
+    assert first == second[::-1]
+    assert first[0] > 3 * first[1]  # more current density at the lower gm/ID
+    for g in (20.0, 10.0):
+        vgs = t.vgs_at_gm_id(g, L1, 0.3)
+        assert t.at("gm_id", L1, vgs, 0.3) == pytest.approx(g, rel=1e-4)
+    assert t.vgs_at_gm_id(10.0, L1, 0.3) > t.vgs_at_gm_id(20.0, L1, 0.3)
+
+
+def test_gm_id_above_the_largest_or_below_the_smallest_fails():
+    t = fixture()
+    with pytest.raises(TableError, match="gm/ID = 60 1/V is above the largest"):
+        t.at_gm_id("id_w", 60.0, L1, 0.3)
+    with pytest.raises(TableError, match="gm/ID = 0.5 1/V is below the smallest"):
+        t.at_gm_id("id_w", 0.5, L1, 0.3)
+    with pytest.raises(TableError, match="a positive number"):
+        t.at_gm_id("id_w", -5.0, L1, 0.3)
+
+
+def synthetic_table(tmp_path):
+    """A table of known functions: ID/W exponential in VGS and 1/L; gm/ID linear."""
+    axes = {"l_m": np.array([0.5e-6, 1e-6, 2e-6]), "vsb": np.array([0.0, 0.2]),
+            "vds": np.array([0.0, 0.5, 1.0]), "vgs": np.array([0.0, 0.1, 0.2, 0.3])}
+    l, vsb, vds, vgs = np.meshgrid(*axes.values(), indexing="ij")
+    arrays = {name: np.ones(l.shape, np.float32) for name in tables.FIELDS}
+    arrays["id_w"] = (1e-3 * np.exp(vgs / 0.04) * (1e-6 / l)).astype(np.float32)
+    arrays["gm_id"] = (10 + 5 * vgs + vds).astype(np.float32)
+    meta = {"format": 1, "kit": "synthetic", "type": "nmos", "model": "sg13_lv_nmos", "corner": "tt",
+            "temp_asked": 27.0, "temp_ngspice": 27.0, "command": "test", "w_m": 2e-6, "noise_at_hz": 1.0}
+    with open(tmp_path / "nmos_tt_27.npz", "wb") as file:
+        np.savez(file, **arrays, **axes, **{k: np.array(v) for k, v in meta.items()})
+    return tables.load("nmos", "tt", 27, tmp_path)
+
+
+def test_interpolation_holds_for_an_exponential_and_a_power_of_l(tmp_path):
+    t = synthetic_table(tmp_path)
+    # Half-way between grid points in VGS and in log L: exact for exp(VGS) and 1/L.
+    l = np.sqrt(0.5e-6 * 1e-6)
+    assert t.at("id_w", l, 0.15, 0.25, 0.1) == pytest.approx(1e-3 * np.exp(0.15 / 0.04) * 1e-6 / l, rel=1e-5)
+    assert t.at("gm_id", 1e-6, 0.15, 0.25, 0.1) == pytest.approx(10 + 0.75 + 0.25, rel=1e-6)
+    values = t.at("id_w", 1e-6, np.array([0.3, 0.1]), np.array([0.5, 0.5]))
+    assert values[0] > values[1]
