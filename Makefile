@@ -1,8 +1,9 @@
 # Canvey: the OFCC cell `ofcc` on IHP SG13G2, from schematic to sign-off.
 #
 #   make          netlist, layout and `signoff run`: prints the verdict and spec/table.md
-#   make test     make check (the tables, then pytest), then make signoff
+#   make test     make check (the tables, predict-check, then pytest), then make signoff
 #   make tables   the gm/ID tables in build/tables (remade when the sweep deck or the kit changes)
+#   make predict-check   canvey's predictions against ngspice at tt, ff and ss
 #
 # Tools expected on the PATH: xschem, magic, netgen, klayout, ngspice, openvaf, signoff.
 
@@ -51,7 +52,7 @@ judge_netlist = \
 # Prints "TARGET took M.D min" when the recipe ends, passed or failed.
 took = trap 'printf "%s took %d.%d min\n" $@ $$((SECONDS / 60)) $$((SECONDS % 60 / 6))' EXIT
 
-.PHONY: all netlist layout tables bench-tables charts check signoff test clean
+.PHONY: all netlist layout tables bench-tables charts predict-check check signoff test clean
 
 all: netlist layout signoff
 
@@ -144,12 +145,24 @@ bench-tables:
 charts: tables
 	$(CANVEY) tables --out build/tables --plot docs/tables
 
+# --- predictions -------------------------------------------------------------
+
+# canvey.predict against ngspice on the schematic netlist at tt, ff and ss (27 C,
+# 1.2 V): the decks benches/predict_op.sp, predict_zt.sp and predict_t.sp, three
+# ngspice runs at once, one folder a run under build/predict-check. Fails with
+# 'prediction outside 20%' where ID or gm of a device, beta, alpha, gamma or Zt0 is
+# further off; 1 - beta and 1 - alpha are held to 5e-4 and a miss is listed only.
+predict-check: tables build/netlist/ofcc.spice
+	@$(took)
+	echo "$(CANVEY) predict-check"
+	$(CANVEY) predict-check
+
 # --- tests and sign-off ------------------------------------------------------
 
-check: tables
+check: tables predict-check
 	@$(took)
-	echo "$(PYTHON) -m pytest tests/"
-	$(PYTHON) -m pytest tests/
+	echo "$(PYTHON) -m pytest -rxX tests/"
+	$(PYTHON) -m pytest -rxX tests/
 
 # `signoff run` judges the built views; its last line is the verdict. SIGNOFF PASS
 # and SIGNOFF OPEN (all that fails is on signoff/pending) pass here; FAIL, ERROR,

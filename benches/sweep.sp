@@ -7,7 +7,7 @@
 * one raw file, sweep_<L index>_<VSB index>.raw, with the device's own
 * operating-point values: ids gm gds gmb vth cgg cgd cdd, and the noise
 * densities sid (thermal, A^2/Hz) and sfl (flicker, A^2/Hz at 1 Hz, as PSP 103
-* reports it), and the node voltages v(g) v(d) v(b) that the reader checks
+* reports it), the gate current ige, the saturation voltage vdss, and the node voltages v(g) v(d) v(b) that the reader checks
 * against the grid.
 *
 * `canvey tables` (canvey/tables.py) runs a copy of this deck for each type,
@@ -55,12 +55,12 @@ foreach l $sweep_lengths
       save @n.xm1.nsg13_lv_pmos[ids] @n.xm1.nsg13_lv_pmos[gm] @n.xm1.nsg13_lv_pmos[gds]
       save @n.xm1.nsg13_lv_pmos[gmb] @n.xm1.nsg13_lv_pmos[vth] @n.xm1.nsg13_lv_pmos[cgg]
       save @n.xm1.nsg13_lv_pmos[cgd] @n.xm1.nsg13_lv_pmos[cdd] @n.xm1.nsg13_lv_pmos[sid]
-      save @n.xm1.nsg13_lv_pmos[sfl]
+      save @n.xm1.nsg13_lv_pmos[sfl] @n.xm1.nsg13_lv_pmos[ige] @n.xm1.nsg13_lv_pmos[vdss]
     else
       save @n.xm1.nsg13_lv_nmos[ids] @n.xm1.nsg13_lv_nmos[gm] @n.xm1.nsg13_lv_nmos[gds]
       save @n.xm1.nsg13_lv_nmos[gmb] @n.xm1.nsg13_lv_nmos[vth] @n.xm1.nsg13_lv_nmos[cgg]
       save @n.xm1.nsg13_lv_nmos[cgd] @n.xm1.nsg13_lv_nmos[cdd] @n.xm1.nsg13_lv_nmos[sid]
-      save @n.xm1.nsg13_lv_nmos[sfl]
+      save @n.xm1.nsg13_lv_nmos[sfl] @n.xm1.nsg13_lv_nmos[ige] @n.xm1.nsg13_lv_nmos[vdss]
     end
     dc vg 0 $&vend $&vstep vd 0 $&vend $&vstep
     set fn = sweep_{$&il}_{$&iv}.raw

@@ -1,4 +1,4 @@
-"""The `canvey` command: canvey tables [options]."""
+"""The `canvey` command: canvey tables [options], canvey predict-check [options]."""
 
 from __future__ import annotations
 
@@ -37,8 +37,30 @@ def main(argv: list[str] | None = None) -> int:
     cmd.add_argument("--kit", default=tables.KIT)
     cmd.add_argument("--plot", type=Path, default=None, metavar="DIR",
                      help="write the gm/ID charts of the tables in --out to DIR; builds nothing")
+    check = commands.add_parser("predict-check",
+                                help="canvey.predict against ngspice on the schematic netlist (architecture, section 3)")
+    check.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at once (default and most: 3)")
+    check.add_argument("--corners", type=_names, default=("tt", "ff", "ss"))
+    check.add_argument("--netlist", type=Path, default=None, help="default build/netlist/ofcc.spice")
+    check.add_argument("--out", type=Path, default=None, help="folder of the runs (default build/predict-check)")
+    size = commands.add_parser("size", help="design/targets.toml and the tables to design/ofcc.param")
+    size.add_argument("--targets", type=Path, default=None, help="default design/targets.toml")
+    size.add_argument("--out", type=Path, default=None, help="default design/ofcc.param")
+    size.add_argument("--tables", type=Path, default=tables.OUT, help="folder of the tables (default build/tables)")
+    pred = commands.add_parser("predict", help="the predictions of cell ofcc from design/ofcc.param and the tables")
+    pred.add_argument("--corner", default="tt", help="tt, ff_rlo, ff_rhi, ss_rlo, ss_rhi (default tt)")
+    pred.add_argument("--temp", type=float, default=27.0)
+    pred.add_argument("--vdd", type=float, default=1.2)
+    pred.add_argument("--all", action="store_true", help="the figures and idd by branch at all 45 points")
+    pred.add_argument("--tables", type=Path, default=tables.OUT, help="folder of the tables (default build/tables)")
     args = parser.parse_args(argv)
+    if args.command == "predict-check":
+        return _predict_check(args)
     command = "canvey " + " ".join(shlex.quote(a) for a in argv)
+    if args.command == "size":
+        return _size(args, command)
+    if args.command == "predict":
+        return _predict(args)
     try:
         if args.plot is not None:
             for path in tables.plot(args.out, args.plot):
@@ -50,4 +72,52 @@ def main(argv: list[str] | None = None) -> int:
         return 0
     except tables.TableError as error:
         print(f"canvey tables: {error}", file=sys.stderr)
+        return 1
+
+
+def _predict_check(args) -> int:
+    from . import predict_check  # imported here: it imports canvey.predict when it runs
+
+    options = {"corners": args.corners, "jobs": args.jobs}
+    if args.netlist is not None:
+        options["netlist"] = args.netlist
+    if args.out is not None:
+        options["out"] = args.out
+    try:
+        return predict_check.check(**options)
+    except predict_check.PredictCheckError as error:
+        print(f"canvey predict-check: {error}", file=sys.stderr)
+        return 1
+
+
+def _size(args, command) -> int:
+    from . import sizing
+
+    options = {"folder": args.tables, "command": command}
+    if args.targets is not None:
+        options["targets"] = args.targets
+    if args.out is not None:
+        options["out"] = args.out
+    try:
+        sizing.run(**options)
+        return 0
+    except (sizing.SizingError, tables.TableError) as error:
+        print(f"canvey size: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:  # a prediction or parameter error: named, and nothing written
+        print(f"canvey size: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+
+
+def _predict(args) -> int:
+    from . import predict
+
+    try:
+        if args.all:
+            predict.report_all(args.tables)
+        else:
+            predict.report(args.corner, args.temp, args.vdd, args.tables)
+        return 0
+    except (predict.PredictError, tables.TableError) as error:
+        print(f"canvey predict: {error}", file=sys.stderr)
         return 1

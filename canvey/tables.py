@@ -14,6 +14,8 @@ A table holds, at each point of the grid (L, VSB, VDS, VGS), as float32:
     cgg_w, cgd_w, cdd_w   capacitances per width, F/m
     sid_w   thermal noise current density per width, A^2/Hz/m
     sfl_w   flicker noise current density per width at 1 Hz, A^2/Hz/m
+    ig_w    gate current (tunnelling) per width, A/m
+    vdss    drain saturation voltage as the model reports it, V
 For the PMOS the axes are VSG, VSD and VBS and every value is a magnitude, so
 that the same lookups serve both types.
 """
@@ -51,13 +53,13 @@ VSTEP = 0.025
 W_UM = 2.0
 NOISE_AT_HZ = 1.0  # PSP 103 reports sfl at 1 Hz
 
-FIELDS = ("id_w", "gm_id", "gm_gds", "gmb_w", "vth", "cgg_w", "cgd_w", "cdd_w", "sid_w", "sfl_w")
+FIELDS = ("id_w", "gm_id", "gm_gds", "gmb_w", "vth", "cgg_w", "cgd_w", "cdd_w", "sid_w", "sfl_w", "ig_w", "vdss")
 AXES = ("l_m", "vsb", "vds", "vgs")
 META = ("format", "kit", "type", "model", "corner", "temp_asked", "temp_ngspice", "command", "w_m", "noise_at_hz")
-FORMAT = 1
+FORMAT = 3
 # Exponential in weak inversion: interpolated in log so that a lookup between
 # two grid points holds there too.
-LOG_FIELDS = ("id_w", "sid_w", "sfl_w")
+LOG_FIELDS = ("id_w", "sid_w", "sfl_w", "ig_w")
 DERIVED = ("gm_w", "gds_w")
 TEMP_TOLERANCE = 0.01  # C, between the temperature asked and the one ngspice reports
 # The kit's files that the tables rest on; a change of any remakes them (Makefile).
@@ -66,7 +68,7 @@ KIT_FILES = ("libs.tech/ngspice/models/cornerMOSlv.lib",
              "libs.tech/ngspice/models/sg13g2_moslv_parm.lib",
              "libs.tech/ngspice/osdi/psp103.osdi")
 # Names of the operating-point values in the raw files, by table quantity.
-RAW = ("ids", "gm", "gds", "gmb", "vth", "cgg", "cgd", "cdd", "sid", "sfl")
+RAW = ("ids", "gm", "gds", "gmb", "vth", "cgg", "cgd", "cdd", "sid", "sfl", "ige", "vdss")
 
 
 # Lines of an ngspice log that void a run.
@@ -203,6 +205,8 @@ def _quantities(op: dict, w_m: float) -> dict:
         "cdd_w": np.abs(op["cdd"]) / w_m,
         "sid_w": np.abs(op["sid"]) / w_m,
         "sfl_w": np.abs(op["sfl"]) / w_m,
+        "ig_w": np.abs(op["ige"]) / w_m,
+        "vdss": np.abs(op["vdss"]),
     }
     return out
 
@@ -371,6 +375,7 @@ class Table:
                 raise TableError(f"table {path} is garbled: {name} holds values that are not finite")
             self.data[name] = values
         self._interpolators = {}
+        self._log_data = {}
 
     def __repr__(self):
         return f"Table({self.type}, {self.corner}, {self.temp:g} C, {self.path})"
@@ -413,6 +418,8 @@ class Table:
             return np.divide(self.at("gm_w", l, vgs, vds, vsb), gain, out=np.zeros_like(gain), where=gain > 0)
         if quantity not in FIELDS:
             raise TableError(f"no quantity {quantity} (the tables hold {', '.join(FIELDS + DERIVED)})")
+        if np.ndim(l) == np.ndim(vgs) == np.ndim(vds) == np.ndim(vsb) == 0:
+            return self._at_point(quantity, float(l), float(vgs), float(vds), float(vsb))
         args = {"l_m": self._check("l_m", l, "m"), "vsb": self._check("vsb", vsb, "V"),
                 "vds": self._check("vds", vds, "V"), "vgs": self._check("vgs", vgs, "V")}
         args["l_m"] = np.log(args["l_m"])
@@ -423,6 +430,44 @@ class Table:
         if quantity in LOG_FIELDS:
             values = np.exp(values)
         return values.item() if np.ndim(vgs) == np.ndim(vds) == np.ndim(vsb) == np.ndim(l) == 0 else values
+
+    def _at_point(self, quantity, l, vgs, vds, vsb):
+        """One point: multilinear interpolation by hand (the same as the interpolator's,
+        without its overhead), on log L and on log values for LOG_FIELDS."""
+        values = self._log_data.get(quantity)
+        if values is None:
+            values = self.data[quantity]
+            if quantity in LOG_FIELDS:
+                values = np.log(np.maximum(values, 1e-30))
+            self._log_data[quantity] = values
+        index, weight = [], []
+        for axis, x, unit in (("l_m", l, "m"), ("vsb", vsb, "V"), ("vds", vds, "V"), ("vgs", vgs, "V")):
+            grid = self.axes[axis]
+            lo_v, hi_v = grid[0], grid[-1]
+            tol = 1e-9 * max(1.0, abs(hi_v))
+            if not math.isfinite(x):
+                raise TableError(f"lookup with {axis} = {x}: not a number")
+            if x < lo_v - tol or x > hi_v + tol:
+                raise TableError(f"lookup outside the grid: {axis} = {x:g} {unit} "
+                                 f"(table {self.path.name} holds {lo_v:g} .. {hi_v:g} {unit})")
+            if len(grid) == 1:
+                index.append((0, 0))
+                weight.append(0.0)
+                continue
+            x = min(max(x, lo_v), hi_v)
+            i = min(int(np.searchsorted(grid, x, side="right")) - 1, len(grid) - 2)
+            if axis == "l_m":
+                f = (math.log(x) - math.log(grid[i])) / (math.log(grid[i + 1]) - math.log(grid[i]))
+            else:
+                f = (x - grid[i]) / (grid[i + 1] - grid[i])
+            index.append((i, i + 1))
+            weight.append(f)
+        cube = values[index[0][0]:index[0][1] + 1, index[1][0]:index[1][1] + 1,
+                      index[2][0]:index[2][1] + 1, index[3][0]:index[3][1] + 1]
+        for f in weight:  # reduce one axis at a time
+            cube = cube[0] * (1 - f) + cube[-1] * f if cube.shape[0] > 1 else cube[0]
+        result = float(cube)
+        return math.exp(result) if quantity in LOG_FIELDS else result
 
     def vgs_at_gm_id(self, gm_id: float, l: float, vds: float, vsb: float = 0.0) -> float:
         """The VGS (VSG for the PMOS) at which gm/ID has the value asked, on the side of

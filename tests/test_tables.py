@@ -246,7 +246,7 @@ def synthetic_table(tmp_path):
     arrays = {name: np.ones(l.shape, np.float32) for name in tables.FIELDS}
     arrays["id_w"] = (1e-3 * np.exp(vgs / 0.04) * (1e-6 / l)).astype(np.float32)
     arrays["gm_id"] = (10 + 5 * vgs + vds).astype(np.float32)
-    meta = {"format": 1, "kit": "synthetic", "type": "nmos", "model": "sg13_lv_nmos", "corner": "tt",
+    meta = {"format": tables.FORMAT, "kit": "synthetic", "type": "nmos", "model": "sg13_lv_nmos", "corner": "tt",
             "temp_asked": 27.0, "temp_ngspice": 27.0, "command": "test", "w_m": 2e-6, "noise_at_hz": 1.0}
     with open(tmp_path / "nmos_tt_27.npz", "wb") as file:
         np.savez(file, **arrays, **axes, **{k: np.array(v) for k, v in meta.items()})

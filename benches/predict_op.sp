@@ -1,0 +1,84 @@
+* predict_op: the operating point of every MOS device of cell ofcc, and beta, alpha, gamma
+*
+* The set-up of the app bench (benches/app.sch) on the schematic netlist: one instance,
+* xdut; Y = VMID + ac 1, RF from W to X, 1 kOhm from X to VMID, ZP and ZN held at VMID,
+* IBM tied to VSS. After `op` it prints ids and gm of each device named in the lists
+* predict_nmos and predict_pmos (paths below xdut), then idd_ua; after `ac` at 1 kHz,
+* beta = Vx/Vy, alpha = Izp/Iw, gamma = -Izn/Iw with the app bench's current directions
+* and signs (magnitudes with the sign of their real part), and 1 - beta, 1 - alpha.
+* Each figure is printed as `name = number`. A figure that cannot be measured stops
+* the run with exit code 1 and no figure printed.
+*
+* Beside it in the run folder: ofcc.spice (build/netlist/ofcc.spice, from make netlist),
+* ofcc_nodeset.spice (the .nodeset lines of benches/ofcc_nodeset.sym) and the kit's
+* .spiceinit. `canvey predict-check` (canvey/predict_check.py) runs a copy of this deck
+* at each corner: it replaces the lines that start with '.lib cornerMOSlv.lib',
+* '.lib cornerRES.lib', '.temp', '.param vdd', 'set predict_nmos' and 'set predict_pmos',
+* the last two with every MOS device of the netlist. As it stands, the deck runs at tt,
+* 27 C, 1.2 V and prints the tail devices of the two buffers only.
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.temp 27
+.param vdd=1.2
+
+.include ofcc.spice
+.include ofcc_nodeset.spice
+
+Vdd vdd 0 {vdd}
+Vmid vmid 0 {vdd/2}
+Vy y vmid dc 0 ac 1
+xdut y x wo zp zn 0 vdd 0 ofcc
+Vw wo w 0
+Rf w x {rf}
+Rx x vmid 1k
+Vzp zp vmid 0
+Vzn zn vmid 0
+
+.control
+set num_threads=1
+set predict_nmos = ( x1.xbx.xmtail x1.xbw.xmtail )
+set predict_pmos = ( x1.xbx.xmtop1 x1.xbw.xmtop1 )
+let nofig = 1e99
+let idd_ua = nofig
+let beta = nofig
+let alpha = nofig
+let gamma = nofig
+
+* The operating point. A device that ngspice lacks gives an error line and
+* no value; canvey predict-check fails on either.
+op
+foreach d $predict_nmos
+  print @n.xdut.{$d}.nsg13_lv_nmos[ids] @n.xdut.{$d}.nsg13_lv_nmos[gm]
+end
+foreach d $predict_pmos
+  print @n.xdut.{$d}.nsg13_lv_pmos[ids] @n.xdut.{$d}.nsg13_lv_pmos[gm]
+end
+let idd_ua = -i(vdd) * 1e6
+
+* 1 kHz, one point: the vectors are scalars, read without an index.
+ac lin 1 1k 1k
+unlet r_beta r_alpha r_gamma
+let r_beta = v(x) / v(y)
+let r_alpha = i(vzp) / i(vw)
+let r_gamma = -i(vzn) / i(vw)
+let beta = mag(r_beta) * real(r_beta) / abs(real(r_beta))
+let alpha = mag(r_alpha) * real(r_alpha) / abs(real(r_alpha))
+let gamma = mag(r_gamma) * real(r_gamma) / abs(real(r_gamma))
+
+let ok = (idd_ua lt nofig) and (beta lt nofig) and (alpha lt nofig) and (gamma lt nofig)
+if ok eq 1
+  let one_minus_beta = 1 - beta
+  let one_minus_alpha = 1 - alpha
+  echo "idd_ua = $&idd_ua"
+  echo "beta = $&beta"
+  echo "alpha = $&alpha"
+  echo "gamma = $&gamma"
+  echo "one_minus_beta = $&one_minus_beta"
+  echo "one_minus_alpha = $&one_minus_alpha"
+else
+  echo "predict_op: a figure could not be measured: no figure is printed"
+  quit 1
+end
+.endc
+.end

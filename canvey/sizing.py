@@ -1,0 +1,229 @@
+"""`canvey size`: design/targets.toml and the tables to design/ofcc.param (architecture,
+section 3, Sizing).
+
+Each device's W comes from the gm/ID method: W = ID / (ID/W)(gm/ID, L, VDS, VSB) at the
+sizing point (tt, 27 C by default), ID from the branch currents in units of the bias
+current. The cascode bias diodes are sized so that the mirrors under the cascodes keep
+the drain-source voltage asked for. Then the sized cell is predicted:
+  - at vdd_min (1.08 V) at the sizing point, every cascode and tail must be in
+    saturation (VDS at least the model's VDSAT), else the sizing is refused with the
+    device's name (design review D8);
+  - every row that the predictions cover (beta, alpha, gamma, zt0, idd) at the 45 points
+    of the specification, each row's binding corner printed; a row predicted outside its
+    limit refuses the sizing with the row and the corner.
+Nothing is written unless all of it passes; a refused or failed sizing leaves
+design/ofcc.param as it was.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import tomllib
+from pathlib import Path
+
+from . import params as param_file
+from . import predict, tables
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGETS = ROOT / "design" / "targets.toml"
+GRID_UM = 0.01  # widths rounded to 10 nm
+LIMITS = {  # the specification's binding rows that the predictions cover
+    "beta": (0.97, 1.03), "alpha": (0.97, 1.03), "gamma": (0.97, 1.03),
+    "zt0_kohm": (200.0, None), "idd_ua": (None, 150.0),
+}
+ROLES = ("mirror", "cascode", "pair", "output", "class_ab")
+
+
+class SizingError(Exception):
+    """A sizing that cannot be made or is refused; the message names the key, device or row."""
+
+
+def _get(section: dict, key: str, where: str, kind=float):
+    if key not in section:
+        raise SizingError(f"{where}: missing key {key}")
+    value = section[key]
+    if kind is float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizingError(f"{where}.{key} = {value!r} is not a number")
+        return float(value)
+    if not isinstance(value, kind):
+        raise SizingError(f"{where}.{key} = {value!r} is not a {kind.__name__}")
+    return value
+
+
+def read_targets(path: Path = TARGETS) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"no targets file {path}")
+    try:
+        raw = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path} is garbled: {error}") from None
+    t = {}
+    for section in ("supply", "bias", "currents", "roles", "cascode_bias", "compensation", "bench"):
+        if section not in raw or not isinstance(raw[section], dict):
+            raise SizingError(f"{path}: missing section [{section}]")
+    s = raw["supply"]
+    t["vdd"], t["vdd_min"], t["temp"] = (_get(s, k, "supply") for k in ("vdd", "vdd_min", "temp"))
+    t["corner"] = _get(s, "corner", "supply", str)
+    b = raw["bias"]
+    t["unit_current"] = _get(b, "unit_current_ua", "bias") * 1e-6
+    for key in ("k_b", "w_rb_um", "l_rb_um", "w_st_um", "l_st_um"):
+        t[key] = _get(b, key, "bias")
+    c = raw["currents"]
+    t["currents"] = {k: _get(c, k, "currents") for k in ("tail", "top", "fold", "output", "zt_copy", "class_ab")}
+    if t["unit_current"] <= 0:
+        raise SizingError(f"bias.unit_current_ua = {t['unit_current'] * 1e6:g}: a current must be positive")
+    for k, value in t["currents"].items():
+        if value <= 0 or not float(value).is_integer():
+            raise SizingError(f"currents.{k} = {value:g}: a branch current must be a positive whole number of units")
+    if t["currents"]["top"] * 2 <= t["currents"]["tail"]:
+        raise SizingError("currents.top must exceed half of currents.tail: the fold current would be none")
+    t["roles"] = {}
+    for role in ROLES:
+        if role not in raw["roles"]:
+            raise SizingError(f"{path}: missing section [roles.{role}]")
+        r = raw["roles"][role]
+        t["roles"][role] = {"gm_id": _get(r, "gm_id", f"roles.{role}"), "l": _get(r, "l_um", f"roles.{role}") * 1e-6,
+                            "vds": _get(r, "vds", f"roles.{role}"), "vsb": float(r.get("vsb", 0.0))}
+        if t["roles"][role]["gm_id"] <= 0:
+            raise SizingError(f"roles.{role}.gm_id = {t['roles'][role]['gm_id']:g}: gm/ID must be positive")
+    t["fingers"] = _get(raw["roles"]["pair"], "fingers", "roles.pair")
+    cb = raw["cascode_bias"]
+    for key in ("mirror_vds_n", "mirror_vds_p", "l_bcn_um", "l_bcp_um"):
+        t[key] = _get(cb, key, "cascode_bias")
+    t["compensation"] = {k: _get(raw["compensation"], k, "compensation")
+                         for k in ("w_cm_um", "l_cm_um", "m_cmp", "m_cmn", "w_cz_um", "l_cz_um", "m_cz")}
+    t["rf"] = _get(raw["bench"], "rf_kohm", "bench") * 1e3
+    return t
+
+
+def _round_w(w: float) -> float:
+    return max(round(w / (GRID_UM * 1e-6)), 15) * GRID_UM * 1e-6  # at least 0.15 um
+
+
+def _width(kit: predict.Kit, type_: str, role: dict, current: float, name: str) -> float:
+    """W = ID / (ID/W) at the role's gm/ID, L, VDS and VSB."""
+    table = kit.table[type_]
+    try:
+        id_w = table.at_gm_id("id_w", role["gm_id"], role["l"], role["vds"], role["vsb"])
+    except tables.TableError as error:
+        raise SizingError(f"{name}: {error}") from None
+    return current / id_w
+
+
+def size(t: dict, folder: Path = tables.OUT, say=print) -> dict:
+    """The parameters of design/ofcc.param from the targets, checked as the module says."""
+    kit = predict.Kit(t["corner"], t["temp"], folder)
+    iu = t["unit_current"]
+    cur = t["currents"]
+    r = t["roles"]
+    p = {}
+    p["l_u"] = r["mirror"]["l"]
+    p["w_un"] = _round_w(_width(kit, "nmos", r["mirror"], iu, "w_un (NMOS mirror)"))
+    p["w_up"] = _round_w(_width(kit, "pmos", r["mirror"], iu, "w_up (PMOS mirror)"))
+    p["ng_u"] = 1
+    p["l_c"] = r["cascode"]["l"]
+    p["w_cn"] = _round_w(_width(kit, "nmos", r["cascode"], iu, "w_cn (NMOS cascode)"))
+    p["w_cp"] = _round_w(_width(kit, "pmos", r["cascode"], iu, "w_cp (PMOS cascode)"))
+    p["l_pair"] = r["pair"]["l"]
+    p["w_pair"] = _round_w(_width(kit, "nmos", r["pair"], cur["tail"] * iu / 2, "w_pair (input pair)"))
+    p["ng_pair"] = t["fingers"]
+    p["l_f"] = r["class_ab"]["l"]
+    p["w_f"] = _round_w(_width(kit, "nmos", r["class_ab"], cur["fold"] * iu, "w_f (class-AB device)"))
+    p["l_o"] = r["output"]["l"]
+    p["w_on"] = _round_w(_width(kit, "nmos", r["output"], iu, "w_on (NMOS output)"))
+    p["w_op"] = _round_w(_width(kit, "pmos", r["output"], iu, "w_op (PMOS output)"))
+
+    # Cascode bias: vcn = VGS of an NMOS cascode at one unit (source at the mirror's
+    # drain) + the mirror's drain-source voltage; the diode MBCN (l_bcn) carries one
+    # unit at VGS = VDS = vcn. Likewise vcp below VDD.
+    vdd = t["vdd"]
+    b_n = t["mirror_vds_n"]
+    vgs_c = kit.vgs_for("nmos", p["w_cn"], p["l_c"], 1, iu, 0.3, b_n, name="w_cn")
+    vcn = vgs_c + b_n
+    l_bcn = t["l_bcn_um"] * 1e-6
+    per_w = kit.current("nmos", 1e-6, l_bcn, 1, vcn, vcn) / 1e-6
+    p["w_bcn"] = _round_w(iu / per_w)
+    b_p = t["mirror_vds_p"]
+    vsg_c = kit.vgs_for("pmos", p["w_cp"], p["l_c"], 1, iu, 0.3, b_p, name="w_cp")
+    vsg_bcp = vsg_c + b_p
+    l_bcp = t["l_bcp_um"] * 1e-6
+    per_w = kit.current("pmos", 1e-6, l_bcp, 1, vsg_bcp, vsg_bcp) / 1e-6
+    p["l_bcn"], p["l_bcp"] = l_bcn, l_bcp
+    p["w_bcp"] = _round_w(iu / per_w)
+    say(f"size: cascode bias vcn {vcn:.3f} V (mirror VDS {b_n:.3f} V), vcp VDD - {vsg_bcp:.3f} V "
+        f"(mirror VSD {b_p:.3f} V) at {t['corner']}, {t['temp']:g} C")
+
+    comp = t["compensation"]
+    p["w_cz"], p["l_cz"], p["m_cz"] = comp["w_cz_um"] * 1e-6, comp["l_cz_um"] * 1e-6, comp["m_cz"]
+    p["k_b"] = t["k_b"]
+    p["w_rb"], p["l_rb"] = t["w_rb_um"] * 1e-6, t["l_rb_um"] * 1e-6
+    p["w_st"], p["l_st"] = t["w_st_um"] * 1e-6, t["l_st_um"] * 1e-6
+    p["rf"] = t["rf"]
+    p["w_cm"], p["l_cm"] = comp["w_cm_um"] * 1e-6, comp["l_cm_um"] * 1e-6
+    p["m_cmp"], p["m_cmn"] = comp["m_cmp"], comp["m_cmn"]
+    p["m_tail"], p["m_top"], p["m_fold"] = cur["tail"], cur["top"], cur["fold"]
+    p["m_out"], p["m_zt"], p["m_ab"] = cur["output"], cur["zt_copy"], cur["class_ab"]
+    return p
+
+
+def check(p: dict, t: dict, folder: Path = tables.OUT, say=print, points=None) -> dict:
+    """Refuse a sizing with a cascode or tail out of saturation at vdd_min, or with a row
+    predicted outside its limit; returns each row's worst prediction and its point."""
+    low = predict.predict_point(t["corner"], t["temp"], t["vdd_min"], "typ", p=p, folder=folder)
+    out = [f"{name} (VDS {d['vds']:.3f} V, VDSAT {d['vdss']:.3f} V)" for name, d in low["devices"].items()
+           if d["role"] in ("cascode", "tail") and d["id"] > 0 and d["vds"] < d["vdss"]]
+    if out:
+        raise SizingError(f"refused: out of saturation at {t['vdd_min']:g} V, {t['corner']}, {t['temp']:g} C: "
+                          + ", ".join(out))
+    worst = {}
+    points = points or [(c, temp, vdd) for c in predict.CORNERS for temp in predict.TEMPS for vdd in predict.VDDS]
+    for corner, temp, vdd in points:
+        figures = predict.predict_point(corner, temp, vdd, p=p, folder=folder)["figures"]
+        for row, (lo, hi) in LIMITS.items():
+            value = float(figures[row])
+            margin = min(value - lo if lo is not None else math.inf, hi - value if hi is not None else math.inf)
+            if row not in worst or margin < worst[row][2]:
+                worst[row] = (value, f"{corner} {temp:g} C {vdd:g} V", margin)
+    for row, (value, where, margin) in worst.items():
+        say(f"size: {row} binds at {where}: predicted {value:.6g} (margin {margin:.4g})")
+    failed = [f"{row} {value:.6g} at {where}" for row, (value, where, margin) in worst.items() if margin < 0]
+    if failed:
+        raise SizingError("refused: predicted outside the limit: " + "; ".join(failed))
+    return worst
+
+
+ORDER = ("l_u", "w_un", "w_up", "ng_u", "l_c", "w_cn", "w_cp", "l_pair", "w_pair", "ng_pair", "l_f", "w_f", "l_o",
+         "w_on", "w_op", "w_bcn", "l_bcn", "w_bcp", "l_bcp", "w_cz", "l_cz", "m_cz", "k_b", "w_rb", "l_rb", "w_st",
+         "l_st", "rf", "w_cm", "l_cm", "m_cmp", "m_cmn", "m_tail", "m_top", "m_fold", "m_out", "m_zt", "m_ab")
+
+
+def write(p: dict, path: Path, command: str, targets: Path):
+    lines = ["* design/ofcc.param: the sizes of cell ofcc (OFCC core and bias), the one parameter file.",
+             f"* Generated by `{command}` (canvey/sizing.py) from {targets.relative_to(ROOT) if targets.is_relative_to(ROOT) else targets}",
+             "* and the gm/ID tables; do not edit: change the targets and run it again.",
+             "* The bias (k_b, the rppd, the start-up branch) is carried over from the targets until",
+             "* `canvey size --bias` sizes it (step 4).",
+             "* SPICE .param lines; the schematics (design/*.sch) and the layout (layout/ofcc.tcl) read them.",
+             "* Units: metres (u = 1e-6), ohms; m_* are device counts, ng_* finger counts."]
+    for name in ORDER:
+        lines.append(f".param {name} = {param_file.spice(p[name])}")
+    text = "\n".join(lines) + "\n"
+    tmp = Path(str(path) + ".new")
+    tmp.write_text(text)
+    param_file.read(tmp)  # what was written reads back
+    os.replace(tmp, path)
+
+
+def run(targets: Path = TARGETS, out: Path = param_file.PARAM_FILE, folder: Path = tables.OUT,
+        command: str = "canvey size", say=print, points=None) -> dict:
+    t = read_targets(targets)
+    p = size(t, folder, say)
+    for name in ORDER:
+        say(f"size: {name} = {param_file.spice(p[name])}")
+    check(p, t, folder, say, points)
+    write(p, Path(out), command, Path(targets))
+    say(f"size: wrote {out}")
+    return p

@@ -10,14 +10,31 @@ corners, 1.08 / 1.2 / 1.32 V, -40 / 27 / 125 C.
 ## Commands
 
     make          netlist, layout and `signoff run`; prints the verdict and spec/table.md
-    make test     the tests: `make check` (the tables, then pytest), then `make signoff`
+    make test     the tests: `make check` (the tables, predict-check, then pytest), then `make signoff`
 
-`make netlist`, `make layout`, `make tables`, `make check`, `make signoff` and `make clean` run
-the parts alone. `make tables` (`canvey tables`) sweeps one sg13_lv_nmos and one sg13_lv_pmos
-at tt, ff and ss and -40, 27 and 125 C into build/tables, remade only when benches/sweep.sp,
-the kit's MOS models or canvey/tables.py change; `make bench-tables` times a full build on
-2 cores and `make charts` draws docs/tables/. docs/tables.md says what a table holds and how
-to look a size up.
+`make netlist`, `make layout`, `make tables`, `make predict-check`, `make check`, `make signoff`
+and `make clean` run the parts alone. `make tables` (`canvey tables`) sweeps one sg13_lv_nmos
+and one sg13_lv_pmos at tt, ff and ss and -40, 27 and 125 C into build/tables, remade only when
+benches/sweep.sp, the kit's MOS models or canvey/tables.py change; `make bench-tables` times a
+full build on 2 cores and `make charts` draws docs/tables/. docs/tables.md says what a table
+holds and how to look a size up.
+
+`canvey size` sizes the OFCC from design/targets.toml (branch currents in units of the bias
+current; gm/ID, L and VDS of each role) and the tables, and writes design/ofcc.param. It
+refuses a sizing that leaves a cascode or a tail out of saturation at 1.08 V, or whose
+predicted beta, alpha, gamma, Zt0 or idd misses its limit at any of the 45 points, naming the
+device or the row and point; a refused sizing leaves the parameter file as it was. `canvey
+predict [--corner C --temp T --vdd V | --all]` prints the predicted operating point of every
+device, T, beta, alpha, gamma, Zt0, the errors 1 - beta and 1 - alpha, the supply current by
+branch and the amplifier's common-mode terms that the cell sets.
+
+`make predict-check` (`canvey predict-check`) runs benches/predict_op.sp, predict_zt.sp and
+predict_t.sp with ngspice on build/netlist/ofcc.spice at tt, ff and ss (27 C, 1.2 V; one folder
+a run under build/predict-check) and prints, a table a corner, canvey.predict's ID and gm of
+every MOS device and its beta, alpha, gamma, Zt0, 1 - beta, 1 - alpha and T beside ngspice's.
+It fails with 'prediction outside 20%' where an ID, a gm, beta, alpha, gamma or Zt0 is further
+off; 1 - beta and 1 - alpha are held to 5e-4 absolute, and a miss is printed as
+'predict-errors miss' without failing; T is printed only.
 
 `bash .ci/run` is what CI runs: it installs a venv in build/venv from pyproject.toml, builds
 the tables, runs `make test` and prints the minutes of each part.
@@ -38,16 +55,19 @@ signoff/pending; `make signoff` passes on PASS or OPEN and fails on anything els
 ## Repository
 
     README.md  Makefile  pyproject.toml  .ci/run
-    canvey/        the Python package: `canvey tables` (tables.py: build, load, lookups)
-    design/        ofcc.param (every size)  xschemrc  ofcc.sch ofcc.sym ofcc_core.sch ofcc_buf.sch ofcc_bias.sch
+    canvey/        the Python package: `canvey tables` (tables.py: build, load, lookups),
+                   `canvey size` (sizing.py), `canvey predict` (predict.py), `canvey
+                   predict-check` (predict_check.py), params.py (reads design/ofcc.param)
+    design/        targets.toml (what the designer sets)  ofcc.param (every size, from `canvey size`)  xschemrc  ofcc.sch ofcc.sym ofcc_core.sch ofcc_buf.sch ofcc_bias.sch
     benches/       app.sch zt.sch step.sch (ngspice benches drawn in xschem), ofcc_nodeset.sym
-                   (their starting guesses), sweep.sp (the tables' device sweep)
+                   (their starting guesses), sweep.sp (the tables' device sweep), predict_op.sp
+                   predict_zt.sp predict_t.sp (predict-check's ngspice decks)
     layout/        ofcc.tcl lib.tcl (Magic, run in batch)
     signoff/       ofcc.toml  ofcc.limits.toml (equal copy of the locked file)  pending
     spec/          table.md values.csv (written by signoff)
     docs/          review.md (the design review's faults and what covers each), tables.md
                    and tables/ (the gm/ID charts)
     doc/           design_review.rst (cases of the second review of the plan)
-    tests/         pytest
+    tests/         pytest; fixtures/ (the step bench's deck, small tables); faults/ (the planted faults' patches)
 
 Everything built goes to build/ and is not committed.

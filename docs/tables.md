@@ -15,8 +15,11 @@ temperature and writes build/tables/{nmos,pmos}_{corner}_{temp}.npz.
   1,469,664 in all. For the PMOS the axes are VSG, VSD and VBS, and every value a magnitude.
 - Quantities, float32 at every point: `id_w` (A/m), `gm_id` (1/V), `gm_gds`, `gmb_w` (S/m),
   `vth` (V), `cgg_w`, `cgd_w`, `cdd_w` (F/m), `sid_w` (thermal noise current density,
-  A^2/Hz per m) and `sfl_w` (flicker noise current density at 1 Hz, A^2/Hz per m, as PSP 103
-  reports `sfl`). At VDS = 0 the drain current is nil and gm/ID is stored as 0.
+  A^2/Hz per m), `sfl_w` (flicker noise current density at 1 Hz, A^2/Hz per m, as PSP 103
+  reports `sfl`), `ig_w` (gate tunnelling current, A/m) and `vdss` (the model's drain
+  saturation voltage, V). At VDS = 0 the drain current is nil and gm/ID is stored as 0.
+  canvey.predict reads `ig_w` for the gate leakage of the Zt node's MOS capacitor and
+  `vdss` for the saturation check of `canvey size`.
 - Record: the kit (the CHANGELOG's first heading and a hash of cornerMOSlv.lib,
   sg13g2_moslv_mod.lib, sg13g2_moslv_parm.lib and psp103.osdi), device type, model name,
   corner, the temperature asked and the one that ngspice reports, W, the grid and the
