@@ -70,9 +70,11 @@ misses by 100 %, so a swapped type or a lost factor of 2 cannot pass.
 ## Time and size (D9)
 
 `make bench-tables` builds all 18 tables on 2 workers in a folder of its own. On commit
-aee24d2, on this 8-core machine otherwise idle: 1,469,664 points, 13.0 s, 113,016 points a
-second, 50.3 MB. The budget of architecture section 5 is under 3 min on 2 cores and about
-50 MB. With one worker a core (`make tables`, 8 workers, same commit) the build took 4.8 s.
+9d1305a (12 quantities a point), on this 8-core machine otherwise idle: 1,469,664 points,
+17.4 s, 84,419 points a second, 58.8 MB; with one worker a core (`make tables`, 8 workers)
+5.9 s. The budget of architecture section 5 is under 3 min on 2 cores and about 50 MB: the
+time holds with room, the size is 18 % over "about 50 MB" since `ig_w` and `vdss` joined the
+table (50.3 MB with 10 quantities on commit aee24d2, 13.0 s).
 
 ## Charts
 
