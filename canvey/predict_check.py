@@ -34,6 +34,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import tables
 from .tables import ERROR_LINE
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -205,12 +206,8 @@ def nodeset_lines(sym_text: str) -> str:
 # --- the decks ---------------------------------------------------------------------
 
 def set_line(text: str, start: str, line: str, deck: str) -> str:
-    """Replace the one line of the deck that starts with `start`."""
-    pattern = re.compile(rf"(?m)^{re.escape(start)}.*$")
-    found = pattern.findall(text)
-    if len(found) != 1:
-        raise PredictCheckError(f"{deck}: {len(found)} lines start with '{start}', not one")
-    return pattern.sub(lambda _: line, text)
+    """Replace the one line of the deck that starts with `start` (as canvey.tables does)."""
+    return tables.replace_line(text, start, line, deck, PredictCheckError)
 
 
 def deck_text(template: str, deck: str, corner: str, temp: float = TEMP, vdd: float = VDD, res: str = RES,

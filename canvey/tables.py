@@ -114,13 +114,17 @@ def table_name(type_: str, corner: str, temp: float) -> str:
     return f"{type_}_{corner}_{int(round(temp))}.npz"
 
 
-def _set_line(text: str, start: str, line: str, deck: Path) -> str:
-    """Replace the one line of the deck that starts with `start`."""
+def replace_line(text: str, start: str, line: str, deck, error=None) -> str:
+    """Replace the one line of a deck that starts with `start`; none or two raise `error`
+    (TableError by default) naming the deck and the line."""
     pattern = re.compile(rf"(?m)^{re.escape(start)}.*$")
     found = pattern.findall(text)
     if len(found) != 1:
-        raise TableError(f"{deck}: {len(found)} lines start with '{start}', not one")
+        raise (error or TableError)(f"{deck}: {len(found)} lines start with '{start}', not one")
     return pattern.sub(lambda _: line, text)
+
+
+_set_line = replace_line  # the name sweep_deck uses
 
 
 def sweep_deck(deck: Path, type_: str, corner: str, temp: float,

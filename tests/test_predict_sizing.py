@@ -83,24 +83,17 @@ def run_leaves_file_alone(tmp_path, targets, match):
     assert out.read_bytes() == before
 
 
-def test_missing_key_stops_with_its_name(tmp_path):
-    targets = write_targets(tmp_path, lambda t: t.replace("tail = 8", ""))
-    run_leaves_file_alone(tmp_path, targets, "currents: missing key tail")
-
-
-def test_negative_current_stops_with_its_name(tmp_path):
-    targets = write_targets(tmp_path, lambda t: t.replace("unit_current_ua = 1.1", "unit_current_ua = -1.1"))
-    run_leaves_file_alone(tmp_path, targets, "bias.unit_current_ua = -1.1: a current must be positive")
-
-
-def test_gm_id_outside_the_tables_stops_with_the_role(tmp_path):
-    targets = write_targets(tmp_path, lambda t: t.replace("gm_id = 21.3", "gm_id = 45"))
-    run_leaves_file_alone(tmp_path, targets, r"w_pair \(input pair\): gm/ID = 45 1/V is above the largest")
-
-
-def test_garbled_targets_stop(tmp_path):
-    targets = write_targets(tmp_path, lambda t: t.replace("[currents]", "[currents"))
-    run_leaves_file_alone(tmp_path, targets, "garbled")
+@pytest.mark.parametrize("old, new, says", [
+    ("tail = 8", "", "currents: missing key tail"),
+    ("unit_current_ua = 1.1", "unit_current_ua = -1.1", "bias.unit_current_ua = -1.1: a current must be positive"),
+    ("gm_id = 21.3", "gm_id = 45", r"w_pair \(input pair\): gm/ID = 45 1/V is above the largest"),
+    ("[currents]", "[currents", "garbled"),
+])
+def test_bad_targets_stop_with_their_name(tmp_path, old, new, says):
+    # a missing key, a negative current, a gm/ID outside the tables, a garbled file
+    assert old in sizing.TARGETS.read_text()
+    targets = write_targets(tmp_path, lambda t: t.replace(old, new))
+    run_leaves_file_alone(tmp_path, targets, says)
 
 
 def test_cascode_out_of_saturation_at_the_low_supply_is_refused_by_name(tmp_path):

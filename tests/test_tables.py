@@ -79,22 +79,15 @@ def test_table_with_a_field_of_the_wrong_shape_fails(tmp_path):
         tables.load("nmos", "tt", 27, tmp_path)
 
 
-def test_table_of_another_type_fails(tmp_path):
-    shutil.copy(FIX / "nmos_tt_27.npz", tmp_path / "pmos_tt_27.npz")
-    with pytest.raises(TableError, match="holds type nmos, not pmos"):
-        tables.load("pmos", "tt", 27, tmp_path)
-
-
-def test_table_of_another_corner_fails(tmp_path):
-    shutil.copy(FIX / "nmos_tt_27.npz", tmp_path / "nmos_ss_27.npz")
-    with pytest.raises(TableError, match="holds corner tt, not ss"):
-        tables.load("nmos", "ss", 27, tmp_path)
-
-
-def test_table_of_another_temperature_fails(tmp_path):
-    shutil.copy(FIX / "nmos_tt_27.npz", tmp_path / "nmos_tt_125.npz")
-    with pytest.raises(TableError, match="holds temperature 27 C, not 125 C"):
-        tables.load("nmos", "tt", 125, tmp_path)
+@pytest.mark.parametrize("name, asked, says", [
+    ("pmos_tt_27.npz", ("pmos", "tt", 27), "holds type nmos, not pmos"),
+    ("nmos_ss_27.npz", ("nmos", "ss", 27), "holds corner tt, not ss"),
+    ("nmos_tt_125.npz", ("nmos", "tt", 125), "holds temperature 27 C, not 125 C"),
+])
+def test_table_of_another_type_corner_or_temperature_fails(tmp_path, name, asked, says):
+    shutil.copy(FIX / "nmos_tt_27.npz", tmp_path / name)
+    with pytest.raises(TableError, match=says):
+        tables.load(*asked, tmp_path)
 
 
 def test_temperature_reported_by_ngspice_within_and_just_past_the_tolerance(tmp_path):
