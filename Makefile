@@ -28,7 +28,7 @@ SHELL := /bin/bash
 
 KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 PORTS   := Y X W ZP ZN IBM VDD VSS
-BENCHES := app zt step
+BENCHES := app zt step bias startup
 
 CELL_VIEWS := design/ofcc.sch design/ofcc.param design/xschemrc \
               $(wildcard design/*.sch design/*.sym)

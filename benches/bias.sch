@@ -1,0 +1,93 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias: ibias_ua and ibias_dev_pct of cell ofcc (architecture, sections 2 and 4)} -40 -640 0 0 0.5 0.5 {}
+T {IBM held at 0.6 V; DC sweep of VDD from 1.08 to 1.32 V; Y at VMID = VDD/2, RF from W to X, 1 kOhm X to VMID, ZP and ZN at VMID} -40 -600 0 0 0.3 0.3 {}
+C {vsource.sym} 0 -400 0 0 {name=Vdd value=\{vdd\}}
+C {lab_pin.sym} 0 -430 0 0 {name=p1 sig_type=std_logic lab=vdd}
+C {gnd.sym} 0 -370 0 0 {name=l2 lab=GND}
+C {ofcc.sym} 560 -320 0 0 {name=xdut}
+C {lab_pin.sym} 480 -360 0 0 {name=p5 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 480 -320 0 0 {name=p6 sig_type=std_logic lab=x}
+C {lab_pin.sym} 480 -280 0 0 {name=p7 sig_type=std_logic lab=ibm}
+C {lab_pin.sym} 640 -360 0 1 {name=p8 sig_type=std_logic lab=wo}
+C {lab_pin.sym} 640 -320 0 1 {name=p9 sig_type=std_logic lab=zp}
+C {lab_pin.sym} 640 -280 0 1 {name=p10 sig_type=std_logic lab=zn}
+C {lab_pin.sym} 560 -420 0 0 {name=p11 sig_type=std_logic lab=vdd}
+C {gnd.sym} 560 -220 0 0 {name=l12 lab=GND}
+C {vsource.sym} 760 -400 0 0 {name=Vw value=0}
+C {lab_pin.sym} 760 -430 0 0 {name=p13 sig_type=std_logic lab=wo}
+C {lab_pin.sym} 760 -370 0 0 {name=p14 sig_type=std_logic lab=w}
+C {res.sym} 860 -400 0 0 {name=Rf value=\{rf\}}
+C {lab_pin.sym} 860 -430 0 0 {name=p15 sig_type=std_logic lab=w}
+C {lab_pin.sym} 860 -370 0 0 {name=p16 sig_type=std_logic lab=x}
+C {res.sym} 960 -400 0 0 {name=Rx value=1k}
+C {lab_pin.sym} 960 -430 0 0 {name=p17 sig_type=std_logic lab=x}
+C {lab_pin.sym} 960 -370 0 0 {name=p18 sig_type=std_logic lab=vmid}
+C {vsource.sym} 1060 -400 0 0 {name=Vzp value=0}
+C {lab_pin.sym} 1060 -430 0 0 {name=p19 sig_type=std_logic lab=zp}
+C {lab_pin.sym} 1060 -370 0 0 {name=p20 sig_type=std_logic lab=vmid}
+C {vsource.sym} 1160 -400 0 0 {name=Vzn value=0}
+C {lab_pin.sym} 1160 -430 0 0 {name=p21 sig_type=std_logic lab=zn}
+C {lab_pin.sym} 1160 -370 0 0 {name=p22 sig_type=std_logic lab=vmid}
+C {vsource.sym} 1260 -400 0 0 {name=Vibm value=0.6}
+C {lab_pin.sym} 1260 -430 0 0 {name=p23 sig_type=std_logic lab=ibm}
+C {gnd.sym} 1260 -370 0 0 {name=l24 lab=GND}
+C {code_shown.sym} -40 -200 0 0 {name=MODELS only_toplevel=true value="
+* Models for a plain ngspice run of this deck (tt, typical rppd). signoff supplies
+* its own models for each corner and drops these lines.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+"}
+C {code_shown.sym} -40 -60 0 0 {name=PARAMS only_toplevel=true value="
+* VMID = VDD/2 follows the supply (a bench part).
+Emid vmid 0 vdd 0 0.5
+* The supply's value at the operating point; the sweep sets it from 1.08 to 1.32 V.
+.param vdd=1.2
+"}
+C {code_shown.sym} 700 -200 0 0 {name=NGSPICE only_toplevel=true value="
+.control
+* bias: the bias current of cell ofcc over the supply (architecture, section 4; D14).
+* IBM, the cascoded copy of the bias current, is held at a fixed 0.6 V by Vibm, so
+* that its own drain does not move with VDD; the rest of the cell sits as in the
+* app bench, VMID = VDD/2 from Emid (a bench part). DC sweep of Vdd from 1.08 to
+* 1.32 V in 10 mV steps; the current into IBM is -i(Vibm).
+*   ibias_ua      the current at 1.2 V, in uA
+*   ibias_dev_pct the largest abs(I/I(1.2 V) - 1) over the sweep, in %
+* A figure that cannot be measured stops the run with exit code 1.
+set num_threads=1
+let nofig = 1e99
+let ibias_ua = nofig
+let ibias_dev_pct = nofig
+dc Vdd 1.08 1.32 0.01
+let ib = -i(vibm)
+let sup = v(vdd)
+let n = length(ib)
+let k = 0
+let at12 = -1
+while k lt n
+  if abs(sup[k] - 1.2) lt 1e-6
+    let at12 = k
+  end
+  let k = k + 1
+end
+if n eq 25 and at12 ge 0
+  let i12 = ib[at12]
+  if i12 gt 1e-9
+    let ibias_ua = i12 * 1e6
+    let ibias_dev_pct = vecmax(abs(ib / i12 - 1)) * 100
+  end
+end
+if ibias_ua lt nofig and ibias_dev_pct lt nofig
+  echo \\"ibias_ua = $&ibias_ua\\"
+  echo \\"ibias_dev_pct = $&ibias_dev_pct\\"
+else
+  echo \\"bias: the sweep did not give 25 points with 1.2 V among them, or no current at 1.2 V: no figure is printed\\"
+  quit 1
+end
+.endc
+"}
+C {ofcc_nodeset.sym} -40 60 0 0 {name=NODESET}

@@ -59,7 +59,7 @@ signoff/pending; `make signoff` passes on PASS or OPEN and fails on anything els
                    `canvey size` (sizing.py), `canvey predict` (predict.py), `canvey
                    predict-check` (predict_check.py), params.py (reads design/ofcc.param)
     design/        targets.toml (what the designer sets)  ofcc.param (every size, from `canvey size`)  xschemrc  ofcc.sch ofcc.sym ofcc_core.sch ofcc_buf.sch ofcc_bias.sch
-    benches/       app.sch zt.sch step.sch (ngspice benches drawn in xschem), ofcc_nodeset.sym
+    benches/       app.sch zt.sch step.sch bias.sch startup.sch (ngspice benches drawn in xschem), ofcc_nodeset.sym
                    (their starting guesses), sweep.sp (the tables' device sweep), predict_op.sp
                    predict_zt.sp predict_t.sp (predict-check's ngspice decks)
     layout/        ofcc.tcl lib.tcl (Magic, run in batch)
