@@ -11,7 +11,7 @@ spec/values.csv, on the extracted cell (Magic RC) at 45 points, five corners by 
 
 | fault | the fault, in short | covered by |
 |---|---|---|
-| D1 | a start-up bench whose DC reference can sit on the zero-current state passes a dead bias | step 4, in part: benches/startup.sch: the reference is an op with the on-state's nodesets, both currents are printed, and the run is void where the reference is under 0.34 uA (half the smallest predicted bias current); after extraction at 15 points (1.08 V) the ratio lies within 0.99994..1.00008 (sign-off run of the working copy of commit 3ad57e8 with the benches added); the fault startup_removed: open, step 4 |
+| D1 | a start-up bench whose DC reference can sit on the zero-current state passes a dead bias | step 4, in part: benches/startup.sch: the reference is an op with the on-state's nodesets, both currents are printed, and the run is void where the reference is under 0.34 uA (half the smallest predicted bias current); after extraction at 15 points (1.08 V) the ratio lies within 0.99994..1.00008 (sign-off run of the tree of commit 16d630f); the fault startup_removed: open, step 4 |
 | D2 | overshoot read at X alone, at one RF, hides ringing at W and ZP | issue 2: the step bench takes the worst of X, W and ZP over four cases (10 mV at Y, 1 uA into X with 2 kOhm at W; RF 1 and 10 kOhm), at 45 points: worst 15.8 % at ss_rhi, -40 C, 1.08 V (X, 10 mV at Y, RF = 1 kOhm); the worst pick is tested in tests/test_step_pick.py; margins at every corner: open: step 5 |
 | D3 | a 100 uA typical budget grows to 170 to 180 uA at the worst corner | issue 2: idd at 45 points after extraction (first cut 135.3 uA worst); step 3: `canvey predict --all` prints idd by branch at the 45 points, and `canvey size` refuses a sizing whose predicted idd passes 150 uA at any of them (it found K = 4 at 170 uA predicted and K = 3 at 130.8 uA, ff_rlo, 125 C, 1.32 V); the sized cell after extraction: 132.5 uA worst (ff_rlo, 125 C, 1.32 V), 60.8 uA at tt, 27 C, 1.2 V in ngspice against 59.1 uA predicted (sign-off run and `make predict-check` of commit 9d1305a) |
 | D4 | the CMRR budget left out the input pair's own common-mode term and its tail headroom | open: step 6 |
