@@ -180,7 +180,7 @@ def standin(tmp_path):
     (tmp_path / "design" / "ofcc.sym").write_text(symbol(range(8)))
     (tmp_path / "design" / "ofcc.sch").write_text(cell())
     (tmp_path / "design" / "ofcc.param").write_text(PARAMS)
-    for name in ("app", "zt", "step"):
+    for name in ("app", "zt", "step", "bias", "startup"):
         (tmp_path / "benches" / f"{name}.sch").write_text(bench(name))
     return tmp_path
 
@@ -194,7 +194,7 @@ def test_netlist_writes_the_cell_and_decks(standin):
     assert ".subckt ofcc Y X W ZP ZN IBM VDD VSS" in cell_lines
     assert "XM1 X Y VSS VSS sg13_lv_nmos w=w_in l=l_in ng=1 m=1" in cell_lines
     assert cell_lines.index(".ends") > cell_lines.index(".subckt ofcc Y X W ZP ZN IBM VDD VSS")
-    for name in ("app", "zt", "step"):
+    for name in ("app", "zt", "step", "bias", "startup"):
         deck = (standin / f"build/benches/{name}.spice").read_text().splitlines()
         assert deck[0].startswith("**")                 # xschem's title line stays first
         assert deck[1:5] == PARAMS.splitlines()[1:]
