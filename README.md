@@ -66,7 +66,7 @@ signoff/pending; `make signoff` passes on PASS or OPEN and fails on anything els
     signoff/       ofcc.toml  ofcc.limits.toml (equal copy of the locked file)  pending
     spec/          table.md values.csv (written by signoff)
     docs/          review.md (the design review's faults and what covers each), tables.md
-                   and tables/ (the gm/ID charts)
+                   and tables/ (the gm/ID charts), sizing.md (sizes and predictions), bias.md
     doc/           design_review.rst (cases of the second review of the plan)
     tests/         pytest; fixtures/ (the step bench's deck, small tables); faults/ (the planted faults' patches)
 
