@@ -2,10 +2,15 @@ v {xschem version=3.4.4 file_version=1.2
 * Starting guesses for the operating point of cell ofcc, instance xdut, in the
 * benches app, zt and step: every net of the cell that is not a port or a
 * device's internal node. The numbers are the operating point of the schematic
-* in bench app at ss_rlo, 27 C, 1.2 V (design/ofcc.param as `canvey size` wrote it
+* in bench app at ss_rlo, 27 C, 1.2 V (design/ofcc.param as `canvey size --bias` wrote it
 * from design/targets.toml in the commit that brought this text; ngspice op and
-* 'print all'), rounded to 1 mV; nets that sit below VDD are written as
-* vdd minus their drop, the tails below Y as vdd/2 minus theirs.
+* 'print all'), rounded to 1 mV. There are three sets, chosen by .if on the
+* parameter vdd: under 1.14 V, under 1.26 V and above (the rows' 1.08, 1.2 and
+* 1.32 V); in each, a net that sits below VDD keeps its drop from VDD at 1.2 V,
+* the tails below Y theirs from VDD/2. Numbers, not {vdd-...} expressions:
+* ngspice 45 stops with '.nodeset syntax error' on an expression for a node that
+* the circuit lacks (an extraction whose nets signoff cannot name, as in the
+* fault rppd_short, lacks them all), and on a number it warns and goes on.
 * The point ss_rlo, 27 C is the one from which Newton converges at once at all 45
 * points of the specification on the schematic; numbers from tt, 27 C left the
 * six points at ss, -40 C and ss_rlo, 125 C, 1.2 V to gmin stepping.
@@ -16,25 +21,47 @@ v {xschem version=3.4.4 file_version=1.2
 * tt -40 C 1.2 V; a fourth ended in a transient op). With these, Newton
 * converged at once in all 2880 op runs of 64 extractions at the 45 points
 * (op-only copies of the app deck, ngspice -b).
-* The same test on the sized design: Newton converges at once at all 45 points on
-* the schematic.
+* The same test on the sized design, and again with the bias of `canvey size --bias`
+* (K = 4, start-up MS3 on vcp and vcn): Newton converges at once at all 45 points on
+* the schematic (op-only copies of the app deck; without these lines, ss_rlo, -40 C,
+* 1.2 V needed gmin stepping).
 * Nodesets only start the solver: the solution they lead to is checked by the
 * benches' figures. A change of sizes calls for new numbers here.
 }
 G {}
 K {type=netlist_commands
 format="
-.nodeset v(xdut.vabn)=0.885 v(xdut.vbn)=0.443 v(xdut.vbp)=\{vdd-0.551\} v(xdut.vcn)=0.635
-+ v(xdut.vcp)=\{vdd-0.734\} v(xdut.x1.gnw)=0.458 v(xdut.x1.gnx)=0.458 v(xdut.x1.gpw)=\{vdd-0.509\}
-+ v(xdut.x1.gpx)=\{vdd-0.507\} v(xdut.x1.nn1)=0.262 v(xdut.x1.np1)=\{vdd-0.267\} v(xdut.x1.pn1)=0.263
-+ v(xdut.x1.pp1)=\{vdd-0.267\} v(xdut.x1.qn)=0.427 v(xdut.x1.qn2)=0.253 v(xdut.x1.qn3)=0.266
-+ v(xdut.x1.qp)=\{vdd-0.529\} v(xdut.x1.qp1)=\{vdd-0.268\} v(xdut.x1.qp2)=\{vdd-0.267\} v(xdut.x1.xbw.a1)=0.452
-+ v(xdut.x1.xbw.b1)=0.244 v(xdut.x1.xbw.b2)=0.245 v(xdut.x1.xbw.f1)=\{vdd-0.257\} v(xdut.x1.xbw.f2)=\{vdd-0.255\}
-+ v(xdut.x1.xbw.on)=0.263 v(xdut.x1.xbw.op)=\{vdd-0.267\} v(xdut.x1.xbw.tail)=\{vdd/2-0.339\} v(xdut.x1.xbx.a1)=0.452
-+ v(xdut.x1.xbx.b1)=0.244 v(xdut.x1.xbx.b2)=0.245 v(xdut.x1.xbx.f1)=\{vdd-0.257\} v(xdut.x1.xbx.f2)=\{vdd-0.255\}
-+ v(xdut.x1.xbx.on)=0.263 v(xdut.x1.xbx.op)=\{vdd-0.268\} v(xdut.x1.xbx.tail)=\{vdd/2-0.339\} v(xdut.x1.zn1)=0.263
-+ v(xdut.x1.zp1)=\{vdd-0.268\} v(xdut.x1.zt)=\{vdd/2\} v(xdut.x2.ab1)=0.468 v(xdut.x2.b2c)=0.294
-+ v(xdut.x2.br)=0.070 v(xdut.x2.ib1)=0.000 v(xdut.x2.st)=0.015
+.if (vdd < 1.14)
+.nodeset v(xdut.vabn)=0.865 v(xdut.vbn)=0.430 v(xdut.vbp)=0.543 v(xdut.vcn)=0.607 v(xdut.vcp)=0.370
++ v(xdut.x1.gnw)=0.449 v(xdut.x1.gnx)=0.449 v(xdut.x1.gpw)=0.580 v(xdut.x1.gpx)=0.582 v(xdut.x1.nn1)=0.243
++ v(xdut.x1.np1)=0.828 v(xdut.x1.pn1)=0.244 v(xdut.x1.pp1)=0.828 v(xdut.x1.qn)=0.417 v(xdut.x1.qn2)=0.234
++ v(xdut.x1.qn3)=0.247 v(xdut.x1.qp)=0.562 v(xdut.x1.qp1)=0.827 v(xdut.x1.qp2)=0.828 v(xdut.x1.xbw.a1)=0.437
++ v(xdut.x1.xbw.b1)=0.226 v(xdut.x1.xbw.b2)=0.227 v(xdut.x1.xbw.f1)=0.836 v(xdut.x1.xbw.f2)=0.838 v(xdut.x1.xbw.on)=0.244
++ v(xdut.x1.xbw.op)=0.828 v(xdut.x1.xbw.tail)=0.208 v(xdut.x1.xbx.a1)=0.437 v(xdut.x1.xbx.b1)=0.226 v(xdut.x1.xbx.b2)=0.227
++ v(xdut.x1.xbx.f1)=0.836 v(xdut.x1.xbx.f2)=0.838 v(xdut.x1.xbx.on)=0.244 v(xdut.x1.xbx.op)=0.827 v(xdut.x1.xbx.tail)=0.208
++ v(xdut.x1.zn1)=0.244 v(xdut.x1.zp1)=0.827 v(xdut.x1.zt)=0.540 v(xdut.x2.ab1)=0.457 v(xdut.x2.b2c)=0.284
++ v(xdut.x2.br)=0.081 v(xdut.x2.ib1)=0.000 v(xdut.x2.rbm)=0.040 v(xdut.x2.st)=0.000
+.elseif (vdd < 1.26)
+.nodeset v(xdut.vabn)=0.865 v(xdut.vbn)=0.430 v(xdut.vbp)=0.663 v(xdut.vcn)=0.607 v(xdut.vcp)=0.490
++ v(xdut.x1.gnw)=0.449 v(xdut.x1.gnx)=0.449 v(xdut.x1.gpw)=0.700 v(xdut.x1.gpx)=0.702 v(xdut.x1.nn1)=0.243
++ v(xdut.x1.np1)=0.948 v(xdut.x1.pn1)=0.244 v(xdut.x1.pp1)=0.948 v(xdut.x1.qn)=0.417 v(xdut.x1.qn2)=0.234
++ v(xdut.x1.qn3)=0.247 v(xdut.x1.qp)=0.682 v(xdut.x1.qp1)=0.947 v(xdut.x1.qp2)=0.948 v(xdut.x1.xbw.a1)=0.437
++ v(xdut.x1.xbw.b1)=0.226 v(xdut.x1.xbw.b2)=0.227 v(xdut.x1.xbw.f1)=0.956 v(xdut.x1.xbw.f2)=0.958 v(xdut.x1.xbw.on)=0.244
++ v(xdut.x1.xbw.op)=0.948 v(xdut.x1.xbw.tail)=0.268 v(xdut.x1.xbx.a1)=0.437 v(xdut.x1.xbx.b1)=0.226 v(xdut.x1.xbx.b2)=0.227
++ v(xdut.x1.xbx.f1)=0.956 v(xdut.x1.xbx.f2)=0.958 v(xdut.x1.xbx.on)=0.244 v(xdut.x1.xbx.op)=0.947 v(xdut.x1.xbx.tail)=0.268
++ v(xdut.x1.zn1)=0.244 v(xdut.x1.zp1)=0.947 v(xdut.x1.zt)=0.600 v(xdut.x2.ab1)=0.457 v(xdut.x2.b2c)=0.284
++ v(xdut.x2.br)=0.081 v(xdut.x2.ib1)=0.000 v(xdut.x2.rbm)=0.040 v(xdut.x2.st)=0.000
+.else
+.nodeset v(xdut.vabn)=0.865 v(xdut.vbn)=0.430 v(xdut.vbp)=0.783 v(xdut.vcn)=0.607 v(xdut.vcp)=0.610
++ v(xdut.x1.gnw)=0.449 v(xdut.x1.gnx)=0.449 v(xdut.x1.gpw)=0.820 v(xdut.x1.gpx)=0.822 v(xdut.x1.nn1)=0.243
++ v(xdut.x1.np1)=1.068 v(xdut.x1.pn1)=0.244 v(xdut.x1.pp1)=1.068 v(xdut.x1.qn)=0.417 v(xdut.x1.qn2)=0.234
++ v(xdut.x1.qn3)=0.247 v(xdut.x1.qp)=0.802 v(xdut.x1.qp1)=1.067 v(xdut.x1.qp2)=1.068 v(xdut.x1.xbw.a1)=0.437
++ v(xdut.x1.xbw.b1)=0.226 v(xdut.x1.xbw.b2)=0.227 v(xdut.x1.xbw.f1)=1.076 v(xdut.x1.xbw.f2)=1.078 v(xdut.x1.xbw.on)=0.244
++ v(xdut.x1.xbw.op)=1.068 v(xdut.x1.xbw.tail)=0.328 v(xdut.x1.xbx.a1)=0.437 v(xdut.x1.xbx.b1)=0.226 v(xdut.x1.xbx.b2)=0.227
++ v(xdut.x1.xbx.f1)=1.076 v(xdut.x1.xbx.f2)=1.078 v(xdut.x1.xbx.on)=0.244 v(xdut.x1.xbx.op)=1.067 v(xdut.x1.xbx.tail)=0.328
++ v(xdut.x1.zn1)=0.244 v(xdut.x1.zp1)=1.067 v(xdut.x1.zt)=0.660 v(xdut.x2.ab1)=0.457 v(xdut.x2.b2c)=0.284
++ v(xdut.x2.br)=0.081 v(xdut.x2.ib1)=0.000 v(xdut.x2.rbm)=0.040 v(xdut.x2.st)=0.000
+.endif
 "}
 V {}
 S {}

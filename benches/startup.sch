@@ -63,10 +63,13 @@ C {code_shown.sym} 700 -200 0 0 {name=NGSPICE only_toplevel=true value="
 * at ss_rhi, -40 C, 1.08 V, design/ofcc.param of commit 3ad57e8), so a reference
 * sitting on the zero-current state cannot pass (D1); also where a transient ends
 * early or a current is missing.
-* Steps: at most 10 ns in the 1 us ramp and 0.2 us in the 1 ms one; with 2 us the
+* Steps: at most 10 ns in the 1 us ramp and 0.1 us in the 1 ms one; with 2 us the
 * 1 ms ramp stopped with 'timestep too small' at ss_rhi, -40 C (schematic), near
 * 0.63 V of supply, as the bias came on, and with 50 ns the 1 us ramp stopped so at
-* ss_rlo, -40 C.
+* ss_rlo, -40 C. With the start-up of MS3 on vcp and vcn, 0.2 us in the 1 ms ramp
+* stopped so at xdut.x1.xbx.tail, at 0.35 to 0.87 V of supply, at 1 to 3 of the 15
+* corner and temperature points (schematic, 1.08 V), the points changing with the
+* start-up's sizes; with 0.1 us none did in the four sizings tried.
 set num_threads=1
 let nofig = 1e99
 let iref_ua = nofig
@@ -95,7 +98,7 @@ end
 alterparam t_ramp = 1m
 reset
 setplot new
-tran 1u 1.02m 0 0.2u
+tran 1u 1.02m 0 0.1u
 let tend = time[length(time) - 1]
 if tend ge 1.02m - 1n
   let ibr = -i(vibm)

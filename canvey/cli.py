@@ -47,6 +47,9 @@ def main(argv: list[str] | None = None) -> int:
     size.add_argument("--targets", type=Path, default=None, help="default design/targets.toml")
     size.add_argument("--out", type=Path, default=None, help="default design/ofcc.param")
     size.add_argument("--tables", type=Path, default=tables.OUT, help="folder of the tables (default build/tables)")
+    size.add_argument("--bias", action="store_true",
+                      help="size the bias too: the rppd's length for the unit current, and predict Iref, its move "
+                           "over the supply and the start-up current at every corner and temperature")
     pred = commands.add_parser("predict", help="the predictions of cell ofcc from design/ofcc.param and the tables")
     pred.add_argument("--corner", default="tt", help="tt, ff_rlo, ff_rhi, ss_rlo, ss_rhi (default tt)")
     pred.add_argument("--temp", type=float, default=27.0)
@@ -93,7 +96,7 @@ def _predict_check(args) -> int:
 def _size(args, command) -> int:
     from . import sizing
 
-    options = {"folder": args.tables, "command": command}
+    options = {"folder": args.tables, "command": command, "bias": args.bias}
     if args.targets is not None:
         options["targets"] = args.targets
     if args.out is not None:

@@ -141,18 +141,24 @@ def narrow_factor(kit: Kit, type_: str, w: float, l: float, vgs: float, vds: flo
         shutil.rmtree(folder, ignore_errors=True)
 
 
-def rppd_ohms(res: str, temp: float, w: float, l: float, work: Path | None = None) -> float:
-    """The rppd's resistance at a corner and temperature, from one ngspice op of the
-    resistor alone at 60 mV (about its operating voltage in the bias)."""
+RB_BARS = 2  # the bias rppd: RB1 and RB2 in series, each w_rb x l_rb (design/ofcc_bias.sch)
+
+
+def rppd_ohms(res: str, temp: float, w: float, l: float, work: Path | None = None, bars: int = RB_BARS) -> float:
+    """The bias rppd's resistance (its `bars` bars in series) at a corner and temperature,
+    from one ngspice op of the resistor alone at 60 mV (about its operating voltage in
+    the bias)."""
     kit = tables.kit_dir()
     folder = Path(tempfile.mkdtemp(prefix="rppd-", dir=work)) if work else Path(tempfile.mkdtemp(prefix="rppd-"))
+    nets = ["a"] + [f"n{k}" for k in range(1, bars)] + ["0"]
+    lines = "".join(f"XR{k + 1} {nets[k]} {nets[k + 1]} 0 rppd w={w * 1e6:g}u l={l * 1e6:g}u m=1 b=0\n"
+                    for k in range(bars))
     try:
         shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
         (folder / "rppd.sp").write_text(
             "* the bias rppd alone\n"
             f".lib cornerRES.lib res_{res}\n.temp {temp:g}\n"
-            "V1 a 0 0.06\n"
-            f"XR a 0 0 rppd w={w * 1e6:g}u l={l * 1e6:g}u m=1 b=0\n"
+            "V1 a 0 0.06\n" + lines +
             ".control\nset num_threads=1\nop\nprint i(V1)\n.endc\n.end\n")
         env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent))
         done = subprocess.run(["ngspice", "-b", "rppd.sp"], cwd=folder, env=env, capture_output=True, text=True)
@@ -243,9 +249,9 @@ def devices(p: dict) -> list[Device]:
     add("x2.xmb2c", n, p["w_cn"], p["l_c"], p["k_b"], "vbp", "vcn", "b2c", "cascode")
     add("x2.xmb3", q, p["w_up"], p["l_u"], 1, "vbp", "vbp", "vdd", "bias")
     add("x2.xmb4", q, p["w_up"], p["l_u"], 1, "vbn", "vbp", "vdd", "bias")
-    add("x2.xms3", q, p["w_st"], p["l_st"], 1, "st", "0", "vdd", "start-up")
+    add("x2.xms3", q, p["w_st"], p["l_st"], 1, "st", "vcn", "vcp", "start-up")
     add("x2.xms2", n, p["w_un"], p["l_u"], 1, "st", "vbn", "0", "start-up")
-    add("x2.xms1", n, p["w_un"], p["l_u"], 1, "vbp", "st", "vbn", "start-up")
+    add("x2.xms1", n, p["w_inj"], p["l_inj"], 1, "vbp", "st", "0", "start-up")
     add("x2.xmd1", q, p["w_up"], p["l_u"], 1, "vcn", "vbp", "vdd", "mirror")
     add("x2.xmbcn", n, p["w_bcn"], p["l_bcn"], 1, "vcn", "vcn", "0", "bias")
     add("x2.xmd2", n, p["w_un"], p["l_u"], 1, "vcp", "vbn", "0", "mirror")
@@ -260,7 +266,7 @@ def devices(p: dict) -> list[Device]:
 
 NEEDED = ("l_u", "w_un", "w_up", "l_c", "w_cn", "w_cp", "l_pair", "w_pair", "l_f", "w_f", "l_o", "w_on",
           "w_op", "w_bcn", "l_bcn", "w_bcp", "l_bcp", "w_cz", "l_cz", "m_cz", "k_b", "w_rb", "l_rb", "w_st",
-          "l_st", "rf", "w_cm", "l_cm", "m_cmp", "m_cmn", "m_tail", "m_top", "m_fold", "m_out", "m_zt", "m_ab")
+          "l_st", "w_inj", "l_inj", "rf", "w_cm", "l_cm", "m_cmp", "m_cmn", "m_tail", "m_top", "m_fold", "m_out", "m_zt", "m_ab")
 
 
 def _iterate(step, x0, name, tol=1e-6, count=60):
@@ -300,12 +306,12 @@ def cascode_source(kit: Kit, type_, w, l, m, current, gate, drain, vdd, name):
     return brentq(h, lo, hi, xtol=1e-9)
 
 
-def operating_point(kit: Kit, p: dict, vdd: float, r_bias: float) -> dict:
-    """Node voltages (V) and branch currents (A) of the cell in the app set-up."""
+def bias_core(kit: Kit, p: dict, vdd: float, r_bias: float) -> dict:
+    """The bias subcircuit on its own: the beta multiplier's on-state (i1 in MB1, i2 in
+    MB2 and the rppd), the cascode gate biases vcn and vcp, the class-AB gate vabn and
+    the start-up node st with the currents of MS3 and MS1 there (A and V)."""
     n, q = "nmos", "pmos"
     cur, vgs_for = kit.current, kit.vgs_for
-    mid = vdd / 2
-    v = {"0": 0.0, "vdd": vdd, "ibm": 0.0}
 
     # Beta multiplier: MB3 diode carries I2 (through MB2C), MB4 copies it into MB1.
     def mb_branch(i2, vbn_guess=0.3, vcn=0.55):
@@ -383,11 +389,27 @@ def operating_point(kit: Kit, p: dict, vdd: float, r_bias: float) -> dict:
         if abs(x - vabn) < 1e-7:
             break
         vabn = x
-    # Start-up: MS3 (gate at VSS) against MS2 (gate vbn) in triode; MS1 off.
-    i_s3 = lambda st: cur(q, p["w_st"], p["l_st"], 1, vdd, vdd - st)
-    st = brentq(lambda s: cur(n, p["w_un"], p["l_u"], 1, vbn, s) - i_s3(s), 1e-6, vdd - 1e-3, xtol=1e-9)
-    v.update(vbn=vbn, vbp=vbp, vcn=vcn, vcp=vcp, vabn=vabn, ab1=ab1, b2c=b2c, br=i2 * r_bias, st=st, ib1=0.0)
-    branch = {"bias core": i1 + i2, "bias cascodes (vcn, vcp)": 0.0, "class-AB bias": 0.0, "start-up": 0.0}
+    # Start-up: MS3 (source vcp, gate vcn, bulk VDD) against MS2 (gate vbn, in triode)
+    # at st; MS1 (gate st, from vbp to VSS) then leaks at VGS = st, near 0.
+    i_s3 = lambda st: cur(q, p["w_st"], p["l_st"], 1, vcp - vcn, vcp - st, vdd - vcp)
+    excess = lambda s: cur(n, p["w_un"], p["l_u"], 1, vbn, s) - i_s3(s)
+    st = 1e-6 if excess(1e-6) >= 0 else brentq(excess, 1e-6, vcp - 1e-6, xtol=1e-9)
+    i_s1 = cur(n, p["w_inj"], p["l_inj"], 1, st, vbp)
+    return {"vbn": vbn, "vbp": vbp, "vcn": vcn, "vcp": vcp, "vabn": vabn, "ab1": ab1, "b2c": b2c,
+            "br": i2 * r_bias, "st": st, "i1": i1, "i2": i2, "i_ms3": i_s3(st), "i_ms1": i_s1}
+
+
+def operating_point(kit: Kit, p: dict, vdd: float, r_bias: float) -> dict:
+    """Node voltages (V) and branch currents (A) of the cell in the app set-up."""
+    n, q = "nmos", "pmos"
+    cur, vgs_for = kit.current, kit.vgs_for
+    mid = vdd / 2
+    v = {"0": 0.0, "vdd": vdd, "ibm": 0.0}
+
+    b = bias_core(kit, p, vdd, r_bias)
+    vbn, vbp, vcn, vcp, vabn = b["vbn"], b["vbp"], b["vcn"], b["vcp"], b["vabn"]
+    vsgp = vdd - vbp
+    v.update({k: b[k] for k in ("vbn", "vbp", "vcn", "vcp", "vabn", "ab1", "b2c", "br", "st")}, ib1=0.0)
 
     # The two buffers, each with its input and output at mid-rail.
     for b in ("xbx", "xbw"):
@@ -582,7 +604,6 @@ def branches(devs: dict, v: dict) -> dict:
     groups = {
         "bias core (MB3, MB4)": ["x2.xmb3", "x2.xmb4"],
         "bias distribution (MD1, MD3) and MD2's diode MBCP": ["x2.xmd1", "x2.xmd3", "x2.xmbcp"],
-        "start-up (MS3)": ["x2.xms3"],
         "X stage: first stage tops": ["x1.xbx.xmtop1", "x1.xbx.xmtop2"],
         "X stage: output": ["x1.xbx.xmop"],
         "Zt node copy (PMOS)": ["x1.xmzp"],

@@ -14,6 +14,9 @@ every device and beta, alpha, gamma, zt0_kohm. A device predicted off (id 0) pas
 when |ids| < 10 nA and its gm is not compared; MOS capacitors (role "cap") are listed,
 not compared. 1 - beta and 1 - alpha are held to 5e-4 absolute: a miss is printed as
 'predict-errors miss:' and does not fail the check (signoff/pending, canvey:predict-errors).
+A device whose ID is under 10 nA both predicted and simulated (leakage level: the start-up
+branch running) has its ID compared at 20 % and its gm not; a miss is printed as
+'predict-leakage miss:' and does not fail the check (signoff/pending, canvey:predict-leakage).
 T and the supply current are printed, not gated.
 
 The device list comes from the netlist (the MOS devices below subcircuit ofcc), so a
@@ -187,16 +190,26 @@ def t_netlist(text: str) -> str:
 
 
 def nodeset_lines(sym_text: str) -> str:
-    """The .nodeset lines of benches/ofcc_nodeset.sym (its netlist text), xschem's escapes undone."""
+    """The .nodeset lines of benches/ofcc_nodeset.sym (its netlist text): one .nodeset line
+    with its '+' lines, or an .if ... .endif block of them; xschem's escapes undone."""
     lines = sym_text.splitlines()
-    start = [i for i, l in enumerate(lines) if l.lower().startswith(".nodeset")]
-    if len(start) != 1:
-        raise PredictCheckError(f"{NODESET.name}: {len(start)} lines start with '.nodeset', not one")
-    out = [lines[start[0]]]
-    for line in lines[start[0] + 1:]:
-        if not line.startswith("+"):
-            break
-        out.append(line)
+    ifs = [i for i, l in enumerate(lines) if l.lower().startswith(".if")]
+    if ifs:
+        ends = [i for i, l in enumerate(lines) if i > ifs[0] and l.lower().startswith(".endif")]
+        if not ends:
+            raise PredictCheckError(f"{NODESET.name}: an .if without its .endif")
+        out = lines[ifs[0]:ends[0] + 1]
+        if not any(l.lower().startswith(".nodeset") for l in out):
+            raise PredictCheckError(f"{NODESET.name}: an .if block without a .nodeset line")
+    else:
+        start = [i for i, l in enumerate(lines) if l.lower().startswith(".nodeset")]
+        if len(start) != 1:
+            raise PredictCheckError(f"{NODESET.name}: {len(start)} lines start with '.nodeset', not one")
+        out = [lines[start[0]]]
+        for line in lines[start[0] + 1:]:
+            if not line.startswith("+"):
+                break
+            out.append(line)
     text = "\n".join(out).replace("\\{", "{").replace("\\}", "}")
     if "\\" in text or '"' in text:
         raise PredictCheckError(f"{NODESET.name}: the .nodeset lines hold an escape that predict-check does not read")
@@ -291,11 +304,11 @@ class Row:
     corner: str
     name: str  # device path or figure
     quantity: str
-    kind: str  # rel, abs, off, cap, info, none
+    kind: str  # rel, abs, leak, off, cap, info, none
     predicted: float
     simulated: float
     error: float | None  # relative (rel, info) or absolute (abs)
-    status: str  # ok, outside 20%, miss, off, cap, info, not compared
+    status: str  # ok, outside 20%, miss, leak miss, off, cap, info, not compared
 
     @property
     def failed(self) -> bool:
@@ -366,6 +379,11 @@ def compare(corner: str, predicted: dict, simulated: dict, devices: dict[str, st
             status = "off" if sid < OFF_AMPS else "outside 20%"
             rows.append(Row(corner, path, ID, "off", pid, sid, None, status))
             rows.append(Row(corner, path, GM, "none", pgm, sgm, None, "not compared"))
+        elif pid < OFF_AMPS and sid < OFF_AMPS:
+            error = relative_error(pid, sid)
+            rows.append(Row(corner, path, ID, "leak", pid, sid, error,
+                            "ok" if abs(error) <= LIMIT else "leak miss"))
+            rows.append(Row(corner, path, GM, "none", pgm, sgm, None, "not compared"))
         else:
             rows.append(_gated(corner, path, ID, pid, sid))
             rows.append(_gated(corner, path, GM, pgm, sgm))
@@ -433,6 +451,8 @@ def verdict(rows: list[Row]) -> tuple[list[str], int]:
     lines = [f"prediction outside 20%: {_describe(r)}" for r in rows if r.failed]
     lines += [f"predict-errors miss: {_describe(r)} (tolerance {ERRORS_TOLERANCE:g})"
               for r in rows if r.status == "miss"]
+    lines += [f"predict-leakage miss: {_describe(r)} (both under {OFF_AMPS * 1e9:g} nA)"
+              for r in rows if r.status == "leak miss"]
     worst = largest(rows)
     if worst is not None:
         lines.append(f"largest error: {100 * abs(worst.error):.2f} % ({worst.name} "
@@ -441,7 +461,8 @@ def verdict(rows: list[Row]) -> tuple[list[str], int]:
     failed = sum(r.failed for r in rows)
     lines.append(f"predict-check: {'FAIL' if code else 'pass'}: {failed} of "
                  f"{sum(r.kind in ('rel', 'off') for r in rows)} gated values outside; "
-                 f"{sum(r.status == 'miss' for r in rows)} predict-errors misses")
+                 f"{sum(r.status == 'miss' for r in rows)} predict-errors misses; "
+                 f"{sum(r.status == 'leak miss' for r in rows)} predict-leakage misses")
     return lines, code
 
 

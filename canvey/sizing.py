@@ -11,6 +11,14 @@ the drain-source voltage asked for. Then the sized cell is predicted:
   - every row that the predictions cover (beta, alpha, gamma, zt0, idd) at the 45 points
     of the specification, each row's binding corner printed; a row predicted outside its
     limit refuses the sizing with the row and the corner.
+With `--bias` (size_bias, predict_bias) the bias is sized too: the length of each bar of
+the rppd (RB1, RB2 in series) for Iref = the unit current at the sizing point, from the
+multiplier's on-state in the tables and two ngspice ops of the rppd; then at each corner
+and temperature Iref at 1.2 V (tables, and the equation of architecture section 4), the
+IBM copy's move over 1.08..1.32 V and the start-up branch's current (MS3 and MS1) at the
+operating point are printed, and a move over 2.5 % or a start-up current over 1 % of
+Iref refuses the sizing, naming the point. Without it the rppd's length is carried over
+from the parameter file; K and the start-up branch's sizes are the targets' own.
 Nothing is written unless all of it passes; a refused or failed sizing leaves
 design/ofcc.param as it was.
 """
@@ -21,6 +29,9 @@ import math
 import os
 import tomllib
 from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
 
 from . import params as param_file
 from . import predict, tables
@@ -69,8 +80,14 @@ def read_targets(path: Path = TARGETS) -> dict:
     t["corner"] = _get(s, "corner", "supply", str)
     b = raw["bias"]
     t["unit_current"] = _get(b, "unit_current_ua", "bias") * 1e-6
-    for key in ("k_b", "w_rb_um", "l_rb_um", "w_st_um", "l_st_um"):
+    for key in ("k_b", "w_rb_um", "w_st_um", "l_st_um", "w_inj_um", "l_inj_um"):
         t[key] = _get(b, key, "bias")
+    if t["k_b"] <= 1 or not float(t["k_b"]).is_integer():
+        raise SizingError(f"bias.k_b = {t['k_b']:g}: the multiplier's ratio K must be a whole number above 1")
+    for key, least in (("w_rb_um", 0.5), ("w_st_um", 0.15), ("l_st_um", 0.13), ("w_inj_um", 0.15),
+                       ("l_inj_um", 0.13)):
+        if t[key] < least:
+            raise SizingError(f"bias.{key} = {t[key]:g}: under the kit's {least:g} um")
     c = raw["currents"]
     t["currents"] = {k: _get(c, k, "currents") for k in ("tail", "top", "fold", "output", "zt_copy", "class_ab")}
     if t["unit_current"] <= 0:
@@ -159,8 +176,10 @@ def size(t: dict, folder: Path = tables.OUT, say=print) -> dict:
     comp = t["compensation"]
     p["w_cz"], p["l_cz"], p["m_cz"] = comp["w_cz_um"] * 1e-6, comp["l_cz_um"] * 1e-6, comp["m_cz"]
     p["k_b"] = t["k_b"]
-    p["w_rb"], p["l_rb"] = t["w_rb_um"] * 1e-6, t["l_rb_um"] * 1e-6
+    p["w_rb"] = t["w_rb_um"] * 1e-6
+    p["l_rb"] = None  # the rppd's length: sized by size_bias, or carried over
     p["w_st"], p["l_st"] = t["w_st_um"] * 1e-6, t["l_st_um"] * 1e-6
+    p["w_inj"], p["l_inj"] = t["w_inj_um"] * 1e-6, t["l_inj_um"] * 1e-6
     p["rf"] = t["rf"]
     p["w_cm"], p["l_cm"] = comp["w_cm_um"] * 1e-6, comp["l_cm_um"] * 1e-6
     p["m_cmp"], p["m_cmn"] = comp["m_cmp"], comp["m_cmn"]
@@ -197,15 +216,150 @@ def check(p: dict, t: dict, folder: Path = tables.OUT, say=print, points=None) -
 
 ORDER = ("l_u", "w_un", "w_up", "ng_u", "l_c", "w_cn", "w_cp", "l_pair", "w_pair", "ng_pair", "l_f", "w_f", "l_o",
          "w_on", "w_op", "w_bcn", "l_bcn", "w_bcp", "l_bcp", "w_cz", "l_cz", "m_cz", "k_b", "w_rb", "l_rb", "w_st",
-         "l_st", "rf", "w_cm", "l_cm", "m_cmp", "m_cmn", "m_tail", "m_top", "m_fold", "m_out", "m_zt", "m_ab")
+         "l_st", "w_inj", "l_inj", "rf", "w_cm", "l_cm", "m_cmp", "m_cmn", "m_tail", "m_top", "m_fold", "m_out", "m_zt", "m_ab")
 
 
-def write(p: dict, path: Path, command: str, targets: Path):
+# --- the bias (`canvey size --bias`) -------------------------------------------------------
+
+MOVE_MAX_PCT = 2.5     # the move of the bias current over 1.08..1.32 V that the bias is sized
+                       # for: half the specification's 5 % (architecture, section 4)
+STARTUP_MAX_PCT = 1.0  # the start-up branch's current at the operating point, in % of Iref
+                       # (architecture, section 4)
+L_RB_UM = (2.0, 200.0)  # the lengths of each rppd bar the sizing may choose
+V_IBM = 0.6            # IBM's drain in the bias bench
+
+
+def ibm_current(kit: predict.Kit, p: dict, b: dict, v_ibm: float = V_IBM) -> float:
+    """The current of the cascoded IBM copy (MIB under MIBC) with IBM held at v_ibm."""
+    n = "nmos"
+
+    def excess(ib1):
+        return (kit.current(n, p["w_un"], p["l_u"], 1, b["vbn"], ib1)
+                - kit.current(n, p["w_cn"], p["l_c"], 1, b["vcn"] - ib1, v_ibm - ib1, ib1))
+
+    top = min(b["vcn"], v_ibm) - 1e-6
+    if excess(top) <= 0:  # MIB carries more than MIBC even with its drain at the top
+        return kit.current(n, p["w_cn"], p["l_c"], 1, b["vcn"] - top, v_ibm - top, top)
+    ib1 = brentq(excess, 1e-6, top, xtol=1e-9)
+    return kit.current(n, p["w_un"], p["l_u"], 1, b["vbn"], ib1)
+
+
+def equation_current(kit: predict.Kit, p: dict, b: dict, r_bias: float) -> float:
+    """Iref by the equation of architecture section 4, I = 2 / (uCox (W/L) R^2) (1 - 1/sqrt K)^2,
+    with uCox (W/L) of MB1 read off its table as gm^2 / (2 ID) at its operating point (the
+    square law's gm = sqrt(2 uCox (W/L) ID))."""
+    i1, vbn = b["i1"], b["vbn"]
+    gm_id = kit.quantity("nmos", "gm_id", p["w_un"], p["l_u"], 1, vbn, vbn, 0.0)
+    beta = (gm_id * i1) ** 2 / (2 * i1)
+    return 2 / (beta * r_bias ** 2) * (1 - 1 / math.sqrt(p["k_b"])) ** 2
+
+
+def bias_at(kit: predict.Kit, p: dict, vdd: float, r_bias: float) -> dict:
+    """The bias at one supply: Iref (MB1), the IBM copy at 0.6 V and the start-up current."""
+    b = predict.bias_core(kit, p, vdd, r_bias)
+    return {"iref": b["i1"], "ibm": ibm_current(kit, p, b), "startup": b["i_ms3"] + b["i_ms1"], "core": b}
+
+
+def size_bias(p: dict, t: dict, folder: Path = tables.OUT, say=print) -> dict:
+    """The rppd's length for Iref = the unit current at the sizing point: the resistance
+    from the multiplier's on-state (tables), the length of each of its bars (RB1, RB2 in
+    series) from two ngspice ops of the rppd (R = a + b L), checked with a third."""
+    p = dict(p)
+    kit = predict.Kit(t["corner"], t["temp"], folder)
+    res = predict.CORNERS.get(t["corner"], (t["corner"], "typ"))[1]
+    target, vdd = t["unit_current"], t["vdd"]
+
+    def iref(r):
+        return predict.bias_core(kit, p, vdd, r)["i1"]
+
+    grid = np.geomspace(1e3, 1e7, 41)
+    bracket = None
+    for a, b in zip(grid[:-1], grid[1:]):
+        try:
+            if iref(a) >= target > iref(b):
+                bracket = (a, b)
+                break
+        except predict.PredictError:
+            continue
+    if bracket is None:
+        raise SizingError(f"bias.unit_current_ua = {target * 1e6:g}: no rppd between 1 kOhm and 10 MOhm "
+                          f"gives it at {t['corner']}, {t['temp']:g} C, {vdd:g} V")
+    r_need = brentq(lambda r: iref(r) - target, *bracket, xtol=1e-3)
+    w = p["w_rb"]
+    l_a, l_b = 10e-6, 100e-6
+    r_a = predict.rppd_ohms(res, t["temp"], w, l_a)
+    r_b = predict.rppd_ohms(res, t["temp"], w, l_b)
+    per_m = (r_b - r_a) / (l_b - l_a)
+    length = round((l_a + (r_need - r_a) / per_m) / (GRID_UM * 1e-6)) * GRID_UM * 1e-6
+    lo, hi = L_RB_UM
+    if not lo * 1e-6 <= length <= hi * 1e-6:
+        raise SizingError(f"bias.unit_current_ua = {target * 1e6:g}: the rppd's bars would be {length * 1e6:.4g} um long "
+                          f"(W {w * 1e6:g} um, {r_need / 1e3:.4g} kOhm), outside {lo:g}..{hi:g} um")
+    p["l_rb"] = length
+    r_check = predict.rppd_ohms(res, t["temp"], w, length)
+    got = iref(r_check)
+    if abs(got / target - 1) > 0.02:  # the linear fit of R(L) missed: the third op disagrees
+        raise SizingError(f"bias: the rppd's bars of {length * 1e6:.4g} um give {r_check / 1e3:.4g} kOhm and "
+                          f"Iref {got * 1e6:.4g} uA, not {target * 1e6:g} uA within 2 %")
+    say(f"size --bias: rppd {predict.RB_BARS} bars of {w * 1e6:g} x {length * 1e6:.4g} um, {r_check / 1e3:.4g} kOhm at res_{res}, "
+        f"{t['temp']:g} C (asked {r_need / 1e3:.4g} kOhm); Iref {got * 1e6:.4g} uA for {target * 1e6:g} uA")
+    return p
+
+
+def predict_bias(p: dict, folder: Path = tables.OUT, say=print, points=None) -> dict:
+    """Iref at each corner and temperature (tables and equation), its move over the supply
+    and the start-up current; refuses a move over MOVE_MAX_PCT or a start-up current over
+    STARTUP_MAX_PCT of Iref, naming the point. Returns the worst of each and its point."""
+    points = points or [(c, temp) for c in predict.CORNERS for temp in predict.TEMPS]
+    vdd_lo, vdd_mid, vdd_hi = predict.VDDS
+    say(f"size --bias: {'corner':7s} {'temp':>5s} {'Iref uA':>8s} {'equation':>8s} {'IBM uA':>7s} "
+        f"{'move %':>7s} {'start-up %':>10s}")
+    worst = {}
+    r_cache = {}
+    for corner, temp in points:
+        mos, res = predict.CORNERS[corner]
+        kit = predict.Kit(mos, temp, folder)
+        if (res, temp) not in r_cache:
+            r_cache[(res, temp)] = predict.rppd_ohms(res, temp, p["w_rb"], p["l_rb"])
+        r_bias = r_cache[(res, temp)]
+        at = {vdd: bias_at(kit, p, vdd, r_bias) for vdd in (vdd_lo, vdd_mid, vdd_hi)}
+        mid = at[vdd_mid]
+        move = max(abs(at[v]["ibm"] / mid["ibm"] - 1) for v in at) * 100
+        startup = max(at[v]["startup"] / at[v]["iref"] for v in at) * 100
+        eq = equation_current(kit, p, mid["core"], r_bias)
+        where = f"{corner} {temp:g} C"
+        say(f"size --bias: {corner:7s} {temp:5.0f} {mid['iref'] * 1e6:8.3f} {eq * 1e6:8.3f} {mid['ibm'] * 1e6:7.3f} "
+            f"{move:7.3f} {startup:10.4f}")
+        for name, value in (("move_pct", move), ("startup_pct", startup)):
+            if name not in worst or value > worst[name][0]:
+                worst[name] = (value, where)
+        for name, value, better in (("iref_min", mid["iref"], lambda a, b: a < b),
+                                    ("iref_max", mid["iref"], lambda a, b: a > b)):
+            if name not in worst or better(value, worst[name][0]):
+                worst[name] = (value, where)
+    say(f"size --bias: Iref {worst['iref_min'][0] * 1e6:.3f} uA ({worst['iref_min'][1]}) to "
+        f"{worst['iref_max'][0] * 1e6:.3f} uA ({worst['iref_max'][1]}) at {vdd_mid:g} V; move at most "
+        f"{worst['move_pct'][0]:.3f} % ({worst['move_pct'][1]}); start-up at most {worst['startup_pct'][0]:.4f} % "
+        f"({worst['startup_pct'][1]})")
+    failed = []
+    if worst["move_pct"][0] > MOVE_MAX_PCT:
+        failed.append(f"the move over {vdd_lo:g}..{vdd_hi:g} V is {worst['move_pct'][0]:.3f} % at "
+                      f"{worst['move_pct'][1]}, over {MOVE_MAX_PCT:g} %")
+    if worst["startup_pct"][0] > STARTUP_MAX_PCT:
+        failed.append(f"the start-up branch carries {worst['startup_pct'][0]:.4f} % of Iref at "
+                      f"{worst['startup_pct'][1]}, over {STARTUP_MAX_PCT:g} %")
+    if failed:
+        raise SizingError("refused: " + "; ".join(failed))
+    return worst
+
+
+def write(p: dict, path: Path, command: str, targets: Path, bias: bool = True):
+    carried = ["* The rppd's length l_rb is carried over from the file before; `canvey size --bias`",
+               "* sizes it for the unit current."] if not bias else []
     lines = ["* design/ofcc.param: the sizes of cell ofcc (OFCC core and bias), the one parameter file.",
              f"* Generated by `{command}` (canvey/sizing.py) from {targets.relative_to(ROOT) if targets.is_relative_to(ROOT) else targets}",
              "* and the gm/ID tables; do not edit: change the targets and run it again.",
-             "* The bias (k_b, the rppd, the start-up branch) is carried over from the targets until",
-             "* `canvey size --bias` sizes it (step 4).",
+             *carried,
              "* SPICE .param lines; the schematics (design/*.sch) and the layout (layout/ofcc.tcl) read them.",
              "* Units: metres (u = 1e-6), ohms; m_* are device counts, ng_* finger counts."]
     for name in ORDER:
@@ -218,12 +372,28 @@ def write(p: dict, path: Path, command: str, targets: Path):
 
 
 def run(targets: Path = TARGETS, out: Path = param_file.PARAM_FILE, folder: Path = tables.OUT,
-        command: str = "canvey size", say=print, points=None) -> dict:
+        command: str = "canvey size", say=print, points=None, bias: bool = False,
+        bias_points=None, carry: Path | None = None) -> dict:
+    """`canvey size` (bias False: the rppd's length carried over from `carry`, by default
+    the file `out`) or `canvey size --bias` (the rppd sized and the bias predicted)."""
     t = read_targets(targets)
     p = size(t, folder, say)
+    if bias:
+        p = size_bias(p, t, folder, say)
+    else:
+        source = Path(carry or out)
+        try:
+            before = param_file.read(source)
+        except param_file.ParamError as error:
+            raise SizingError(f"l_rb is carried over, but {error}: run canvey size --bias") from None
+        if "l_rb" not in before:
+            raise SizingError(f"l_rb is carried over, but {source} has none: run canvey size --bias")
+        p["l_rb"] = before["l_rb"]
     for name in ORDER:
         say(f"size: {name} = {param_file.spice(p[name])}")
+    if bias:
+        predict_bias(p, folder, say, bias_points)
     check(p, t, folder, say, points)
-    write(p, Path(out), command, Path(targets))
+    write(p, Path(out), command, Path(targets), bias)
     say(f"size: wrote {out}")
     return p

@@ -22,9 +22,12 @@ C {lab_pin.sym} 220 -30 0 1 {name=p12 lab=b2c}
 C {lab_pin.sym} 180 0 0 0 {name=p13 lab=vbn}
 C {lab_pin.sym} 220 30 0 1 {name=p14 lab=br}
 C {lab_pin.sym} 220 0 0 1 {name=p15 lab=VSS}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RB w=\{w_rb\} l=\{l_rb\} m=1 b=0 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RB1 w=\{w_rb\} l=\{l_rb\} m=1 b=0 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=p16 lab=br}
-C {lab_pin.sym} 400 30 0 1 {name=p17 lab=VSS}
+C {lab_pin.sym} 400 30 0 1 {name=p17 lab=rbm}
+C {sg13g2_pr/rppd.sym} 480 0 0 0 {name=RB2 w=\{w_rb\} l=\{l_rb\} m=1 b=0 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 480 -30 0 1 {name=p78 lab=rbm}
+C {lab_pin.sym} 480 30 0 1 {name=p79 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MB2C w=\{w_cn\} l=\{l_c\} ng=\{ng_u\} m=\{k_b\} model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=p18 lab=vbp}
 C {lab_pin.sym} 580 0 0 0 {name=p19 lab=vcn}
@@ -42,18 +45,18 @@ C {lab_pin.sym} 1020 -30 0 1 {name=p28 lab=VDD}
 C {lab_pin.sym} 1020 0 0 1 {name=p29 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MS3 w=\{w_st\} l=\{l_st\} ng=\{ng_u\} m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=p30 lab=st}
-C {lab_pin.sym} -20 180 0 0 {name=p31 lab=VSS}
-C {lab_pin.sym} 20 150 0 1 {name=p32 lab=VDD}
+C {lab_pin.sym} -20 180 0 0 {name=p31 lab=vcn}
+C {lab_pin.sym} 20 150 0 1 {name=p32 lab=vcp}
 C {lab_pin.sym} 20 180 0 1 {name=p33 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 180 0 0 {name=MS2 w=\{w_un\} l=\{l_u\} ng=\{ng_u\} m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 150 0 1 {name=p34 lab=st}
 C {lab_pin.sym} 180 180 0 0 {name=p35 lab=vbn}
 C {lab_pin.sym} 220 210 0 1 {name=p36 lab=VSS}
 C {lab_pin.sym} 220 180 0 1 {name=p37 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 180 0 0 {name=MS1 w=\{w_un\} l=\{l_u\} ng=\{ng_u\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 180 0 0 {name=MS1 w=\{w_inj\} l=\{l_inj\} ng=\{ng_u\} m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 150 0 1 {name=p38 lab=vbp}
 C {lab_pin.sym} 380 180 0 0 {name=p39 lab=st}
-C {lab_pin.sym} 420 210 0 1 {name=p40 lab=vbn}
+C {lab_pin.sym} 420 210 0 1 {name=p40 lab=VSS}
 C {lab_pin.sym} 420 180 0 1 {name=p41 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 180 0 0 {name=MD1 w=\{w_up\} l=\{l_u\} ng=\{ng_u\} m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 210 0 1 {name=p42 lab=vcn}
@@ -100,5 +103,7 @@ C {lab_pin.sym} 1020 330 0 1 {name=p74 lab=IBM}
 C {lab_pin.sym} 980 360 0 0 {name=p75 lab=vcn}
 C {lab_pin.sym} 1020 390 0 1 {name=p76 lab=ib1}
 C {lab_pin.sym} 1020 360 0 1 {name=p77 lab=VSS}
-T {ofcc_bias: beta multiplier (MB1..MB4, rppd RB, MB2 cascoded by MB2C), start-up MS1..MS3,} -300 -250 0 0 0.3 0.3 {}
+T {ofcc_bias: beta multiplier (MB1..MB4, rppd RB1 + RB2 in series, MB2 cascoded by MB2C), start-up MS1..MS3,} -300 -250 0 0 0.3 0.3 {}
 T {cascode gate bias vcn/vcp from long diodes, class-AB gate vabn, cascoded IBM copy.} -300 -225 0 0 0.3 0.3 {}
+T {Start-up: MS3 (source vcp, gate vcn) conducts while the core is off (vcp near VDD, vcn near VSS) and pulls st up;} -300 -200 0 0 0.3 0.3 {}
+T {MS1 (gate st) then pulls vbp down. Running, MS2 (gate vbn) holds st near VSS and MS3's VSG is vcp - vcn, about 0.3 V at most.} -300 -175 0 0 0.3 0.3 {}

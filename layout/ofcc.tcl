@@ -29,7 +29,7 @@ set outdir     [env_or OFCC_OUT build]
 # A device that split divides is named by its parts NAME:1, NAME:2, ...
 # Devices not named here go to extra rows on top (the default rule).
 # First cut, plain rows: the two buffers' NMOS, the core's NMOS with the
-# compensation capacitors, the bias NMOS, the bias rppd lying down, the Zt
+# compensation capacitors, the bias NMOS, the bias rppd's two bars lying down, the Zt
 # capacitor in three rows, then the PMOS rows.  Common centroid, dummies and
 # the matched groups' own rings are a later step.
 set placement {
@@ -40,7 +40,8 @@ set placement {
     {x1/xbx/XCmn x1/xbw/XCmn x1/XMzn x1/XMznc x1/XMpn x1/XMpnc x1/XMqnc x1/XMqnm x1/XMqn x1/XMqnc2}
     {x2/XMB1 x2/XMB2 x2/XMB2C x2/XMS2 x2/XMS1 x2/XMD2 x2/XMBCN x2/XMAF x2/XMAR x2/XMIB x2/XMIBC
      x1/XMnno x1/XMnnoc}
-    {{x2/XRB R90}}
+    {{x2/XRB1 R90}}
+    {{x2/XRB2 R90}}
     {x1/XCz:1}
     {x1/XCz:2}
     {x1/XCz:3}

@@ -97,6 +97,24 @@ def test_device_predicted_off_passes_under_10_na_and_its_gm_is_not_compared():
     assert "prediction outside 20%: x2.xms1 ID at tt: predicted off (0 uA), simulated 0.0101 uA, not under 10 nA" in lines
 
 
+@pytest.mark.parametrize("pid, sid, status, code", [
+    (5e-9, 5.5e-9, "ok", 0),            # both under 10 nA, within 20 %
+    (5e-9, 9.9e-9, "leak miss", 0),     # both under 10 nA, outside: listed, does not fail
+    (5e-9, 10.1e-9, "outside 20%", 1),  # simulated just past 10 nA: gated as any device
+    (10.1e-9, 5e-9, "outside 20%", 1),  # predicted just past 10 nA
+])
+def test_device_at_leakage_level_is_compared_and_a_miss_listed(pid, sid, status, code):
+    s = simulated()
+    s["devices"]["x2.xms1"] = {"id": sid, "gm": 1e-7}
+    rows, lines, got = judge(predicted(x2__xms1=(pid, 1e-6)), s)
+    assert got == code
+    assert [r.status for r in rows if r.name == "x2.xms1"][0] == status
+    listed = [l for l in lines if l.startswith("predict-leakage miss: x2.xms1 ID at tt")]
+    assert bool(listed) == (status == "leak miss")
+    if status == "leak miss":
+        assert lines[-1].endswith("0 predict-errors misses; 1 predict-leakage misses")
+
+
 def test_capacitor_is_listed_not_compared():
     s = simulated()
     s["devices"]["x1.xcz"] = {"id": 1e-3, "gm": 1.0}
@@ -265,3 +283,34 @@ def test_error_line_in_the_ngspice_log_fails_the_run(tmp_path, monkeypatch):
                                                 r"no such device or model name n.xdut.x1.xbx.xmnone"):
         pc.run_deck("op", "tt", tmp_path / "op", deck, text, pc.nodeset_lines(pc.NODESET.read_text()),
                     Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2")
+
+
+# --- the starting guesses of benches/ofcc_nodeset.sym ------------------------------------
+
+NODESET_IF = '''K {type=netlist_commands
+format="
+.if (vdd < 1.14)
+.nodeset v(xdut.vbn)=0.430 v(xdut.vbp)=0.543
++ v(xdut.vcn)=0.607
+.else
+.nodeset v(xdut.vbn)=0.430 v(xdut.vbp)=0.663
+.endif
+"}
+'''
+
+
+def test_nodeset_block_of_if_lines_is_read_whole():
+    text = pc.nodeset_lines(NODESET_IF)
+    assert text.splitlines()[0] == ".if (vdd < 1.14)" and text.splitlines()[-1] == ".endif"
+    assert text.count(".nodeset") == 2 and "+ v(xdut.vcn)=0.607" in text
+    assert pc.nodeset_lines(pc.NODESET.read_text()).count(".nodeset") == 3
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda t: t.replace(".endif\n", ""), "an .if without its .endif"),
+    (lambda t: t.replace(".if (vdd < 1.14)\n", "").replace(".else\n", "").replace(".endif\n", ""),
+     "2 lines start with '.nodeset', not one"),
+])
+def test_nodeset_block_garbled_fails(change, says):
+    with pytest.raises(PredictCheckError, match=says):
+        pc.nodeset_lines(change(NODESET_IF))

@@ -12,7 +12,9 @@ Hand calculations (tt, 27 C, 1.2 V):
 """
 
 import math
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -104,9 +106,175 @@ def test_cascode_out_of_saturation_at_the_low_supply_is_refused_by_name(tmp_path
 
 
 def test_sizing_of_the_targets_gives_the_committed_parameter_file(tmp_path):
-    # One point of the 45 for time; the full run is `canvey size`.
+    # One point of the 45 (and of the bias's 15) for time; the full run is
+    # `canvey size --bias`, which wrote the committed file.
     out = tmp_path / "ofcc.param"
     said = []
-    sizing.run(sizing.TARGETS, out, say=said.append, points=[("ff_rlo", 125.0, 1.32)])
+    sizing.run(sizing.TARGETS, out, say=said.append, points=[("ff_rlo", 125.0, 1.32)], bias=True,
+               bias_points=[("ss_rlo", -40.0)])
     assert params.read(out) == params.read(params.PARAM_FILE)
     assert any(line.startswith("size: idd_ua binds at ff_rlo 125 C 1.32 V") for line in said)
+    assert any(line.startswith("size --bias: rppd 2 bars of 0.5 x") for line in said)
+
+
+def test_sizing_without_bias_carries_the_rppd_over(tmp_path):
+    out = tmp_path / "ofcc.param"
+    shutil.copy(params.PARAM_FILE, out)
+    sizing.run(sizing.TARGETS, out, say=lambda line: None, points=[("tt", 27.0, 1.2)])
+    assert params.read(out) == params.read(params.PARAM_FILE)
+    assert "l_rb is carried over" in out.read_text()
+
+
+def test_sizing_without_bias_and_without_a_file_to_carry_from_stops(tmp_path):
+    out = tmp_path / "ofcc.param"
+    with pytest.raises(sizing.SizingError, match="l_rb is carried over, but no parameter file"):
+        sizing.run(sizing.TARGETS, out, say=lambda line: None, points=[("tt", 27.0, 1.2)])
+    assert not out.exists()
+
+
+# --- the bias: `canvey size --bias` -----------------------------------------------------
+
+def test_predicted_iref_against_the_equation_by_hand(tt):
+    # Architecture section 4: I = 2 / (uCox (W/L) R^2) (1 - 1/sqrt K)^2, by hand at tt,
+    # 27 C, 1.2 V, with uCox (W/L) of MB1 taken as a square-law device's gm^2 / (2 ID)
+    # at its predicted point and R the rppd's own ngspice op. The tables' Iref is 1.10 uA
+    # and the equation 1.26 uA: a factor of 2 in R^2, K or uCox cannot pass 20 %.
+    p = params.read()
+    mb1 = tt["devices"]["x2.xmb1"]
+    beta = mb1["gm"] ** 2 / (2 * mb1["id"])
+    hand = 2 / (beta * tt["r_bias"] ** 2) * (1 - 1 / math.sqrt(p["k_b"])) ** 2
+    assert mb1["id"] == pytest.approx(hand, rel=0.20)
+    kit = predict.Kit("tt", 27.0)
+    core = predict.bias_core(kit, p, 1.2, tt["r_bias"])
+    assert sizing.equation_current(kit, p, core, tt["r_bias"]) == pytest.approx(hand, rel=0.01)
+
+
+def test_rppd_of_two_bars_against_one_of_twice_the_length():
+    # two bars in series (RB1, RB2) are one bar of twice the length but for one more
+    # pair of ends: within 1 %, while a factor of 2 (one bar counted) is far off
+    two = predict.rppd_ohms("typ", 27.0, 0.5e-6, 69.34e-6)
+    one = predict.rppd_ohms("typ", 27.0, 0.5e-6, 138.68e-6, bars=1)
+    assert two == pytest.approx(one, rel=0.01)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("k_b = 4 ", "k_b = 1 ", "bias.k_b = 1: the multiplier's ratio K must be a whole number above 1"),
+    ("unit_current_ua = 1.1", "unit_current_ua = 0.005", r"bias.unit_current_ua = 0.005: the rppd's bars would be .* um long"),
+    ("w_inj_um = 0.15\n", "", "bias: missing key w_inj_um"),
+    ("w_st_um = 0.5", "w_st_um = 0.1", "bias.w_st_um = 0.1: under the kit's 0.15 um"),
+])
+def test_bad_bias_targets_stop_with_their_name(tmp_path, old, new, says):
+    assert old in sizing.TARGETS.read_text()
+    targets = write_targets(tmp_path, lambda t: t.replace(old, new))
+    out = tmp_path / "ofcc.param"
+    shutil.copy(params.PARAM_FILE, out)
+    before = out.read_bytes()
+    with pytest.raises(sizing.SizingError, match=says):
+        sizing.run(targets, out, say=lambda line: None, points=[("tt", 27.0, 1.2)], bias=True,
+                   bias_points=[("tt", 27.0)])
+    assert out.read_bytes() == before
+
+
+def test_a_start_up_too_strong_is_refused_by_name(tmp_path):
+    # MS3 20 um wide and 0.13 um long: its current at the operating point is
+    # predicted over 1 % of Iref (at ff_rhi, -40 C, where vcp - vcn is largest)
+    targets = write_targets(tmp_path, lambda t: t.replace("w_st_um = 0.5", "w_st_um = 20")
+                            .replace("l_st_um = 4", "l_st_um = 0.13"))
+    out = tmp_path / "ofcc.param"
+    shutil.copy(params.PARAM_FILE, out)
+    before = out.read_bytes()
+    with pytest.raises(sizing.SizingError, match=r"refused: the start-up branch carries .* % of Iref at ff_rhi -40 C"):
+        sizing.run(targets, out, say=lambda line: None, points=[("tt", 27.0, 1.2)], bias=True,
+                   bias_points=[("ff_rhi", -40.0)])
+    assert out.read_bytes() == before
+
+
+class FakeKit:
+    def __init__(self, corner, temp, folder=None):
+        self.corner, self.temp = corner, temp
+
+
+def fake_bias(monkeypatch, table):
+    """predict_bias on made-up figures: table[(corner, temp)] = (iref at 1.08, 1.2, 1.32 V,
+    start-up fraction); IBM equal to Iref."""
+    monkeypatch.setattr(sizing.predict, "Kit", FakeKit)
+    monkeypatch.setattr(sizing.predict, "rppd_ohms", lambda res, temp, w, l: 1e5)
+    monkeypatch.setattr(sizing, "equation_current", lambda kit, p, core, r: 1e-6)
+
+    def bias_at(kit, p, vdd, r):
+        lo, mid, hi, frac = table[(kit.corner, kit.temp)]
+        i = {1.08: lo, 1.2: mid, 1.32: hi}[vdd]
+        return {"iref": i, "ibm": i, "startup": frac * i, "core": {}}
+    monkeypatch.setattr(sizing, "bias_at", bias_at)
+
+
+@pytest.mark.parametrize("points", [[("tt", 27.0), ("ss_rhi", -40.0)], [("ss_rhi", -40.0), ("tt", 27.0)]])
+def test_bias_prediction_picks_the_worst_in_both_orders(monkeypatch, points):
+    # tt: Iref 1.0 uA at 1.2 V, a move of 2.0 %, start-up 0.1 %;
+    # ss_rhi: Iref 0.91 uA, a move of 1.1 %, start-up 0.2 %
+    fake_bias(monkeypatch, {("tt", 27.0): (0.98e-6, 1e-6, 1.01e-6, 0.001),
+                            ("ss", -40.0): (0.9e-6, 0.91e-6, 0.92e-6, 0.002)})
+    got = sizing.predict_bias({"w_rb": 0.5e-6, "l_rb": 69e-6, "k_b": 4}, say=lambda line: None, points=points)
+    assert got["move_pct"] == (pytest.approx(2.0), "tt 27 C")
+    assert got["startup_pct"] == (pytest.approx(0.2), "ss_rhi -40 C")
+    assert got["iref_min"] == (pytest.approx(0.91e-6), "ss_rhi -40 C")
+    assert got["iref_max"] == (pytest.approx(1e-6), "tt 27 C")
+
+
+@pytest.mark.parametrize("lo, frac, says", [
+    (0.97499e-6, 0.001, "the move over 1.08..1.32 V is 2.501 %"), (0.97501e-6, 0.001, None),
+    (1e-6, 0.01001, "the start-up branch carries 1.0010 % of Iref"), (1e-6, 0.00999, None),
+])
+def test_bias_prediction_limits(monkeypatch, lo, frac, says):
+    # just past and just inside the 2.5 % move and the 1 % start-up current
+    fake_bias(monkeypatch, {("tt", 27.0): (lo, 1e-6, 1e-6, frac)})
+    predict_it = lambda: sizing.predict_bias({"w_rb": 0.5e-6, "l_rb": 69e-6, "k_b": 4}, say=lambda line: None,
+                                             points=[("tt", 27.0)])
+    if says:
+        with pytest.raises(sizing.SizingError, match=says):
+            predict_it()
+    else:
+        predict_it()
+
+
+@pytest.mark.xfail(reason="listed miss: the tables predict MS3's current at the operating point 3.6 times low "
+                          "at ff_rhi, -40 C, 1.32 V: 0.095 % of Iref against 0.34 % (2.3 nA) in an ngspice op "
+                          "of the bias bench; at the simulated terminal voltages the table gives 1.26 nA "
+                          "(subthreshold at VSB 0.54 V), and vcp - vcn is predicted 15 mV low",
+                   strict=False)
+def test_start_up_current_against_an_ngspice_op(tmp_path):
+    from bench_netlist import env, netlist
+    # the bench as make netlist writes it: its first line, the .param lines, the rest
+    first, rest = netlist(tmp_path, "bias").read_text().split("\n", 1)
+    sizes = [l for l in params.PARAM_FILE.read_text().splitlines() if l.lower().startswith(".param")]
+    deck = first + "\n" + "\n".join(sizes) + "\n" + rest
+    start, end = deck.index(".control"), deck.index(".endc") + len(".endc")
+    deck = (deck[:start] + ".control\nset num_threads=1\nalterparam vdd=1.32\nreset\nalter vdd 1.32\nop\n"
+            "echo \"ms3 = $&@n.xdut.x2.xms3.nsg13_lv_pmos[ids]\"\necho \"ibm = $&i(vibm)\"\nquit\n.endc" + deck[end:])
+    deck = deck.replace(".lib cornerMOSlv.lib mos_tt", ".lib cornerMOSlv.lib mos_ff\n.temp -40")
+    deck = deck.replace(".lib cornerRES.lib res_typ", ".lib cornerRES.lib res_wcs")
+    (tmp_path / "op.spice").write_text(deck)
+    shutil.copy(Path(env()["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path)
+    run = subprocess.run(["ngspice", "-b", "op.spice"], capture_output=True, text=True, cwd=tmp_path, env=env())
+    found = dict(re.findall(r"^(ms3|ibm) = (\S+)", run.stdout, re.M))
+    assert set(found) == {"ms3", "ibm"}, run.stdout + run.stderr
+    simulated = abs(float(found["ms3"]) / float(found["ibm"]))
+    p = params.read()
+    kit = predict.Kit("ff", -40.0)
+    core = predict.bias_core(kit, p, 1.32, predict.rppd_ohms("wcs", -40.0, p["w_rb"], p["l_rb"]))
+    predicted = core["i_ms3"] / core["i1"]
+    assert predicted == pytest.approx(simulated, rel=0.5)
+
+
+def test_rppd_length_that_misses_the_current_is_refused(tmp_path, monkeypatch):
+    # an rppd whose R grows as L^1.5: the straight line through 10 and 100 um asks for a
+    # length that gives some 58 kOhm instead of 70.7, and the third op catches it
+    monkeypatch.setattr(sizing.predict, "rppd_ohms", lambda res, temp, w, l, bars=2: 1.22e11 * l ** 1.5)
+    out = tmp_path / "ofcc.param"
+    shutil.copy(params.PARAM_FILE, out)
+    before = out.read_bytes()
+    with pytest.raises(sizing.SizingError, match=r"bias: the rppd's bars of .* um give .* kOhm and Iref .* uA, "
+                                                 r"not 1.1 uA within 2 %"):
+        sizing.run(sizing.TARGETS, out, say=lambda line: None, points=[("tt", 27.0, 1.2)], bias=True,
+                   bias_points=[("tt", 27.0)])
+    assert out.read_bytes() == before

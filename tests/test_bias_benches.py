@@ -1,0 +1,141 @@
+"""Tests of the bias and startup benches' own measurements (benches/bias.sch,
+benches/startup.sch): the worst pick of each, in both orders, its limits and its
+failures on a missing or garbled input.
+
+The .control block is taken from xschem's netlist of each bench, so the code under
+test is the bench's own. It runs on a fixture in place of cell ofcc
+(tests/fixtures/bias_fixture.spice, startup_fixture.spice): a B source that draws a
+known current from IBM. Needs xschem and ngspice on the PATH: without them these
+tests fail.
+"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from bench_netlist import control_block, env
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURES = ROOT / "tests" / "fixtures"
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+
+
+@pytest.fixture(scope="module")
+def bias_control(tmp_path_factory):
+    return control_block(tmp_path_factory.mktemp("bias_netlist"), "bias")
+
+
+@pytest.fixture(scope="module")
+def startup_control(tmp_path_factory):
+    return control_block(tmp_path_factory.mktemp("startup_netlist"), "startup")
+
+
+def run_fixture(folder, fixture, control, params=None, edit=None):
+    """Runs a fixture with .param overrides and a bench's .control block.
+
+    Returns (exit code, {figure: number}, whole output)."""
+    text = (FIXTURES / fixture).read_text()
+    if edit:
+        text = edit(text)
+    lines = [f".param {k}={v}" for k, v in (params or {}).items()]
+    deck = text + "\n" + "\n".join(lines) + "\n" + control + ".end\n"
+    (folder / "deck.spice").write_text(deck)
+    shutil.copy(Path(env()["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    run = subprocess.run(["ngspice", "-b", "deck.spice"], capture_output=True, text=True,
+                         cwd=folder, env=env())
+    figures = {}
+    for line in run.stdout.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            figures[m.group(1)] = float(m.group(2))
+    return run.returncode, figures, run.stdout + run.stderr
+
+
+# --- bias: ibias_dev_pct is the largest deviation from the current at 1.2 V -------
+
+@pytest.mark.parametrize("d_lo, d_hi, worst", [
+    (0.03, 0.01, 3.0), (0.01, 0.03, 3.0),      # the larger end, in both orders
+    (-0.04, 0.01, 4.0), (0.01, -0.04, 4.0),    # a fall counts as much as a rise
+])
+def test_bias_pick_takes_the_larger_end(tmp_path, bias_control, d_lo, d_hi, worst):
+    code, f, out = run_fixture(tmp_path, "bias_fixture.spice", bias_control, {"d_lo": d_lo, "d_hi": d_hi})
+    assert code == 0, out
+    assert f["ibias_ua"] == pytest.approx(1.0, rel=1e-6), out
+    assert f["ibias_dev_pct"] == pytest.approx(worst, rel=1e-3), out
+
+
+def test_bias_current_in_ua_against_the_source(tmp_path, bias_control):
+    # 2.5 uA into IBM reads 2.5: a factor of 1e6 or a sign is far off
+    code, f, out = run_fixture(tmp_path, "bias_fixture.spice", bias_control, {"i0": "2.5u"})
+    assert code == 0, out
+    assert f["ibias_ua"] == pytest.approx(2.5, rel=1e-6), out
+
+
+@pytest.mark.parametrize("i0", ["0", "-1u"])
+def test_bias_without_current_at_1v2_fails(tmp_path, bias_control, i0):
+    # no current (or a current out of IBM) at 1.2 V: no figure, exit code 1
+    code, f, out = run_fixture(tmp_path, "bias_fixture.spice", bias_control, {"i0": i0})
+    assert code != 0 and not f, out
+
+
+def test_bias_without_vibm_fails(tmp_path, bias_control):
+    code, f, out = run_fixture(tmp_path, "bias_fixture.spice", bias_control,
+                               edit=lambda t: t.replace("Vibm ibm 0 0.6\n", ""))
+    assert "Vibm ibm 0 0.6" not in (tmp_path / "deck.spice").read_text()
+    assert code != 0 and not f, out
+
+
+def test_bias_garbled_deck_fails(tmp_path, bias_control):
+    code, f, out = run_fixture(tmp_path, "bias_fixture.spice", bias_control,
+                               edit=lambda t: t.replace("Vibm ibm 0 0.6\n", "Vibm ibm\n"))
+    assert code != 0 and not f, out
+
+
+# --- startup: ibias_ratio is the ratio further from 1 ------------------------------
+
+@pytest.mark.parametrize("i_1us, i_1ms, ratio", [
+    ("0.97u", "1.01u", 0.97), ("1.01u", "0.97u", 0.97),   # the one further from 1, both orders
+    ("1.04u", "0.99u", 1.04), ("0.99u", "1.04u", 1.04),   # above 1 as well as below
+    ("1u", "1e-12", 1e-6),                                 # a ramp that does not start
+])
+def test_startup_pick_takes_the_ratio_further_from_one(tmp_path, startup_control, i_1us, i_1ms, ratio):
+    code, f, out = run_fixture(tmp_path, "startup_fixture.spice", startup_control,
+                               {"i_1us": i_1us, "i_1ms": i_1ms})
+    assert code == 0, out
+    assert f["iref_ua"] == pytest.approx(1.0, rel=1e-6), out
+    assert f["ibias_ratio"] == pytest.approx(ratio, rel=1e-4), out
+
+
+def test_startup_currents_in_ua(tmp_path, startup_control):
+    code, f, out = run_fixture(tmp_path, "startup_fixture.spice", startup_control,
+                               {"i_ref": "2u", "i_1us": "1.9u", "i_1ms": "2.1u"})
+    assert code == 0, out
+    assert (f["iref_ua"], f["i_1us_ua"], f["i_1ms_ua"]) == pytest.approx((2.0, 1.9, 2.1), rel=1e-6), out
+    assert f["ibias_ratio"] == pytest.approx(0.95, rel=1e-4), out
+
+
+@pytest.mark.parametrize("i_ref, void", [("0.339u", True), ("0.341u", False)])
+def test_startup_void_under_its_reference_floor(tmp_path, startup_control, i_ref, void):
+    # the run is void where the reference is under 0.34 uA (D1): just past the floor
+    code, f, out = run_fixture(tmp_path, "startup_fixture.spice", startup_control,
+                               {"i_ref": i_ref, "i_1us": i_ref, "i_1ms": i_ref})
+    if void:
+        assert code != 0 and not f, out
+    else:
+        assert code == 0 and f["ibias_ratio"] == pytest.approx(1.0, rel=1e-4), out
+
+
+def test_startup_without_vibm_fails(tmp_path, startup_control):
+    code, f, out = run_fixture(tmp_path, "startup_fixture.spice", startup_control,
+                               edit=lambda t: t.replace("Vibm ibm 0 0.6\n", ""))
+    assert "Vibm ibm 0 0.6" not in (tmp_path / "deck.spice").read_text()
+    assert code != 0 and not f, out
+
+
+def test_startup_garbled_deck_fails(tmp_path, startup_control):
+    code, f, out = run_fixture(tmp_path, "startup_fixture.spice", startup_control,
+                               edit=lambda t: t.replace("Vibm ibm 0 0.6\n", "Vibm ibm\n"))
+    assert code != 0 and not f, out

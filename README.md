@@ -24,6 +24,11 @@ current; gm/ID, L and VDS of each role) and the tables, and writes design/ofcc.p
 refuses a sizing that leaves a cascode or a tail out of saturation at 1.08 V, or whose
 predicted beta, alpha, gamma, Zt0 or idd misses its limit at any of the 45 points, naming the
 device or the row and point; a refused sizing leaves the parameter file as it was. `canvey
+size --bias` sizes the bias as well: the length of the rppd's two bars for the unit current at
+tt, 27 C, 1.2 V, and prints Iref at each corner and temperature (from the tables and from the
+equation of architecture section 4), its move over 1.08..1.32 V and the start-up branch's
+current at the operating point, refusing a move over 2.5 % or a start-up current over 1 % of
+Iref; without --bias the rppd's length is carried over from design/ofcc.param. `canvey
 predict [--corner C --temp T --vdd V | --all]` prints the predicted operating point of every
 device, T, beta, alpha, gamma, Zt0, the errors 1 - beta and 1 - alpha, the supply current by
 branch and the amplifier's common-mode terms that the cell sets.
@@ -34,7 +39,9 @@ a run under build/predict-check) and prints, a table a corner, canvey.predict's 
 every MOS device and its beta, alpha, gamma, Zt0, 1 - beta, 1 - alpha and T beside ngspice's.
 It fails with 'prediction outside 20%' where an ID, a gm, beta, alpha, gamma or Zt0 is further
 off; 1 - beta and 1 - alpha are held to 5e-4 absolute, and a miss is printed as
-'predict-errors miss' without failing; T is printed only.
+'predict-errors miss' without failing; a device under 10 nA both predicted and simulated (the
+start-up branch, running) has its ID compared too, a miss printed as 'predict-leakage miss'
+without failing (signoff/pending); T is printed only.
 
 `bash .ci/run` is what CI runs: it installs a venv in build/venv from pyproject.toml, builds
 the tables, runs `make test` and prints the minutes of each part.
