@@ -1,11 +1,13 @@
 """xschem's netlist of a bench of benches/, for the tests that run a bench's own code."""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
 def env():
@@ -35,3 +37,24 @@ def control_block(folder: Path, bench: str) -> str:
     assert len(starts) == 1 and len(ends) == 1 and starts[0] < ends[0], \
         f"the {bench} bench's netlist must hold one .control ... .endc block"
     return "\n".join(lines[starts[0]:ends[0] + 1]) + "\n"
+
+
+def run_fixture(folder: Path, fixture: Path, control: str, params=None, edit=None):
+    """Runs FIXTURE with .param overrides placed after it and a bench's .control block.
+
+    Returns (exit code, {figure: printed text}, whole output)."""
+    text = Path(fixture).read_text()
+    if edit:
+        text = edit(text)
+    lines = [f".param {k}={v}" for k, v in (params or {}).items()]
+    deck = text + "\n" + "\n".join(lines) + "\n" + control + ".end\n"
+    (folder / "deck.spice").write_text(deck)
+    shutil.copy(Path(env()["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    run = subprocess.run(["ngspice", "-b", "deck.spice"], capture_output=True, text=True,
+                         cwd=folder, env=env())
+    figures = {}
+    for line in run.stdout.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            figures[m.group(1)] = m.group(2)
+    return run.returncode, figures, run.stdout + run.stderr

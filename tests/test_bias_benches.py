@@ -9,18 +9,15 @@ known current from IBM. Needs xschem and ngspice on the PATH: without them these
 tests fail.
 """
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from bench_netlist import control_block, env
+import bench_netlist
+from bench_netlist import control_block
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "tests" / "fixtures"
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
 @pytest.fixture(scope="module")
@@ -34,24 +31,9 @@ def startup_control(tmp_path_factory):
 
 
 def run_fixture(folder, fixture, control, params=None, edit=None):
-    """Runs a fixture with .param overrides and a bench's .control block.
-
-    Returns (exit code, {figure: number}, whole output)."""
-    text = (FIXTURES / fixture).read_text()
-    if edit:
-        text = edit(text)
-    lines = [f".param {k}={v}" for k, v in (params or {}).items()]
-    deck = text + "\n" + "\n".join(lines) + "\n" + control + ".end\n"
-    (folder / "deck.spice").write_text(deck)
-    shutil.copy(Path(env()["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    run = subprocess.run(["ngspice", "-b", "deck.spice"], capture_output=True, text=True,
-                         cwd=folder, env=env())
-    figures = {}
-    for line in run.stdout.splitlines():
-        m = FIGURE.match(line)
-        if m:
-            figures[m.group(1)] = float(m.group(2))
-    return run.returncode, figures, run.stdout + run.stderr
+    """The bench's code on a fixture: (exit code, {figure: number}, whole output)."""
+    code, figures, out = bench_netlist.run_fixture(folder, FIXTURES / fixture, control, params, edit)
+    return code, {k: float(v) for k, v in figures.items()}, out
 
 
 # --- bias: ibias_dev_pct is the largest deviation from the current at 1.2 V -------

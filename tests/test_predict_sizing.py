@@ -7,6 +7,9 @@ Hand calculations (tt, 27 C, 1.2 V):
     of 2 cannot pass. Two cases written for the first sizing, MB2's gm/ID against
     1 / (n Ut) and the multiplier's current by the weak-inversion equation
     I = n Ut ln(K) / R, no longer hold on the sized design and stay as listed misses.
+  - the bias: Iref by the equation of architecture section 4 with MB1's square-law uCox
+    (W/L) = gm^2 / (2 ID), within 20 %; the IBM copy against an ngspice op of the bias
+    bench, within 5 %; the start-up current against the same op stays a listed miss.
   - one mirror: the tail is m_tail unit devices at MB1's gate voltage, so its current
     is m_tail times MB1's, within the drain-voltage difference (5 %).
 """
@@ -32,7 +35,8 @@ def tt():
 
 @pytest.mark.xfail(reason="listed miss: the sized design (mirrors at gm/ID 12) has MB1 and MB2 in moderate "
                           "to strong inversion, where the weak-inversion equation does not hold: "
-                          "0.72 uA by hand against 1.25 uA predicted (predict-check: 1.27 uA in ngspice)",
+                          "0.68 uA by hand against 1.08 uA predicted (predict-check: 1.10 uA in ngspice; "
+                          "K = 4, commit 8d0f2b4)",
                    strict=False)
 def test_bias_current_against_the_weak_inversion_equation(tt):
     p = params.read()
@@ -40,8 +44,8 @@ def test_bias_current_against_the_weak_inversion_equation(tt):
     assert tt["devices"]["x2.xmb2"]["id"] == pytest.approx(hand, rel=0.25)
 
 
-@pytest.mark.xfail(reason="listed miss: MB2 is no longer in weak inversion on the sized design: gm/ID 16.8 "
-                          "predicted (ngspice 16.6) against 1 / (n Ut) = 28.6", strict=False)
+@pytest.mark.xfail(reason="listed miss: MB2 is no longer in weak inversion on the sized design: gm/ID 19.1 "
+                          "predicted (ngspice 19.0) against 1 / (n Ut) = 28.6 (commit 8d0f2b4)", strict=False)
 def test_gm_of_a_weak_inversion_device_against_id_over_n_ut(tt):
     gm_id = tt["devices"]["x2.xmb2"]["gm"] / tt["devices"]["x2.xmb2"]["id"]
     assert gm_id == pytest.approx(1 / (N_SLOPE * UT), rel=0.25)
@@ -237,33 +241,50 @@ def test_bias_prediction_limits(monkeypatch, lo, frac, says):
         predict_it()
 
 
+def bias_bench_op(folder, mos, res, temp, vdd):
+    """An ngspice op of the bias bench (benches/bias.sch as make netlist writes it: its
+    first line, the .param lines of design/ofcc.param, the rest) at one point; returns the
+    current into IBM (held at 0.6 V) and MS3's drain current, in A."""
+    from bench_netlist import env, netlist
+    first, rest = netlist(folder, "bias").read_text().split("\n", 1)
+    sizes = [l for l in params.PARAM_FILE.read_text().splitlines() if l.lower().startswith(".param")]
+    deck = first + "\n" + "\n".join(sizes) + "\n" + rest
+    start, end = deck.index(".control"), deck.index(".endc") + len(".endc")
+    deck = (deck[:start] + f".control\nset num_threads=1\nalterparam vdd={vdd}\nreset\nalter vdd {vdd}\nop\n"
+            "echo \"ms3 = $&@n.xdut.x2.xms3.nsg13_lv_pmos[ids]\"\necho \"ibm = $&i(vibm)\"\nquit\n.endc" + deck[end:])
+    for old, new in ((".lib cornerMOSlv.lib mos_tt", f".lib cornerMOSlv.lib mos_{mos}\n.temp {temp:g}"),
+                     (".lib cornerRES.lib res_typ", f".lib cornerRES.lib res_{res}")):
+        assert old in deck
+        deck = deck.replace(old, new)
+    (folder / "op.spice").write_text(deck)
+    shutil.copy(Path(env()["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    run = subprocess.run(["ngspice", "-b", "op.spice"], capture_output=True, text=True, cwd=folder, env=env())
+    found = dict(re.findall(r"^(ms3|ibm) = (\S+)", run.stdout, re.M))
+    assert run.returncode == 0 and set(found) == {"ms3", "ibm"}, run.stdout + run.stderr
+    return -float(found["ibm"]), abs(float(found["ms3"]))
+
+
+def test_predicted_ibm_current_against_an_ngspice_op(tmp_path):
+    # the IBM copy at 0.6 V, tt, 27 C, 1.2 V: 1.04 uA predicted, 1.05 uA in ngspice
+    # (schematic); a factor of 2, or Iref's MB1 in its place, is outside 5 %
+    ibm, _ = bias_bench_op(tmp_path, "tt", "typ", 27.0, 1.2)
+    p = params.read()
+    kit = predict.Kit("tt", 27.0)
+    got = sizing.bias_at(kit, p, 1.2, predict.rppd_ohms("typ", 27.0, p["w_rb"], p["l_rb"]))
+    assert got["ibm"] == pytest.approx(ibm, rel=0.05)
+
+
 @pytest.mark.xfail(reason="listed miss: the tables predict MS3's current at the operating point 3.6 times low "
                           "at ff_rhi, -40 C, 1.32 V: 0.095 % of Iref against 0.34 % (2.3 nA) in an ngspice op "
                           "of the bias bench; at the simulated terminal voltages the table gives 1.26 nA "
                           "(subthreshold at VSB 0.54 V), and vcp - vcn is predicted 15 mV low",
                    strict=False)
 def test_start_up_current_against_an_ngspice_op(tmp_path):
-    from bench_netlist import env, netlist
-    # the bench as make netlist writes it: its first line, the .param lines, the rest
-    first, rest = netlist(tmp_path, "bias").read_text().split("\n", 1)
-    sizes = [l for l in params.PARAM_FILE.read_text().splitlines() if l.lower().startswith(".param")]
-    deck = first + "\n" + "\n".join(sizes) + "\n" + rest
-    start, end = deck.index(".control"), deck.index(".endc") + len(".endc")
-    deck = (deck[:start] + ".control\nset num_threads=1\nalterparam vdd=1.32\nreset\nalter vdd 1.32\nop\n"
-            "echo \"ms3 = $&@n.xdut.x2.xms3.nsg13_lv_pmos[ids]\"\necho \"ibm = $&i(vibm)\"\nquit\n.endc" + deck[end:])
-    deck = deck.replace(".lib cornerMOSlv.lib mos_tt", ".lib cornerMOSlv.lib mos_ff\n.temp -40")
-    deck = deck.replace(".lib cornerRES.lib res_typ", ".lib cornerRES.lib res_wcs")
-    (tmp_path / "op.spice").write_text(deck)
-    shutil.copy(Path(env()["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path)
-    run = subprocess.run(["ngspice", "-b", "op.spice"], capture_output=True, text=True, cwd=tmp_path, env=env())
-    found = dict(re.findall(r"^(ms3|ibm) = (\S+)", run.stdout, re.M))
-    assert set(found) == {"ms3", "ibm"}, run.stdout + run.stderr
-    simulated = abs(float(found["ms3"]) / float(found["ibm"]))
+    ibm, ms3 = bias_bench_op(tmp_path, "ff", "wcs", -40.0, 1.32)
     p = params.read()
     kit = predict.Kit("ff", -40.0)
     core = predict.bias_core(kit, p, 1.32, predict.rppd_ohms("wcs", -40.0, p["w_rb"], p["l_rb"]))
-    predicted = core["i_ms3"] / core["i1"]
-    assert predicted == pytest.approx(simulated, rel=0.5)
+    assert core["i_ms3"] / core["i1"] == pytest.approx(ms3 / ibm, rel=0.5)
 
 
 def test_rppd_length_that_misses_the_current_is_refused(tmp_path, monkeypatch):

@@ -10,19 +10,17 @@ PATH: without them these tests fail.
 """
 
 import math
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import bench_netlist
+from bench_netlist import control_block
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "tests" / "fixtures" / "step_fixture.spice"
 SIGNALS = ["y1k_x", "y1k_w", "y1k_zp", "y10k_x", "y10k_w", "y10k_zp",
            "i1k_w", "i1k_zp", "i10k_w", "i10k_zp"]
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
 def hand_os(zeta):
@@ -30,51 +28,17 @@ def hand_os(zeta):
     return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta))
 
 
-def env():
-    e = dict(os.environ, PDK="ihp-sg13g2")
-    e.setdefault("PDK_ROOT", "/opt/pdk")
-    return e
-
-
 @pytest.fixture(scope="module")
 def step_control(tmp_path_factory):
     """The .control ... .endc block of the step bench, from xschem's netlist."""
-    for tool in ("xschem", "ngspice"):
-        assert shutil.which(tool), f"{tool} is not on the PATH: the step bench's tests cannot run"
-    out = tmp_path_factory.mktemp("step_netlist")
-    run = subprocess.run(
-        ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "design" / "xschemrc"),
-         "-o", str(out), str(ROOT / "benches" / "step.sch")],
-        capture_output=True, text=True, env=env(), cwd=ROOT)
-    netlist = out / "step.spice"
-    assert netlist.is_file(), f"xschem wrote no netlist of benches/step.sch:\n{run.stdout}{run.stderr}"
-    lines = netlist.read_text().splitlines()
-    starts = [i for i, l in enumerate(lines) if l.strip().lower() == ".control"]
-    ends = [i for i, l in enumerate(lines) if l.strip().lower() == ".endc"]
-    assert len(starts) == 1 and len(ends) == 1 and starts[0] < ends[0], \
-        "the step bench's netlist must hold one .control ... .endc block"
-    return "\n".join(lines[starts[0]:ends[0] + 1]) + "\n"
+    return control_block(tmp_path_factory.mktemp("step_netlist"), "step")
 
 
 def run_fixture(folder, control, params=None, edit=None):
     """Runs the fixture with .param overrides and the bench's .control block.
 
     Returns (exit code, {figure: printed text}, whole output)."""
-    text = FIXTURE.read_text()
-    if edit:
-        text = edit(text)
-    lines = [f".param {k}={v}" for k, v in (params or {}).items()]
-    deck = text + "\n" + "\n".join(lines) + "\n" + control + ".end\n"
-    (folder / "deck.spice").write_text(deck)
-    shutil.copy(Path(env()["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    run = subprocess.run(["ngspice", "-b", "deck.spice"], capture_output=True, text=True,
-                         cwd=folder, env=env())
-    figures = {}
-    for line in run.stdout.splitlines():
-        m = FIGURE.match(line)
-        if m:
-            figures[m.group(1)] = m.group(2)
-    return run.returncode, figures, run.stdout + run.stderr
+    return bench_netlist.run_fixture(folder, FIXTURE, control, params, edit)
 
 
 def zetas(**chosen):

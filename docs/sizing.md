@@ -13,8 +13,10 @@ design/ofcc.param (architecture, section 3, Sizing). `canvey predict` and
   at which the tables are read; W = ID / (ID/W) at tt, 27 C, rounded to 10 nm.
 - The cascode bias diodes MBCN and MBCP are sized so that the mirrors under the cascodes keep
   0.23 V (NMOS) and 0.23 V (PMOS) of drain-source voltage at tt, 27 C.
-- The bias (K, the rppd, the start-up branch) and the compensation gates are the targets'
-  own numbers until `canvey size --bias` (step 4).
+- K, the start-up branch's sizes and the compensation gates are the targets' own numbers.
+  `canvey size --bias` sizes the rppd's length for the unit current and predicts the bias
+  at 15 corner and temperature points (docs/bias.md); without --bias the length is carried
+  over from design/ofcc.param.
 - Then the sized cell is predicted. At tt, 27 C, 1.08 V every cascode and tail must have VDS
   at least the model's VDSAT, or the sizing is refused with the devices' names; every row
   that the predictions cover is predicted at the 45 points, its binding point printed, and a
@@ -32,8 +34,9 @@ gm/ID 16, 0.18 V; not committed) gamma read 1.0557 at ff_rhi, -40 C, 1.32 V, 5 o
 outside. Mirrors at gm/ID 12 (VGS about 0.4 V) open the window: 0.23 V under the cascodes
 keeps both the mirrors and the cascodes in saturation; outputs at gm/ID 14 lift the
 class-AB gate node, which is the drain of the fold's cascode. The stronger inversion raised
-the multiplier's current (idd 170 uA predicted at ff_rlo, 125 C, 1.32 V with K = 4), so
-K = 3. The Zt node's capacitor went from 12 to 8 gates: with 12, W in the step bench's case
+the multiplier's current (idd 170 uA predicted at ff_rlo, 125 C, 1.32 V with K = 4 and the
+first cut's rppd), so K = 3 then; since `canvey size --bias` sizes the rppd for the unit
+current, K = 4 again, for the move over the supply (docs/bias.md). The Zt node's capacitor went from 12 to 8 gates: with 12, W in the step bench's case
 i10k settled with a tail of some 10 us at -40 C and the bench gave no figure at 11 of 45
 points in the sign-off run of the sized cell with 12 gates (not committed).
 
@@ -56,33 +59,39 @@ self-biased cascodes), needs gnw 46 mV higher; the stage's gain falls and zt mov
 of the output stages apart from that of the folds would serve both; that is step 5's work,
 and the row stays on the pending list with its worst figure.
 
-Binding points printed by `canvey size` on commit 9d1305a: beta at ff_rlo 125 C 1.08 V
-(0.99839), alpha at ff_rlo 125 C 1.08 V (1.0023), gamma at ff_rlo 125 C 1.08 V (1.0129),
-Zt0 at ff_rlo 125 C 1.32 V (367 kOhm), idd at ff_rlo 125 C 1.32 V (130.8 uA).
+Binding points printed by `canvey size --bias` on commit 8d0f2b4: beta at ff_rlo 125 C
+1.08 V (0.99898), alpha at ff_rlo 125 C 1.08 V (1.0012), gamma at ff_rlo 125 C 1.08 V
+(1.0111), Zt0 at ff_rlo 125 C 1.32 V (375 kOhm), idd at ff_rlo 125 C 1.32 V (111.0 uA). On
+commit 9d1305a, with the first cut's bias, `canvey size` printed beta 0.99839, alpha 1.0023,
+gamma 1.0129, Zt0 367 kOhm and idd 130.8 uA at the same points.
 
 ## Predicted against ngspice (D7, D13)
 
-`make predict-check` on commit 9d1305a, schematic netlist, 27 C, 1.2 V, res typ: all 417
-gated values within 20 %, the largest error 9.5 % (gm of x2.xmar at ss); no predict-errors
-miss.
+`make predict-check` on commit 8d0f2b4 (the bias of `canvey size --bias`), schematic netlist,
+27 C, 1.2 V, res typ: all 403 gated values within 20 %, the largest error 10.2 % (gm of
+x1.xmzn at ss); no predict-errors miss; 8 predict-leakage misses, the start-up devices MS1,
+MS2 and MS3, which run at fA to pA (signoff/pending, canvey:predict-leakage).
 
 | corner | Zt0 kOhm pred / sim | T pred / sim | 1 - beta pred / sim | 1 - alpha pred / sim | idd uA pred / sim |
 |---|---|---|---|---|---|
-| tt | 1692 / 1763 | 88 940 / 55 010 | 1.3e-5 / -8.4e-5 | -3.3e-4 / -3.0e-4 | 59.1 / 60.8 |
-| ff | 726 / 742 | 31 430 / 16 630 | 3.3e-5 / -9.3e-5 | -4.0e-4 / -3.4e-4 | 65.3 / 66.5 |
-| ss | 3582 / 3760 | 151 600 / 150 300 | 9.9e-6 / -8.2e-5 | -2.7e-4 / -2.5e-4 | 54.4 / 55.3 |
+| tt | 1737 / 1808 | 88 880 / 49 320 | 1.4e-5 / -7.4e-5 | -3.0e-4 / -2.7e-4 | 51.3 / 52.6 |
+| ff | 736 / 751 | 34 820 / 14 620 | 3.0e-5 / -6.7e-5 | -3.6e-4 / -3.1e-4 | 56.4 / 57.5 |
+| ss | 3767 / 3948 | 149 300 / 140 900 | 1.3e-5 / -7.5e-5 | -2.4e-4 / -2.2e-4 | 46.8 / 48.0 |
+
+On commit 9d1305a, with the first cut's bias (K = 3, rppd 0.5 x 104 um), all 417 gated
+values were within 20 %, the largest error 9.5 %; idd at tt 59.1 predicted, 60.8 in ngspice.
 
 T is printed, not gated. The prediction takes the X stage's load as the current-feedback
 loop leaves it, Zt0 / (1 + RF / 1 kOhm) in parallel with the cascoded output; ngspice's T
-(open-loop Vx/Vy at 1 Hz with the buffer's inverting input held at AC) reads 1.6 to 1.9 times
-lower at tt and ff, where the model is still too simple; at ss they agree. 1 - beta in ngspice
+(open-loop Vx/Vy at 1 Hz with the buffer's inverting input held at AC) reads 1.8 to 2.4 times
+lower at tt and ff (commit 8d0f2b4), where the model is still too simple; at ss they agree. 1 - beta in ngspice
 is negative and about 1e-4, a term the prediction does not hold (1/(1 + T) alone is 1e-5).
 At tt, 1.08 V the predicted T is 99.2 dB (`canvey predict --vdd 1.08`), over the 74 dB that
 the amplifier's budget asks for.
 
 What the predictor models: every branch current from the tables at the node voltages it
 solves branch by branch (architecture section 3); devices longer than 5 um as 5 um devices
-of width W x 5 / L; devices narrower than 0.5 um (the start-up pull-up MS3, the output
+of width W x 5 / L; devices narrower than 0.5 um (the start-up injector MS1, the output
 devices) with a width factor from one ngspice op of the device beside a 2 um one; the gate
 leakage of the Zt node's capacitor (`ig_w`), which sets much of Zt0 (78 nS at tt, 1.08 V
 against the cascodes' 6.8 MOhm).
