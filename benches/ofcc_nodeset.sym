@@ -25,6 +25,9 @@ v {xschem version=3.4.4 file_version=1.2
 * (K = 4, start-up MS3 on vcp and vcn): Newton converges at once at all 45 points on
 * the schematic (op-only copies of the app deck; without these lines, ss_rlo, -40 C,
 * 1.2 V needed gmin stepping).
+* The net rbm between the rppd's two bars has none: with the KLU solver (the
+* startup bench) ngspice cannot set one there ('KLU mode cannot create a new
+* element'), and the op does not need it.
 * Nodesets only start the solver: the solution they lead to is checked by the
 * benches' figures. A change of sizes calls for new numbers here.
 }
@@ -40,7 +43,7 @@ format="
 + v(xdut.x1.xbw.op)=0.828 v(xdut.x1.xbw.tail)=0.208 v(xdut.x1.xbx.a1)=0.437 v(xdut.x1.xbx.b1)=0.226 v(xdut.x1.xbx.b2)=0.227
 + v(xdut.x1.xbx.f1)=0.836 v(xdut.x1.xbx.f2)=0.838 v(xdut.x1.xbx.on)=0.244 v(xdut.x1.xbx.op)=0.827 v(xdut.x1.xbx.tail)=0.208
 + v(xdut.x1.zn1)=0.244 v(xdut.x1.zp1)=0.827 v(xdut.x1.zt)=0.540 v(xdut.x2.ab1)=0.457 v(xdut.x2.b2c)=0.284
-+ v(xdut.x2.br)=0.081 v(xdut.x2.ib1)=0.000 v(xdut.x2.rbm)=0.040 v(xdut.x2.st)=0.000
++ v(xdut.x2.br)=0.081 v(xdut.x2.ib1)=0.000 v(xdut.x2.st)=0.000
 .elseif (vdd < 1.26)
 .nodeset v(xdut.vabn)=0.865 v(xdut.vbn)=0.430 v(xdut.vbp)=0.663 v(xdut.vcn)=0.607 v(xdut.vcp)=0.490
 + v(xdut.x1.gnw)=0.449 v(xdut.x1.gnx)=0.449 v(xdut.x1.gpw)=0.700 v(xdut.x1.gpx)=0.702 v(xdut.x1.nn1)=0.243
@@ -50,7 +53,7 @@ format="
 + v(xdut.x1.xbw.op)=0.948 v(xdut.x1.xbw.tail)=0.268 v(xdut.x1.xbx.a1)=0.437 v(xdut.x1.xbx.b1)=0.226 v(xdut.x1.xbx.b2)=0.227
 + v(xdut.x1.xbx.f1)=0.956 v(xdut.x1.xbx.f2)=0.958 v(xdut.x1.xbx.on)=0.244 v(xdut.x1.xbx.op)=0.947 v(xdut.x1.xbx.tail)=0.268
 + v(xdut.x1.zn1)=0.244 v(xdut.x1.zp1)=0.947 v(xdut.x1.zt)=0.600 v(xdut.x2.ab1)=0.457 v(xdut.x2.b2c)=0.284
-+ v(xdut.x2.br)=0.081 v(xdut.x2.ib1)=0.000 v(xdut.x2.rbm)=0.040 v(xdut.x2.st)=0.000
++ v(xdut.x2.br)=0.081 v(xdut.x2.ib1)=0.000 v(xdut.x2.st)=0.000
 .else
 .nodeset v(xdut.vabn)=0.865 v(xdut.vbn)=0.430 v(xdut.vbp)=0.783 v(xdut.vcn)=0.607 v(xdut.vcp)=0.610
 + v(xdut.x1.gnw)=0.449 v(xdut.x1.gnx)=0.449 v(xdut.x1.gpw)=0.820 v(xdut.x1.gpx)=0.822 v(xdut.x1.nn1)=0.243
@@ -60,7 +63,7 @@ format="
 + v(xdut.x1.xbw.op)=1.068 v(xdut.x1.xbw.tail)=0.328 v(xdut.x1.xbx.a1)=0.437 v(xdut.x1.xbx.b1)=0.226 v(xdut.x1.xbx.b2)=0.227
 + v(xdut.x1.xbx.f1)=1.076 v(xdut.x1.xbx.f2)=1.078 v(xdut.x1.xbx.on)=0.244 v(xdut.x1.xbx.op)=1.067 v(xdut.x1.xbx.tail)=0.328
 + v(xdut.x1.zn1)=0.244 v(xdut.x1.zp1)=1.067 v(xdut.x1.zt)=0.660 v(xdut.x2.ab1)=0.457 v(xdut.x2.b2c)=0.284
-+ v(xdut.x2.br)=0.081 v(xdut.x2.ib1)=0.000 v(xdut.x2.rbm)=0.040 v(xdut.x2.st)=0.000
++ v(xdut.x2.br)=0.081 v(xdut.x2.ib1)=0.000 v(xdut.x2.st)=0.000
 .endif
 "}
 V {}

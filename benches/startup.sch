@@ -48,6 +48,12 @@ Emid vmid 0 vdd 0 0.5
 * The supply after the ramp (signoff sets 1.08 V for this row) and the ramp time.
 .param vdd=1.08
 .param t_ramp=1u
+* ngspice's KLU solver: on the extracted cell (5440 lines, ss_rhi, -40 C) the 1 us ramp
+* took 15 s against 74 s with the default solver, at the same 2114 time points, and the
+* whole bench 82 s with ibias_ratio 0.999681, which the default gave as well in about
+* 5.5 min a run of sign-off. (The step bench with KLU ran over 8 min against 73 s, so
+* only this bench has it.)
+.options klu
 "}
 C {code_shown.sym} 700 -200 0 0 {name=NGSPICE only_toplevel=true value="
 .control
