@@ -65,10 +65,13 @@ C {code_shown.sym} 700 -200 0 0 {name=NGSPICE only_toplevel=true value="
 * i_1us_ua and i_1ms_ua. ibias_ratio is the one of the two ratios to iref that is
 * further from 1.
 * The run is void (exit code 1, no figure) where iref is under 0.34 uA: half the
-* smallest bias current that `canvey predict` gives at the row's 15 points (0.68 uA
-* at ss_rhi, -40 C, 1.08 V, design/ofcc.param of commit 3ad57e8), so a reference
-* sitting on the zero-current state cannot pass (D1); also where a transient ends
-* early or a current is missing.
+* smallest bias current that `canvey predict` gave at the row's 15 points with the
+* first cut's bias (0.68 uA at ss_rhi, -40 C, 1.08 V, design/ofcc.param of commit
+* 3ad57e8), so a reference sitting on the zero-current state cannot pass (D1); also
+* where a transient ends early or a current is missing. With the bias of `canvey
+* size --bias` (commit 8d0f2b4) the smallest predicted is 0.62 uA in MB1 and 0.53 uA
+* in the IBM copy that this bench reads (ss_rhi, -40 C, 1.08 V): 0.34 uA is now 64 %
+* of the latter, stricter than half, and the extracted cell reads 0.55 uA there.
 * Steps: at most 10 ns in the 1 us ramp and 0.1 us in the 1 ms one; with 2 us the
 * 1 ms ramp stopped with 'timestep too small' at ss_rhi, -40 C (schematic), near
 * 0.63 V of supply, as the bias came on, and with 50 ns the 1 us ramp stopped so at
