@@ -1,55 +1,106 @@
-# Bias: benches and first figures
+# Bias: sizing, benches and figures
 
-The bias of cell ofcc is still the first cut's beta multiplier (K = 3 since `canvey size`,
-rppd 0.5 x 104 um, start-up branch MS1..MS3). `canvey size --bias` is not built yet (step 4);
-the benches that will judge it are.
+The bias of cell ofcc (design/ofcc_bias.sch) is a beta multiplier: MB1 and MB2 (K = 4 units
+of MB1) under the PMOS mirror MB3, MB4, the rppd in MB2's source as two bars in series (RB1,
+RB2), MB2 cascoded by MB2C so that its drain's move with VDD does not reach it
+(architecture, section 4; D14). vcn, vcp and vabn come from unit copies into long diodes; IBM
+is a cascoded copy.
+
+## Start-up
+
+MS3 has its source on vcp and its gate on vcn. While the core is off, vcp sits near VDD and
+vcn near VSS, MS3 conducts and pulls st up; MS1 (gate st, 0.15 x 10 um) then pulls vbp to
+VSS and the core starts. Running, MS2 (a unit mirror on vbn) holds st near VSS and MS3's VSG
+is vcp - vcn, about 0.35 V at most (ff_rhi, -40 C, 1.32 V). In the schematic's op at the
+30 points of 5 corners, 3 temperatures and 1.08 and 1.32 V, MS3 and MS1 carry at most
+0.35 % of the current into IBM (ff_rhi, -40 C, 1.32 V: 2.3 nA), against the 1 % of
+architecture section 4.
+
+What was tried first, each on the schematic (ngspice op, and the startup bench at 15 points):
+
+| MS3 | its current at the op, worst | start-up |
+|---|---|---|
+| gate VSS, source VDD, 0.15 x 20 um (the first cut) | 71 % of Iref (ff_rhi, -40 C, 1.32 V) | every point |
+| gate vabn, source vbp, 0.15 x 20 um | 0.1 % | stuck at ss, -40 C: vcn stays at 0.16 V and MB2C with it |
+| gate vcn, source vbp, 0.15 x 20 um | 0.94 % | at the three -40 C points run (tt, ss_rlo, ss_rhi), slowly |
+| gate vabn, source VDD, 0.15 x 20 um | 11 % | not run |
+| gate vcn, source vcp, 0.5 x 4 um, MS1 to VSS (kept) | 0.35 % | every point |
+
+MS1 first ran from vbp to vbn (as in the first cut); with MS3 on vcp, st can rise only to
+about VDD - 0.28 V, and MS1 then needed vbn + VT of gate drive: the 1 ms ramp started late
+and stopped with 'timestep too small'. From vbp to VSS it needs VT only; 0.65 x 2 um leaked
+17 nA at VGS = 0 (ff_rhi, 125 C, 1.32 V, 0.9 % of Iref), so MS1 is 0.15 x 10 um.
+
+## `canvey size --bias`
+
+It sizes the length of each rppd bar for the unit current (1.1 uA at tt, 27 C, 1.2 V): the
+resistance from the multiplier's on-state in the tables, the length from two ngspice ops of
+the rppd (R = a + b L), checked with a third. Then, at each corner and temperature, it
+prints Iref at 1.2 V from the tables and from the equation of architecture section 4 (with
+MB1's square-law uCox W/L = gm^2 / (2 ID)), the IBM copy at 0.6 V, its move over 1.08..1.32 V
+and the start-up current at the operating point; a move over 2.5 % or a start-up current over
+1 % refuses the sizing. With K = 3 it refused: 2.53 % at ss_rlo, -40 C. With K = 4
+(commit 8d0f2b4, `canvey size --bias`): two bars of 0.5 x 69.34 um, 70.7 kOhm at tt, 27 C;
+move at most 1.93 % (ss_rlo, -40 C); start-up at most 0.097 % (ff_rhi, 125 C).
+
+## Benches
 
 - benches/bias.sch: IBM held at 0.6 V, the rest as in the app bench with VMID = VDD/2; DC
   sweep of VDD from 1.08 to 1.32 V in 10 mV; prints `ibias_ua` (at 1.2 V) and
   `ibias_dev_pct` (the largest move against 1.2 V).
 - benches/startup.sch: the reference is an op at 1.08 V with the on-state's nodesets; VDD then
   ramps from 0 in 1 us and, after reset, in 1 ms; prints the three currents and
-  `ibias_ratio`, the ratio further from 1. The run is void under 0.34 uA of reference, half
-  the smallest bias current predicted at the row's 15 points (D1).
+  `ibias_ratio`, the ratio further from 1. The run is void under 0.34 uA of reference (D1).
+  It runs with ngspice's KLU solver: on the extracted cell some 5 times faster than the
+  default, with the same figure.
+- Their own measurements are tested on fixtures in tests/test_bias_benches.py (the worse
+  ratio and the larger move in both orders, the void floor from both sides, a missing and a
+  garbled deck).
 
 ## Figures
 
-Sign-off run of the tree of commit 16d630f (`signoff run signoff/ofcc.toml`, extracted cell):
+Sign-off run of commit 2d027dc (`make signoff`, extracted cell, Magic RC):
 
-- ibias_dev: worst 2.45 % at ss_rlo, 125 C (limit 5 %); 1.23 % to 2.45 % over the 15 points.
-- startup: every ratio within 0.99994 (ff_rlo, -40 C) to 1.00008 (ss_rhi, 27 C) (limits 0.95
-  and 1.05).
+- ibias_dev: worst 1.91 % at ss_rhi, -40 C (limit 5 %); 1.05 % to 1.91 % over the 15 points.
+  `canvey size --bias` predicted 1.93 % worst (ss_rlo, -40 C; the bench reads 1.90 % there).
+- startup: every ratio within 0.99968 (ss_rhi, -40 C) to 1.0001 (ff_rhi, -40 C) (limits
+  0.95 and 1.05).
+- Faults: startup_removed (the project's own) fails spec:startup, 5 of 15 points without a
+  start after one of the ramps (ratios 3.6e-5 to 7.5e-3); rppd_short with a strap along both
+  bars failed spec:ibias_dev at 14 points (18.9 % to 28.2 %), and at the 15th (ss_rhi,
+  -40 C) ngspice found no operating point, which voided the catch; the patch now straps one
+  bar (tests/faults/rppd_short.patch says why).
 
-The bias current at 1.2 V: `canvey predict` (I of MB1, tables, commit 16d630f) against the
-bias bench's `ibias_ua` (the IBM copy at 0.6 V, extracted, same run):
+Iref at 1.2 V: `canvey size --bias` (commit 8d0f2b4; MB1 from the tables, the equation, and
+the IBM copy at 0.6 V) against the bias bench's `ibias_ua` (the IBM copy, extracted, the run
+above):
 
-| corner | temp C | predicted uA | simulated uA | error % |
-|---|---|---|---|---|
-| tt | -40 | 0.869 | 0.799 | +8.7 |
-| tt | 27 | 1.266 | 1.220 | +3.8 |
-| tt | 125 | 2.075 | 2.056 | +0.9 |
-| ff_rlo | -40 | 1.060 | 1.012 | +4.8 |
-| ff_rlo | 27 | 1.541 | 1.509 | +2.1 |
-| ff_rlo | 125 | 2.487 | 2.496 | -0.4 |
-| ff_rhi | -40 | 0.782 | 0.733 | +6.7 |
-| ff_rhi | 27 | 1.124 | 1.096 | +2.5 |
-| ff_rhi | 125 | 1.806 | 1.814 | -0.4 |
-| ss_rlo | -40 | 0.978 | 0.891 | +9.7 |
-| ss_rlo | 27 | 1.461 | 1.389 | +5.2 |
-| ss_rlo | 125 | 2.426 | 2.385 | +1.7 |
-| ss_rhi | -40 | 0.694 | 0.630 | +10.3 |
-| ss_rhi | 27 | 1.051 | 0.989 | +6.3 |
-| ss_rhi | 125 | 1.755 | 1.710 | +2.6 |
+| corner | temp C | Iref tables uA | Iref equation uA | IBM predicted uA | IBM simulated uA | IBM error % |
+|---|---|---|---|---|---|---|
+| tt | -40 | 0.764 | 0.929 | 0.677 | 0.700 | -3.3 |
+| tt | 27 | 1.100 | 1.259 | 1.041 | 1.047 | -0.6 |
+| tt | 125 | 1.750 | 1.932 | 1.755 | 1.732 | +1.3 |
+| ff_rlo | -40 | 0.933 | 1.054 | 0.857 | 0.875 | -2.1 |
+| ff_rlo | 27 | 1.324 | 1.442 | 1.284 | 1.284 | 0.0 |
+| ff_rlo | 125 | 2.084 | 2.246 | 2.121 | 2.097 | +1.1 |
+| ff_rhi | -40 | 0.688 | 0.769 | 0.624 | 0.641 | -2.7 |
+| ff_rhi | 27 | 0.975 | 1.044 | 0.939 | 0.943 | -0.4 |
+| ff_rhi | 125 | 1.526 | 1.603 | 1.551 | 1.539 | +0.8 |
+| ss_rlo | -40 | 0.864 | 1.137 | 0.750 | 0.780 | -3.8 |
+| ss_rlo | 27 | 1.262 | 1.543 | 1.177 | 1.188 | -0.9 |
+| ss_rlo | 125 | 2.041 | 2.375 | 2.025 | 1.999 | +1.3 |
+| ss_rhi | -40 | 0.633 | 0.831 | 0.538 | 0.560 | -3.9 |
+| ss_rhi | 27 | 0.926 | 1.117 | 0.851 | 0.857 | -0.7 |
+| ss_rhi | 125 | 1.486 | 1.693 | 1.466 | 1.447 | +1.3 |
+
+The equation reads 5 to 32 % above the tables, most at ss, -40 C, where MB1 is nearest weak
+inversion and the square law least holds; at tt, 27 C it is 14 % above (the test holds it
+to 20 %).
 
 ## Open (signoff/pending)
 
-- `canvey size --bias`, with the predicted move over 1.08..1.32 V (to be sized under 2.5 %).
-- The start-up pull-up MS3 draws 0.29 uA at the operating point (predicted, tt, 27 C,
-  1.2 V), 24 % of the bias current, against the plan's 1 %.
-- The faults rppd_short and startup_removed. A first rppd_short patch that painted Metal1
-  over the rppd's whole guard-ring box merged other nets as well (the bias nets' names were
-  gone from the extraction, and the bench's nodesets then stopped ngspice): it was not kept.
-- Time: a startup run on the extracted cell takes some 4.6 min (the 1 ms ramp at steps of
-  at most 0.2 us, which the ramp needs at ss_rhi, -40 C), so the row's 15 runs add about
-  10 min to sign-off on 8 cores; on 2 cores, by that count, sign-off would pass the 40 min of
-  architecture section 5.
+- canvey:predict-leakage: the start-up devices run at fA to pA, where `make predict-check`
+  lists 8 of their 9 IDs outside 20 %, and the tables predict MS3's current 3.6 times low at
+  ff_rhi, -40 C, 1.32 V (a listed miss in tests/test_predict_sizing.py).
+- Time: a startup run on the extracted cell took some 5.5 min with the default solver and
+  about 1.5 min with KLU; the fault startup_removed runs its 15 points one after another.

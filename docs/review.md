@@ -11,7 +11,7 @@ spec/values.csv, on the extracted cell (Magic RC) at 45 points, five corners by 
 
 | fault | the fault, in short | covered by |
 |---|---|---|
-| D1 | a start-up bench whose DC reference can sit on the zero-current state passes a dead bias | step 4, in part: benches/startup.sch: the reference is an op with the on-state's nodesets, both currents are printed, and the run is void where the reference is under 0.34 uA (half the smallest predicted bias current); after extraction at 15 points (1.08 V) the ratio lies within 0.99994..1.00008 (sign-off run of the tree of commit 16d630f); the fault startup_removed: open, step 4 |
+| D1 | a start-up bench whose DC reference can sit on the zero-current state passes a dead bias | step 4: benches/startup.sch: the reference is an op with the on-state's nodesets, both currents are printed, and the run is void where the reference is under 0.34 uA (at most 64 % of the smallest predicted IBM current); its pick and floor are tested on a fixture (tests/test_bias_benches.py); after extraction at 15 points (1.08 V) the ratio lies within 0.99968..1.0001 (sign-off run of commit 2d027dc, `make signoff`); the start-up branch draws at most 0.35 % of Iref at the operating point (schematic, ff_rhi, -40 C, 1.32 V); the fault startup_removed fails spec:startup at 5 of 15 points (same run) |
 | D2 | overshoot read at X alone, at one RF, hides ringing at W and ZP | issue 2: the step bench takes the worst of X, W and ZP over four cases (10 mV at Y, 1 uA into X with 2 kOhm at W; RF 1 and 10 kOhm), at 45 points: worst 15.8 % at ss_rhi, -40 C, 1.08 V (X, 10 mV at Y, RF = 1 kOhm); the worst pick is tested in tests/test_step_pick.py; margins at every corner: open: step 5 |
 | D3 | a 100 uA typical budget grows to 170 to 180 uA at the worst corner | issue 2: idd at 45 points after extraction (first cut 135.3 uA worst); step 3: `canvey predict --all` prints idd by branch at the 45 points, and `canvey size` refuses a sizing whose predicted idd passes 150 uA at any of them (it found K = 4 at 170 uA predicted and K = 3 at 130.8 uA, ff_rlo, 125 C, 1.32 V); the sized cell after extraction: 132.5 uA worst (ff_rlo, 125 C, 1.32 V), 60.8 uA at tt, 27 C, 1.2 V in ngspice against 59.1 uA predicted (sign-off run and `make predict-check` of commit 9d1305a) |
 | D4 | the CMRR budget left out the input pair's own common-mode term and its tail headroom | open: step 6 |
@@ -24,4 +24,4 @@ spec/values.csv, on the extracted cell (Magic RC) at 45 points, five corners by 
 | D11 | ZP and ZN copy the W-stage current, so the first supply budget summed to 155 uA | issue 2: W stage at 4 units, ZN inner branches at a quarter scale; step 3: `canvey predict` prints idd by branch (tt, 27 C, 1.2 V on commit 9d1305a: X stage 14.7 + 4.6 uA, W stage 14.7 + 4.6 uA, ZP 4.6 uA, ZN branches 6.9 uA, Zt copy 1.2 uA, bias and its distribution 7.6 uA, start-up 0.3 uA; 59.1 uA in all) |
 | D12 | a source-follower W stage has no drain room at 1.08 V, and simple mirrors miss alpha and gamma | issue 2: common-source W devices in a local loop with cascodes, cascoded ZP and ZN copies; at 45 points alpha 1.0007..1.0028, gamma 0.9837..1.0112, and at RF = 10 kOhm alpha 1.0014..1.0103, gamma 0.9863..1.0132 |
 | D13 | predict-check gated 1 - beta from loop gain alone, and so failed a correct design | step 3: `make predict-check` gates ID and gm of every device, beta, alpha, gamma and Zt0 at 20 % (tests/test_predict_check.py: 19.9 % passes, 20.1 % fails) and holds 1 - beta and 1 - alpha to 5e-4 absolute as a listed miss only; on commit 9d1305a at tt, ff, ss: 0 of 417 outside, largest 9.5 %, no miss (1 - beta: 1.3e-5 predicted, -8.4e-5 simulated at tt) |
-| D14 | the bias bench measured IBM's own drain move, and long L alone misses 2.5% | step 4, in part: benches/bias.sch holds IBM at a fixed 0.6 V and sweeps VDD 1.08..1.32 V; MB2 is cascoded (MB2C) and so is IBM; after extraction the worst move is 2.45 % (ss_rlo, 125 C) against the 5 % limit (same run); `canvey size --bias` and its 2.5 % prediction: open, step 4 |
+| D14 | the bias bench measured IBM's own drain move, and long L alone misses 2.5% | step 4: benches/bias.sch holds IBM at a fixed 0.6 V and sweeps VDD 1.08..1.32 V; MB2 is cascoded (MB2C) and so is IBM; `canvey size --bias` predicts the move at 15 points and refuses one over 2.5 % (K = 3: 2.53 %; K = 4: 1.93 %, commit 8d0f2b4); after extraction the worst move is 1.91 % (ss_rhi, -40 C) against the 5 % limit (sign-off run of commit 2d027dc); the fault rppd_short (a strap along one rppd bar) must fail spec:ibias_dev (docs/bias.md) |
