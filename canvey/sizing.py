@@ -272,15 +272,23 @@ def size_bias(p: dict, t: dict, folder: Path = tables.OUT, say=print) -> dict:
     def iref(r):
         return predict.bias_core(kit, p, vdd, r)["i1"]
 
+    def iref_or_none(r):
+        try:
+            return iref(r)
+        except predict.PredictError:
+            return None
+
+    # each resistance of the grid solved once; a pair brackets the target where the
+    # current falls through it (a point with no on-state brackets nothing)
     grid = np.geomspace(1e3, 1e7, 41)
     bracket = None
+    i_a = iref_or_none(grid[0])
     for a, b in zip(grid[:-1], grid[1:]):
-        try:
-            if iref(a) >= target > iref(b):
-                bracket = (a, b)
-                break
-        except predict.PredictError:
-            continue
+        i_b = iref_or_none(b)
+        if i_a is not None and i_b is not None and i_a >= target > i_b:
+            bracket = (a, b)
+            break
+        i_a = i_b
     if bracket is None:
         raise SizingError(f"bias.unit_current_ua = {target * 1e6:g}: no rppd between 1 kOhm and 10 MOhm "
                           f"gives it at {t['corner']}, {t['temp']:g} C, {vdd:g} V")
@@ -373,15 +381,15 @@ def write(p: dict, path: Path, command: str, targets: Path, bias: bool = True):
 
 def run(targets: Path = TARGETS, out: Path = param_file.PARAM_FILE, folder: Path = tables.OUT,
         command: str = "canvey size", say=print, points=None, bias: bool = False,
-        bias_points=None, carry: Path | None = None) -> dict:
-    """`canvey size` (bias False: the rppd's length carried over from `carry`, by default
-    the file `out`) or `canvey size --bias` (the rppd sized and the bias predicted)."""
+        bias_points=None) -> dict:
+    """`canvey size` (bias False: the rppd's length carried over from the file `out`) or
+    `canvey size --bias` (the rppd sized and the bias predicted)."""
     t = read_targets(targets)
     p = size(t, folder, say)
     if bias:
         p = size_bias(p, t, folder, say)
     else:
-        source = Path(carry or out)
+        source = Path(out)
         try:
             before = param_file.read(source)
         except param_file.ParamError as error:

@@ -63,19 +63,6 @@ def test_bias_without_current_at_1v2_fails(tmp_path, bias_control, i0):
     assert code != 0 and not f, out
 
 
-def test_bias_without_vibm_fails(tmp_path, bias_control):
-    code, f, out = run_fixture(tmp_path, "bias_fixture.spice", bias_control,
-                               edit=lambda t: t.replace("Vibm ibm 0 0.6\n", ""))
-    assert "Vibm ibm 0 0.6" not in (tmp_path / "deck.spice").read_text()
-    assert code != 0 and not f, out
-
-
-def test_bias_garbled_deck_fails(tmp_path, bias_control):
-    code, f, out = run_fixture(tmp_path, "bias_fixture.spice", bias_control,
-                               edit=lambda t: t.replace("Vibm ibm 0 0.6\n", "Vibm ibm\n"))
-    assert code != 0 and not f, out
-
-
 # --- startup: ibias_ratio is the ratio further from 1 ------------------------------
 
 @pytest.mark.parametrize("i_1us, i_1ms, ratio", [
@@ -110,14 +97,15 @@ def test_startup_void_under_its_reference_floor(tmp_path, startup_control, i_ref
         assert code == 0 and f["ibias_ratio"] == pytest.approx(1.0, rel=1e-4), out
 
 
-def test_startup_without_vibm_fails(tmp_path, startup_control):
-    code, f, out = run_fixture(tmp_path, "startup_fixture.spice", startup_control,
-                               edit=lambda t: t.replace("Vibm ibm 0 0.6\n", ""))
+# --- a missing and a garbled input fail both benches ---------------------------------
+
+@pytest.mark.parametrize("bench", ["bias", "startup"])
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace("Vibm ibm 0 0.6\n", ""),          # the current into IBM missing
+    lambda t: t.replace("Vibm ibm 0 0.6\n", "Vibm ibm\n"),  # an element line cut short
+], ids=["without_vibm", "garbled_deck"])
+def test_missing_or_garbled_input_fails(tmp_path, request, bench, edit):
+    control = request.getfixturevalue(f"{bench}_control")
+    code, f, out = run_fixture(tmp_path, f"{bench}_fixture.spice", control, edit=edit)
     assert "Vibm ibm 0 0.6" not in (tmp_path / "deck.spice").read_text()
-    assert code != 0 and not f, out
-
-
-def test_startup_garbled_deck_fails(tmp_path, startup_control):
-    code, f, out = run_fixture(tmp_path, "startup_fixture.spice", startup_control,
-                               edit=lambda t: t.replace("Vibm ibm 0 0.6\n", "Vibm ibm\n"))
     assert code != 0 and not f, out

@@ -35,7 +35,7 @@ def tt():
 
 @pytest.mark.xfail(reason="listed miss: the sized design (mirrors at gm/ID 12) has MB1 and MB2 in moderate "
                           "to strong inversion, where the weak-inversion equation does not hold: "
-                          "0.68 uA by hand against 1.08 uA predicted (predict-check: 1.10 uA in ngspice; "
+                          "0.68 uA from the hand formula against 1.08 uA predicted (predict-check: 1.10 uA in ngspice; "
                           "K = 4, commit 8d0f2b4)",
                    strict=False)
 def test_bias_current_against_the_weak_inversion_equation(tt):
@@ -80,12 +80,14 @@ def write_targets(tmp_path, change):
     return path
 
 
-def run_leaves_file_alone(tmp_path, targets, match):
+def run_leaves_file_alone(tmp_path, targets, match, **options):
+    """A sizing refused with `match` leaves the parameter file as it was; options go to
+    sizing.run (bias=True, bias_points=...)."""
     out = tmp_path / "ofcc.param"
     shutil.copy(params.PARAM_FILE, out)
     before = out.read_bytes()
     with pytest.raises(sizing.SizingError, match=match):
-        sizing.run(targets, out, say=lambda line: None, points=[("tt", 27.0, 1.2)])
+        sizing.run(targets, out, say=lambda line: None, points=[("tt", 27.0, 1.2)], **options)
     assert out.read_bytes() == before
 
 
@@ -138,8 +140,8 @@ def test_sizing_without_bias_and_without_a_file_to_carry_from_stops(tmp_path):
 
 # --- the bias: `canvey size --bias` -----------------------------------------------------
 
-def test_predicted_iref_against_the_equation_by_hand(tt):
-    # Architecture section 4: I = 2 / (uCox (W/L) R^2) (1 - 1/sqrt K)^2, by hand at tt,
+def test_predicted_iref_against_the_equation_as_a_hand_calculation(tt):
+    # Architecture section 4: I = 2 / (uCox (W/L) R^2) (1 - 1/sqrt K)^2, as a hand calculation at tt,
     # 27 C, 1.2 V, with uCox (W/L) of MB1 taken as a square-law device's gm^2 / (2 ID)
     # at its predicted point and R the rppd's own ngspice op. The tables' Iref is 1.10 uA
     # and the equation 1.26 uA: a factor of 2 in R^2, K or uCox cannot pass 20 %.
@@ -170,13 +172,7 @@ def test_rppd_of_two_bars_against_one_of_twice_the_length():
 def test_bad_bias_targets_stop_with_their_name(tmp_path, old, new, says):
     assert old in sizing.TARGETS.read_text()
     targets = write_targets(tmp_path, lambda t: t.replace(old, new))
-    out = tmp_path / "ofcc.param"
-    shutil.copy(params.PARAM_FILE, out)
-    before = out.read_bytes()
-    with pytest.raises(sizing.SizingError, match=says):
-        sizing.run(targets, out, say=lambda line: None, points=[("tt", 27.0, 1.2)], bias=True,
-                   bias_points=[("tt", 27.0)])
-    assert out.read_bytes() == before
+    run_leaves_file_alone(tmp_path, targets, says, bias=True, bias_points=[("tt", 27.0)])
 
 
 def test_a_start_up_too_strong_is_refused_by_name(tmp_path):
@@ -184,13 +180,8 @@ def test_a_start_up_too_strong_is_refused_by_name(tmp_path):
     # predicted over 1 % of Iref (at ff_rhi, -40 C, where vcp - vcn is largest)
     targets = write_targets(tmp_path, lambda t: t.replace("w_st_um = 0.5", "w_st_um = 20")
                             .replace("l_st_um = 4", "l_st_um = 0.13"))
-    out = tmp_path / "ofcc.param"
-    shutil.copy(params.PARAM_FILE, out)
-    before = out.read_bytes()
-    with pytest.raises(sizing.SizingError, match=r"refused: the start-up branch carries .* % of Iref at ff_rhi -40 C"):
-        sizing.run(targets, out, say=lambda line: None, points=[("tt", 27.0, 1.2)], bias=True,
-                   bias_points=[("ff_rhi", -40.0)])
-    assert out.read_bytes() == before
+    run_leaves_file_alone(tmp_path, targets, r"refused: the start-up branch carries .* % of Iref at ff_rhi -40 C",
+                          bias=True, bias_points=[("ff_rhi", -40.0)])
 
 
 class FakeKit:
@@ -291,11 +282,5 @@ def test_rppd_length_that_misses_the_current_is_refused(tmp_path, monkeypatch):
     # an rppd whose R grows as L^1.5: the straight line through 10 and 100 um asks for a
     # length that gives some 58 kOhm instead of 70.7, and the third op catches it
     monkeypatch.setattr(sizing.predict, "rppd_ohms", lambda res, temp, w, l, bars=2: 1.22e11 * l ** 1.5)
-    out = tmp_path / "ofcc.param"
-    shutil.copy(params.PARAM_FILE, out)
-    before = out.read_bytes()
-    with pytest.raises(sizing.SizingError, match=r"bias: the rppd's bars of .* um give .* kOhm and Iref .* uA, "
-                                                 r"not 1.1 uA within 2 %"):
-        sizing.run(sizing.TARGETS, out, say=lambda line: None, points=[("tt", 27.0, 1.2)], bias=True,
-                   bias_points=[("tt", 27.0)])
-    assert out.read_bytes() == before
+    run_leaves_file_alone(tmp_path, sizing.TARGETS, r"bias: the rppd's bars of .* um give .* kOhm and Iref .* uA, "
+                                                    r"not 1.1 uA within 2 %", bias=True, bias_points=[("tt", 27.0)])
