@@ -1,4 +1,5 @@
-"""xschem's netlist of a bench of benches/, for the tests that run a bench's own code."""
+"""xschem's netlists of the benches of benches/ and of cell ofcc, for the tests that run
+them in ngspice."""
 
 import os
 import re
@@ -26,6 +27,38 @@ def netlist(folder: Path, bench: str) -> Path:
         capture_output=True, text=True, env=env(), cwd=ROOT)
     out = folder / f"{bench}.spice"
     assert out.is_file(), f"xschem wrote no netlist of benches/{bench}.sch:\n{run.stdout}{run.stderr}"
+    return out
+
+
+def param_lines() -> str:
+    """The .param lines of design/ofcc.param, with their '+' continuation lines."""
+    lines, inside = [], False
+    for line in (ROOT / "design" / "ofcc.param").read_text().splitlines():
+        if line.lower().startswith(".param"):
+            inside = True
+        elif not (inside and line.startswith("+")):
+            inside = False
+            continue
+        lines.append(line)
+    assert lines, "design/ofcc.param holds no .param line"
+    return "\n".join(lines) + "\n"
+
+
+def cell_netlist(folder: Path) -> Path:
+    """design/ofcc.sch netlisted by xschem as .subckt ofcc into FOLDER/ofcc.spice, the
+    .param lines of design/ofcc.param first (as make netlist writes build/netlist/ofcc.spice)."""
+    assert shutil.which("xschem"), "xschem is not on the PATH: the cell cannot be netlisted"
+    out = folder / "ofcc.spice"
+    out.unlink(missing_ok=True)
+    run = subprocess.run(
+        ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "design" / "xschemrc"),
+         "--tcl", "set top_is_subckt 1", "-o", str(folder), str(ROOT / "design" / "ofcc.sch")],
+        capture_output=True, text=True, env=env(), cwd=ROOT)
+    assert out.is_file(), f"xschem wrote no netlist of design/ofcc.sch:\n{run.stdout}{run.stderr}"
+    text = out.read_text()
+    assert "IS MISSING" not in text, f"a symbol of design/ofcc.sch is missing:\n{text}"
+    assert re.search(r"^\.subckt ofcc Y X W ZP ZN IBM VDD VSS$", text, re.M | re.I), text
+    out.write_text(param_lines() + text)
     return out
 
 

@@ -63,6 +63,43 @@ def test_bias_without_current_at_1v2_fails(tmp_path, bias_control, i0):
     assert code != 0 and not f, out
 
 
+@pytest.mark.parametrize("i0, measured", [("1.01n", True), ("0.99n", False)])
+def test_bias_floor_of_one_na(tmp_path, bias_control, i0, measured):
+    # just inside and just past the bench's 1 nA at 1.2 V
+    code, f, out = run_fixture(tmp_path, "bias_fixture.spice", bias_control, {"i0": i0})
+    if measured:
+        assert code == 0, out
+        assert f["ibias_ua"] == pytest.approx(1.01e-3, rel=1e-3), out
+    else:
+        assert code == 1, out
+        assert "ibias_ua" not in f and "ibias_dev_pct" not in f, out
+
+
+SWEEP = "dc Vdd 1.08 1.32 0.01\n"
+
+
+@pytest.mark.parametrize("sweep, points, worst", [
+    ("dc Vdd 1.08 1.32 0.01", 25, 2.0), ("dc Vdd 1.09 1.33 0.01", 25, 2.0 * 11 / 12),
+    ("dc Vdd 1.08 1.31 0.01", 24, None), ("dc Vdd 1.09 1.32 0.01", 24, None),
+    ("dc Vdd 1.08 1.33 0.01", 26, None), ("dc Vdd 1.07 1.32 0.01", 26, None),
+])
+def test_bias_sweep_of_25_points(tmp_path, bias_control, sweep, points, worst):
+    # 1.2 V is among the points of every sweep here, so only the count decides; the
+    # fixture's 2 % at 1.08 V is 1.83 % at 1.09 V
+    assert bias_control.count(SWEEP) == 1, bias_control
+    control = bias_control.replace(SWEEP, sweep + "\n")
+    code, f, out = run_fixture(tmp_path, "bias_fixture.spice", control)
+    assert "\n" + sweep + "\n" in (tmp_path / "deck.spice").read_text()
+    assert f"No. of Data Rows : {points}\n" in out, out
+    if worst:
+        assert code == 0, out
+        assert f["ibias_ua"] == pytest.approx(1.0, rel=1e-6), out
+        assert f["ibias_dev_pct"] == pytest.approx(worst, rel=1e-3), out
+    else:
+        assert code == 1, out
+        assert "ibias_ua" not in f and "ibias_dev_pct" not in f, out
+
+
 # --- startup: ibias_ratio is the ratio further from 1 ------------------------------
 
 @pytest.mark.parametrize("i_1us, i_1ms, ratio", [

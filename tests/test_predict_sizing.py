@@ -8,10 +8,14 @@ Hand calculations (tt, 27 C, 1.2 V):
     1 / (n Ut) and the multiplier's current by the weak-inversion equation
     I = n Ut ln(K) / R, no longer hold on the sized design and stay as listed misses.
   - the bias: Iref by the equation of architecture section 4 with MB1's square-law uCox
-    (W/L) = gm^2 / (2 ID), within 20 %; the IBM copy against an ngspice op of the bias
-    bench, within 5 %; the start-up current against the same op stays a listed miss.
+    (W/L) = gm^2 / (2 ID) and R from the kit's rppd sheet and end resistance over the
+    drawn bars, within 20 %; the IBM copy against an ngspice op of the bias bench,
+    within 5 %; the start-up current against the same op stays a listed miss.
   - one mirror: the tail is m_tail unit devices at MB1's gate voltage, so its current
     is m_tail times MB1's, within the drain-voltage difference (5 %).
+
+The supply current, device by device, and the input pairs are held against an ngspice
+op of the cell (xschem's netlist of design/ofcc.sch in the app bench's set-up).
 """
 
 import math
@@ -27,25 +31,76 @@ from canvey import params, predict, sizing
 UT = 1.380649e-23 * 300.15 / 1.602176634e-19
 N_SLOPE = 1.35
 
+# rppd at res_typ, 27 C, read from libs.tech/ngspice/models: rsh_rppd = 260 ohm/sq
+# (cornerRES.lib; 234 at res_bcs, 286 at res_wcs), and in resistors_mod.lib an end
+# resistance rzspec / w at each end, rzspec = 35 ohm um, over a body as wide as
+# w + 0.012 um (weff = w + 0.006 um in the subcircuit, xw = 0.006 in its r3_cmc model)
+RPPD_SHEET = 260.0
+RPPD_END = 35e-6
+RPPD_WIDEN = 0.012e-6
+
+# the PMOS devices whose source is at VDD (MOS capacitor XCz carries no current)
+SUPPLY = ["x2.xmb3", "x2.xmb4", "x2.xmd1", "x2.xmd3", "x2.xmbcp",
+          "x1.xbx.xmtop1", "x1.xbx.xmtop2", "x1.xbx.xmop", "x1.xmzp",
+          "x1.xbw.xmtop1", "x1.xbw.xmtop2", "x1.xbw.xmop", "x1.xmpp",
+          "x1.xmqp", "x1.xmqpm", "x1.xmnpo"]
+PAIRS = ["x1.xbx.xmtail", "x1.xbx.xmin1", "x1.xbx.xmin2",
+         "x1.xbw.xmtail", "x1.xbw.xmin1", "x1.xbw.xmin2"]
+
 
 @pytest.fixture(scope="module")
 def tt():
     return predict.predict_point("tt", 27.0, 1.2, "typ")
 
 
+def rppd_hand(p):
+    """RB1 + RB2 of design/ofcc_bias.sch: two bars of w_rb x l_rb in series, res_typ, 27 C."""
+    bar = RPPD_SHEET * p["l_rb"] / (p["w_rb"] + RPPD_WIDEN) + 2 * RPPD_END / p["w_rb"]
+    return 2 * bar
+
+
+@pytest.fixture(scope="module")
+def tt_op(tmp_path_factory):
+    """An ngspice op of cell ofcc at tt, 27 C, 1.2 V in the app bench's set-up (as
+    benches/predict_op.sp): the supply current and the drain current of each device of
+    SUPPLY and PAIRS, in A."""
+    from bench_netlist import cell_netlist, env
+    folder = tmp_path_factory.mktemp("cell_op")
+    cell_netlist(folder)
+    probes = [f"@n.xdut.{name}.nsg13_lv_pmos[ids]" for name in SUPPLY]
+    probes += [f"@n.xdut.{name}.nsg13_lv_nmos[ids]" for name in PAIRS]
+    deck = ("* cell ofcc at tt, 27 C, 1.2 V\n"
+            ".lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.temp 27\n.param vdd=1.2\n"
+            ".include ofcc.spice\n"
+            "Vdd vdd 0 {vdd}\nVmid vmid 0 {vdd/2}\nVy y vmid 0\n"
+            "xdut y x wo zp zn 0 vdd 0 ofcc\n"
+            "Vw wo w 0\nRf w x {rf}\nRx x vmid 1k\nVzp zp vmid 0\nVzn zn vmid 0\n"
+            ".control\nset num_threads=1\nop\necho \"idd = $&i(vdd)\"\n"
+            + "".join(f"print {probe}\n" for probe in probes) + "quit\n.endc\n.end\n")
+    (folder / "op.spice").write_text(deck)
+    shutil.copy(Path(env()["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    run = subprocess.run(["ngspice", "-b", "op.spice"], capture_output=True, text=True, cwd=folder, env=env())
+    found = dict(re.findall(r"^(idd|@n\.xdut\.\S+) = (\S+)$", run.stdout, re.M))
+    assert run.returncode == 0 and set(found) == {"idd", *probes}, run.stdout + run.stderr
+    ids = {name: abs(float(found[probe])) for name, probe in zip(SUPPLY + PAIRS, probes)}
+    return {"idd": -float(found["idd"]), "ids": ids}
+
+
 @pytest.mark.xfail(reason="listed miss: the sized design (mirrors at gm/ID 12) has MB1 and MB2 in moderate "
                           "to strong inversion, where the weak-inversion equation does not hold: "
-                          "0.68 uA from the hand formula against 1.08 uA predicted (predict-check: 1.10 uA in ngspice; "
+                          "0.68 uA from the hand formula against 1.08 uA predicted (predict-check: 1.09 uA in ngspice; "
                           "K = 4, commit 8d0f2b4)",
-                   strict=False)
+                   strict=True, raises=AssertionError)
 def test_bias_current_against_the_weak_inversion_equation(tt):
+    # n Ut ln(4) / R = 1.35 x 25.87 mV x 1.386 / 70.70 kOhm = 0.684 uA
     p = params.read()
-    hand = N_SLOPE * UT * math.log(p["k_b"]) / tt["r_bias"]
+    hand = N_SLOPE * UT * math.log(p["k_b"]) / rppd_hand(p)
     assert tt["devices"]["x2.xmb2"]["id"] == pytest.approx(hand, rel=0.25)
 
 
 @pytest.mark.xfail(reason="listed miss: MB2 is no longer in weak inversion on the sized design: gm/ID 19.1 "
-                          "predicted (ngspice 19.0) against 1 / (n Ut) = 28.6 (commit 8d0f2b4)", strict=False)
+                          "predicted (ngspice 19.0) against 1 / (n Ut) = 28.6 (commit 8d0f2b4)",
+                   strict=True, raises=AssertionError)
 def test_gm_of_a_weak_inversion_device_against_id_over_n_ut(tt):
     gm_id = tt["devices"]["x2.xmb2"]["gm"] / tt["devices"]["x2.xmb2"]["id"]
     assert gm_id == pytest.approx(1 / (N_SLOPE * UT), rel=0.25)
@@ -60,16 +115,33 @@ def test_gm_of_a_device_against_the_hand_formula(tt, name):
     assert d["gm"] / d["id"] == pytest.approx(hand, rel=0.25)
 
 
-def test_tail_mirror_against_its_unit_count(tt):
+def test_tail_mirror_against_its_unit_count(tt, tt_op):
     p = params.read()
     d = tt["devices"]
     assert d["x1.xbx.xmtail"]["id"] == pytest.approx(p["m_tail"] * d["x2.xmb1"]["id"], rel=0.05)
-    # and the pair shares it equally
-    assert d["x1.xbx.xmin1"]["id"] == pytest.approx(d["x1.xbx.xmtail"]["id"] / 2, rel=1e-6)
+
+    # tail and halves against ngspice: 8.59 and 4.29 uA predicted in both buffers, 8.71 and
+    # 4.36 / 4.36 uA simulated (-1.4 %); a whole tail in one half is a factor of 2
+    for name in PAIRS:
+        assert d[name]["id"] == pytest.approx(tt_op["ids"][name], rel=0.05), name
 
 
-def test_supply_current_is_the_sum_of_its_branches(tt):
-    assert tt["figures"]["idd_ua"] == pytest.approx(sum(tt["branches"].values()) * 1e6, rel=1e-9)
+def test_supply_current_against_an_ngspice_op(tt, tt_op):
+    # ngspice: 52.65 uA from Vdd, 52.63 uA of it through the 16 devices of SUPPLY, so the
+    # list is whole (its smallest, MZP at 1.04 uA, is 2 % of the total)
+    simulated = tt_op["ids"]
+    assert sum(simulated[name] for name in SUPPLY) == pytest.approx(tt_op["idd"], rel=2e-3)
+
+    # 51.32 uA predicted, -2.5 %: a factor of 2 or a lost branch of 2.6 uA is outside 5 %
+    assert tt["figures"]["idd_ua"] * 1e-6 == pytest.approx(tt_op["idd"], rel=0.05)
+
+    # device by device, the worst -7.3 % (the W output, ZP copy and MQP)
+    for name in SUPPLY:
+        assert tt["devices"][name]["id"] == pytest.approx(simulated[name], rel=0.10), name
+
+    # the predicted total holds those 16 devices, each once: one lost is 2 % or more
+    total = sum(tt["devices"][name]["id"] for name in SUPPLY)
+    assert tt["figures"]["idd_ua"] == pytest.approx(total * 1e6, rel=1e-9)
 
 
 def write_targets(tmp_path, change):
@@ -143,12 +215,17 @@ def test_sizing_without_bias_and_without_a_file_to_carry_from_stops(tmp_path):
 def test_predicted_iref_against_the_equation_as_a_hand_calculation(tt):
     # Architecture section 4: I = 2 / (uCox (W/L) R^2) (1 - 1/sqrt K)^2, as a hand calculation at tt,
     # 27 C, 1.2 V, with uCox (W/L) of MB1 taken as a square-law device's gm^2 / (2 ID)
-    # at its predicted point and R the rppd's own ngspice op. The tables' Iref is 1.10 uA
-    # and the equation 1.26 uA: a factor of 2 in R^2, K or uCox cannot pass 20 %.
+    # at its predicted point (79.4 uA/V^2) and R of the two drawn bars of 0.5 x 69.34 um:
+    # 2 (260 x 69.34 / 0.512 + 2 x 35 / 0.5) = 2 (35212 + 140) = 70703 ohm.
+    # The tables' Iref is 1.10 uA and the equation 1.26 uA: a factor of 2 in R^2, K or
+    # uCox, or one bar counted, cannot pass 20 %.
     p = params.read()
+    r = rppd_hand(p)
+    assert tt["r_bias"] == pytest.approx(r, rel=1e-3)
+
     mb1 = tt["devices"]["x2.xmb1"]
     beta = mb1["gm"] ** 2 / (2 * mb1["id"])
-    hand = 2 / (beta * tt["r_bias"] ** 2) * (1 - 1 / math.sqrt(p["k_b"])) ** 2
+    hand = 2 / (beta * r ** 2) * (1 - 1 / math.sqrt(p["k_b"])) ** 2
     assert mb1["id"] == pytest.approx(hand, rel=0.20)
     kit = predict.Kit("tt", 27.0)
     core = predict.bias_core(kit, p, 1.2, tt["r_bias"])
@@ -236,10 +313,9 @@ def bias_bench_op(folder, mos, res, temp, vdd):
     """An ngspice op of the bias bench (benches/bias.sch as make netlist writes it: its
     first line, the .param lines of design/ofcc.param, the rest) at one point; returns the
     current into IBM (held at 0.6 V) and MS3's drain current, in A."""
-    from bench_netlist import env, netlist
+    from bench_netlist import env, netlist, param_lines
     first, rest = netlist(folder, "bias").read_text().split("\n", 1)
-    sizes = [l for l in params.PARAM_FILE.read_text().splitlines() if l.lower().startswith(".param")]
-    deck = first + "\n" + "\n".join(sizes) + "\n" + rest
+    deck = first + "\n" + param_lines() + rest
     start, end = deck.index(".control"), deck.index(".endc") + len(".endc")
     deck = (deck[:start] + f".control\nset num_threads=1\nalterparam vdd={vdd}\nreset\nalter vdd {vdd}\nop\n"
             "echo \"ms3 = $&@n.xdut.x2.xms3.nsg13_lv_pmos[ids]\"\necho \"ibm = $&i(vibm)\"\nquit\n.endc" + deck[end:])
@@ -266,10 +342,10 @@ def test_predicted_ibm_current_against_an_ngspice_op(tmp_path):
 
 
 @pytest.mark.xfail(reason="listed miss: the tables predict MS3's current at the operating point 3.6 times low "
-                          "at ff_rhi, -40 C, 1.32 V: 0.095 % of Iref against 0.34 % (2.3 nA) in an ngspice op "
-                          "of the bias bench; at the simulated terminal voltages the table gives 1.26 nA "
-                          "(subthreshold at VSB 0.54 V), and vcp - vcn is predicted 15 mV low",
-                   strict=False)
+                          "at ff_rhi, -40 C, 1.32 V: 0.095 % of Iref against 0.34 % (2.2 nA) in an ngspice op "
+                          "of the bias bench; at the simulated terminal voltages the table gives 1.25 nA "
+                          "(subthreshold at VSB 0.54 V), and vcp - vcn is predicted 14 mV low",
+                   strict=True, raises=AssertionError)
 def test_start_up_current_against_an_ngspice_op(tmp_path):
     ibm, ms3 = bias_bench_op(tmp_path, "ff", "wcs", -40.0, 1.32)
     p = params.read()

@@ -160,9 +160,14 @@ def test_missing_current_fails(tmp_path, step_control):
 
 
 def test_garbled_deck_fails(tmp_path, step_control):
-    # an element line cut short: ngspice cannot read the circuit
+    # an element line cut short: ngspice drops it with a warning, and the filters
+    # behind it pass no step
+    assert FIXTURE.read_text().count("L1 m out {lf}\n") == 1
     code, figs, out = run_fixture(tmp_path, step_control, zetas(),
-                                  edit=lambda t: t.replace("L1 m out {lf}", "L1 m out"))
+                                  edit=lambda t: t.replace("L1 m out {lf}\n", "L1 m out\n"))
+    deck = (tmp_path / "deck.spice").read_text()
+    assert "\nL1 m out\n" in deck and "L1 m out {lf}" not in deck
+    assert "is not a valid inductor instance line" in out, out
     assert code != 0 and not figs, out
 
 
