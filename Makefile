@@ -141,9 +141,9 @@ bench-tables:
 	$(CANVEY) tables --out build/bench-tables -j 2
 	echo "bench-tables: $$(nproc) cores on this machine, 2 used"
 
-# The charts of docs/tables.md, from the tables in build/tables.
+# The charts of doc/tables.md, from the tables in build/tables.
 charts: tables
-	$(CANVEY) tables --out build/tables --plot docs/tables
+	$(CANVEY) tables --out build/tables --plot doc/tables
 
 # --- predictions -------------------------------------------------------------
 

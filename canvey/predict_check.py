@@ -13,7 +13,7 @@ Gated at 20 % relative, error = (predicted - simulated) / |simulated|: ID and gm
 every device and beta, alpha, gamma, zt0_kohm. A device predicted off (id 0) passes
 when |ids| < 10 nA and its gm is not compared; MOS capacitors (role "cap") are listed,
 not compared. 1 - beta and 1 - alpha are held to 5e-4 absolute: a miss is printed as
-'predict-errors miss:' and does not fail the check (signoff/pending, canvey:predict-errors).
+'predict-errors miss:' and does not fail the check.
 A device whose ID is under 10 nA both predicted and simulated (leakage level: the start-up
 branch running) has its ID compared at 20 % and its gm not; a miss is printed as
 'predict-leakage miss:' and does not fail the check (signoff/pending, canvey:predict-leakage).

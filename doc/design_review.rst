@@ -1,41 +1,213 @@
-Second review of the plan: cases and what became of them
-=========================================================
+Design review: faults of the plan and what covers them
+======================================================
 
-Cases from the second review of the plan (issue 7), each run as the shortest
-simulation that shows it, on the first-cut cell of issue 2. "Held" means the case
-is true of the plan as written.
+Every fault found in the reviews of the plan is listed here with the case that fails, its
+severity, the fix or the reason for none, and the test or run that covers it. D1 to D19 are
+the faults of "Design review of the plan", D15 to D19 from its second round on the
+amplifier's CMRR. C1 to C4 are the cases of the review of the plan held for issue 7, each
+shown by the shortest simulation of the first-cut cell.
 
-1. The CMRR budget leaves out the output conductance of the X and W stages.
-   Held. An uncascoded X output stage draws goX times the common mode, and ZP3
-   copies it. Run: an ngspice .op of the cell in the app set-up at tt, 1.08 V,
-   27 C, on the schematic of commit cb7fd84 (a scratch deck, not in the
-   repository; the X stage's sizes are unchanged since). The X stage's drain conductances are
-   gds_p + gds_n = 7.9 uS with no cascode (R2 goX = 1.6e-2 at R2 = 2 kOhm). With
-   the first cut's cascodes, it is gds gds_c / gm_c = 0.30 uS (6.1e-4).
-   Fixed in part: the X and W output devices are cascoded, and so are their
-   copies (design/ofcc_buf.sch). The 6.1e-4 left is still most of the 9.5e-4
-   budget. The term R2 (goX3 + goW3) goes into the CMRR equation, prediction and
-   budget of step 6. Still open: signoff/pending row canvey:cmrr-gox.
+Where the covering test or run is not built yet, the row names the step of the order of work
+(architecture, section 12) that brings it and the key that stands on signoff/pending.
+Measured figures are not repeated here. spec/table.md holds those of the committed sign-off
+run, and spec/README.md names that run. doc/sizing.md, doc/bias.md and doc/tables.md hold
+the others, each with the run that made it.
 
-2. No row checks a usable signal range.
-   Held. Every row is small-signal at the operating point. Not built yet: a range
-   bench that sweeps the X and W current and the Y, W and ZP voltage at 1.08 V at
-   every corner, holding beta, alpha and gamma to 3 %, with the overshoot steps
-   repeated at the range ends. Rule for it: the range is stated in the datasheet
-   first, and the bench holds the cell to it. Listed: canvey:range.
+Severity is high where the fault would let a faulty cell pass sign-off unseen or make a
+check fail a correct cell, medium where the plan as written would miss a limit that
+sign-off then reports, and low where it costs only run time or disk space.
 
-3. The amplifier loads W1 more heavily than the step bench does.
-   Held. Fixed in the step bench: in both current-step cases, W also drives
-   2 kOhm to VMID, the second stage's R2 (benches/step.sch). Not built yet: the
-   transient of the three-cell amplifier with differential and common-mode current
-   steps (step 6). Listed: canvey:ia-transient.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
 
-4. alpha and gamma are checked only at RF = 1 kOhm.
-   Held for the plan. Fixed: the app bench now prints alpha_rf10k and
-   gamma_rf10k, and signoff/ofcc.toml holds them to 0.97..1.03 at every corner
-   as the project's own rows. Run: sign-off of commit 8207d28 (`bash .ci/run`),
-   extracted cell, 45 points: alpha_rf10k 1.0014 to 1.0103, gamma_rf10k 0.9863
-   to 1.0132. The first sign-off run of the cell, with shorter cascode-bias
-   diodes, gave gamma_rf10k 1.0468 at ff, rppd high, -40 C, 1.32 V: the mirrors'
-   drain-source voltage there was at the edge of saturation. The longer diodes of
-   commit dbc05aa mended it.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - D1
+     - A start-up reference without a nodeset can settle on the zero-current state, so a
+       dead bias reads a ratio of about 1 after the ramp.
+     - high
+     - The reference is an op with nodesets at the predicted on-state. The bench prints
+       both absolute currents and voids the run under 0.34 uA of reference.
+     - benches/startup.sch (spec:startup at 15 points) in every sign-off run, its pick and
+       void floor in tests/test_bias_benches.py, and the project's fault startup_removed,
+       which must fail spec:startup. Figures in doc/bias.md.
+   * - D2
+     - Overshoot read at X alone and at one RF hides ringing, which shows at W long before
+       X and is worst at the smallest RF.
+     - high
+     - The step bench takes the worst of X, W and ZP over a 10 mV step at Y and a 1 uA step
+       into X, each at RF = 1 and 10 kOhm.
+     - benches/step.sch at 45 points in every sign-off run, and tests/test_step_pick.py for
+       its pick. The row is unmet and stands on signoff/pending as ofcc:spec:overshoot
+       (doc/sizing.md).
+   * - D3
+     - A budget of 100 uA typical grows to 170 to 180 uA at the worst corner.
+     - medium
+     - A lower typical budget (65 uA since D15), and the binding corner of each row found
+       from the tables.
+     - idd at 45 points in every sign-off run. `canvey predict --all` prints idd by branch
+       at the 45 points, and `canvey size` refuses a sizing whose predicted idd passes
+       150 uA at any of them.
+   * - D4
+     - The CMRR budget added to 1.1e-3 and left out OFCC3's input-pair term, and the pair's
+       tail has little room with Y at 0.54 V.
+     - medium
+     - A budget of 9.5e-4 with the pair's term in it (architecture, section 6), and the
+       NMOS pair in weak or moderate inversion.
+     - Not built. The ia bench and its 40 samples come in step 5 (ofcc:spec:cmrr), and the
+       tail in step 7 (canvey:tail).
+   * - D5
+     - The swapped_tables patch collided with the loader's type check, so the loader caught
+       it and predict-check was never tested.
+     - high
+     - The patch swaps the type-to-table map after both tables load. The loader has its own
+       cases for a wrong type, corner or temperature and a missing or garbled file, and it
+       stores the temperature that ngspice reports.
+     - tests/test_tables.py for the loader. signoff's faults check on
+       tests/faults/swapped_tables.patch, caught with 'prediction outside 20%' in `.ci/run`
+       on a fresh clone of commit 45aa568.
+   * - D6
+     - The CMRR budget left out OFCC3's finite transimpedance. X3 draws Vcm/Zt3, so the
+       amplifier has 39.9 dB at Zt = 200 kOhm with R2 = 2 kOhm.
+     - medium
+     - R2/Zt3 is in the budget and the predictions. Its share is now part of
+       R2 Ycm_zt3 / k <= 1e-4 (architecture, section 6).
+     - `canvey predict` prints R2/Zt3. The extracted Zt0 puts it far over its share
+       (ofcc:spec:cmrr gives the figure), so the row waits for the ia bench of step 5 and the
+       core of step 6.
+   * - D7
+     - A pair with a mirror load and one output stage gives 44 to 60 dB of loop gain.
+     - medium
+     - A cascoded folded first stage. The target is now 80 dB at 1 kHz (D18).
+     - `make predict-check` prints T beside ngspice's at tt, ff and ss (doc/sizing.md). T is
+       not gated, its prediction runs high at tt and ff, and 80 dB at 1 kHz is neither
+       predicted nor measured (canvey:loop-gain, step 6).
+   * - D8
+     - An uncascoded Zt node gives under 200 kOhm at 125 C.
+     - medium
+     - The cascoded Zt node is required, and `canvey size` refuses a sizing that leaves a
+       cascode or tail out of saturation at 1.08 V.
+     - zt0 at 45 points in every sign-off run, and the refused case of
+       tests/test_predict_sizing.py, which names x1.xbx.xmnc1.
+   * - D9
+     - The first table grid (25 VSB steps, 10 L values) takes about 13 min and 1 GB on
+       2 cores, rebuilt on every CI run.
+     - low
+     - VSB at 4 values, 7 L values, float32, and one ngspice process a type, corner and
+       temperature with alterparam loops. `make tables` remakes the set only when the sweep
+       deck, canvey/tables.py or the kit's MOS files change.
+     - `make bench-tables` prints points, seconds and size (doc/tables.md). The time holds.
+       The size is over the plan's estimate of about 50 MB.
+   * - D10
+     - `make test` under 10 min could not hold a 40 min sign-off.
+     - low
+     - `make check` and `make signoff` run apart, `make test` runs both, and .ci/run prints
+       the minutes of each part.
+     - tests/test_flow.py for the verdict handling, and the minutes printed by each
+       `.ci/run`.
+   * - D11
+     - ZP and ZN copy the W-stage current, so the first supply budget summed to 155 uA.
+     - medium
+     - A budget branch by branch, with the W stage at 4 units and the inner ZN branches at
+       a quarter of it.
+     - `canvey predict` prints idd by branch at each point, and idd is measured at 45 points
+       in every sign-off run.
+   * - D12
+     - A source-follower W stage has no drain room at 1.08 V, and with simple mirrors
+       alpha and gamma miss at ss, -40 C.
+     - medium
+     - Common-source W devices in a local loop with low-voltage cascodes, cascoded ZP copies
+       and ZN mirror, and rf = 1 kOhm in design/ofcc.param.
+     - alpha and gamma at 45 points in every sign-off run, and at RF = 10 kOhm too (C4).
+   * - D13
+     - predict-check gated 1 - beta predicted from loop gain alone, which misses the pair's
+       common-mode term, so it failed a correct design.
+     - high
+     - ID and gm of every device, beta, alpha, gamma and Zt0 are gated at 20 %. 1 - beta and
+       1 - alpha are held to 5e-4 absolute, and a miss is listed, not failed.
+     - `make predict-check` in `make check` (doc/sizing.md gives its latest run), and
+       tests/test_predict_check.py (19.9 % passes, 20.1 % fails, a miss past 5e-4 is listed).
+   * - D14
+     - The bias bench measured IBM's own drain move, and long L alone cannot bring the
+       reference under 2.5 %.
+     - high
+     - The NMOS whose drain follows VDD (MB2, by MB2C) and IBM are cascoded, and the bench
+       holds IBM at 0.6 V. `canvey size --bias` refuses a predicted move over 2.5 %.
+     - ibias_dev at 15 points in every sign-off run, the bench's pick in
+       tests/test_bias_benches.py, and the fault rppd_short, which must fail
+       spec:ibias_dev. Figures in doc/bias.md.
+   * - D15
+     - The supply budget's corner factor is 2.13, not 1.75, so 80 uA typical becomes
+       171 uA at the worst corner.
+     - medium
+     - At most 65 uA typical, with the new cascode-bias branches counted and the cut taken
+       from the W stage.
+     - Not built. The branches come with the core of step 6, and nothing holds the typical
+       current to 65 uA yet (canvey:idd-budget).
+   * - D16
+     - Output stages with their own cascode bias break alpha and gamma unless their copies
+       follow, since a copy whose drain sits lower carries 7 to 9 % less current.
+     - medium
+     - The ZP and ZN copies take their cascode gates from the W stage's bias lines and the
+       Zt copies from the X stage's, at the same current density.
+     - Not built. The output stages still share the folds' cascode bias (canvey:copy-cascodes,
+       step 6).
+   * - D17
+     - The PMOS capacitor between the Zt node and X sits near flat band, at 21 % of its oxide
+       value, and extraction adds about 5 points of overshoot.
+     - medium
+     - The capacitor is chosen on the extracted step bench with the schematic at 14 % or
+       less, and has its own line in the area budget.
+     - Not built. Cz still runs from the Zt node to VDD (canvey:cz-to-x, step 6).
+   * - D18
+     - The CMRR budget did not close. The loop-gain target differed between sections, the
+       pair's term was counted twice, and the transimpedance mismatch of OFCC1 against
+       OFCC2 was missing.
+     - medium
+     - One loop-gain target of 80 dB at 1 kHz, the equation with 1/(1 + T3) and the pair's
+       term once, and the transimpedance mismatch in the budget with the Zt copies sized
+       for it.
+     - Not built. `canvey predict --ia` against the ia bench comes in step 5, T at 1 kHz in
+       step 6, and the 40 samples with sized Zt copies in step 7 (canvey:cmrr-budget,
+       canvey:loop-gain).
+   * - D19
+     - A cascoded tail under the NMOS pair has no room at ss, -40 C, 1.08 V, where the
+       pair's source sits at 0.183 V.
+     - medium
+     - A single-device tail held by a replica or a regulating loop, or enough pair and
+       mirror area, so that 1/CMRR_pair3 stays within its share at 3 sigma with Y3 below
+       VMID by W2's swing.
+     - Not built (canvey:tail, step 7, with the range bench and the 40 samples).
+   * - C1
+     - The CMRR budget leaves out the output conductance of the X and W stages, which ZP3
+       copies as if it were signal.
+     - medium
+     - The X and W output devices and their copies are cascoded (design/ofcc_buf.sch), and
+       R2 (g_X3 + g_W3) has its own share in the budget of architecture section 6.
+     - `canvey predict` prints R2 (goX3 + goW3), still over its share (canvey:cmrr-gox,
+       step 6).
+   * - C2
+     - No row checks a usable signal range, since every row is small-signal at the
+       operating point.
+     - high
+     - A range bench at 1.08 V and every corner over the X and W currents and the Y, W and
+       ZP voltages, holding beta, alpha and gamma to 3 %, with the steps repeated at the
+       range ends. The datasheet states the range and the bench holds the cell to it.
+     - Not built (canvey:range, step 7).
+   * - C3
+     - The amplifier loads W1 more heavily than the step bench did.
+     - high
+     - In both current-step cases W also drives 2 kOhm to VMID, the second stage's R2
+       (benches/step.sch). The three-cell amplifier gets a transient bench of its own.
+     - The step bench in every sign-off run. The ia_step bench is not built
+       (canvey:ia-step, step 7).
+   * - C4
+     - alpha and gamma are checked only at RF = 1 kOhm, while the copy error grows with RF.
+     - high
+     - The app bench prints alpha_rf10k and gamma_rf10k, held to 0.97 to 1.03 at every
+       corner as the project's own rows (signoff/ofcc.toml).
+     - Both rows at 45 points in every sign-off run.

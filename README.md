@@ -16,7 +16,7 @@ corners, 1.08 / 1.2 / 1.32 V, -40 / 27 / 125 C.
 and `make clean` run the parts alone. `make tables` (`canvey tables`) sweeps one sg13_lv_nmos
 and one sg13_lv_pmos at tt, ff and ss and -40, 27 and 125 C into build/tables, remade only when
 benches/sweep.sp, the kit's MOS models or canvey/tables.py change; `make bench-tables` times a
-full build on 2 cores and `make charts` draws docs/tables/. docs/tables.md says what a table
+full build on 2 cores and `make charts` draws doc/tables/. doc/tables.md says what a table
 holds and how to look a size up.
 
 `canvey size` sizes the OFCC from design/targets.toml (branch currents in units of the bias
@@ -72,9 +72,8 @@ signoff/pending; `make signoff` passes on PASS or OPEN and fails on anything els
     layout/        ofcc.tcl lib.tcl (Magic, run in batch)
     signoff/       ofcc.toml  ofcc.limits.toml (equal copy of the locked file)  pending
     spec/          table.md values.csv (written by signoff)
-    docs/          review.md (the design review's faults and what covers each), tables.md
-                   and tables/ (the gm/ID charts), sizing.md (sizes and predictions), bias.md
-    doc/           design_review.rst (cases of the second review of the plan)
+    doc/           design_review.rst (the review table: each fault of the plan and what covers it),
+                   tables.md and tables/ (the gm/ID charts), sizing.md (sizes and predictions), bias.md
     tests/         pytest; fixtures/ (the step bench's deck, small tables); faults/ (the planted faults' patches)
 
 Everything built goes to build/ and is not committed.

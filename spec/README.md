@@ -1,12 +1,13 @@
 # spec/
 
-table.md and values.csv are written by `signoff run signoff/ofcc.toml` (signoff leaves them
-in build/signoff/ofcc/spec/; `make signoff` copies them here). Generated files: do not edit.
+table.md and values.csv are written by `signoff run signoff/ofcc.toml`, which leaves them in
+build/signoff/ofcc/spec/, and `make signoff` copies them here. They are generated files and
+must not be edited.
 
-The committed copies come from `signoff run signoff/ofcc.toml` on the tree of commit 16d630f
-(the sized cell of `canvey size`, with the bias and startup benches), run in the working copy
-on 2026-12-25: every binding row with a bench is met at its points after extraction but the
-overshoot row, unmet at one of 45 points (22.28 % at ss_rhi, -40 C, 1.08 V) and listed in
-signoff/pending.
-signoff extracts the layout anew on each run and its RC netlists differ from run to run in
-how nets are split, so the last digits of a figure may move between runs.
+The committed copies come from the sign-off run of commit 2d027dc (`make signoff`, extracted
+cell) and were committed with commit 2fc2370. Every binding row that has a bench is met at
+all its points except overshoot. The overshoot row and the cmrr row, which has no bench yet,
+are listed in signoff/pending.
+
+signoff extracts the layout anew on each run, and its RC netlists split nets differently from
+run to run, so the last digits of a figure can move between runs.

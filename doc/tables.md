@@ -49,13 +49,14 @@ ngspice reported it, within 0.01 C) is not the one asked for, fails with that na
 Example, the question of the issue that asked for the tables ("what W gives gm/ID 15 at
 L = 1 um, VDS 0.3 V, ss, 125 C"): ID/W = 0.675 A/m at VGS = 0.264 V, so 10 uA needs
 W = 14.8 um; gm/gds there is 20.1. At tt, 27 C the same gm/ID gives 1.74 A/m.
-(Tables of commit aee24d2, `make tables`, looked up with the lines above.)
+(Tables of `make tables` at commit 3a3fe49, looked up with the lines above.)
 
 ## Against ngspice
 
 tests/test_tables.py compares the lookup with an ngspice operating point of one device
 (W = 2 um, m = 2, L = 1 um, VSB = 0.1 V, tt, 27 C) at two points off the grid, and holds ID and
-gm to 3 %. On the fixture tables of commit aee24d2 (`pytest tests/test_tables.py`):
+gm to 3 %. The figures below come from the fixture tables of commit 3a3fe49 and the test's
+own ngspice deck:
 
 | device | VGS, VDS (V) | ID: table / ngspice | gm: table / ngspice |
 |---|---|---|---|
@@ -70,17 +71,17 @@ misses by 100 %, so a swapped type or a lost factor of 2 cannot pass.
 ## Time and size (D9)
 
 `make bench-tables` builds all 18 tables on 2 workers in a folder of its own. On commit
-9d1305a (12 quantities a point), on this 8-core machine otherwise idle: 1,469,664 points,
-17.4 s, 84,419 points a second, 58.8 MB; with one worker a core (`make tables`, 8 workers)
-5.9 s. The budget of architecture section 5 is under 3 min on 2 cores and about 50 MB: the
-time holds with room, the size is 18 % over "about 50 MB" since `ig_w` and `vdss` joined the
-table (50.3 MB with 10 quantities on commit aee24d2, 13.0 s).
+3a3fe49 (12 quantities a point, 8-core machine) it wrote 1,469,664 points in 16.7 s,
+87,886 points a second, 58.8 MB. The time is well inside the 3 min on 2 cores of
+architecture section 5. The size is 18 % over the plan's estimate of about 50 MB
+(architecture, section 3), because `ig_w` and `vdss` were added to every point.
 
 ## Charts
 
 The classic gm/ID charts at 27 C, VDS = 0.6 V, VSB = 0, for L = 0.13, 0.5, 1 and 4 um:
 ID/W (log) and gm/gds against gm/ID, tt solid, ff dashed, ss dotted. Made by
-`make charts` (`canvey tables --out build/tables --plot docs/tables`) on commit aee24d2.
+`canvey tables --out build/tables --plot doc/tables` (`make charts`) on the tables of
+commit 3a3fe49.
 
 ![sg13_lv_nmos](tables/gmid_nmos.png)
 

@@ -11,12 +11,12 @@ is a cascoded copy.
 MS3 has its source on vcp and its gate on vcn. While the core is off, vcp sits near VDD and
 vcn near VSS, MS3 conducts and pulls st up; MS1 (gate st, 0.15 x 10 um) then pulls vbp to
 VSS and the core starts. Running, MS2 (a unit mirror on vbn) holds st near VSS and MS3's VSG
-is vcp - vcn, about 0.35 V at most (ff_rhi, -40 C, 1.32 V). In the schematic's op at the
-30 points of 5 corners, 3 temperatures and 1.08 and 1.32 V, MS3 and MS1 carry at most
-0.35 % of the current into IBM (ff_rhi, -40 C, 1.32 V: 2.3 nA), against the 1 % of
-architecture section 4.
+is vcp - vcn. At ff_rhi, -40 C, 1.32 V, in an ngspice op of the bias bench on the schematic
+(tests/test_predict_sizing.py), MS3 carries 0.34 % of the current into IBM, against the 1 %
+of architecture section 4.
 
-What was tried first, each on the schematic (ngspice op, and the startup bench at 15 points):
+What was tried before commit 8d0f2b4, each on the schematic in the working copy (ngspice op
+at 30 points, and the startup bench at 15 points):
 
 | MS3 | its current at the op, worst | start-up |
 |---|---|---|
@@ -47,7 +47,9 @@ move at most 1.93 % (ss_rlo, -40 C); start-up at most 0.097 % (ff_rhi, 125 C).
 
 - benches/bias.sch: IBM held at 0.6 V, the rest as in the app bench with VMID = VDD/2; DC
   sweep of VDD from 1.08 to 1.32 V in 10 mV; prints `ibias_ua` (at 1.2 V) and
-  `ibias_dev_pct` (the largest move against 1.2 V).
+  `ibias_dev_pct` (the largest move against 1.2 V). ngspice's rshunt puts 100 TOhm from
+  every node to ground. Without it the cell of the fault rppd_short, whose nets the
+  nodesets cannot name, found no operating point at ss_rhi, -40 C.
 - benches/startup.sch: the reference is an op at 1.08 V with the on-state's nodesets; VDD then
   ramps from 0 in 1 us and, after reset, in 1 ms; prints the three currents and
   `ibias_ratio`, the ratio further from 1. The run is void under 0.34 uA of reference (D1).
@@ -59,21 +61,23 @@ move at most 1.93 % (ss_rlo, -40 C); start-up at most 0.097 % (ff_rhi, 125 C).
 
 ## Figures
 
-Sign-off run of commit 2d027dc (`make signoff`, extracted cell, Magic RC):
+The figures of this section come from the sign-off run of commit 2d027dc (`make signoff`,
+extracted cell, Magic RC).
 
 - ibias_dev: worst 1.91 % at ss_rhi, -40 C (limit 5 %); 1.05 % to 1.91 % over the 15 points.
   `canvey size --bias` predicted 1.93 % worst (ss_rlo, -40 C; the bench reads 1.90 % there).
 - startup: every ratio within 0.99968 (ss_rhi, -40 C) to 1.0001 (ff_rhi, -40 C) (limits
   0.95 and 1.05).
-- Faults: startup_removed (the project's own) fails spec:startup, 5 of 15 points without a
-  start after one of the ramps (ratios 3.6e-5 to 7.5e-3); rppd_short with a strap along both
-  bars failed spec:ibias_dev at 14 points (18.9 % to 28.2 %), and at the 15th (ss_rhi,
-  -40 C) ngspice found no operating point, which voided the catch; the patch now straps one
-  bar (tests/faults/rppd_short.patch says why).
+- startup_removed (the project's own fault) fails spec:startup at 5 of 15 points, with no
+  start after one of the ramps (ratios 3.6e-5 to 7.5e-3).
+- rppd_short drew its strap along both bars, as the patch does again since commit 3a3fe49.
+  It failed spec:ibias_dev at 14 points (18.9 % to 28.2 %). At the 15th (ss_rhi, -40 C)
+  ngspice found no operating point, so the run counted no catch. The bias bench's rshunt
+  (commit 3a3fe49) was added for that point.
 
-Iref at 1.2 V: `canvey size --bias` (commit 8d0f2b4; MB1 from the tables, the equation, and
-the IBM copy at 0.6 V) against the bias bench's `ibias_ua` (the IBM copy, extracted, the run
-above):
+Iref at 1.2 V from `canvey size --bias` on commit 8d0f2b4 (MB1 from the tables, the
+equation, and the IBM copy at 0.6 V), against the bias bench's `ibias_ua` (the IBM copy,
+extracted) in the same sign-off run:
 
 | corner | temp C | Iref tables uA | Iref equation uA | IBM predicted uA | IBM simulated uA | IBM error % |
 |---|---|---|---|---|---|---|
@@ -97,10 +101,9 @@ The equation reads 5 to 32 % above the tables, most at ss, -40 C, where MB1 is n
 inversion and the square law least holds; at tt, 27 C it is 14 % above (the test holds it
 to 20 %).
 
-## Open (signoff/pending)
+## Open
 
-- canvey:predict-leakage: the start-up devices run at fA to pA, where `make predict-check`
-  lists 8 of their 9 IDs outside 20 %, and the tables predict MS3's current 3.6 times low at
-  ff_rhi, -40 C, 1.32 V (a listed miss in tests/test_predict_sizing.py).
-- Time: a startup run on the extracted cell took some 5.5 min with the default solver and
-  about 1.5 min with KLU; the fault startup_removed runs its 15 points one after another.
+Two items of the bias stay on signoff/pending. canvey:predict-leakage covers the start-up
+devices, which run at fA to pA, where the tables do not follow ngspice.
+canvey:predict-weak-inversion covers the hand formulas of weak inversion, which do not hold
+for the multiplier in moderate inversion.
