@@ -61,19 +61,21 @@ move at most 1.93 % (ss_rlo, -40 C); start-up at most 0.097 % (ff_rhi, 125 C).
 
 ## Figures
 
-The figures of this section come from the sign-off run of commit 2d027dc (`make signoff`,
-extracted cell, Magic RC).
+The figures of this section come from the sign-off run of commit 3a3fe49 (`make signoff` in
+a fresh clone, extracted cell, Magic RC).
 
 - ibias_dev: worst 1.91 % at ss_rhi, -40 C (limit 5 %); 1.05 % to 1.91 % over the 15 points.
-  `canvey size --bias` predicted 1.93 % worst (ss_rlo, -40 C; the bench reads 1.90 % there).
+  Against the run of commit 2d027dc, made before the bench's rshunt, no point moved by more
+  than 4e-5 of a percentage point. `canvey size --bias` predicted 1.93 % worst (ss_rlo,
+  -40 C; the bench reads 1.90 % there).
 - startup: every ratio within 0.99968 (ss_rhi, -40 C) to 1.0001 (ff_rhi, -40 C) (limits
-  0.95 and 1.05).
+  0.95 and 1.05), the same as in the run of commit 2d027dc.
 - startup_removed (the project's own fault) fails spec:startup at 5 of 15 points, with no
   start after one of the ramps (ratios 3.6e-5 to 7.5e-3).
-- rppd_short drew its strap along both bars, as the patch does again since commit 3a3fe49.
-  It failed spec:ibias_dev at 14 points (18.9 % to 28.2 %). At the 15th (ss_rhi, -40 C)
-  ngspice found no operating point, so the run counted no catch. The bias bench's rshunt
-  (commit 3a3fe49) was added for that point.
+- rppd_short (a strap along both bars, so the whole rppd is shorted) fails spec:ibias_dev at
+  all 15 points, each with a figure: 18.9 % (ff, 125 C) to 28.2 % (ss, -40 C), with 13.4 to
+  27.3 uA into IBM at 1.2 V. Each operating point came from ngspice's dynamic gmin stepping
+  (the run log notes it), since the nodesets name no net of the faulted cell.
 
 Iref at 1.2 V from `canvey size --bias` on commit 8d0f2b4 (MB1 from the tables, the
 equation, and the IBM copy at 0.6 V), against the bias bench's `ibias_ua` (the IBM copy,

@@ -4,9 +4,9 @@ table.md and values.csv are written by `signoff run signoff/ofcc.toml`, which le
 build/signoff/ofcc/spec/, and `make signoff` copies them here. They are generated files and
 must not be edited.
 
-The committed copies come from the sign-off run of commit 2d027dc (`make signoff`, extracted
-cell) and were committed with commit 2fc2370. Every binding row that has a bench is met at
-all its points except overshoot. The overshoot row and the cmrr row, which has no bench yet,
+The committed copies come from the sign-off run of commit 3a3fe49 (`make signoff` in a fresh
+clone, extracted cell). Every binding row that has a bench is met at all its points except
+overshoot. The overshoot row and the cmrr row, which has no bench yet,
 are listed in signoff/pending.
 
 signoff extracts the layout anew on each run, and its RC netlists split nets differently from
