@@ -28,7 +28,7 @@ SHELL := /bin/bash
 
 KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 PORTS   := Y X W ZP ZN IBM VDD VSS
-BENCHES := app zt step bias startup
+BENCHES := app zt step bias startup ia
 
 CELL_VIEWS := design/ofcc.sch design/ofcc.param design/xschemrc \
               $(wildcard design/*.sch design/*.sym)
@@ -52,7 +52,7 @@ judge_netlist = \
 # Prints "TARGET took M.D min" when the recipe ends, passed or failed.
 took = trap 'printf "%s took %d.%d min\n" $@ $$((SECONDS / 60)) $$((SECONDS % 60 / 6))' EXIT
 
-.PHONY: all netlist layout tables bench-tables charts predict-check check signoff test clean
+.PHONY: all netlist layout tables bench-tables charts predict-check check signoff test ia-report ia-corners cmrr-plot clean
 
 all: netlist layout signoff
 
@@ -189,7 +189,23 @@ signoff: netlist layout
 	    echo "make signoff: fails on the last line of signoff run: '$$verdict'"; exit 1 ;;
 	esac
 
-test: check signoff
+test: check signoff ia-report
+
+# The cmrr row's samples of the last sign-off run, each with its terms, and the worst
+# one's cause.
+ia-report:
+	$(CANVEY) ia-runs --runs build/signoff/ofcc/spec/ia
+
+# Information, not a row: the amplifier's nominal CMRR at every corner, supply and
+# temperature on the extracted cell (45 runs; off tt, 1.08 V the nodesets of bench ia
+# are far and each op takes source stepping, some 2 minutes).
+ia-corners: netlist layout
+	$(SIGNOFF) sim signoff/ofcc.toml ia --samples 0 --corner tt,ff_rlo,ff_rhi,ss_rlo,ss_rhi \
+	  --at vdd=1.08,1.2,1.32 --at temp=-40,27,125 --out build/ia-corners
+
+# The CMRR histogram of doc/cmrr.md, from the last sign-off run's samples.
+cmrr-plot:
+	$(CANVEY) ia-runs --runs build/signoff/ofcc/spec/ia --plot doc/cmrr_hist.png
 
 clean:
 	rm -rf build

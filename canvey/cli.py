@@ -1,4 +1,4 @@
-"""The `canvey` command: canvey tables [options], canvey predict-check [options]."""
+"""The `canvey` command: canvey tables, size, predict and predict-check [options]."""
 
 from __future__ import annotations
 
@@ -50,13 +50,28 @@ def main(argv: list[str] | None = None) -> int:
     size.add_argument("--bias", action="store_true",
                       help="size the bias too: the rppd's length for the unit current, and predict Iref, its move "
                            "over the supply and the start-up current at every corner and temperature")
+    size.add_argument("--ia", action="store_true",
+                      help="size the amplifier's resistors too: R1 from its mismatch share, R2 from the budget of "
+                           "the R2-proportional terms, R3 and RF3")
     pred = commands.add_parser("predict", help="the predictions of cell ofcc from design/ofcc.param and the tables")
     pred.add_argument("--corner", default="tt", help="tt, ff_rlo, ff_rhi, ss_rlo, ss_rhi (default tt)")
     pred.add_argument("--temp", type=float, default=27.0)
-    pred.add_argument("--vdd", type=float, default=1.2)
-    pred.add_argument("--all", action="store_true", help="the figures and idd by branch at all 45 points")
+    pred.add_argument("--vdd", type=float, default=None, help="V (default 1.2, with --ia 1.08)")
+    pred.add_argument("--all", action="store_true",
+                      help="the figures and idd by branch at all 45 points; with --ia, the amplifier's terms at "
+                           "each corner and temperature")
+    pred.add_argument("--ia", action="store_true",
+                      help="the terms of the instrumentation amplifier's common-mode error, its CMRR nominal and "
+                           "at 3 sigma, and the fault half_w_input")
     pred.add_argument("--tables", type=Path, default=tables.OUT, help="folder of the tables (default build/tables)")
+    runs = commands.add_parser("ia-runs", help="the ia bench's mismatch samples of a sign-off run: each "
+                                               "sample's terms, the worst and its cause")
+    runs.add_argument("--runs", type=Path, default=None, help="default build/signoff/ofcc/spec/ia")
+    runs.add_argument("--plot", type=Path, default=None, metavar="PNG", help="write the CMRR histogram")
+    runs.add_argument("--title", default="ia bench, 40 samples, tt, 1.08 V", help="the histogram's title")
     args = parser.parse_args(argv)
+    if args.command == "ia-runs":
+        return _ia_runs(args)
     if args.command == "predict-check":
         return _predict_check(args)
     command = "canvey " + " ".join(shlex.quote(a) for a in argv)
@@ -78,6 +93,21 @@ def main(argv: list[str] | None = None) -> int:
         return 1
 
 
+def _ia_runs(args) -> int:
+    from . import ia_runs
+
+    try:
+        runs = ia_runs.read(args.runs or ia_runs.RUNS)
+        ia_runs.report(runs)
+        if args.plot is not None:
+            ia_runs.plot(runs, args.plot, args.title)
+            print(f"ia-runs: wrote {args.plot}")
+        return 0
+    except ia_runs.RunsError as error:
+        print(f"canvey ia-runs: {error}", file=sys.stderr)
+        return 1
+
+
 def _predict_check(args) -> int:
     from . import predict_check  # imported here: it imports canvey.predict when it runs
 
@@ -96,7 +126,7 @@ def _predict_check(args) -> int:
 def _size(args, command) -> int:
     from . import sizing
 
-    options = {"folder": args.tables, "command": command, "bias": args.bias}
+    options = {"folder": args.tables, "command": command, "bias": args.bias, "amplifier": args.ia}
     if args.targets is not None:
         options["targets"] = args.targets
     if args.out is not None:
@@ -113,14 +143,18 @@ def _size(args, command) -> int:
 
 
 def _predict(args) -> int:
-    from . import predict
+    from . import ia, params, predict
 
     try:
-        if args.all:
+        if args.ia and args.all:
+            ia.report_all(args.vdd or ia.VDD, args.tables)
+        elif args.ia:
+            ia.report(args.corner, args.temp, args.vdd or ia.VDD, args.tables)
+        elif args.all:
             predict.report_all(args.tables)
         else:
-            predict.report(args.corner, args.temp, args.vdd, args.tables)
+            predict.report(args.corner, args.temp, args.vdd or 1.2, args.tables)
         return 0
-    except (predict.PredictError, tables.TableError) as error:
+    except (predict.PredictError, tables.TableError, ia.IaError, params.ParamError) as error:
         print(f"canvey predict: {error}", file=sys.stderr)
         return 1

@@ -675,19 +675,6 @@ def predict_point(corner: str = "tt", temp: float = 27.0, vdd: float = 1.2, res:
 
 # --- reports ----------------------------------------------------------------------------
 
-def cmrr_terms(pred: dict, p: dict, r2: float = 2e3) -> dict:
-    """The amplifier's common-mode terms of architecture section 6 that the cell sets, for
-    OFCC3 with R2 (the rppd pair's mismatch term comes with the amplifier, step 6)."""
-    f = pred["figures"]
-    d = pred["devices"]
-    go_x = d["x1.xbx.xmop"]["gds"] / max(d["x1.xbx.xmopc"]["gm"] / d["x1.xbx.xmopc"]["gds"], 1) \
-        + d["x1.xbx.xmon"]["gds"] / max(d["x1.xbx.xmonc"]["gm"] / d["x1.xbx.xmonc"]["gds"], 1)
-    go_w = d["x1.xbw.xmop"]["gds"] / max(d["x1.xbw.xmopc"]["gm"] / d["x1.xbw.xmopc"]["gds"], 1) \
-        + d["x1.xbw.xmon"]["gds"] / max(d["x1.xbw.xmonc"]["gm"] / d["x1.xbw.xmonc"]["gds"], 1)
-    return {"1 - beta3": f["one_minus_beta"], "R2/Zt3": r2 / (f["zt0_kohm"] * 1e3),
-            "R2 (goX3 + goW3)": r2 * (go_x + go_w)}
-
-
 def report(corner="tt", temp=27.0, vdd=1.2, folder=tables.OUT, say=print):
     p = param_file.read()
     r = predict_point(corner, temp, vdd, p=p, folder=folder)
@@ -706,8 +693,6 @@ def report(corner="tt", temp=27.0, vdd=1.2, folder=tables.OUT, say=print):
     say(f"idd {f['idd_ua']:.2f} uA, by branch:")
     for name, value in r["branches"].items():
         say(f"  {name:52s} {value * 1e6:7.3f} uA")
-    for name, value in cmrr_terms(r, p).items():
-        say(f"CMRR term {name:18s} {value:.3g} (R2 = 2 kOhm)")
     return r
 
 

@@ -169,6 +169,7 @@ def bench(name, with_dut=True):
     return "\n".join(lines) + "\n"
 
 
+BENCHES = ("app", "zt", "step", "bias", "startup", "ia")
 PARAMS = "* stand-in sizes\n.param w_in = 2u l_in = 0.5u\n.param w_x = 1u\n+ l_x = 1u\n.param rf = 1k\n"
 
 
@@ -180,7 +181,7 @@ def standin(tmp_path):
     (tmp_path / "design" / "ofcc.sym").write_text(symbol(range(8)))
     (tmp_path / "design" / "ofcc.sch").write_text(cell())
     (tmp_path / "design" / "ofcc.param").write_text(PARAMS)
-    for name in ("app", "zt", "step", "bias", "startup"):
+    for name in BENCHES:
         (tmp_path / "benches" / f"{name}.sch").write_text(bench(name))
     return tmp_path
 
@@ -194,7 +195,7 @@ def test_netlist_writes_the_cell_and_decks(standin):
     assert ".subckt ofcc Y X W ZP ZN IBM VDD VSS" in cell_lines
     assert "XM1 X Y VSS VSS sg13_lv_nmos w=w_in l=l_in ng=1 m=1" in cell_lines
     assert cell_lines.index(".ends") > cell_lines.index(".subckt ofcc Y X W ZP ZN IBM VDD VSS")
-    for name in ("app", "zt", "step", "bias", "startup"):
+    for name in BENCHES:
         deck = (standin / f"build/benches/{name}.spice").read_text().splitlines()
         assert deck[0].startswith("**")                 # xschem's title line stays first
         assert deck[1:5] == PARAMS.splitlines()[1:]

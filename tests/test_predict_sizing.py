@@ -185,8 +185,10 @@ def test_cascode_out_of_saturation_at_the_low_supply_is_refused_by_name(tmp_path
 
 def test_sizing_of_the_targets_gives_the_committed_parameter_file(tmp_path):
     # One point of the 45 (and of the bias's 15) for time; the full run is
-    # `canvey size --bias`, which wrote the committed file.
+    # `canvey size --bias --ia`, which wrote the committed file. The amplifier's
+    # resistors are carried over here (tests/test_ia.py sizes them).
     out = tmp_path / "ofcc.param"
+    shutil.copy(params.PARAM_FILE, out)
     said = []
     sizing.run(sizing.TARGETS, out, say=said.append, points=[("ff_rlo", 125.0, 1.32)], bias=True,
                bias_points=[("ss_rlo", -40.0)])

@@ -1,0 +1,196 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ia: cmrr_db, ad_kohm, ad_err_pct of the three-OFCC transimpedance instrumentation amplifier (architecture, section 6)} -40 -760 0 0 0.5 0.5 {}
+T {OFCC1, OFCC2: R1 from W to X, Y at VMID, bench currents into X1 and X2; OFCC3: Y3 = W2, R2 from X3 to W1, RF3 from W3 to X3, ZP3 into R3 to VMID} -40 -720 0 0 0.3 0.3 {}
+T {held: ZP1, ZN1, ZP2, ZN2, ZN3 at VMID by 0 V sources; IBM of each cell tied to VSS} -40 -690 0 0 0.3 0.3 {}
+C {vsource.sym} 0 -400 0 0 {name=Vdd value=\{vdd\}}
+C {lab_pin.sym} 0 -430 0 0 {name=p1 sig_type=std_logic lab=vdd}
+C {gnd.sym} 0 -370 0 0 {name=l2 lab=GND}
+C {vsource.sym} 100 -400 0 0 {name=Vmid value=\{vdd/2\}}
+C {lab_pin.sym} 100 -430 0 0 {name=p3 sig_type=std_logic lab=vmid}
+C {gnd.sym} 100 -370 0 0 {name=l4 lab=GND}
+C {ofcc.sym} 560 -320 0 0 {name=xo1}
+C {lab_pin.sym} 480 -360 0 0 {name=p9 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 480 -320 0 0 {name=p10 sig_type=std_logic lab=x1}
+C {gnd.sym} 480 -280 0 0 {name=l11 lab=GND}
+C {lab_pin.sym} 640 -360 0 1 {name=p12 sig_type=std_logic lab=w1}
+C {lab_pin.sym} 640 -320 0 1 {name=p13 sig_type=std_logic lab=zp1}
+C {lab_pin.sym} 640 -280 0 1 {name=p14 sig_type=std_logic lab=zn1}
+C {lab_pin.sym} 560 -420 0 0 {name=p15 sig_type=std_logic lab=vdd}
+C {gnd.sym} 560 -220 0 0 {name=l16 lab=GND}
+C {ofcc.sym} 560 0 0 0 {name=xo2}
+C {lab_pin.sym} 480 -40 0 0 {name=p17 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 480 0 0 0 {name=p18 sig_type=std_logic lab=x2}
+C {gnd.sym} 480 40 0 0 {name=l19 lab=GND}
+C {lab_pin.sym} 640 -40 0 1 {name=p20 sig_type=std_logic lab=w2}
+C {lab_pin.sym} 640 0 0 1 {name=p21 sig_type=std_logic lab=zp2}
+C {lab_pin.sym} 640 40 0 1 {name=p22 sig_type=std_logic lab=zn2}
+C {lab_pin.sym} 560 -100 0 0 {name=p23 sig_type=std_logic lab=vdd}
+C {gnd.sym} 560 100 0 0 {name=l24 lab=GND}
+C {vsource.sym} 760 -400 0 0 {name=Vr1a value=0}
+C {lab_pin.sym} 760 -430 0 0 {name=p25 sig_type=std_logic lab=w1}
+C {lab_pin.sym} 760 -370 0 0 {name=p26 sig_type=std_logic lab=r1a}
+C {sg13g2_pr/rppd.sym} 860 -400 0 0 {name=R1a w=\{w_ia_r1\} l=\{l_ia_r1\} m=1 b=0 model=rppd body=GND spiceprefix=X}
+C {lab_pin.sym} 860 -430 0 0 {name=p27 sig_type=std_logic lab=r1a}
+C {lab_pin.sym} 860 -370 0 0 {name=p28 sig_type=std_logic lab=x1}
+C {vsource.sym} 760 -80 0 0 {name=Vr1b value=0}
+C {lab_pin.sym} 760 -110 0 0 {name=p29 sig_type=std_logic lab=w2}
+C {lab_pin.sym} 760 -50 0 0 {name=p30 sig_type=std_logic lab=r1b}
+C {sg13g2_pr/rppd.sym} 860 -80 0 0 {name=R1b w=\{w_ia_r1\} l=\{l_ia_r1\} m=1 b=0 model=rppd body=GND spiceprefix=X}
+C {lab_pin.sym} 860 -110 0 0 {name=p31 sig_type=std_logic lab=r1b}
+C {lab_pin.sym} 860 -50 0 0 {name=p32 sig_type=std_logic lab=x2}
+C {vsource.sym} 960 -400 0 0 {name=Vzp1 value=0}
+C {lab_pin.sym} 960 -430 0 0 {name=p33 sig_type=std_logic lab=zp1}
+C {lab_pin.sym} 960 -370 0 0 {name=p34 sig_type=std_logic lab=vmid}
+C {vsource.sym} 1060 -400 0 0 {name=Vzn1 value=0}
+C {lab_pin.sym} 1060 -430 0 0 {name=p35 sig_type=std_logic lab=zn1}
+C {lab_pin.sym} 1060 -370 0 0 {name=p36 sig_type=std_logic lab=vmid}
+C {vsource.sym} 960 -80 0 0 {name=Vzp2 value=0}
+C {lab_pin.sym} 960 -110 0 0 {name=p37 sig_type=std_logic lab=zp2}
+C {lab_pin.sym} 960 -50 0 0 {name=p38 sig_type=std_logic lab=vmid}
+C {vsource.sym} 1060 -80 0 0 {name=Vzn2 value=0}
+C {lab_pin.sym} 1060 -110 0 0 {name=p39 sig_type=std_logic lab=zn2}
+C {lab_pin.sym} 1060 -50 0 0 {name=p40 sig_type=std_logic lab=vmid}
+C {ofcc.sym} 560 320 0 0 {name=xo3}
+C {lab_pin.sym} 480 280 0 0 {name=p41 sig_type=std_logic lab=w2}
+C {lab_pin.sym} 480 320 0 0 {name=p42 sig_type=std_logic lab=x3}
+C {gnd.sym} 480 360 0 0 {name=l43 lab=GND}
+C {lab_pin.sym} 640 280 0 1 {name=p44 sig_type=std_logic lab=w3}
+C {lab_pin.sym} 640 320 0 1 {name=p45 sig_type=std_logic lab=zp3}
+C {lab_pin.sym} 640 360 0 1 {name=p46 sig_type=std_logic lab=zn3}
+C {lab_pin.sym} 560 220 0 0 {name=p47 sig_type=std_logic lab=vdd}
+C {gnd.sym} 560 420 0 0 {name=l48 lab=GND}
+C {sg13g2_pr/rppd.sym} 760 240 0 0 {name=R2 w=\{w_ia_r2\} l=\{l_ia_r2\} m=1 b=0 model=rppd body=GND spiceprefix=X}
+C {lab_pin.sym} 760 210 0 0 {name=p49 sig_type=std_logic lab=w1}
+C {lab_pin.sym} 760 270 0 0 {name=p50 sig_type=std_logic lab=x3}
+C {sg13g2_pr/rppd.sym} 860 240 0 0 {name=RF3 w=\{w_ia_rf\} l=\{l_ia_rf\} m=1 b=0 model=rppd body=GND spiceprefix=X}
+C {lab_pin.sym} 860 210 0 0 {name=p51 sig_type=std_logic lab=w3}
+C {lab_pin.sym} 860 270 0 0 {name=p52 sig_type=std_logic lab=x3}
+C {sg13g2_pr/rppd.sym} 960 240 0 0 {name=R3 w=\{w_ia_r3\} l=\{l_ia_r3\} m=1 b=0 model=rppd body=GND spiceprefix=X}
+C {lab_pin.sym} 960 210 0 0 {name=p53 sig_type=std_logic lab=zp3}
+C {lab_pin.sym} 960 270 0 0 {name=p54 sig_type=std_logic lab=vmid}
+C {vsource.sym} 1060 240 0 0 {name=Vzn3 value=0}
+C {lab_pin.sym} 1060 210 0 0 {name=p55 sig_type=std_logic lab=zn3}
+C {lab_pin.sym} 1060 270 0 0 {name=p56 sig_type=std_logic lab=vmid}
+C {code_shown.sym} 200 -560 0 0 {name=DRIVE only_toplevel=true value="
+* drive: one ac source split by frequency, so that one operating point serves both
+* drives. The tank Lc, Cc blocks the common-mode path at 1000 Hz exactly and Ld, Cd
+* the differential one at 1000.02 Hz; the control block reads both points.
+Vdrive drive 0 dc 0 ac 1
+Lc drive tc 1p
+Cc drive tc 25330.295910584446
+Rc tc 0 1
+Ld drive td 1p
+Cd drive td 25329.28272914356
+Rd td 0 1
+* into X1: +td/2 + tc; into X2: -td/2 + tc
+Gd1 vmid x1 td 0 0.5
+Gc1 vmid x1 tc 0 1
+Gd2 vmid x2 td 0 -0.5
+Gc2 vmid x2 tc 0 1
+"}
+C {code_shown.sym} -40 560 0 0 {name=MODELS only_toplevel=true value="
+* Models for a plain ngspice run of this deck (tt, typical rppd, no mismatch). signoff
+* supplies its own models for each corner and sample and drops these lines.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+"}
+C {code_shown.sym} -40 700 0 0 {name=PARAMS only_toplevel=true value="
+* The supply; the specification's cmrr row is at 1.08 V.
+.param vdd=1.08
+* Ad by the equation, R1 R3 / R2, from the nominal resistors of design/ofcc.param.
+.csparam ad_eq=\{ia_r1*ia_r3/ia_r2\}
+"}
+C {ia_nodeset.sym} 560 560 0 0 {name=NODESET}
+C {code_shown.sym} 1200 -400 0 0 {name=NGSPICE only_toplevel=true value="
+.control
+set num_threads=1
+let nofig = 1e99
+let cmrr_db = nofig
+let ad_kohm = nofig
+let ad_err_pct = nofig
+let acm_ad_re = nofig
+let acm_ad_im = nofig
+let t_dr1_re = nofig
+let t_dr1_im = nofig
+let t_beta3_re = nofig
+let t_beta3_im = nofig
+let t_zt_re = nofig
+let t_zt_im = nofig
+let t_rest_re = nofig
+let t_rest_im = nofig
+* Source stepping at once: on the three extracted cells, where a mismatch sample
+* leaves Newton from the nodesets, gmin stepping took minutes or failed, and source
+* stepping found the operating point in some 2 minutes.
+option gminsteps=0
+
+* points 0 (1000 Hz, differential alone) and 2 (1000.02 Hz, common mode alone); each
+* node solved for a unit differential (d) and a unit common-mode (c) drive from the
+* two points, so that what leaks through a tank is counted
+ac lin 3 1000 1000.02
+let det = v(td)[0] * v(tc)[2] - v(td)[2] * v(tc)[0]
+let ad = (v(tc)[2] * v(zp3)[0] - v(tc)[0] * v(zp3)[2]) / det
+let acm = (v(td)[0] * v(zp3)[2] - v(td)[2] * v(zp3)[0]) / det
+let r = acm / ad
+
+* terms of Acm/Ad under common mode: the two R1 as drawn, 1 - beta3, OFCC1's
+* transimpedance against OFCC2's (each stage's W over its own R1), and what is left
+let cw1 = (v(td)[0] * v(w1)[2] - v(td)[2] * v(w1)[0]) / det
+let cw2 = (v(td)[0] * v(w2)[2] - v(td)[2] * v(w2)[0]) / det
+let cx1 = (v(td)[0] * v(x1)[2] - v(td)[2] * v(x1)[0]) / det
+let cx2 = (v(td)[0] * v(x2)[2] - v(td)[2] * v(x2)[0]) / det
+let cx3 = (v(td)[0] * v(x3)[2] - v(td)[2] * v(x3)[0]) / det
+let ci1 = (v(td)[0] * i(vr1a)[2] - v(td)[2] * i(vr1a)[0]) / det
+let ci2 = (v(td)[0] * i(vr1b)[2] - v(td)[2] * i(vr1b)[0]) / det
+let r1a = (cw1 - cx1) / ci1
+let r1b = (cw2 - cx2) / ci2
+let t_dr1 = 2 * (r1a - r1b) / (r1a + r1b)
+let t_beta3 = (cw2 - cx3) / cw2
+let t_zt = cw2 / r1b - cw1 / r1a
+let t_rest = r - t_dr1 - t_beta3 - t_zt
+
+let ad_mag = mag(ad)
+let acm_ad_re = real(r)
+let acm_ad_im = imag(r)
+let t_dr1_re = real(t_dr1)
+let t_dr1_im = imag(t_dr1)
+let t_beta3_re = real(t_beta3)
+let t_beta3_im = imag(t_beta3)
+let t_zt_re = real(t_zt)
+let t_zt_im = imag(t_zt)
+let t_rest_re = real(t_rest)
+let t_rest_im = imag(t_rest)
+* under 1e-12, Acm/Ad is the rounding of the solve above, not a measurement
+if ad_mag gt 0 and mag(r) gt 1e-12
+  let cmrr_db = -20 * log10(mag(r))
+  let ad_kohm = ad_mag / 1e3
+  let ad_err_pct = abs(ad_mag / ad_eq - 1) * 100
+end
+let ok = (cmrr_db lt nofig) and (ad_kohm lt nofig) and (ad_err_pct lt nofig)
+let ok = ok and (acm_ad_re lt nofig) and (acm_ad_im lt nofig)
+let ok = ok and (t_dr1_re lt nofig) and (t_dr1_im lt nofig) and (t_beta3_re lt nofig) and (t_beta3_im lt nofig)
+let ok = ok and (t_zt_re lt nofig) and (t_zt_im lt nofig) and (t_rest_re lt nofig) and (t_rest_im lt nofig)
+if ok eq 1
+  echo \\"cmrr_db = $&cmrr_db\\"
+  echo \\"ad_kohm = $&ad_kohm\\"
+  echo \\"ad_err_pct = $&ad_err_pct\\"
+  echo \\"acm_ad_re = $&acm_ad_re\\"
+  echo \\"acm_ad_im = $&acm_ad_im\\"
+  echo \\"t_dr1_re = $&t_dr1_re\\"
+  echo \\"t_dr1_im = $&t_dr1_im\\"
+  echo \\"t_beta3_re = $&t_beta3_re\\"
+  echo \\"t_beta3_im = $&t_beta3_im\\"
+  echo \\"t_zt_re = $&t_zt_re\\"
+  echo \\"t_zt_im = $&t_zt_im\\"
+  echo \\"t_rest_re = $&t_rest_re\\"
+  echo \\"t_rest_im = $&t_rest_im\\"
+else
+  echo \\"ia: Ad, Acm or a term could not be measured: no figure is printed\\"
+  quit 1
+end
+.endc
+"}

@@ -1,0 +1,733 @@
+"""The three-OFCC transimpedance instrumentation amplifier (architecture, section 6): its
+resistors for `canvey size --ia` and the terms of its common-mode error for
+`canvey predict --ia`."""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import root
+
+from . import params as param_file
+from . import predict, tables
+
+FREQ = 1e3
+VDD = 1.08
+R2_RANGE = (1e3, 2e3)
+R2_STEP = 10.0
+W_RPPD_MIN = 0.5e-6
+GRID = 0.01e-6
+RPPD_COUNT = 2000
+RPPD_SEED = 7
+W_R1_REFERENCE = 40e-6
+NAMES = ("ia_r1", "ia_r2", "ia_r3", "w_ia_r1", "l_ia_r1", "w_ia_r2", "l_ia_r2", "w_ia_r3", "l_ia_r3",
+         "w_ia_rf", "l_ia_rf")
+MISMATCH_LIB = Path("libs.tech") / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
+
+# architecture, section 6: random terms at 3 sigma, nominal ones in magnitude
+BUDGET = {"dr1": 4.5e-4, "pair": 4.0e-4, "zt": 1.5e-4, "loop": 1e-4, "ycm": 1e-4, "gout": 1e-4}
+BUDGET_NOMINAL = 3e-4
+BUDGET_RANDOM = 6.2e-4
+BUDGET_TOTAL = 9.5e-4
+
+# devices whose mismatch each random term takes, below the cell's instance
+FIRST_STAGE = tuple(f"x1.xbx.{d}" for d in ("xmtail", "xmin1", "xmin2", "xmtop1", "xmtop2", "xmpc1", "xmpc2",
+                                             "xmnc1", "xmnc2", "xmm1", "xmm2", "xmfl"))
+ZT_COPIES = ("x1.xmzp", "x1.xmzn", "x1.xbx.xmop", "x1.xbx.xmon")
+ALL_COPIES = ZT_COPIES + ("x1.xmpp", "x1.xmpn", "x1.xbw.xmop", "x1.xbw.xmon")
+PAIR = {"min1": "xmin1", "min2": "xmin2"}
+
+
+class IaError(Exception):
+    """A target, parameter or prediction of the amplifier that cannot be used; the message names it."""
+
+
+# targets
+
+def read_targets(raw: dict, where: str = "targets") -> dict:
+    """The [ia] section of design/targets.toml, checked against the amplifier's equation."""
+    section = raw.get("ia")
+    if not isinstance(section, dict):
+        raise IaError(f"{where}: missing section [ia]")
+
+    def number(key):
+        if key not in section:
+            raise IaError(f"{where}: missing key ia.{key}")
+        value = section[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise IaError(f"ia.{key} = {value!r} is not a number")
+        if value <= 0:
+            raise IaError(f"ia.{key} = {value:g} must be positive")
+        return float(value)
+
+    t = {key: number(key) for key in ("r1_kohm", "gain", "ad_kohm", "r2_min_kohm", "r2_max_kohm",
+                                      "dr1_share", "w_r2_um", "w_r3_um", "w_rf_um")}
+    lo, hi = (r / 1e3 for r in R2_RANGE)
+    if t["r2_min_kohm"] < lo:
+        raise IaError(f"ia.r2_min_kohm = {t['r2_min_kohm']:g}: R2 is chosen from {lo:g} kOhm up")
+    if t["r2_max_kohm"] > hi:
+        raise IaError(f"ia.r2_max_kohm = {t['r2_max_kohm']:g}: R2 is chosen up to {hi:g} kOhm")
+    if t["r2_min_kohm"] > t["r2_max_kohm"]:
+        raise IaError(f"ia.r2_min_kohm = {t['r2_min_kohm']:g} is above ia.r2_max_kohm = {t['r2_max_kohm']:g}")
+    equation = t["r1_kohm"] * t["gain"]
+    if not math.isclose(t["ad_kohm"], equation, rel_tol=1e-9):
+        raise IaError(f"ia.gain = {t['gain']:g}: Ad = R1 R3 / R2 = {t['r1_kohm']:g} x {t['gain']:g} = "
+                      f"{equation:g} kOhm, not ia.ad_kohm = {t['ad_kohm']:g}")
+    if t["dr1_share"] >= 1e-2:
+        raise IaError(f"ia.dr1_share = {t['dr1_share']:g}: a share of the common-mode error must be under 1e-2")
+    for key in ("w_r2_um", "w_r3_um", "w_rf_um"):
+        if t[key] * 1e-6 < W_RPPD_MIN - 1e-12:
+            raise IaError(f"ia.{key} = {t[key]:g}: under the kit's {W_RPPD_MIN * 1e6:g} um")
+    return t
+
+
+def resistors(p: dict, where: str = "design/ofcc.param") -> dict:
+    """The amplifier's resistors of the parameter file: the nominal ohms and the bars."""
+    lacking = [name for name in NAMES if name not in p]
+    if lacking:
+        raise IaError(f"{where} lacks {', '.join(lacking)}: run canvey size --ia")
+    bad = [name for name in NAMES if not p[name] > 0]
+    if bad:
+        raise IaError(f"{where}: {', '.join(f'{n} = {p[n]:g}' for n in bad)} must be positive")
+    return {name: p[name] for name in NAMES}
+
+
+# the kit's mismatch
+
+def mos_mismatch(path: Path | None = None) -> dict:
+    """One sigma of the kit's MOS mismatch by type: delvto (V um), factuo (um), dw and dl (m)."""
+    path = Path(path) if path else tables.kit_dir() / MISMATCH_LIB
+    if not path.is_file():
+        raise IaError(f"no mismatch file {path}")
+    found = dict(re.findall(r"^\s*\.param\s+sg13g2_lv_(\w+)_mm\s*=\s*(\S+)", path.read_text(), re.M | re.I))
+    out = {}
+    for type_ in ("nmos", "pmos"):
+        out[type_] = {}
+        for key in ("delvto", "factuo", "dw", "dl"):
+            name = f"{type_}_{key}"
+            if name not in found:
+                raise IaError(f"{path}: no sg13g2_lv_{name}_mm")
+            try:
+                out[type_][key] = param_file.value(found[name], name)
+            except param_file.ParamError as error:
+                raise IaError(f"{path}: {error}") from None
+    return out
+
+
+def device_sigma(mm: dict, type_: str, w: float, l: float, m: float) -> tuple[float, float]:
+    """One sigma of a device's threshold (V) and of its current factor (relative). The kit
+    scales delvto and factuo with 1/sqrt(m W L) and draws dw and dl once an instance."""
+    k = mm[type_]
+    area = m * w * l * 1e12
+    vth = k["delvto"] / math.sqrt(area)
+    beta = math.sqrt((k["factuo"] / math.sqrt(area)) ** 2 + (k["dw"] / w) ** 2 + (k["dl"] / l) ** 2)
+    return vth, beta
+
+
+def _spice(folder: Path, deck: str, text: str):
+    kit = tables.kit_dir()
+    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / deck).write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent))
+    return subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env, capture_output=True, text=True)
+
+
+def rppd_sigma(w: float, l: float, count: int = RPPD_COUNT, seed: int = RPPD_SEED, res: str = "typ",
+               temp: float = 27.0) -> dict:
+    """The mean and the relative sigma of one rppd bar from `count` bars in one ngspice deck
+    with the kit's mismatch and a fixed seed, each bar alone driven by 1 mA."""
+    folder = Path(tempfile.mkdtemp(prefix="rppd-mc-"))
+    bars = "".join(f"I{k} 0 a{k} 1m\nXR{k} a{k} 0 0 rppd w={w * 1e6:.6g}u l={l * 1e6:.6g}u m=1 b=0\n"
+                   for k in range(count))
+    try:
+        done = _spice(folder, "mc.sp",
+                      f"* {count} rppd bars with the kit's mismatch\n"
+                      f".lib cornerRES.lib res_{res}_mismatch\n.option seed={seed}\n.temp {temp:g}\n" + bars +
+                      ".control\nset num_threads=1\nop\nprint all\nquit\n.endc\n.end\n")
+        found = {int(k): float(v) for k, v in re.findall(r"^a(\d+) = (\S+)\s*$", done.stdout, re.M)}
+        if done.returncode != 0 or sorted(found) != list(range(count)):
+            raise IaError(f"the rppd mismatch run ({count} bars of {w * 1e6:g} x {l * 1e6:g} um) failed or printed "
+                          f"{len(found)} of its bars:\n{done.stdout[-1500:]}{done.stderr[-500:]}")
+        ohms = np.array(list(found.values())) / 1e-3
+        mean, sd = float(ohms.mean()), float(ohms.std(ddof=1))
+        if not mean > 0 or not sd > 0:
+            raise IaError(f"the rppd mismatch run gave a mean of {mean:g} ohm and a sigma of {sd:g} ohm")
+        return {"ohms": mean, "sigma": sd / mean, "count": count, "seed": seed}
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+# resistor sizes
+
+def rppd_length(ohms: float, w: float, res: str = "typ", temp: float = 27.0) -> tuple[float, float]:
+    """The length of one rppd bar of width w for `ohms`, from two ngspice ops of the bar
+    (R = a + b L) and checked by a third within 0.2 %; returns the length and its ohms."""
+    l_a, l_b = 10e-6, 100e-6
+    r_a = predict.rppd_ohms(res, temp, w, l_a, bars=1)
+    r_b = predict.rppd_ohms(res, temp, w, l_b, bars=1)
+    per_m = (r_b - r_a) / (l_b - l_a)
+    length = round((l_a + (ohms - r_a) / per_m) / GRID) * GRID
+    if length < 2 * w:
+        raise IaError(f"{ohms:g} ohm needs an rppd bar of {length * 1e6:.4g} um at {w * 1e6:g} um wide, "
+                      f"under two squares")
+    got = predict.rppd_ohms(res, temp, w, length, bars=1)
+    if abs(got / ohms - 1) > 2e-3:
+        raise IaError(f"an rppd bar of {w * 1e6:g} x {length * 1e6:.4g} um gives {got:.6g} ohm, "
+                      f"not {ohms:g} ohm within 0.2 %")
+    return length, got
+
+
+def size_r1(t: dict, say=print) -> dict:
+    """R1's bar from its mismatch share: the kit's sigma measured at a reference width,
+    the area for 3 sigma of dR1/R1 (two bars) within the share, then sigma measured again
+    at the size chosen, which is refused if it misses the share."""
+    r1 = t["r1_kohm"] * 1e3
+    share = t["dr1_share"]
+    l_ref, _ = rppd_length(r1, W_R1_REFERENCE)
+    ref = rppd_sigma(W_R1_REFERENCE, l_ref)
+    coefficient = ref["sigma"] * math.sqrt(W_R1_REFERENCE * l_ref)
+    area = (3 * math.sqrt(2) * coefficient / share) ** 2
+    w = math.ceil(math.sqrt(area * W_R1_REFERENCE / l_ref) / GRID) * GRID
+    length, ohms = rppd_length(r1, w)
+    got = rppd_sigma(w, length)
+    three_sigma = 3 * math.sqrt(2) * got["sigma"]
+    say(f"size --ia: rppd mismatch at {W_R1_REFERENCE * 1e6:g} x {l_ref * 1e6:.4g} um: one bar's sigma "
+        f"{ref['sigma']:.3g} ({ref['count']} bars, seed {ref['seed']}), {coefficient * 1e8:.3g} %um / sqrt(W L)")
+    say(f"size --ia: R1 one bar of {w * 1e6:.4g} x {length * 1e6:.4g} um ({w * length * 1e12:.0f} um2, "
+        f"{ohms:.2f} ohm); one bar's sigma {got['sigma']:.3g}, so 3 sigma of dR1/R1 is {three_sigma:.3g} "
+        f"for a share of {share:g}")
+    if three_sigma > share:
+        raise IaError(f"refused: R1 of {w * 1e6:.4g} x {length * 1e6:.4g} um gives 3 sigma of dR1/R1 = "
+                      f"{three_sigma:.3g}, over ia.dr1_share = {share:g}")
+    return {"ia_r1": r1, "w_ia_r1": w, "l_ia_r1": length}
+
+
+def choose_r2(per_ohm: dict, t: dict) -> tuple[float, str]:
+    """R2 in ia.r2_min_kohm..ia.r2_max_kohm: the largest that holds each R2-proportional
+    term within its budget (W1 then drives the lightest load), else the least."""
+    lo, hi = t["r2_min_kohm"] * 1e3, t["r2_max_kohm"] * 1e3
+    limit = min(BUDGET[name] / abs(value) if value else math.inf for name, value in per_ohm.items())
+    if limit >= hi:
+        return hi, (f"the R2-proportional terms stay within their budgets up to the greatest R2 of the range "
+                    f"(at {hi / 1e3:g} kOhm: {_terms_at(per_ohm, hi)})")
+    if limit >= lo:
+        r2 = max(lo, math.floor(limit / R2_STEP) * R2_STEP)
+        return r2, (f"the largest R2 that holds the R2-proportional terms within their budgets "
+                    f"({_terms_at(per_ohm, r2)}); W1 drives R2")
+    return lo, (f"the least R2 of the range: the R2-proportional terms grow with R2 and miss their budgets "
+                f"even there ({_terms_at(per_ohm, lo)})")
+
+
+def _terms_at(per_ohm: dict, r2: float) -> str:
+    label = {"ycm": "R2 Ycm_zt3 / k", "gout": "R2 (g_X3 + g_W3)"}
+    return ", ".join(f"{label[name]} {abs(value) * r2:.2g} of {BUDGET[name]:g}" for name, value in per_ohm.items())
+
+
+def size(p: dict, t: dict, folder: Path = tables.OUT, say=print) -> dict:
+    """The amplifier's resistors for design/ofcc.param from the targets and the sized cell p."""
+    ia_t = t["ia"]
+    out = size_r1(ia_t, say)
+    kit = predict.Kit(t["corner"], t["temp"], folder)
+    pred = predict.predict_point(t["corner"], t["temp"], t["vdd_min"], p=p, kit=kit)
+    model = Model(kit, p, pred, {d.name: d for d in predict.devices(p)})
+    nodes = operating_point(model)
+    r2_probe = ia_t["r2_max_kohm"] * 1e3
+    nominal = nominal_terms(model, nodes, r2_probe, t["rf"], FREQ)
+    per_ohm = {name: nominal[name] / r2_probe for name in ("ycm", "gout")}
+    r2, why = choose_r2(per_ohm, ia_t)
+    say(f"size --ia: R2 = {r2 / 1e3:g} kOhm ({t['corner']}, {t['temp']:g} C, {t['vdd_min']:g} V, "
+        f"{FREQ / 1e3:g} kHz): {why}")
+    out["ia_r2"] = r2
+    out["ia_r3"] = ia_t["gain"] * r2
+    for key, ohms in (("r2", r2), ("r3", out["ia_r3"]), ("rf", t["rf"])):
+        w = ia_t[f"w_{key}_um"] * 1e-6
+        length, got = rppd_length(ohms, w)
+        out[f"w_ia_{key}"], out[f"l_ia_{key}"] = w, length
+        say(f"size --ia: {key.upper()} one bar of {w * 1e6:g} x {length * 1e6:.4g} um, {got:.2f} ohm "
+            f"for {ohms:g} ohm")
+    return out
+
+
+# the cell's small-signal model
+
+FIXED = {"0", "vdd", "vbn", "vbp", "vcn", "vcp", "vabn"}
+PORTS = {"xbx.inp": "Y", "xbx.out": "X", "xbw.inp": "zt", "xbw.out": "W", "zp": "ZP", "zn": "ZN"}
+BUFFER_NODES = ("tail", "f1", "f2", "a1", "b1", "b2", "gp", "gn", "op", "on", "out")
+
+
+@dataclass
+class Shift:
+    """A device's mismatch: its threshold moved by vth (V, away from conduction for either
+    type) and its current factor scaled by beta."""
+    vth: float = 0.0
+    beta: float = 1.0
+
+
+@dataclass
+class Model:
+    kit: predict.Kit
+    p: dict
+    pred: dict
+    devices: dict
+    widths: dict = field(default_factory=dict)
+    shifts: dict = field(default_factory=dict)
+
+
+def _current(model: Model, dev, vgs, vds, vsb):
+    shift = model.shifts.get(dev.name, Shift())
+    w = model.widths.get(dev.name, dev.w)
+    return shift.beta * model.kit.current(dev.type, w, dev.l, dev.m, vgs - shift.vth, vds, vsb)
+
+
+def _terminals(dev, v, vdd):
+    d, g, s = v[dev.d], v[dev.g], v[dev.s]
+    if dev.type == "nmos":
+        return g - s, d - s, s
+    return s - g, s - d, vdd - s
+
+
+def buffer_dc(model: Model, nodes: dict, buffer: str, load: float = 0.0) -> dict:
+    """One buffer's operating point with its two halves solved apart, from `nodes` (the
+    symmetric solution of predict.operating_point to start with), its input held and
+    `load` amps out of its output. A large load is reached in steps."""
+    v = dict(nodes)
+    vdd = v["vdd"]
+    names = [f"{buffer}.{n}" for n in BUFFER_NODES]
+    dev = {name.split(".")[-1][2:]: d for name, d in model.devices.items()
+           if name.startswith(f"x1.{buffer}.") and d.role != "cap"}
+
+    def residual(x, amps):
+        node = dict(v)
+        node.update(zip(names, x))
+        i = {key: _current(model, d, *_terminals(d, node, vdd)) for key, d in dev.items()}
+        return 1e6 * np.array([
+            i["in1"] + i["in2"] - i["tail"],
+            i["top1"] - i["in1"] - i["pc1"],
+            i["top2"] - i["in2"] - i["pc2"],
+            i["pc1"] - i["nc1"],
+            i["nc1"] - i["m1"],
+            i["nc2"] - i["m2"],
+            i["pc2"] - i["fl"],
+            i["fl"] - i["nc2"],
+            i["op"] - i["opc"],
+            i["onc"] - i["on"],
+            i["opc"] - i["onc"] - amps,
+        ])
+
+    def settle(x, amps):
+        # the tables' piecewise-linear currents can stall one method where the other goes on
+        for method in ("hybr", "lm"):
+            solved = root(residual, x, args=(amps,), method=method)
+            if np.max(np.abs(residual(solved.x, amps))) < 1e-6:
+                return solved.x
+        return None
+
+    x = np.array([v[n] for n in names])
+    start = load + residual(x, load)[-1] * 1e-6
+    steps = max(1, math.ceil(abs(load - start) / 0.5e-6))
+    for k in range(1, steps + 1):
+        amps = start + (load - start) * k / steps
+        solved = settle(x, amps)
+        if solved is None and k == 1 and nodes is not model.pred["nodes"]:
+            solved = settle(np.array([model.pred["nodes"][n] for n in names]), amps)
+        if solved is None:
+            raise IaError(f"x1.{buffer}: no operating point in the tables' model past {amps * 1e6:.3g} uA "
+                          f"out of its output ({load * 1e6:.3g} uA asked)")
+        x = solved
+    v.update(zip(names, x))
+    return v
+
+
+def operating_point(model: Model, r2: float | None = None, start: dict | None = None) -> dict:
+    """The cell's nodes with both buffers solved apart, from `start` (default the symmetric
+    solution). With r2, the X buffer's offset over R2 (OFCC3's, which OFCC1 and OFCC2 do
+    not cancel) loads the W stage through RF3."""
+    nodes = buffer_dc(model, start or model.pred["nodes"], "xbx")
+    load = (nodes["xbx.out"] - nodes["xbx.inp"]) / r2 if r2 else 0.0
+    return buffer_dc(model, nodes, "xbw", load)
+
+
+def _net(name: str) -> str:
+    return PORTS.get(name, name)
+
+
+def capacitance(kit: predict.Kit, type_: str, w: float, l: float, m: float, vgs: float, vsb: float):
+    """A MOS capacitor's gate capacitance at VDS = 0 to its channel (source and drain
+    together) and to its body. Past the tables' longest L it grows with the gate area."""
+    table = kit.table[type_]
+    l_eff = min(l, kit.l_max)
+    vgs, _, vsb = kit._clip(vgs, 0.0, vsb)
+    scale = w * m * l / l_eff
+    cgg = table.at("cgg_w", l_eff, vgs, 0.0, vsb) * scale
+    channel = 2 * table.at("cgd_w", l_eff, vgs, 0.0, vsb) * scale
+    return channel, max(cgg - channel, 0.0)
+
+
+def gate_leakage(kit: predict.Kit, type_: str, w: float, l: float, m: float, vgs: float, step: float = 0.01):
+    """The gate's tunnelling conductance d(Ig)/dVgs at VDS = 0 (S)."""
+    ig = lambda v: kit.quantity(type_, "ig_w", w, l, m, v, 0.0, 0.0)
+    return abs(ig(vgs + step) - ig(vgs - step)) / (2 * step)
+
+
+@dataclass
+class Network:
+    index: dict
+    g: np.ndarray
+    c: np.ndarray
+    gm: dict
+
+
+def network(model: Model, nodes: dict, cut: bool = False) -> Network:
+    """The cell's small-signal network at the operating point `nodes`: each device's gm,
+    gds and gmb from its table, the MOS capacitors' gate capacitance and leakage; the bias
+    subcircuit's nets are held. With cut, the X buffer's inverting input (MIN1's gate) is a
+    node of its own, T, for the loop gain."""
+    kit, vdd = model.kit, nodes["vdd"]
+    stamps, caps, gm_of = [], [], {}
+    for dev in model.devices.values():
+        if dev.name.startswith("x2."):
+            continue
+        vgs, vds, vsb = _terminals(dev, nodes, vdd)
+        d, g, s = _net(dev.d), _net(dev.g), _net(dev.s)
+        w = model.widths.get(dev.name, dev.w)
+        if dev.role == "cap":
+            channel, body = capacitance(kit, dev.type, w, dev.l, dev.m, vgs, vsb)
+            caps += [(g, d, channel), (g, "0", body)]
+            stamps.append((g, g, d, 0.0, gate_leakage(kit, dev.type, w, dev.l, dev.m, vgs), 0.0))
+            continue
+        if cut and dev.name == "x1.xbx.xmin1":
+            g = "T"
+        shift = model.shifts.get(dev.name, Shift())
+        i = _current(model, dev, vgs, vds, vsb)
+        if i <= 0:
+            continue
+        at = (w, dev.l, dev.m, vgs - shift.vth, vds, vsb)
+        gm = kit.quantity(dev.type, "gm_id", *at) * i
+        gain = kit.quantity(dev.type, "gm_gds", *at)
+        gds = gm / gain if gain > 0 else 0.0
+        gmb = kit.quantity(dev.type, "gmb_w", *at) * i / kit.quantity(dev.type, "id_w", *at)
+        stamps.append((d, g, s, gm, gds, gmb))
+        gm_of[dev.name] = gm
+    names = sorted(({n for st in stamps for n in st[:3]} | {n for c in caps for n in c[:2]}) - FIXED)
+    index = {n: k for k, n in enumerate(names)}
+    gmat = np.zeros((len(names), len(names)))
+    cmat = np.zeros((len(names), len(names)))
+
+    def add(matrix, row, col, value):
+        if row in index and col in index:
+            matrix[index[row], index[col]] += value
+
+    # current from d to s: gm (vg - vs) + gds (vd - vs) - gmb vs, the body held
+    for d, g, s, gm, gds, gmb in stamps:
+        for row, sign in ((d, 1), (s, -1)):
+            add(gmat, row, g, sign * gm)
+            add(gmat, row, d, sign * gds)
+            add(gmat, row, s, -sign * (gm + gds + gmb))
+    for a, b, value in caps:
+        for row, col, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+            add(cmat, row, col, sign * value)
+    return Network(index, gmat, cmat, gm_of)
+
+
+def solve(net: Network, freq: float, driven: dict, resistors=(), injected=None) -> tuple[dict, dict]:
+    """Node voltages with the nodes of `driven` held at their values and the currents of
+    `injected` (A) fed into theirs, and the current that each held node takes out of the
+    network (A)."""
+    names = list(net.index)
+    names += sorted({n for a, b, _ in resistors for n in (a, b)} - set(names) - FIXED)
+    index = {n: k for k, n in enumerate(names)}
+    size = len(names)
+    y = np.zeros((size, size), dtype=complex)
+    base = len(net.index)
+    y[:base, :base] = net.g + 2j * math.pi * freq * net.c
+    for a, b, r in resistors:
+        for row, col, value in ((a, a, 1 / r), (b, b, 1 / r), (a, b, -1 / r), (b, a, -1 / r)):
+            if row in index and col in index:
+                y[index[row], index[col]] += value
+    held = [index[n] for n in driven]
+    free = [k for k in range(size) if k not in held]
+    vh = np.array(list(driven.values()), dtype=complex)
+    feed = np.zeros(size, dtype=complex)
+    for n, amps in (injected or {}).items():
+        feed[index[n]] += amps
+    vf = np.linalg.solve(y[np.ix_(free, free)], feed[free] - y[np.ix_(free, held)] @ vh)
+    v = dict(zip((names[k] for k in free), vf))
+    v.update(driven)
+    full = np.array([v[n] for n in names])
+    return v, {n: -(y[index[n]] @ full) for n in driven}
+
+
+# the amplifier's terms
+
+def ofcc3(net: Network, r2: float, rf: float, freq: float) -> dict:
+    """OFCC3 in the amplifier: Y3 and R2's far end (W2 and W1) driven alike (common mode)
+    and apart (W2 alone), ZP3 and ZN3 held. Acm/Ad of OFCC3 and 1 - beta3 = (Vw2 - Vx3) / Vw2."""
+    around = [("X", "W1", r2), ("W", "X", rf)]
+    common, taken_cm = solve(net, freq, {"Y": 1.0, "W1": 1.0, "ZP": 0.0, "ZN": 0.0}, around)
+    _, taken_d = solve(net, freq, {"Y": 1.0, "W1": 0.0, "ZP": 0.0, "ZN": 0.0}, around)
+    # the bench drives X1 and X2 with currents, so Vw1 = Vw2 = -R1 Icm: hence the sign
+    return {"acm_ad": -taken_cm["ZP"] / taken_d["ZP"], "one_minus_beta": 1 - common["X"],
+            "izp_d": taken_d["ZP"]}
+
+
+def loop_gain(model: Model, nodes: dict, r2: float, rf: float, freq: float) -> complex:
+    """T3: the X follower's loop gain in OFCC3, its inverting input driven on its own."""
+    net = network(model, nodes, cut=True)
+    v, _ = solve(net, freq, {"Y": 0.0, "W1": 0.0, "ZP": 0.0, "ZN": 0.0, "T": 1.0}, [("X", "W1", r2), ("W", "X", rf)])
+    return -v["X"]
+
+
+def r1_over_zt(net: Network, r1: float, freq: float) -> complex:
+    """R1/Zt of OFCC1 (or OFCC2): a current into X, Y held, R1 from W to X; Vw = -R1 I / (1 + R1/Zt)."""
+    v, _ = solve(net, freq, {"Y": 0.0, "ZP": 0.0, "ZN": 0.0}, [("W", "X", r1)], {"X": 1.0})
+    return -r1 / v["W"] - 1
+
+
+def nominal_terms(model: Model, nodes: dict, r2: float, rf: float, freq: float) -> dict:
+    """The nominal terms of Acm/Ad (complex at freq): 1/(1 + T3), the pair's common-mode
+    term, R2 Ycm_zt3 / k and R2 (g_X3 + g_W3) (negative: the output stages' conductance
+    currents are not copied), with T3, k and the cell model's own Acm/Ad of OFCC3."""
+    net = network(model, nodes)
+    three = ofcc3(net, r2, rf, freq)
+    t3 = loop_gain(model, nodes, r2, rf, freq)
+    t3_low = loop_gain(model, nodes, r2, rf, 1.0)
+    held = {"Y": 0.0, "X": 0.0, "W": 0.0, "ZP": 0.0, "ZN": 0.0, "zt": 0.0,
+            "xbx.gp": 0.0, "xbx.gn": 0.0, "xbw.gp": 0.0, "xbw.gn": 0.0}
+    _, zt = solve(net, freq, dict(held, zt=1.0))
+    _, gx = solve(net, freq, dict(held, X=1.0))
+    _, gw = solve(net, freq, dict(held, W=1.0))
+    gm = net.gm
+    k = (gm["x1.xmzp"] + gm["x1.xmzn"]) / (gm["x1.xbx.xmop"] + gm["x1.xbx.xmon"])
+    loop = 1 / (1 + t3)
+    cz = model.devices["x1.xcz"]
+    vgs, _, vsb = _terminals(cz, nodes, nodes["vdd"])
+    return {"loop": loop, "pair": three["one_minus_beta"] - loop, "ycm": -r2 * zt["zt"] / k,
+            "gout": r2 * (gx["X"] + gw["W"]), "t3": t3, "pole_hz": freq / (t3_low / t3).imag, "k": k,
+            "cz_farad": sum(capacitance(model.kit, cz.type, cz.w, cz.l, cz.m, vgs, vsb)),
+            "cell": three["acm_ad"], "one_minus_beta": three["one_minus_beta"], "izp_d": three["izp_d"]}
+
+
+def _sensitivity(model: Model, mm: dict, names, figure) -> tuple[float, list]:
+    """One sigma of figure(model) from the kit's mismatch of the devices `names`: each
+    device's threshold and current factor moved by one sigma each way, added as
+    independent variables. Returns sigma and each device's share, largest first."""
+    shares = []
+    total = 0.0
+    for name in names:
+        dev = model.devices[name]
+        sigma_vth, sigma_beta = device_sigma(mm, dev.type, model.widths.get(name, dev.w), dev.l, dev.m)
+        for kind, up, down in (("vth", Shift(vth=sigma_vth), Shift(vth=-sigma_vth)),
+                               ("beta", Shift(beta=1 + sigma_beta), Shift(beta=1 - sigma_beta))):
+            model.shifts = {name: up}
+            high = figure(model)
+            model.shifts = {name: down}
+            low = figure(model)
+            model.shifts = {}
+            delta = abs(high - low) / 2
+            total += delta ** 2
+            shares.append((delta, f"{name} {kind}"))
+    return math.sqrt(total), sorted(shares, reverse=True)
+
+
+def random_terms(model: Model, nodes: dict, r: dict, rf: float, freq: float, mm: dict, rppd: dict) -> dict:
+    """One sigma of each random term: dR1/R1 (two bars, the rppd's measured sigma),
+    1/CMRR_pair3 (the first stage of OFCC3's X buffer), (R1/|Zt|) dZt/Zt (the Zt copies of
+    OFCC1 against OFCC2) and the output-stage copies of OFCC3 under common mode. `nodes`
+    is OFCC3's operating point, from which each moved device's is solved."""
+    r1, r2 = r["ia_r1"], r["ia_r2"]
+    unloaded = operating_point(model, start=nodes)
+
+    def one_minus_beta(m):
+        return ofcc3(network(m, operating_point(m, r2, nodes)), r2, rf, freq)["one_minus_beta"]
+
+    def copies(m):
+        three = ofcc3(network(m, operating_point(m, r2, nodes)), r2, rf, freq)
+        return three["acm_ad"] - three["one_minus_beta"]
+
+    def transimpedance(m):
+        return r1_over_zt(network(m, operating_point(m, start=unloaded)), r1, freq)
+
+    pair, pair_shares = _sensitivity(model, mm, FIRST_STAGE, one_minus_beta)
+    zt_one, zt_shares = _sensitivity(model, mm, ZT_COPIES, transimpedance)
+    out_copies, copy_shares = _sensitivity(model, mm, ALL_COPIES, copies)
+    return {"dr1": math.sqrt(2) * rppd["sigma"], "pair": pair, "zt": math.sqrt(2) * zt_one, "copies": out_copies,
+            "shares": {"pair": pair_shares[:3], "zt": zt_shares[:3], "copies": copy_shares[:3]}}
+
+
+# the prediction
+
+ROWS = (  # key, term, kind
+    ("dr1", "dR1/R1, the two R1", "random"),
+    ("pair", "1/CMRR_pair3", "random"),
+    ("zt", "(R1/|Zt|) dZt/Zt, OFCC1 against OFCC2", "random"),
+    ("copies", "output-stage copies of OFCC3", "random"),
+    ("loop", "1/(1 + T3)", "nominal"),
+    ("pair_nominal", "1/CMRR_pair3", "nominal"),
+    ("ycm", "R2 Ycm_zt3 / k", "nominal"),
+    ("gout", "R2 (g_X3 + g_W3)", "nominal"),
+)
+
+
+def db(error: float) -> float:
+    return -20 * math.log10(error)
+
+
+def combine(nominal: list, sigmas: list) -> dict:
+    """The nominal terms added as signed complex numbers, the random ones as independent
+    variables; the CMRR nominal and with the random part at 3 sigma added to the nominal's
+    magnitude."""
+    total = complex(sum(nominal))
+    sigma = math.sqrt(sum(s ** 2 for s in sigmas))
+    return {"nominal": total, "sigma": sigma, "three_sigma": abs(total) + 3 * sigma,
+            "cmrr_db": db(abs(total)), "cmrr_3sigma_db": db(abs(total) + 3 * sigma)}
+
+
+def ad(r: dict) -> float:
+    """Ad = R1 R3 / R2 (ohm) from the nominal resistors."""
+    return r["ia_r1"] * r["ia_r3"] / r["ia_r2"]
+
+
+@dataclass
+class Prediction:
+    corner: str
+    temp: float
+    vdd: float
+    terms: dict
+    nominal: dict
+    sigmas: dict
+    total: dict
+    ad_ohm: float
+    ad_model_ohm: float
+    rppd: dict
+    shares: dict
+    faults: dict
+
+
+def predict_ia(corner: str = "tt", temp: float = 27.0, vdd: float = VDD, p: dict | None = None,
+               folder: Path = tables.OUT, rppd: dict | None = None, faults: bool = True,
+               freq: float = FREQ) -> Prediction:
+    """Every term of the amplifier's Acm/Ad at one point, its CMRR nominal and at 3 sigma,
+    and (faults) the same for half_w_input with either input device halved."""
+    p = param_file.read() if p is None else p
+    r = resistors(p)
+    mm = mos_mismatch()
+    if rppd is None:
+        rppd = rppd_sigma(r["w_ia_r1"], r["l_ia_r1"])
+    mos = predict.CORNERS.get(corner, (corner, "typ"))[0]
+    kit = predict.Kit(mos, temp, folder)
+    pred = predict.predict_point(corner, temp, vdd, p=p, kit=kit)
+    model = Model(kit, p, pred, {d.name: d for d in predict.devices(p)})
+
+    def evaluate():
+        nodes = operating_point(model, r["ia_r2"])
+        terms = nominal_terms(model, nodes, r["ia_r2"], p["rf"], freq)
+        nominal = {"loop": terms["loop"], "pair_nominal": terms["pair"], "ycm": terms["ycm"], "gout": terms["gout"]}
+        return nodes, terms, nominal
+
+    nodes, terms, nominal = evaluate()
+    sigmas = random_terms(model, nodes, r, p["rf"], freq, mm, rppd)
+    spread = [sigmas[k] for k in ("dr1", "pair", "zt", "copies")]
+    total = combine(list(nominal.values()), spread)
+    zt = r1_over_zt(network(model, operating_point(model)), r["ia_r1"], freq)
+    ad_model = abs(r["ia_r1"] / (1 + zt) * r["ia_r3"] * terms["izp_d"])
+    found = {}
+    # the fault's random part is taken as the clean cell's
+    for label, device in PAIR.items() if faults else ():
+        model.widths = {f"x1.{b}.{device}": model.devices[f"x1.{b}.{device}"].w / 2 for b in ("xbx", "xbw")}
+        try:
+            f_nodes, f_terms, f_nominal = evaluate()
+            found[label] = {"terms": f_terms, "nominal": f_nominal, "total": combine(list(f_nominal.values()), spread),
+                            "offset": f_nodes["xbx.out"] - f_nodes["xbx.inp"]}
+        except IaError as error:
+            offset = buffer_dc(model, model.pred["nodes"], "xbx")
+            found[label] = {"error": str(error), "offset": offset["xbx.out"] - offset["xbx.inp"]}
+        model.widths = {}
+    return Prediction(corner, temp, vdd, terms, nominal, sigmas, total, ad(r), ad_model, rppd,
+                      sigmas["shares"], found)
+
+
+# reports
+
+def _complex(z: complex) -> str:
+    return f"{z.real:+.2e} {z.imag:+.2e}j"
+
+
+def report(corner: str = "tt", temp: float = 27.0, vdd: float = VDD, folder: Path = tables.OUT,
+           say=print) -> Prediction:
+    p = param_file.read()
+    r = resistors(p)
+    pr = predict_ia(corner, temp, vdd, p=p, folder=folder)
+    t = pr.terms
+    say(f"predict --ia: {corner}, {temp:g} C, {vdd:g} V, {FREQ / 1e3:g} kHz; R1 {r['ia_r1'] / 1e3:g} kOhm "
+        f"({r['w_ia_r1'] * 1e6:.4g} x {r['l_ia_r1'] * 1e6:.4g} um), R2 {r['ia_r2'] / 1e3:g} kOhm, "
+        f"R3 {r['ia_r3'] / 1e3:g} kOhm, RF3 {p['rf'] / 1e3:g} kOhm")
+    say(f"Ad = R1 R3 / R2 = {pr.ad_ohm / 1e3:.4f} kOhm; the model's {pr.ad_model_ohm / 1e3:.4f} kOhm "
+        f"({abs(pr.ad_model_ohm / pr.ad_ohm - 1) * 100:.3f} % off)")
+    say(f"T3 {20 * math.log10(abs(t['t3'])):.1f} dB at {FREQ / 1e3:g} kHz (pole {t['pole_hz']:.0f} Hz); "
+        f"k {t['k']:.4f}; Cz {t['cz_farad'] * 1e12:.2f} pF; rppd one bar's sigma {pr.rppd['sigma']:.3g} "
+        f"({pr.rppd['count']} bars, seed {pr.rppd['seed']})")
+    say(f"{'term':40s} {'kind':8s} {'value':>22s} {'3 sigma or |value|':>18s}  budget")
+    for key, term, kind in ROWS:
+        if kind == "random":
+            value, size = f"sigma {pr.sigmas[key]:.2e}", 3 * pr.sigmas[key]
+            budget = f"3 sigma <= {BUDGET[key]:.1e}" if key in BUDGET else "not in the budget"
+        else:
+            z = pr.nominal[key]
+            value, size = _complex(z), abs(z)
+            budget = f"<= {BUDGET[key]:.0e}" if key in BUDGET else "in 1 - beta3, not in the budget"
+        say(f"{term:40s} {kind:8s} {value:>22s} {size:18.2e}  {budget}")
+    total = pr.total
+    say(f"{'sum of the nominal terms':40s} {'nominal':8s} {_complex(total['nominal']):>22s} "
+        f"{abs(total['nominal']):18.2e}  <= {BUDGET_NOMINAL:.0e}")
+    say(f"{'random part':40s} {'random':8s} {'sigma ' + format(total['sigma'], '.2e'):>22s} "
+        f"{3 * total['sigma']:18.2e}  3 sigma <= {BUDGET_RANDOM:.1e}")
+    say(f"{'OFCC3 alone in the cell model':40s} {'check':8s} {_complex(t['cell']):>22s} "
+        f"{abs(t['cell']):18.2e}  beside the nominal sum")
+    say(f"CMRR {total['cmrr_db']:.1f} dB nominal, {total['cmrr_3sigma_db']:.1f} dB at 3 sigma "
+        f"({total['three_sigma']:.2e}; the row asks 60 dB in every sample, the budget {BUDGET_TOTAL:.1e})")
+    for key, label in (("pair", "1/CMRR_pair3"), ("zt", "(R1/|Zt|) dZt/Zt"), ("copies", "output-stage copies")):
+        say(f"  {label}, largest shares: " + ", ".join(f"{name} {value:.2e}" for value, name in pr.shares[key]))
+    say("Not modelled: a sample whose follower leaves its small-signal point (a W follower without gain); "
+        "the prediction holds each cell at its operating point.")
+    for label, fault in pr.faults.items():
+        device = f"{PAIR[label][1:].upper()} ({'gate X' if label == 'min1' else 'gate Y'})"
+        if "error" in fault:
+            say(f"half_w_input, {device} at half W in every buffer: offset {fault['offset'] * 1e3:.1f} mV over R2 "
+                f"({fault['offset'] / r['ia_r2'] * 1e6:.1f} uA into W3); not predicted: {fault['error']}")
+            continue
+        f_total = fault["total"]
+        say(f"half_w_input, {device} at half W in every buffer: offset {fault['offset'] * 1e3:.1f} mV over R2 "
+            f"({fault['offset'] / r['ia_r2'] * 1e6:.1f} uA into W3); 1/(1 + T3) {_complex(fault['nominal']['loop'])}, "
+            f"1/CMRR_pair3 {_complex(fault['nominal']['pair_nominal'])}, R2 (g_X3 + g_W3) "
+            f"{_complex(fault['nominal']['gout'])}; CMRR {f_total['cmrr_db']:.1f} dB nominal, "
+            f"{f_total['cmrr_3sigma_db']:.1f} dB at 3 sigma (the clean cell's random part)")
+    return pr
+
+
+def report_all(vdd: float = VDD, folder: Path = tables.OUT, say=print) -> list:
+    """The terms and the CMRR at each corner and temperature (the datasheet's information)."""
+    p = param_file.read()
+    r = resistors(p)
+    rppd = rppd_sigma(r["w_ia_r1"], r["l_ia_r1"])
+    say(f"predict --ia --all: {vdd:g} V, {FREQ / 1e3:g} kHz; magnitudes; dR1/R1 from the rppd's sigma at res_typ, "
+        f"27 C ({rppd['sigma']:.3g} a bar), the rest at each point")
+    say(f"{'corner':7s} {'temp':>5s} {'1/(1+T3)':>9s} {'pair':>9s} {'R2Ycm/k':>9s} {'R2 g':>9s} {'sum':>9s} "
+        f"{'s dR1':>9s} {'s pair':>9s} {'s Zt':>9s} {'s copies':>9s} {'CMRR dB':>8s} {'3 sigma':>8s}")
+    out = []
+    for corner in predict.CORNERS:
+        for temp in predict.TEMPS:
+            pr = predict_ia(corner, temp, vdd, p=p, folder=folder, rppd=rppd, faults=False)
+            n, s = pr.nominal, pr.sigmas
+            say(f"{corner:7s} {temp:5.0f} {abs(n['loop']):9.2e} {abs(n['pair_nominal']):9.2e} {abs(n['ycm']):9.2e} "
+                f"{abs(n['gout']):9.2e} {abs(pr.total['nominal']):9.2e} {s['dr1']:9.2e} {s['pair']:9.2e} "
+                f"{s['zt']:9.2e} {s['copies']:9.2e} {pr.total['cmrr_db']:8.1f} {pr.total['cmrr_3sigma_db']:8.1f}")
+            out.append(pr)
+    return out

@@ -28,10 +28,21 @@ size --bias` sizes the bias as well: the length of the rppd's two bars for the u
 tt, 27 C, 1.2 V, and prints Iref at each corner and temperature (from the tables and from the
 equation of architecture section 4), its move over 1.08..1.32 V and the start-up branch's
 current at the operating point, refusing a move over 2.5 % or a start-up current over 1 % of
-Iref; without --bias the rppd's length is carried over from design/ofcc.param. `canvey
-predict [--corner C --temp T --vdd V | --all]` prints the predicted operating point of every
-device, T, beta, alpha, gamma, Zt0, the errors 1 - beta and 1 - alpha, the supply current by
-branch and the amplifier's common-mode terms that the cell sets.
+Iref; without --bias the rppd's length is carried over from design/ofcc.param. `canvey size
+--ia` sizes the instrumentation amplifier's resistors (the [ia] targets: R1 from its mismatch
+share, R2 from the budget, R3 and RF3) and writes them into design/ofcc.param; without --ia they
+are carried over. `canvey predict [--corner C --temp T --vdd V | --all]` prints the predicted
+operating point of every device, T, beta, alpha, gamma, Zt0, the errors 1 - beta and 1 -
+alpha and the supply current by branch. `canvey predict --ia [--all]` prints each term of the
+amplifier's common-mode error (architecture, section 6) at tt, 27 C, 1.08 V (with --all at
+every corner and temperature), the predicted CMRR nominal and at 3 sigma, and the fault
+half_w_input. doc/cmrr.md describes the amplifier, its bench and these figures.
+
+The cmrr row runs bench ia on 40 mismatch samples. `make ia-report` (`canvey ia-runs`) prints
+each sample of the last sign-off run with its measured terms and names the worst sample's
+largest term; `make test` runs it after `make signoff`. `make cmrr-plot` draws
+doc/cmrr_hist.png from the same samples, and `make ia-corners` runs the amplifier nominally at
+every corner, supply and temperature on the extracted cell (information, not a row).
 
 `make predict-check` (`canvey predict-check`) runs benches/predict_op.sp, predict_zt.sp and
 predict_t.sp with ngspice on build/netlist/ofcc.spice at tt, ff and ss (27 C, 1.2 V; one folder
@@ -64,16 +75,18 @@ signoff/pending; `make signoff` passes on PASS or OPEN and fails on anything els
     README.md  Makefile  pyproject.toml  .ci/run
     canvey/        the Python package: `canvey tables` (tables.py: build, load, lookups),
                    `canvey size` (sizing.py), `canvey predict` (predict.py), `canvey
-                   predict-check` (predict_check.py), params.py (reads design/ofcc.param)
+                   predict-check` (predict_check.py), the amplifier's model (ia.py), its
+                   samples (ia_runs.py), params.py (reads design/ofcc.param)
     design/        targets.toml (what the designer sets)  ofcc.param (every size, from `canvey size`)  xschemrc  ofcc.sch ofcc.sym ofcc_core.sch ofcc_buf.sch ofcc_bias.sch
-    benches/       app.sch zt.sch step.sch bias.sch startup.sch (ngspice benches drawn in xschem), ofcc_nodeset.sym
-                   (their starting guesses), sweep.sp (the tables' device sweep), predict_op.sp
+    benches/       app.sch zt.sch step.sch bias.sch startup.sch ia.sch (ngspice benches drawn in xschem),
+                   ofcc_nodeset.sym and ia_nodeset.sym (their starting guesses), sweep.sp (the tables' device sweep), predict_op.sp
                    predict_zt.sp predict_t.sp (predict-check's ngspice decks)
     layout/        ofcc.tcl lib.tcl (Magic, run in batch)
     signoff/       ofcc.toml  ofcc.limits.toml (equal copy of the locked file)  pending
     spec/          table.md values.csv (written by signoff)
     doc/           design_review.rst (the review table: each fault of the plan and what covers it),
-                   tables.md and tables/ (the gm/ID charts), sizing.md (sizes and predictions), bias.md
+                   tables.md and tables/ (the gm/ID charts), sizing.md (sizes and predictions), bias.md,
+                   cmrr.md (the instrumentation amplifier and its CMRR)
     tests/         pytest; fixtures/ (the step bench's deck, small tables); faults/ (the planted faults' patches)
 
 Everything built goes to build/ and is not committed.
