@@ -1,7 +1,7 @@
 # Canvey: the OFCC cell `ofcc` on IHP SG13G2, from schematic to sign-off.
 #
 #   make          netlist, layout and `signoff run`: prints the verdict and spec/table.md
-#   make test     make check (the tables, predict-check, then pytest), then make signoff
+#   make test     make check (the tables, predict-check, then pytest), make signoff, make ia-report
 #   make tables   the gm/ID tables in build/tables (remade when the sweep deck or the kit changes)
 #   make predict-check   canvey's predictions against ngspice at tt, ff and ss
 #

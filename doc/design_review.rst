@@ -76,9 +76,9 @@ sign-off then reports, and low where it costs only run time or disk space.
      - medium
      - R2/Zt3 is in the budget and the predictions. Its share is now part of
        R2 Ycm_zt3 / k <= 1e-4 (architecture, section 6).
-     - `canvey predict` prints R2/Zt3. The extracted Zt0 puts it far over its share
-       (ofcc:spec:cmrr gives the figure), so the row waits for the ia bench of step 5 and the
-       core of step 6.
+     - `canvey predict --ia` predicts R2 Ycm_zt3 / k, and bench ia measures it in `t_rest`
+       (doc/cmrr.md). It is far over its share, mostly the current of Cz to VDD, so the row
+       waits for the core of step 6 (ofcc:spec:cmrr, canvey:cz-to-x).
    * - D7
      - A pair with a mirror load and one output stage gives 44 to 60 dB of loop gain.
      - medium
@@ -171,9 +171,10 @@ sign-off then reports, and low where it costs only run time or disk space.
      - One loop-gain target of 80 dB at 1 kHz, the equation with 1/(1 + T3) and the pair's
        term once, and the transimpedance mismatch in the budget with the Zt copies sized
        for it.
-     - Not built. `canvey predict --ia` against the ia bench comes in step 5, T at 1 kHz in
-       step 6, and the 40 samples with sized Zt copies in step 7 (canvey:cmrr-budget,
-       canvey:loop-gain).
+     - `canvey predict --ia` prints every term, and tests/test_ia.py holds each kind against
+       bench ia or a one-cell ngspice deck (doc/cmrr.md). The 40 samples run in sign-off. Not
+       built: the Zt copies sized for their mismatch (step 7) and a bench of T at 1 kHz
+       (step 6) (canvey:cmrr-budget, canvey:loop-gain, canvey:predict-ia).
    * - D19
      - A cascoded tail under the NMOS pair has no room at ss, -40 C, 1.08 V, where the
        pair's source sits at 0.183 V.
@@ -188,8 +189,8 @@ sign-off then reports, and low where it costs only run time or disk space.
      - medium
      - The X and W output devices and their copies are cascoded (design/ofcc_buf.sch), and
        R2 (g_X3 + g_W3) has its own share in the budget of architecture section 6.
-     - `canvey predict` prints R2 (goX3 + goW3), still over its share (canvey:cmrr-gox,
-       step 6).
+     - `canvey predict --ia` prints R2 (g_X3 + g_W3), still over its share, and a one-cell
+       ngspice deck holds it (tests/test_ia.py; canvey:cmrr-gox, step 6).
    * - C2
      - No row checks a usable signal range, since every row is small-signal at the
        operating point.

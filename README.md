@@ -10,7 +10,7 @@ corners, 1.08 / 1.2 / 1.32 V, -40 / 27 / 125 C.
 ## Commands
 
     make          netlist, layout and `signoff run`; prints the verdict and spec/table.md
-    make test     the tests: `make check` (the tables, predict-check, then pytest), then `make signoff`
+    make test     the tests: `make check` (the tables, predict-check, then pytest), `make signoff`, `make ia-report`
 
 `make netlist`, `make layout`, `make tables`, `make predict-check`, `make check`, `make signoff`
 and `make clean` run the parts alone. `make tables` (`canvey tables`) sweeps one sg13_lv_nmos

@@ -1,0 +1,178 @@
+# The instrumentation amplifier and its CMRR
+
+The specification's cmrr row asks at least 60 dB of CMRR at 1 kHz in every one of 40
+mismatch samples of the thesis's transimpedance instrumentation amplifier ("Realisation of the
+OFCC based Instrumentation Amplifier", section 4.2.2), at tt and 1.08 V. The amplifier is three
+instances of cell ofcc and six rppd resistors. benches/ia.sch draws it, `canvey size --ia`
+sizes its resistors and `canvey predict --ia` predicts its common-mode error term by term.
+
+## Circuit
+
+OFCC1 and OFCC2 are transimpedance stages: the input currents flow into X1 and X2, and R1
+from each W back to its X turns them into voltages. OFCC3 subtracts: W2 drives its Y, R2
+joins its X to W1, RF3 closes its own W-X loop, and ZP3 drives R3 to mid-rail.
+Ad = R1 R3 / R2 (thesis, eq. 32).
+
+| part | from | to | value (design/ofcc.param) |
+|---|---|---|---|
+| R1a | W1 | X1 | ia_r1 = 1 kOhm, one rppd bar of 74.2 x 285.2 um |
+| R1b | W2 | X2 | as R1a |
+| R2 | W1 | X3 | ia_r2 = 1 kOhm, 4 x 15.16 um |
+| RF3 | W3 | X3 | rf = 1 kOhm, 4 x 15.16 um |
+| R3 | ZP3 | VMID | ia_r3 = 5 kOhm, 4 x 76.88 um |
+
+| port | OFCC1 | OFCC2 | OFCC3 |
+|---|---|---|---|
+| Y | VMID | VMID | W2 |
+| X | input current, R1a | input current, R1b | R2, RF3 |
+| W | R1a, R2 | R1b, Y3 | RF3 |
+| ZP | held at VMID by 0 V | held at VMID by 0 V | R3 to VMID (the output) |
+| ZN | held at VMID by 0 V | held at VMID by 0 V | held at VMID by 0 V |
+| IBM | VSS | VSS | VSS |
+
+VMID is VDD/2. Every resistor is an rppd with the kit's mismatch, so each sample draws its own
+R1a and R1b. R1's area sets its share of the error: one bar's relative sigma is 1.54 %um /
+sqrt(W L) in the kit (2000 bars in one ngspice deck), 1.06e-4 at 74.2 x 285.2 um, so the pair
+difference dR1/R1 has 4.49e-4 at 3 sigma against its 4.5e-4 share. R2 is the least of its
+1 to 2 kOhm range because the terms proportional to R2 exceed their shares even there.
+
+## The equation
+
+Under common mode, W1, W2, X3, W3 and OFCC3's Zt node follow the input, and every path from
+them to a fixed potential draws a current that reaches ZP3 as the signal does. To first order
+(architecture, section 6), with each term signed,
+
+    Acm/Ad = dR1/R1 + (R1/Zt) dZt/Zt + 1/(1 + T3) + 1/CMRR_pair3 + R2 Ycm_zt3 / k + R2 (g_X3 + g_W3)
+
+The model of `canvey predict --ia` found one more random term that the equation lacks: under
+common mode the class-AB quiescent current of OFCC3's output stages changes, and the mismatch
+between the Zt node's copies and the ZP copies turns that into signal. It is printed as its
+own row, outside the budget.
+
+## Bench
+
+benches/ia.sch prints `cmrr_db`, `ad_kohm` and `ad_err_pct` (abs(Ad / (R1 R3 / R2) - 1) in %,
+with the nominal resistors) and, for each sample, the terms it can measure on its own nodes
+under common mode, each as a real and an imaginary part:
+
+| figure | term | measured as |
+|---|---|---|
+| `t_dr1` | dR1/R1 | 2 (R1a - R1b) / (R1a + R1b), each R1 from its voltage and its ammeter's current |
+| `t_beta3` | 1 - beta3 = 1/(1 + T3) + 1/CMRR_pair3 | (Vw2 - Vx3) / Vw2 |
+| `t_zt` | (R1/Zt) dZt/Zt | Vw2 / R1b - Vw1 / R1a, each stage's W over its own R1 |
+| `t_rest` | R2 Ycm_zt3 / k + R2 (g_X3 + g_W3) and the rest | `acm_ad` less the three above |
+
+One ac source drives both inputs through two tank circuits, so that one operating point serves
+both drives: at 1000 Hz only the differential drive (+1/2 into X1, -1/2 into X2) passes, at
+1000.02 Hz only the common-mode one (1 into each). Every node is solved for a unit of each
+drive from the two points, so what leaks through a tank is counted. ngspice repeats the
+operating point for every ac analysis, and on the three extracted cells a mismatch sample far
+from the starting guesses needs source stepping, about 2 minutes an op. Newton starts from
+benches/ia_nodeset.sym, the operating point of the nominal schematic at tt, 27 C, 1.08 V;
+gmin stepping is left out, since on these cells it took minutes or failed where source
+stepping succeeded. The bench's measurement is tested on tests/fixtures/ia_fixture.spice, an
+amplifier of controlled sources with known terms (tests/test_ia_bench.py).
+
+## Nominal terms, predicted and measured
+
+At tt, 27 C, 1.08 V, 1 kHz, without mismatch. Predicted: `canvey predict --ia` on commit
+eceff61 (R2 = 2 kOhm with ia_r2, ia_r3 and the bars' lengths changed in the parameters).
+Measured: `signoff sim signoff/ofcc.toml ia --samples 0 --corner tt --at vdd=1.08` on the
+same commit, on the extracted cell and with --schematic, and for R2 = 2 kOhm with `--at
+ia_r2=2000 --at ia_r3=10000 --at l_ia_r2=30.59u --at l_ia_r3=154.04u`.
+
+| term | R2 = 1 kOhm predicted | schematic | extracted | R2 = 2 kOhm predicted | schematic | extracted |
+|---|---|---|---|---|---|---|
+| 1/(1 + T3) | 1.55e-5 + j5.39e-5 | | | 1.34e-5 + j4.99e-5 | | |
+| 1/CMRR_pair3 | -1.03e-4 - j9.1e-6 | | | -1.00e-4 - j5.0e-6 | | |
+| 1 - beta3 (`t_beta3`) | -8.7e-5 + j4.5e-5 | -8.6e-5 + j4.8e-5 | -1.31e-4 + j4.9e-5 | -8.7e-5 + j4.5e-5 | -8.6e-5 + j4.8e-5 | -1.31e-4 + j4.9e-5 |
+| R2 Ycm_zt3 / k | 4.60e-4 + j8.77e-4 | | | 9.20e-4 + j1.754e-3 | | |
+| R2 (g_X3 + g_W3) | -2.97e-4 | | | -5.94e-4 | | |
+| rest (`t_rest`) | 1.63e-4 + j8.75e-4 | 1.77e-4 + j8.87e-4 | 1.75e-4 + j8.93e-4 | 3.26e-4 + j1.750e-3 | 3.53e-4 + j1.775e-3 | 3.50e-4 + j1.787e-3 |
+| Acm/Ad | 7.6e-5 + j9.20e-4 | 9.0e-5 + j9.35e-4 | 4.4e-5 + j9.42e-4 | 2.39e-4 + j1.795e-3 | 2.67e-4 + j1.822e-3 | 2.19e-4 + j1.836e-3 |
+| CMRR | 60.7 dB | 60.55 dB | 60.51 dB | 54.8 dB | 54.70 dB | 54.66 dB |
+| Ad | 4.9965 kOhm | 4.9934 kOhm | 4.9974 kOhm | 4.9953 kOhm | 4.9902 kOhm | 4.9939 kOhm |
+
+The bench measures the two sums `t_beta3` and `t_rest`; their parts were held against one-cell
+ngspice decks (tests/test_ia.py): 1/(1 + T3) at 1.47e-5 + j5.76e-5 and 1/CMRR_pair3 at
+-1.01e-4 - j9.8e-6 with MIN1's gate cut, R2 Ycm_zt3 / k at 4.35e-4 + j8.95e-4 and R2 (g_X3 +
+g_W3) at -2.56e-4 with the output gates held, all at R2 = 1 kOhm.
+
+Nearly all of the nominal error is one term: the current of the Zt node's capacitor Cz
+(34.9 pF, eight gates to VDD) through R2 / k, the imaginary part of R2 Ycm_zt3 / k. It alone
+holds the amplifier at 60.5 dB without any mismatch, and it doubles with R2.
+
+## Mismatch samples
+
+At tt, 27 C, 1.08 V, 40 samples of the specification's fixed draw. Predicted one sigma from
+the kit's mismatch (`canvey predict --ia`, commit eceff61) against the spread of 31 schematic
+samples whose followers hold their operating point (tests/test_ia.py):
+
+| term | predicted sigma | measured sigma | budget, 3 sigma |
+|---|---|---|---|
+| dR1/R1 | 1.50e-4 | 1.85e-4 | 4.5e-4 |
+| 1/CMRR_pair3 | 8.45e-4 | 5.47e-4 | 4.0e-4 |
+| (R1/Zt) dZt/Zt | 5.23e-5 | 5.46e-5 | 1.5e-4 |
+| output-stage copies of OFCC3 | 2.72e-4 | 2.54e-4 | not in the budget |
+
+The pair's term is predicted 1.55 times ngspice's (a listed miss, signoff/pending), most of it
+the folded mirror's sensitivity. Predicted at 3 sigma, the random part alone is 2.71e-3 against
+the budget's 6.2e-4: 48.8 dB.
+
+The samples not in that table are a failure that no small-signal term describes. The
+mismatch offsets of OFCC1, OFCC2 and OFCC3 sit across R2, and every millivolt drives 1 uA
+through RF3 into OFCC3's W stage, whose class-AB devices idle at some 4.4 uA. A few
+millivolts push one of its output devices off, and in some samples a follower of OFCC1 or
+OFCC2 loses its gain (in one schematic sample OFCC1's W follower had 37 mV between its Zt node
+and W, and a gain of 0.086). `t_zt` then reaches 5e-3 to 1.7e-2, and the CMRR 35 to 48 dB.
+
+## Sign-off
+
+The spec stage of a `bash .ci/run` on a fresh clone of commit eceff61 ran the cmrr and ad rows
+on the extracted cells (40 samples, tt, 27 C, 1.08 V; `make ia-report` printed each sample).
+29 of 40 samples are under 60 dB, from 35.76 dB (sample 37) to 61.51 dB.
+
+![CMRR of the 40 samples](cmrr_hist.png)
+
+The histogram is written by `make cmrr-plot` from that run's samples.
+
+| samples | CMRR | largest term |
+|---|---|---|
+| 6 | 35.8 to 47.1 dB | `t_zt`, 2.9e-3 to 1.7e-2: a follower of OFCC1 or OFCC2 off its operating point |
+| 23 | 53.4 to 59.9 dB | `t_rest` (the Cz current, about 9e-4 of j) or `t_beta3` (the pair, up to 1.6e-3) |
+| 11 | 60.0 to 61.5 dB | `t_rest` |
+
+The worst, sample 37, has `t_zt` = -8.0e-3 - j1.5e-2 of its |Acm/Ad| of 1.63e-2. Ad is within
+5 % in 34 samples; the stretch row ad misses in 6, worst 8.13 % (sample 11).
+
+The two rows made the spec stage 871 s against 550 s before (8 cores): 29 samples reach their
+operating point from the nodesets in some 5 s, 11 need source stepping of about 2 minutes.
+
+## half_w_input
+
+The fault draws MIN1 (the pair device whose gate is the follower's own output) at half width:
+design/ofcc.param holds one width for both pair devices, so its patch changes MIN1's width in
+design/ofcc_buf.sch to w_pair/2, which both the netlist and the layout read. The buffer is
+shared, so both followers of all three OFCCs carry it. Its offset cancels between OFCC1 and
+OFCC2, but OFCC3's own, 35 mV, sits across R2 and asks W3 for 35 uA. `canvey predict --ia`
+gives 46.2 dB nominal; a one-cell ngspice deck 38.3 dB, the pair's term and R2 g_W3 both some
+2.5 times the model's (a listed miss). With MIN2 at half width instead, the tables' model
+finds no operating point for W3 and gives no prediction (a listed miss).
+
+On the extracted cells the patched copy of commit eceff61 reads -7.0 to -10.1 dB in 8 samples
+(`signoff sim signoff/ofcc.toml ia --samples 8`): Ad falls to 1.95 kOhm and OFCC1 and OFCC2 no
+longer match. Every faulted sample needed source stepping, about 3 minutes. signoff runs a
+fault's row one sample at a time, so the fault's 40 samples would take some 2 hours, past the
+hour of CI, and the patch is not in tests/faults yet (signoff/pending). Since the clean cell
+misses the row too, a catch would say nothing about the bench until the cell meets it.
+
+## What step 6 must change
+
+- Cz from the Zt node to X: its current to VDD is the whole nominal error (8.9e-4 of j at
+  R2 = 1 kOhm).
+- The output stages' conductance, R2 (g_X3 + g_W3) at -2.6e-4 to -3.0e-4 against 1e-4, by
+  cascoding both output stages with their own bias.
+- OFCC3's W stage must carry the DC current that the offsets put across R2, or the offsets
+  must shrink (the pair's area and the folded mirror, step 7): it decides the worst samples.
+- The pair's random term, 5.5e-4 measured against 1.3e-4 of budget at one sigma: the tail and
+  the folded mirror of step 7.
