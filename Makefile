@@ -1,12 +1,3 @@
-# Canvey: the OFCC cell `ofcc` on IHP SG13G2, from schematic to sign-off.
-#
-#   make          netlist, layout and `signoff run`: prints the verdict and spec/table.md
-#   make test     make check (the tables, predict-check, then pytest), make signoff, make ia-report
-#   make tables   the gm/ID tables in build/tables (remade when the sweep deck or the kit changes)
-#   make predict-check   canvey's predictions against ngspice at tt, ff and ss
-#
-# Tools expected on the PATH: xschem, magic, netgen, klayout, ngspice, openvaf, signoff.
-
 export PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -14,12 +5,12 @@ export PDK_ROOT
 XSCHEM  ?= xschem
 MAGIC   ?= magic
 SIGNOFF ?= signoff
-PYTHON  ?= python3
-CANVEY  ?= $(PYTHON) -m canvey
-# ngspice runs at once for the tables: one a core unless JOBS says otherwise.
+PYTHON3 ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+CANVEY  := $(PYTHON) -m canvey
+# ngspice runs at once for the tables: one a core unless JOBS says otherwise
 JOBS    ?= $(shell nproc)
-# A Python with the klayout module (the layout's GDS step).
-PYTHON_EXE ?= python3
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -30,9 +21,20 @@ KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 PORTS   := Y X W ZP ZN IBM VDD VSS
 BENCHES := app zt step bias startup ia
 
+# the kit, checked before any target but clean
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(PDK),ihp-sg13g2)
+$(error PDK=$(PDK): Canvey is drawn on the kit ihp-sg13g2 only; leave PDK unset, the Makefile sets it)
+endif
+ifeq ($(wildcard $(KIT)/ngspice/.spiceinit),)
+$(error PDK_ROOT=$(PDK_ROOT) holds no kit ihp-sg13g2 (no $(KIT)/ngspice/.spiceinit); set PDK_ROOT to the folder that holds ihp-sg13g2)
+endif
+endif
+
 CELL_VIEWS := design/ofcc.sch design/ofcc.param design/xschemrc \
               $(wildcard design/*.sch design/*.sym)
 
+# xschem needs its user folder $HOME/.xschem, which an empty HOME lacks; the recipes make it
 XSCHEM_NETLIST := $(XSCHEM) -n -s -q -x --rcfile design/xschemrc
 
 # The .param lines of design/ofcc.param, with their '+' continuation lines.
@@ -52,11 +54,62 @@ judge_netlist = \
 # Prints "TARGET took M.D min" when the recipe ends, passed or failed.
 took = trap 'printf "%s took %d.%d min\n" $@ $$((SECONDS / 60)) $$((SECONDS % 60 / 6))' EXIT
 
-.PHONY: all netlist layout tables bench-tables charts predict-check check signoff test ia-report ia-corners cmrr-plot clean
+# A Python with the klayout module for the GDS step: PYTHON_EXE if it is set,
+# else the first of python3 and /usr/bin/python3 that has it; prints nothing if none.
+export PYTHON_EXE
+klayout_python = \
+  if [ -n "$${PYTHON_EXE:-}" ]; then \
+    if "$$PYTHON_EXE" -c 'import klayout.db' > /dev/null 2>&1; then echo "$$PYTHON_EXE"; fi; \
+  else \
+    for candidate in python3 /usr/bin/python3; do \
+      if "$$candidate" -c 'import klayout.db' > /dev/null 2>&1; then echo "$$candidate"; break; fi; \
+    done; \
+  fi
 
-all: netlist layout signoff
+.PHONY: all netlist layout tables bench charts predict-check check signoff test ia-report ia-corners cmrr-plot \
+        venv klayout-python announce-all announce-test clean
 
-# --- schematic netlists ------------------------------------------------------
+all: announce-all klayout-python netlist layout signoff
+
+announce-all:
+	@echo "make: netlist, layout, then signoff run signoff/ofcc.toml: DRC, LVS and extraction, 205 ngspice runs"
+	echo "      on the extracted cell (app, zt and step at 45 points, bias and startup at 15, ia on 40 samples)"
+	echo "      and the faults (some 40 runs more); some 30 minutes on 8 cores"
+
+announce-test:
+	@echo "make test: make check (the tables, predict-check's 9 ngspice runs, pytest), then make signoff"
+	echo "      (DRC, LVS, extraction, 205 ngspice runs and the faults' 40), then make ia-report; some 35 minutes on 8 cores"
+
+# venv
+
+# build/venv from pyproject.toml, with PATH's python3 (or PYTHON3); every canvey call runs from it.
+$(VENV)/installed: pyproject.toml
+	@if ! $(PYTHON3) -c 'import sys; sys.exit(sys.version_info < (3, 11))' > /dev/null 2>&1; then
+	  echo "make: $(PYTHON3) is '$$($(PYTHON3) --version 2>&1)'; Canvey needs Python 3.11 or later (give PYTHON3=/path/to/python3)"; exit 1
+	fi
+	echo "make: installing canvey and its packages into $(VENV) with $$($(PYTHON3) --version)"
+	rm -f $@
+	$(PYTHON3) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e '.[test]'
+	touch $@
+
+venv: $(VENV)/installed
+
+klayout-python:
+	@python=$$($(klayout_python))
+	if [ -z "$$python" ]; then
+	  if [ -n "$${PYTHON_EXE:-}" ]; then
+	    echo "make: PYTHON_EXE=$$PYTHON_EXE has no klayout module (import klayout.db failed)"
+	  else
+	    echo "make: no Python with the klayout module (python3 and /usr/bin/python3 tried)"
+	  fi
+	  echo "make: the GDS step needs one: set PYTHON_EXE, for example make PYTHON_EXE=/path/to/python3 $(or $(MAKECMDGOALS),all)"
+	  exit 1
+	fi
+	echo "make: the GDS step runs with $$python"
+
+# schematic netlists
 
 netlist: build/netlist/ofcc.spice $(BENCHES:%=build/benches/%.spice) build/benches/.spiceinit
 
@@ -64,7 +117,7 @@ netlist: build/netlist/ofcc.spice $(BENCHES:%=build/benches/%.spice) build/bench
 # its subcircuits after it, and the sizes' .param lines first.
 build/netlist/ofcc.spice: $(CELL_VIEWS)
 	@out=build/netlist/xschem
-	rm -rf $$out && mkdir -p $$out
+	rm -rf $$out && mkdir -p $$out "$$HOME/.xschem"
 	echo "$(XSCHEM_NETLIST) --tcl 'set top_is_subckt 1' -o $$out design/ofcc.sch"
 	$(XSCHEM_NETLIST) --tcl 'set top_is_subckt 1' -o $$out design/ofcc.sch > $$out/ofcc.out 2>&1 || true
 	$(call judge_netlist,$$out/ofcc.spice,$$out/ofcc.out)
@@ -86,7 +139,7 @@ build/netlist/ofcc.spice: $(CELL_VIEWS)
 # then the .param lines of design/ofcc.param, so that the deck stands alone.
 build/benches/%.spice: benches/%.sch $(wildcard benches/*.sym) $(CELL_VIEWS)
 	@out=build/benches/xschem-$*
-	rm -rf $$out && mkdir -p $$out
+	rm -rf $$out && mkdir -p $$out "$$HOME/.xschem"
 	echo "$(XSCHEM_NETLIST) -o $$out $<"
 	$(XSCHEM_NETLIST) -o $$out $< > $$out/$*.out 2>&1 || true
 	$(call judge_netlist,$$out/$*.spice,$$out/$*.out)
@@ -102,24 +155,25 @@ build/benches/.spiceinit: $(KIT)/ngspice/.spiceinit
 	mkdir -p $(@D)
 	cp $< $@
 
-# --- layout ------------------------------------------------------------------
+# layout
 
 # Magic in batch draws build/gds/ofcc.gds from layout/ofcc.tcl: sizes from
 # design/ofcc.param, wiring from build/netlist/ofcc.spice, placement from the script.
 # The GDS step then adds EXTBlock (111/0) over each rppd body, as many as Magic drew
 # (build/gds/ofcc.devices). Magic went on with exit status 0 after "couldn't read
 # file layout/ofcc.tcl" (8.3.629), so the GDS is removed first and looked for after.
-layout: build/netlist/ofcc.spice
+layout: klayout-python build/netlist/ofcc.spice
 	@$(took)
+	python=$$($(klayout_python))
 	mkdir -p build/gds
 	rm -f build/gds/ofcc.gds build/gds/ofcc.devices
 	$(MAGIC) -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc layout/ofcc.tcl < /dev/null
 	test -s build/gds/ofcc.gds || { echo "$@: magic wrote no build/gds/ofcc.gds"; exit 1; }
 	test -s build/gds/ofcc.devices || { echo "$@: magic wrote no build/gds/ofcc.devices"; exit 1; }
 	rppd=$$(awk '$$1 == "rppd" { print $$2 }' build/gds/ofcc.devices)
-	$(PYTHON_EXE) layout/add_extblock.py build/gds/ofcc.gds --expect "$${rppd:-0}"
+	"$$python" layout/add_extblock.py build/gds/ofcc.gds --expect "$${rppd:-0}"
 
-# --- tables --------------------------------------------------------------------
+# tables
 
 # The kit's files that the tables rest on (canvey/tables.py, KIT_FILES).
 TABLE_KIT := $(KIT)/ngspice/models/cornerMOSlv.lib $(KIT)/ngspice/models/sg13g2_moslv_mod.lib \
@@ -128,39 +182,66 @@ TABLE_KIT := $(KIT)/ngspice/models/cornerMOSlv.lib $(KIT)/ngspice/models/sg13g2_
 tables: build/tables/tables.done
 
 # 18 tables: nmos and pmos, tt ff ss, -40 27 125 C. A failed run leaves the old set.
-build/tables/tables.done: benches/sweep.sp canvey/tables.py $(TABLE_KIT)
+build/tables/tables.done: benches/sweep.sp canvey/tables.py $(TABLE_KIT) | $(VENV)/installed
 	@$(took)
 	rm -f $@
 	$(CANVEY) tables --out build/tables -j $(JOBS)
 	touch $@
 
-# A benchmark, not a test: the full build on 2 cores in a folder of its own, with
-# its points, seconds, points a second and megabytes (architecture, section 5).
-bench-tables:
-	rm -rf build/bench-tables
-	$(CANVEY) tables --out build/bench-tables -j 2
-	echo "bench-tables: $$(nproc) cores on this machine, 2 used"
+# A benchmark, not a test: seconds and peak memory of the tables' full build on 1 and
+# 2 workers (each in a folder of its own), canvey size, canvey size --bias and canvey
+# predict --all. The sizer writes into build/bench, never into design/.
+BENCH_RUNS := tables-1 tables-2 size size-bias predict-all
+bench: tables | $(VENV)/installed
+	@test -x /usr/bin/time || { echo "make bench: /usr/bin/time is missing (apt package time)"; exit 1; }
+	rm -rf build/bench && mkdir -p build/bench
+	# the sizer carries what it does not size over from its own output file
+	cp design/ofcc.param build/bench/ofcc.param
+	cp design/ofcc.param build/bench/ofcc-bias.param
+	echo "make bench: $(words $(BENCH_RUNS)) runs, one after another, on $$(nproc) cores"
+	k=0
+	for run in $(BENCH_RUNS); do
+	  case $$run in
+	    tables-1)    command="$(CANVEY) tables --out build/bench/tables-1 -j 1" ;;
+	    tables-2)    command="$(CANVEY) tables --out build/bench/tables-2 -j 2" ;;
+	    size)        command="$(CANVEY) size --out build/bench/ofcc.param" ;;
+	    size-bias)   command="$(CANVEY) size --bias --out build/bench/ofcc-bias.param" ;;
+	    predict-all) command="$(CANVEY) predict --all" ;;
+	  esac
+	  echo "$$command" > build/bench/$$run.command
+	  /usr/bin/time -f "%e %M" -o build/bench/$$run.time $$command > build/bench/$$run.log 2>&1 \
+	    || { tail -n 5 build/bench/$$run.log; echo "make bench: $$run failed: $$command"; exit 1; }
+	  k=$$((k + 1))
+	  read seconds kilobytes < build/bench/$$run.time
+	  echo "make bench: $$k of $(words $(BENCH_RUNS)) $$run took $$seconds s"
+	done
+	printf '\n%-12s %8s %8s  %s\n' run seconds "peak MB" command
+	for run in $(BENCH_RUNS); do
+	  read seconds kilobytes < build/bench/$$run.time
+	  printf '%-12s %8.1f %8d  %s\n' $$run $$seconds $$((kilobytes / 1024)) "$$(cat build/bench/$$run.command)"
+	done
 
 # The charts of doc/tables.md, from the tables in build/tables.
-charts: tables
+charts: tables | $(VENV)/installed
 	$(CANVEY) tables --out build/tables --plot doc/tables
 
-# --- predictions -------------------------------------------------------------
+# predictions
 
 # canvey.predict against ngspice on the schematic netlist at tt, ff and ss (27 C,
 # 1.2 V): the decks benches/predict_op.sp, predict_zt.sp and predict_t.sp, three
 # ngspice runs at once, one folder a run under build/predict-check. Fails with
 # 'prediction outside 20%' where ID or gm of a device, beta, alpha, gamma or Zt0 is
 # further off; 1 - beta and 1 - alpha are held to 5e-4 and a miss is listed only.
-predict-check: tables build/netlist/ofcc.spice
+predict-check: tables build/netlist/ofcc.spice | $(VENV)/installed
 	@$(took)
 	echo "$(CANVEY) predict-check"
 	$(CANVEY) predict-check
 
-# --- tests and sign-off ------------------------------------------------------
+# tests and sign-off
 
-check: tables predict-check
+check: klayout-python tables predict-check | $(VENV)/installed
 	@$(took)
+	export PYTHON_EXE=$$($(klayout_python))
 	echo "$(PYTHON) -m pytest -rxX tests/"
 	$(PYTHON) -m pytest -rxX tests/
 
@@ -171,7 +252,8 @@ signoff: netlist layout
 	@$(took)
 	mkdir -p build spec
 	touch build/signoff-start
-	echo "$(SIGNOFF) run signoff/ofcc.toml"
+	echo "make signoff: $(SIGNOFF) run signoff/ofcc.toml: DRC, LVS and extraction, then 205 ngspice runs on the"
+	echo "      extracted cell and the faults; signoff prints a line as each check ends"
 	$(SIGNOFF) run signoff/ofcc.toml 2>&1 | tee build/signoff-run.txt || true
 	verdict=$$(tail -n 1 build/signoff-run.txt)
 	# signoff leaves its table in build/signoff/ofcc/spec/; the project keeps a copy in spec/.
@@ -189,11 +271,11 @@ signoff: netlist layout
 	    echo "make signoff: fails on the last line of signoff run: '$$verdict'"; exit 1 ;;
 	esac
 
-test: check signoff ia-report
+test: announce-test klayout-python check signoff ia-report
 
 # The cmrr row's samples of the last sign-off run, each with its terms, and the worst
 # one's cause.
-ia-report:
+ia-report: | $(VENV)/installed
 	$(CANVEY) ia-runs --runs build/signoff/ofcc/spec/ia
 
 # Information, not a row: the amplifier's nominal CMRR at every corner, supply and
@@ -204,7 +286,7 @@ ia-corners: netlist layout
 	  --at vdd=1.08,1.2,1.32 --at temp=-40,27,125 --out build/ia-corners
 
 # The CMRR histogram of doc/cmrr.md, from the last sign-off run's samples.
-cmrr-plot:
+cmrr-plot: | $(VENV)/installed
 	$(CANVEY) ia-runs --runs build/signoff/ofcc/spec/ia --plot doc/cmrr_hist.png
 
 clean:

@@ -1,11 +1,3 @@
-"""Tests of the flow's own checks in the Makefile.
-
-`make signoff` reads the last line of `signoff run`: PASS and OPEN pass, anything
-else fails. `make netlist` judges what xschem wrote (its exit status says nothing).
-Each test runs the project's Makefile in a folder of its own, on stand-ins: a fake
-`signoff` that prints given lines, and a small schematic of one transistor.
-"""
-
 import os
 import shutil
 import stat
@@ -30,7 +22,7 @@ def make(folder, *args, **extra_env):
     )
 
 
-# --- make signoff: the verdict -------------------------------------------------
+# make signoff: the verdict
 
 FAKE_SIGNOFF = """#!/bin/bash
 # stand-in for signoff: prints the lines of $FAKE_LINES, writes a table, exits $FAKE_EXIT
@@ -128,7 +120,7 @@ def test_signoff_copies_the_new_table_and_values(tmp_path):
     assert "| fresh |" in run.stdout
 
 
-# --- make netlist: a stand-in cell of one transistor ---------------------------
+# make netlist: a stand-in cell of one transistor
 
 HEAD = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
 
@@ -246,3 +238,65 @@ def test_netlist_fails_on_a_bench_without_the_cell(standin):
     run = make(standin, "netlist")
     assert run.returncode != 0
     assert "benches/zt.sch holds no instance of ofcc" in run.stdout
+
+
+# bad set-ups stop before any work
+
+def test_another_kit_stops_every_target(standin):
+    run = make(standin, "netlist", "PDK=nokit")
+    assert run.returncode != 0
+    assert "PDK=nokit" in run.stderr and "ihp-sg13g2 only" in run.stderr
+    assert not (standin / "build").exists()
+
+
+def test_a_pdk_root_without_the_kit_stops(standin, tmp_path_factory):
+    root = tmp_path_factory.mktemp("nokit_root")
+    run = make(standin, "netlist", PDK_ROOT=str(root))
+    assert run.returncode != 0
+    assert f"PDK_ROOT={root} holds no kit ihp-sg13g2" in run.stderr
+    assert not (standin / "build").exists()
+
+
+def test_clean_needs_no_kit(standin):
+    run = make(standin, "clean", "PDK=nokit")
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
+def fake_program(folder, name, body):
+    path = folder / name
+    path.write_text("#!/bin/sh\n" + body + "\n")
+    path.chmod(0o755)
+    return path
+
+
+def test_python_exe_without_klayout_stops_layout_at_once(standin):
+    python = fake_program(standin, "python-without-klayout", "exit 1")
+    run = make(standin, "layout", PYTHON_EXE=str(python))
+    assert run.returncode != 0
+    assert f"PYTHON_EXE={python} has no klayout module" in run.stdout
+    assert "set PYTHON_EXE, for example make PYTHON_EXE=/path/to/python3 layout" in run.stdout
+    assert not (standin / "build").exists()
+
+
+def test_python_exe_without_klayout_stops_make_test_before_the_tables(standin):
+    python = fake_program(standin, "python-without-klayout", "exit 1")
+    run = make(standin, "test", PYTHON_EXE=str(python))
+    assert run.returncode != 0
+    assert "has no klayout module" in run.stdout
+    assert not (standin / "build").exists()
+
+
+def test_python_exe_with_klayout_is_used(standin):
+    python = fake_program(standin, "python-with-klayout", "exit 0")
+    run = make(standin, "klayout-python", PYTHON_EXE=str(python))
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert f"the GDS step runs with {python}" in run.stdout
+
+
+def test_an_old_python_stops_the_venv(standin):
+    python = fake_program(standin, "python3.9", 'if [ "$1" = --version ]; then echo "Python 3.9.2"; fi; exit 1')
+    (standin / "pyproject.toml").write_text("[project]\nname = 'standin'\n")
+    run = make(standin, "venv", f"PYTHON3={python}")
+    assert run.returncode != 0
+    assert "is 'Python 3.9.2'; Canvey needs Python 3.11 or later" in run.stdout
+    assert not (standin / "build" / "venv").exists()

@@ -7,17 +7,53 @@ signoff/ofcc.limits.toml (beta, alpha, gamma, Zt0, supply current, overshoot, bi
 area and the amplifier's CMRR), each binding row held after extraction at 45 points: five
 corners, 1.08 / 1.2 / 1.32 V, -40 / 27 / 125 C.
 
-## Commands
+## Set-up
+
+On a machine with the tools below, a fresh clone needs two commands and nothing else:
 
     make          netlist, layout and `signoff run`; prints the verdict and spec/table.md
-    make test     the tests: `make check` (the tables, predict-check, then pytest), `make signoff`, `make ia-report`
+    make test     the tests: `make check`, `make signoff`, then `make ia-report`
+
+The first target that runs canvey makes build/venv from pyproject.toml with PATH's python3
+(or `PYTHON3=...`), installs canvey into it and runs every `canvey` call from there. Python
+3.11.7 and 3.13.5 have been run. xschem's user folder $HOME/.xschem is made where it is
+missing, so an empty HOME works.
+
+| command | what it runs | simulations | time on 8 cores |
+|---|---|---|---|
+| `make` | netlist, layout, `signoff run signoff/ofcc.toml`: DRC, LVS and extraction, then the benches on the extracted cell | 205 ngspice runs (app, zt and step at 45 points, bias and startup at 15, ia on 40 mismatch samples) and some 40 more for the faults | some 30 min |
+| `make test` | `make check` (the tables if they are out of date, `make predict-check`, pytest), `make signoff` as above, `make ia-report` | the tables' 18 sweeps, predict-check's 9 runs, the tests' short runs, then sign-off's | some 35 min |
+
+Each long stage prints a line when it starts and as its runs end (`k of n`); sign-off prints
+its own lines as each check ends.
+
+On the PATH: `xschem`, `magic`, `netgen`, `klayout`, `ngspice`, `openvaf` and `signoff`, the
+machine's sign-off command (`signoff help`), with `make`, bash and /usr/bin/time (for `make
+bench`). The kit is IHP SG13G2 under `PDK_ROOT` (default /opt/pdk); the Makefile sets
+`PDK=ihp-sg13g2` and stops at once on another PDK or a PDK_ROOT without the kit. The GDS step
+needs a Python with the klayout module: `PYTHON_EXE` if it is set, else python3 or
+/usr/bin/python3 if either has it; without one, `make` and `make test` stop at once and say
+how to set PYTHON_EXE.
+
+The Python packages, from pyproject.toml (lowest versions run):
+
+| package | used for |
+|---|---|
+| numpy 2.4.6 | the tables' arrays and their interpolation |
+| scipy 1.17.1 | the sizer's and predictor's root finding |
+| spicelib 1.6.4 | reading ngspice's raw files when the tables are built |
+| matplotlib 3.11.2 | the gm/ID charts of doc/tables and the CMRR histogram of doc/cmrr.md |
+| pytest 9.2.0 | the tests (the extra `test`, which the Makefile installs) |
+
+## Commands
 
 `make netlist`, `make layout`, `make tables`, `make predict-check`, `make check`, `make signoff`
 and `make clean` run the parts alone. `make tables` (`canvey tables`) sweeps one sg13_lv_nmos
 and one sg13_lv_pmos at tt, ff and ss and -40, 27 and 125 C into build/tables, remade only when
-benches/sweep.sp, the kit's MOS models or canvey/tables.py change; `make bench-tables` times a
-full build on 2 cores and `make charts` draws doc/tables/. doc/tables.md says what a table
-holds and how to look a size up.
+benches/sweep.sp, the kit's MOS models or canvey/tables.py change; `make charts` draws
+doc/tables/. doc/tables.md says what a table holds and how to look a size up. `make bench` is
+a benchmark, not a test: it prints the seconds and peak memory of the tables' full build on 1
+and 2 workers, `canvey size`, `canvey size --bias` and `canvey predict --all`, one after another.
 
 `canvey size` sizes the OFCC from design/targets.toml (branch currents in units of the bias
 current; gm/ID, L and VDS of each role) and the tables, and writes design/ofcc.param. It
@@ -26,7 +62,7 @@ predicted beta, alpha, gamma, Zt0 or idd misses its limit at any of the 45 point
 device or the row and point; a refused sizing leaves the parameter file as it was. `canvey
 size --bias` sizes the bias as well: the length of the rppd's two bars for the unit current at
 tt, 27 C, 1.2 V, and prints Iref at each corner and temperature (from the tables and from the
-equation of architecture section 4), its move over 1.08..1.32 V and the start-up branch's
+bias equation of doc/bias.md), its move over 1.08..1.32 V and the start-up branch's
 current at the operating point, refusing a move over 2.5 % or a start-up current over 1 % of
 Iref; without --bias the rppd's length is carried over from design/ofcc.param. `canvey size
 --ia` sizes the instrumentation amplifier's resistors (the [ia] targets: R1 from its mismatch
@@ -34,7 +70,7 @@ share, R2 from the budget, R3 and RF3) and writes them into design/ofcc.param; w
 are carried over. `canvey predict [--corner C --temp T --vdd V | --all]` prints the predicted
 operating point of every device, T, beta, alpha, gamma, Zt0, the errors 1 - beta and 1 -
 alpha and the supply current by branch. `canvey predict --ia [--all]` prints each term of the
-amplifier's common-mode error (architecture, section 6) at tt, 27 C, 1.08 V (with --all at
+amplifier's common-mode error (doc/cmrr.md, section The equation) at tt, 27 C, 1.08 V (with --all at
 every corner and temperature), the predicted CMRR nominal and at 3 sigma, and the fault
 half_w_input. doc/cmrr.md describes the amplifier, its bench and these figures.
 
@@ -56,13 +92,6 @@ without failing (signoff/pending); T is printed only.
 
 `bash .ci/run` is what CI runs: it installs a venv in build/venv from pyproject.toml, builds
 the tables, runs `make test` and prints the minutes of each part.
-
-## Tools
-
-On the PATH: `xschem`, `magic`, `netgen`, `klayout`, `ngspice`, `openvaf` and `signoff`, the
-machine's sign-off command (`signoff help`). The kit is IHP SG13G2 under `PDK_ROOT`
-(default /opt/pdk); the Makefile sets `PDK=ihp-sg13g2`. `PYTHON_EXE` names a Python with the
-klayout module. Python 3.11 or later for the package `canvey`.
 
 ## The verdict
 
