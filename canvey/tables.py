@@ -1,29 +1,8 @@
-"""gm/ID tables of the kit's sg13_lv_nmos and sg13_lv_pmos (architecture, section 3, Tables).
-
-`build` runs benches/sweep.sp once for each type, corner and temperature (ngspice,
-one thread and one folder a run, in a process pool) and writes one table a run,
-build/tables/{type}_{corner}_{temp}.npz. `load` reads one back and checks it;
-`Table.at` and `Table.at_gm_id` are the lookups of the gm/ID method.
-
-A table holds, at each point of the grid (L, VSB, VDS, VGS), as float32:
-    id_w    drain current per width, A/m
-    gm_id   gm/ID, 1/V (0 where the drain current is nil, at VDS = 0)
-    gm_gds  intrinsic gain gm/gds (0 where gds is nil)
-    gmb_w   body transconductance per width, S/m
-    vth     threshold voltage as the model reports it, V
-    cgg_w, cgd_w, cdd_w   capacitances per width, F/m
-    sid_w   thermal noise current density per width, A^2/Hz/m
-    sfl_w   flicker noise current density per width at 1 Hz, A^2/Hz/m
-    ig_w    gate current (tunnelling) per width, A/m
-    vdss    drain saturation voltage as the model reports it, V
-For the PMOS the axes are VSG, VSD and VBS and every value is a magnitude, so
-that the same lookups serve both types.
-"""
-
 from __future__ import annotations
 
 import concurrent.futures
 import hashlib
+import io
 import math
 import os
 import re
@@ -48,42 +27,40 @@ CORNERS = ("tt", "ff", "ss")
 TEMPS = (-40, 27, 125)
 LENGTHS_UM = (0.13, 0.25, 0.5, 1.0, 2.0, 4.0, 5.0)
 VSB = (0.0, 0.2, 0.4, 0.6)
-VEND = 1.325  # 0 .. 1.32 V in 25 mV steps: the last step is 1.325 V
+VEND = 1.325  # one step past 1.32 V, so that 1.32 V lies inside the grid
 VSTEP = 0.025
 W_UM = 2.0
-NOISE_AT_HZ = 1.0  # PSP 103 reports sfl at 1 Hz
+NOISE_AT_HZ = 1.0  # sfl as psp103 reports it
 
 FIELDS = ("id_w", "gm_id", "gm_gds", "gmb_w", "vth", "cgg_w", "cgd_w", "cdd_w", "sid_w", "sfl_w", "ig_w", "vdss")
 AXES = ("l_m", "vsb", "vds", "vgs")
 META = ("format", "kit", "type", "model", "corner", "temp_asked", "temp_ngspice", "command", "w_m", "noise_at_hz")
 FORMAT = 3
-# Exponential in weak inversion: interpolated in log so that a lookup between
-# two grid points holds there too.
+# exponential in weak inversion, so interpolated in log
 LOG_FIELDS = ("id_w", "sid_w", "sfl_w", "ig_w")
 DERIVED = ("gm_w", "gds_w")
-TEMP_TOLERANCE = 0.01  # C, between the temperature asked and the one ngspice reports
-# The kit's files that the tables rest on; a change of any remakes them (Makefile).
+TEMP_TOLERANCE = 0.01  # C, asked against reported by ngspice
+# a change of any of these remakes the tables (Makefile)
 KIT_FILES = ("libs.tech/ngspice/models/cornerMOSlv.lib",
              "libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
              "libs.tech/ngspice/models/sg13g2_moslv_parm.lib",
              "libs.tech/ngspice/osdi/psp103.osdi")
-# Names of the operating-point values in the raw files, by table quantity.
+# raw file names of the operating-point values, in the order of FIELDS
 RAW = ("ids", "gm", "gds", "gmb", "vth", "cgg", "cgd", "cdd", "sid", "sfl", "ige", "vdss")
 
-
-# Lines of an ngspice log that void a run.
+# ngspice log lines that void a run
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
                         r"interrupted due to error|no such command|is not available|Warning from checkvalid")
 
 
 class TableError(Exception):
-    """A table that cannot be built, read or looked up; the message names the cause."""
+    """A table that cannot be built, read or looked up."""
 
 
-# --- the kit -----------------------------------------------------------------
+# the kit
 
 def kit_dir(kit: str = KIT) -> Path:
-    """The kit's folder under PDK_ROOT; only ihp-sg13g2 has the devices swept here."""
+    """The kit's folder under PDK_ROOT, which must be ihp-sg13g2."""
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     path = root / kit
     if kit != KIT or not path.is_dir():
@@ -108,23 +85,20 @@ def kit_version(kit: str = KIT) -> str:
     return f"{kit} {heading}, models sha256 {digest.hexdigest()[:16]}"
 
 
-# --- building ------------------------------------------------------------------
+# building
 
 def table_name(type_: str, corner: str, temp: float) -> str:
     return f"{type_}_{corner}_{int(round(temp))}.npz"
 
 
 def replace_line(text: str, start: str, line: str, deck, error=None) -> str:
-    """Replace the one line of a deck that starts with `start`; none or two raise `error`
-    (TableError by default) naming the deck and the line."""
+    """The deck with its one line that starts with `start` replaced, else `error` (TableError)."""
     pattern = re.compile(rf"(?m)^{re.escape(start)}.*$")
     found = pattern.findall(text)
     if len(found) != 1:
         raise (error or TableError)(f"{deck}: {len(found)} lines start with '{start}', not one")
     return pattern.sub(lambda _: line, text)
 
-
-_set_line = replace_line  # the name sweep_deck uses
 
 
 def sweep_deck(deck: Path, type_: str, corner: str, temp: float,
@@ -137,14 +111,15 @@ def sweep_deck(deck: Path, type_: str, corner: str, temp: float,
     if corner not in CORNERS:
         raise TableError(f"no corner {corner} (the corners are {', '.join(CORNERS)})")
     text = deck.read_text()
-    text = _set_line(text, ".lib cornerMOSlv.lib", f".lib cornerMOSlv.lib mos_{corner}", deck)
-    text = _set_line(text, ".temp", f".temp {temp:g}", deck)
-    text = _set_line(text, ".param is_pmos", f".param is_pmos={int(type_ == 'pmos')}", deck)
-    text = _set_line(text, ".param w_sweep", f".param w_sweep={w_um:g}u", deck)
-    text = _set_line(text, "set sweep_lengths", "set sweep_lengths = ( " + " ".join(f"{l:g}u" for l in lengths_um) + " )", deck)
-    text = _set_line(text, "set sweep_vsb", "set sweep_vsb = ( " + " ".join(f"{v:g}" for v in vsb) + " )", deck)
-    text = _set_line(text, "set sweep_vend", f"set sweep_vend = {VEND:g}", deck)
-    text = _set_line(text, "set sweep_vstep", f"set sweep_vstep = {VSTEP:g}", deck)
+    text = replace_line(text, ".lib cornerMOSlv.lib", f".lib cornerMOSlv.lib mos_{corner}", deck)
+    text = replace_line(text, ".temp", f".temp {temp:g}", deck)
+    text = replace_line(text, ".param is_pmos", f".param is_pmos={int(type_ == 'pmos')}", deck)
+    text = replace_line(text, ".param w_sweep", f".param w_sweep={w_um:g}u", deck)
+    lengths = " ".join(f"{length:g}u" for length in lengths_um)
+    text = replace_line(text, "set sweep_lengths", f"set sweep_lengths = ( {lengths} )", deck)
+    text = replace_line(text, "set sweep_vsb", "set sweep_vsb = ( " + " ".join(f"{v:g}" for v in vsb) + " )", deck)
+    text = replace_line(text, "set sweep_vend", f"set sweep_vend = {VEND:g}", deck)
+    text = replace_line(text, "set sweep_vstep", f"set sweep_vstep = {VSTEP:g}", deck)
     return text
 
 
@@ -217,7 +192,7 @@ def _quantities(op: dict, w_m: float) -> dict:
 
 def run_one(deck: Path, folder: Path, type_: str, corner: str, temp: float, lengths_um, vsb, w_um,
             kit: str, command: str, stage: Path):
-    """One ngspice run of the sweep deck; writes its table into `stage`. Returns (name, points, seconds)."""
+    """Writes one table into `stage` and returns (name, points, seconds)."""
     start = time.monotonic()
     kit_path = kit_dir(kit)
     folder.mkdir(parents=True, exist_ok=True)
@@ -280,29 +255,28 @@ class Summary:
 def build(out: Path = OUT, types=TYPES, corners=CORNERS, temps=TEMPS, jobs: int | None = None,
           lengths_um=LENGTHS_UM, vsb=VSB, w_um=W_UM, deck: Path = DECK, kit: str = KIT,
           command: str = "canvey tables", say=print) -> Summary:
-    """Every table of types x corners x temps, or none: a failed run stops the build,
-    and the tables are moved into `out` only once all have been written."""
+    """Every table of types x corners x temps, or none."""
     start = time.monotonic()
     out = Path(out)
     kit_dir(kit)
-    runs = [(t, c, float(temp)) for t in types for c in corners for temp in temps]
-    for t, c, temp in runs:  # a bad name stops the build before any run
-        sweep_deck(Path(deck), t, c, temp, lengths_um, vsb, w_um)
+    runs = [(type_, corner, float(temp)) for type_ in types for corner in corners for temp in temps]
+    for type_, corner, temp in runs:  # a bad name stops the build before any run
+        sweep_deck(Path(deck), type_, corner, temp, lengths_um, vsb, w_um)
     stage = out.parent / f".{out.name}.staging"
     shutil.rmtree(stage, ignore_errors=True)
     stage.mkdir(parents=True)
     jobs = max(1, jobs or os.cpu_count() or 1)
-    # One folder a run, under build/runs; kept where a run failed, for its log.
+    # one folder a run under build/runs, kept after a failure for its log
     (ROOT / "build" / "runs").mkdir(parents=True, exist_ok=True)
     runs_dir = Path(tempfile.mkdtemp(prefix="tables-", dir=ROOT / "build" / "runs"))
     done, points, failed = [], 0, True
     try:
         with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
-            futures = {pool.submit(run_one, Path(deck), runs_dir / f"{t}_{c}_{int(round(temp))}",
-                                   t, c, temp, tuple(lengths_um), tuple(vsb), w_um, kit, command, stage): (t, c, temp)
-                       for t, c, temp in runs}
+            futures = {pool.submit(run_one, Path(deck), runs_dir / f"{type_}_{corner}_{int(round(temp))}",
+                                   type_, corner, temp, tuple(lengths_um), tuple(vsb), w_um, kit, command, stage):
+                       (type_, corner, temp) for type_, corner, temp in runs}
             for future in concurrent.futures.as_completed(futures):
-                t, c, temp = futures[future]
+                type_, corner, temp = futures[future]
                 try:
                     name, n, seconds = future.result()
                 except Exception:
@@ -310,7 +284,9 @@ def build(out: Path = OUT, types=TYPES, corners=CORNERS, temps=TEMPS, jobs: int 
                     raise
                 done.append(name)
                 points += n
-                say(f"tables: {len(done)} of {len(runs)}: {t} {c} {temp:g} C, {seconds:.1f} s")
+                say(f"tables: {len(done)} of {len(runs)}: {type_} {corner} {temp:g} C, {seconds:.1f} s")
+
+        # moved into `out` only once every run has passed
         out.mkdir(parents=True, exist_ok=True)
         size = 0
         for name in done:
@@ -324,59 +300,169 @@ def build(out: Path = OUT, types=TYPES, corners=CORNERS, temps=TEMPS, jobs: int 
     return Summary(len(done), points, time.monotonic() - start, size / 1e6)
 
 
-# --- loading and lookups ---------------------------------------------------------
+# loading and lookups
+
+PHRASES = {"truncated": "is truncated", "garbled": "is garbled", "wrong format": "is of another format",
+           "wrong table": "is not the table asked for", "wrong grid": "has another grid",
+           "wrong kit": "was built for another kit"}
+
+
+class _Unusable(TableError):
+    """A table that cannot be used, with what is wrong (missing, truncated, garbled, ...) and how."""
+
+    def __init__(self, path: Path, kind: str, detail: str = ""):
+        if kind == "missing":
+            super().__init__(f"no table {path} (make tables)")
+        else:
+            super().__init__(f"table {path} {PHRASES[kind]}: {detail}")
+        self.kind, self.detail = kind, detail
+ZIP_START = b"PK\x03\x04"
+ZIP_END = b"PK\x05\x06"
+ZIP_END_SIZE = 22
+
+
+def _truncated(path: Path) -> str | None:
+    """How a table file was cut short, or None."""
+    size = path.stat().st_size
+    if size == 0:
+        return "the file is empty"
+    with open(path, "rb") as file:
+        head = file.read(len(ZIP_START))
+        file.seek(max(0, size - ZIP_END_SIZE - 0xFFFF))
+        tail = file.read()
+    if head != ZIP_START:
+        return None
+
+    # a cut anywhere loses the zip's closing directory, kept at its very end
+    at = tail.rfind(ZIP_END)
+    if at >= 0 and at + ZIP_END_SIZE <= len(tail):
+        comment = int.from_bytes(tail[at + 20:at + 22], "little")
+        if at + ZIP_END_SIZE + comment == len(tail):
+            return None
+    return f"{size} bytes, and the zip's closing directory is lost"
+
+
+def _read(path: Path) -> dict:
+    """Every array of a table file, each read in full so that its CRC is checked."""
+    if not path.is_file():
+        raise _Unusable(path, "missing")
+    cut = _truncated(path)
+    if cut:
+        raise _Unusable(path, "truncated", cut)
+    arrays = {}
+    try:
+        with zipfile.ZipFile(path) as archive:
+            for info in archive.infolist():
+                name = info.filename.removesuffix(".npy")
+                arrays[name] = np.lib.format.read_array(io.BytesIO(archive.read(info)), allow_pickle=False)
+    except Exception as error:  # zipfile, zlib and numpy raise many kinds for a damaged file
+        raise _Unusable(path, "garbled", f"{type(error).__name__}: {error}") from None
+    lacking = [name for name in FIELDS + AXES + META if name not in arrays]
+    if lacking:
+        raise _Unusable(path, "garbled", f"lacks the field {', '.join(lacking)}")
+    return arrays
+
 
 def load(type_: str, corner: str, temp: float, folder: Path = OUT) -> "Table":
     """The table of one type, corner and temperature, checked against what was asked."""
     path = Path(folder) / table_name(type_, corner, temp)
-    if not path.is_file():
-        raise TableError(f"no table {path} (make tables)")
-    try:
-        with np.load(path, allow_pickle=False) as npz:
-            names = set(npz.files)
-            for name in FIELDS + AXES + META:
-                if name not in names:
-                    raise TableError(f"table {path} lacks the field {name}")
-            arrays = {name: np.array(npz[name]) for name in FIELDS + AXES + META}
-    except TableError:
-        raise
-    except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile) as error:
-        raise TableError(f"table {path} is garbled: {error}") from None
-    return Table(path, arrays, type_, corner, float(temp))
+    return Table(path, _read(path), type_, corner, float(temp))
+
+
+def _grid_problem(axes: dict, grid: dict) -> str | None:
+    """How a table's axes differ from the grid of `canvey tables`, or None."""
+    units = {"l_m": ("L", 1e6, "um"), "vsb": ("VSB", 1, "V"), "vds": ("VDS", 1, "V"), "vgs": ("VGS", 1, "V")}
+    for name in AXES:
+        label, scale, unit = units[name]
+        have, want = axes[name] * scale, grid[name] * scale
+        if have.shape != want.shape:
+            points = "1 point" if len(have) == 1 else f"{len(have)} points"
+            return (f"{label} holds {points} from {have[0]:g} to {have[-1]:g} {unit}, "
+                    f"not the {len(want)} points from {want[0]:g} to {want[-1]:g} {unit} of canvey tables")
+        off = np.abs(have - want).max()
+        if not off <= 1e-6:
+            return f"{label} is off the grid of canvey tables by up to {off:.3g} {unit}"
+    return None
+
+
+def check_tables(folder: Path = OUT, kit: str = KIT, say=None) -> int:
+    """Every table of TYPES x CORNERS x TEMPS read in full and checked, else one TableError naming each."""
+    start = time.monotonic()
+    folder = Path(folder)
+    version = kit_version(kit)
+    grid = grid_axes()
+    found = []
+    count = 0
+    for type_ in TYPES:
+        for corner in CORNERS:
+            for temp in TEMPS:
+                count += 1
+                path = folder / table_name(type_, corner, temp)
+                try:
+                    table = Table(path, _read(path), type_, corner, float(temp))
+                    problem = _grid_problem(table.axes, grid)
+                    if problem:
+                        raise _Unusable(path, "wrong grid", problem)
+                    if table.kit != version:
+                        raise _Unusable(path, "wrong kit", f"built for '{table.kit}', the kit under PDK_ROOT is "
+                                                           f"'{version}'")
+                except _Unusable as error:
+                    found.append(f"  {path.name}: {error.kind}" + (f" ({error.detail})" if error.detail else ""))
+    if found:
+        rebuild = "`make tables`"
+        if folder.resolve() != OUT.resolve():
+            rebuild += f" (for build/tables) or `canvey tables --out {folder}`"
+        raise TableError(f"{len(found)} of the {count} tables in {folder} cannot be used:\n" + "\n".join(found)
+                         + f"\nrebuild them with {rebuild}")
+    if say:
+        say(f"tables: {count} tables in {folder} read and checked, {time.monotonic() - start:.1f} s")
+    return count
 
 
 class Table:
     """One table; lookups by (L, VGS, VDS, VSB) or at a gm/ID. SI units: m, V."""
 
     def __init__(self, path, arrays, type_, corner, temp):
-        self.path = Path(path)
-        meta = {name: arrays[name].item() for name in META}
+        self.path = path = Path(path)
+        try:
+            meta = {name: arrays[name].item() for name in META}
+            self.axes = {name: np.asarray(arrays[name], dtype=float) for name in AXES}
+        except (ValueError, TypeError) as error:
+            detail = f"a record or an axis is not as canvey tables writes it: {error}"
+            raise _Unusable(path, "garbled", detail) from None
         if meta["format"] != FORMAT:
-            raise TableError(f"table {path} is of format {meta['format']}, not {FORMAT}")
+            raise _Unusable(path, "wrong format", f"format {meta['format']}, not {FORMAT}")
+        for name in ("temp_asked", "temp_ngspice", "w_m"):
+            value = meta[name]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise _Unusable(path, "garbled", f"{name} is {meta[name]!r}, not a finite number")
         if meta["type"] != type_:
-            raise TableError(f"table {path} holds type {meta['type']}, not {type_}")
+            raise _Unusable(path, "wrong table", f"it holds type {meta['type']}, not {type_}")
+        if meta["model"] != MODELS.get(type_):
+            raise _Unusable(path, "wrong table", f"it holds model {meta['model']}, not {MODELS.get(type_)}")
         if meta["corner"] != corner:
-            raise TableError(f"table {path} holds corner {meta['corner']}, not {corner}")
-        if abs(meta["temp_asked"] - temp) > TEMP_TOLERANCE:
-            raise TableError(f"table {path} holds temperature {meta['temp_asked']:g} C, not {temp:g} C")
-        if abs(meta["temp_ngspice"] - temp) > TEMP_TOLERANCE:
-            raise TableError(f"table {path}: ngspice reported temperature {meta['temp_ngspice']:g} C, not {temp:g} C")
+            raise _Unusable(path, "wrong table", f"it holds corner {meta['corner']}, not {corner}")
+        if not abs(meta["temp_asked"] - temp) <= TEMP_TOLERANCE:
+            raise _Unusable(path, "wrong table", f"it holds temperature {meta['temp_asked']:g} C, "
+                                                 f"not {temp:g} C")
+        if not abs(meta["temp_ngspice"] - temp) <= TEMP_TOLERANCE:
+            raise _Unusable(path, "wrong table", f"ngspice reported temperature {meta['temp_ngspice']:g} C, "
+                                                 f"not {temp:g} C")
         self.type, self.corner, self.temp = type_, corner, temp
         self.kit, self.model, self.command = meta["kit"], meta["model"], meta["command"]
         self.temp_ngspice, self.w_m = meta["temp_ngspice"], meta["w_m"]
-        self.axes = {name: np.asarray(arrays[name], dtype=float) for name in AXES}
-        shape = tuple(len(self.axes[name]) for name in AXES)
         for name in AXES:
             axis = self.axes[name]
             if axis.ndim != 1 or len(axis) < 1 or not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
-                raise TableError(f"table {path} is garbled: axis {name} is not rising")
+                raise _Unusable(path, "garbled", f"axis {name} is not rising")
+        shape = tuple(len(self.axes[name]) for name in AXES)
         self.data = {}
         for name in FIELDS:
             values = np.asarray(arrays[name], dtype=float)
             if values.shape != shape:
-                raise TableError(f"table {path} is garbled: {name} has shape {values.shape}, not {shape}")
+                raise _Unusable(path, "garbled", f"{name} has shape {values.shape}, not {shape}")
             if not np.all(np.isfinite(values)):
-                raise TableError(f"table {path} is garbled: {name} holds values that are not finite")
+                raise _Unusable(path, "garbled", f"{name} holds values that are not finite")
             self.data[name] = values
         self._interpolators = {}
         self._log_data = {}
@@ -384,8 +470,8 @@ class Table:
     def __repr__(self):
         return f"Table({self.type}, {self.corner}, {self.temp:g} C, {self.path})"
 
-    # The interpolation runs on log L, and on log values for LOG_FIELDS. An axis
-    # with one point (a fixture's single L) is left out of the interpolation.
+    # on log L, and on log values for LOG_FIELDS. An axis of one point (a fixture's
+    # one L) is left out.
     def _interpolator(self, name):
         if name not in self._interpolators:
             from scipy.interpolate import RegularGridInterpolator
@@ -401,20 +487,19 @@ class Table:
 
     def _check(self, axis, value, unit):
         grid = self.axes[axis]
-        lo, hi = grid[0], grid[-1]
-        tol = 1e-9 * max(1.0, abs(hi))
+        low, high = grid[0], grid[-1]
+        tolerance = 1e-9 * max(1.0, abs(high))
         values = np.atleast_1d(np.asarray(value, dtype=float))
         if not np.all(np.isfinite(values)):
             raise TableError(f"lookup with {axis} = {value}: not a number")
-        bad = values[(values < lo - tol) | (values > hi + tol)]
+        bad = values[(values < low - tolerance) | (values > high + tolerance)]
         if bad.size:
             raise TableError(f"lookup outside the grid: {axis} = {bad[0]:g} {unit} "
-                             f"(table {self.path.name} holds {lo:g} .. {hi:g} {unit})")
-        return np.clip(values, lo, hi)
+                             f"(table {self.path.name} holds {low:g} .. {high:g} {unit})")
+        return np.clip(values, low, high)
 
     def at(self, quantity: str, l: float, vgs, vds, vsb=0.0):
-        """A quantity at (L in m, VGS, VDS, VSB in V); for the PMOS, VSG, VSD, VBS.
-        Stored fields, or gm_w (gm per width, S/m) and gds_w (S/m)."""
+        """A field, gm_w or gds_w at (L, VGS, VDS, VSB), for the PMOS (L, VSG, VSD, VBS)."""
         if quantity == "gm_w":
             return self.at("gm_id", l, vgs, vds, vsb) * self.at("id_w", l, vgs, vds, vsb)
         if quantity == "gds_w":
@@ -436,8 +521,7 @@ class Table:
         return values.item() if np.ndim(vgs) == np.ndim(vds) == np.ndim(vsb) == np.ndim(l) == 0 else values
 
     def _at_point(self, quantity, l, vgs, vds, vsb):
-        """One point: multilinear interpolation by hand (the same as the interpolator's,
-        without its overhead), on log L and on log values for LOG_FIELDS."""
+        """One point, interpolated by hand as the interpolator would, without its overhead."""
         values = self._log_data.get(quantity)
         if values is None:
             values = self.data[quantity]
@@ -447,35 +531,35 @@ class Table:
         index, weight = [], []
         for axis, x, unit in (("l_m", l, "m"), ("vsb", vsb, "V"), ("vds", vds, "V"), ("vgs", vgs, "V")):
             grid = self.axes[axis]
-            lo_v, hi_v = grid[0], grid[-1]
-            tol = 1e-9 * max(1.0, abs(hi_v))
+            low, high = grid[0], grid[-1]
+            tolerance = 1e-9 * max(1.0, abs(high))
             if not math.isfinite(x):
                 raise TableError(f"lookup with {axis} = {x}: not a number")
-            if x < lo_v - tol or x > hi_v + tol:
+            if x < low - tolerance or x > high + tolerance:
                 raise TableError(f"lookup outside the grid: {axis} = {x:g} {unit} "
-                                 f"(table {self.path.name} holds {lo_v:g} .. {hi_v:g} {unit})")
+                                 f"(table {self.path.name} holds {low:g} .. {high:g} {unit})")
             if len(grid) == 1:
                 index.append((0, 0))
                 weight.append(0.0)
                 continue
-            x = min(max(x, lo_v), hi_v)
+            x = min(max(x, low), high)
             i = min(int(np.searchsorted(grid, x, side="right")) - 1, len(grid) - 2)
             if axis == "l_m":
-                f = (math.log(x) - math.log(grid[i])) / (math.log(grid[i + 1]) - math.log(grid[i]))
+                fraction = (math.log(x) - math.log(grid[i])) / (math.log(grid[i + 1]) - math.log(grid[i]))
             else:
-                f = (x - grid[i]) / (grid[i + 1] - grid[i])
+                fraction = (x - grid[i]) / (grid[i + 1] - grid[i])
             index.append((i, i + 1))
-            weight.append(f)
+            weight.append(fraction)
         cube = values[index[0][0]:index[0][1] + 1, index[1][0]:index[1][1] + 1,
                       index[2][0]:index[2][1] + 1, index[3][0]:index[3][1] + 1]
-        for f in weight:  # reduce one axis at a time
-            cube = cube[0] * (1 - f) + cube[-1] * f if cube.shape[0] > 1 else cube[0]
+        # one axis at a time
+        for fraction in weight:
+            cube = cube[0] * (1 - fraction) + cube[-1] * fraction if cube.shape[0] > 1 else cube[0]
         result = float(cube)
         return math.exp(result) if quantity in LOG_FIELDS else result
 
     def vgs_at_gm_id(self, gm_id: float, l: float, vds: float, vsb: float = 0.0) -> float:
-        """The VGS (VSG for the PMOS) at which gm/ID has the value asked, on the side of
-        the gm/ID peak towards strong inversion, where gm/ID falls as VGS rises."""
+        """The VGS (VSG) of the gm/ID asked, on the strong-inversion side of the gm/ID peak."""
         from scipy.optimize import brentq
 
         if not np.ndim(gm_id) == 0 or not math.isfinite(gm_id) or gm_id <= 0:
@@ -496,12 +580,11 @@ class Table:
         return float(brentq(lambda v: self.at("gm_id", l, v, vds, vsb) - gm_id, vgs[i - 1], vgs[i], xtol=1e-7))
 
     def at_gm_id(self, quantity: str, gm_id: float, l: float, vds: float, vsb: float = 0.0) -> float:
-        """A quantity at the bias where gm/ID has the value asked (for example id_w at
-        gm/ID = 15 1/V, L = 1 um, VDS = 0.3 V)."""
+        """A quantity at the bias where gm/ID has the value asked."""
         return self.at(quantity, l, self.vgs_at_gm_id(gm_id, l, vds, vsb), vds, vsb)
 
 
-# --- charts ------------------------------------------------------------------------
+# charts
 
 def plot(folder: Path, out: Path, lengths_um=(0.13, 0.5, 1.0, 4.0), vds: float = 0.6, temp: float = 27) -> list[Path]:
     """The classic gm/ID charts: ID/W and gm/gds against gm/ID, one PNG a type, tt, ff and ss."""
@@ -522,7 +605,7 @@ def plot(folder: Path, out: Path, lengths_um=(0.13, 0.5, 1.0, 4.0), vds: float =
             for corner, table in tables.items():
                 vgs = table.axes["vgs"]
                 g = table.at("gm_id", l_um * 1e-6, vgs, np.full_like(vgs, vds))
-                # From the peak of gm/ID up: below it leakage folds the curve back.
+                # from the peak of gm/ID up, since below it leakage folds the curve back
                 on = (np.arange(len(g)) >= np.argmax(g)) & (g > 2)
                 label = f"L = {l_um:g} um" if corner == "tt" else None
                 left.semilogy(g[on], table.at("id_w", l_um * 1e-6, vgs, np.full_like(vgs, vds))[on],

@@ -1,14 +1,8 @@
-"""Tests of canvey.tables: the loader's checks, the build's failures, the lookups.
-
-The fixture tables in tests/fixtures/tables were made by `canvey tables` (the
-command is in each file and in the folder's README). The comparison with ngspice
-runs the kit's models here, so it needs ngspice and PDK_ROOT, as make check does.
-"""
-
 import os
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -38,15 +32,15 @@ def rewrite(src, dst, **changes):
         np.savez_compressed(file, **arrays)
 
 
-# --- the loader ---------------------------------------------------------------------
+# the loader
 
 def test_fixture_holds_what_the_build_wrote():
-    t = fixture()
-    assert t.type == "nmos" and t.corner == "tt" and t.temp == 27 and t.temp_ngspice == 27
-    assert t.model == "sg13_lv_nmos" and t.command.startswith("canvey tables")
-    assert t.kit.startswith("ihp-sg13g2 ")
-    assert len(t.axes["vgs"]) == 54 and t.axes["vgs"][-1] == pytest.approx(1.325)
-    assert set(t.data) == set(tables.FIELDS)
+    table = fixture()
+    assert table.type == "nmos" and table.corner == "tt" and table.temp == 27 and table.temp_ngspice == 27
+    assert table.model == "sg13_lv_nmos" and table.command.startswith("canvey tables")
+    assert table.kit.startswith("ihp-sg13g2 ")
+    assert len(table.axes["vgs"]) == 54 and table.axes["vgs"][-1] == pytest.approx(1.325)
+    assert set(table.data) == set(tables.FIELDS)
 
 
 def test_missing_table_fails_with_its_path(tmp_path):
@@ -54,28 +48,38 @@ def test_missing_table_fails_with_its_path(tmp_path):
         tables.load("nmos", "tt", 27, tmp_path)
 
 
-def test_garbled_table_fails(tmp_path):
+# the folder's name holds the test's, so each match starts at the table's name
+
+def test_truncated_table_fails(tmp_path):
     data = (FIX / "nmos_tt_27.npz").read_bytes()
     (tmp_path / "nmos_tt_27.npz").write_bytes(data[: len(data) // 2])
-    with pytest.raises(TableError, match="garbled"):
+    with pytest.raises(TableError, match=r"nmos_tt_27\.npz is truncated: \d+ bytes, and the zip's closing"):
         tables.load("nmos", "tt", 27, tmp_path)
 
 
 def test_table_that_is_not_a_table_fails(tmp_path):
     (tmp_path / "nmos_tt_27.npz").write_text("nmos tt 27\n")
-    with pytest.raises(TableError, match="garbled"):
+    with pytest.raises(TableError, match=r"nmos_tt_27\.npz is garbled: "):
+        tables.load("nmos", "tt", 27, tmp_path)
+
+
+def test_table_with_damaged_bytes_fails(tmp_path):
+    data = bytearray((FIX / "nmos_tt_27.npz").read_bytes())
+    data[len(data) // 2:len(data) // 2 + 64] = bytes(64)
+    (tmp_path / "nmos_tt_27.npz").write_bytes(bytes(data))
+    with pytest.raises(TableError, match=r"nmos_tt_27\.npz is garbled: "):
         tables.load("nmos", "tt", 27, tmp_path)
 
 
 def test_table_lacking_a_field_fails_with_its_name(tmp_path):
     rewrite(FIX / "nmos_tt_27.npz", tmp_path / "nmos_tt_27.npz", gm_gds=None)
-    with pytest.raises(TableError, match="lacks the field gm_gds"):
+    with pytest.raises(TableError, match=r"nmos_tt_27\.npz is garbled: lacks the field gm_gds"):
         tables.load("nmos", "tt", 27, tmp_path)
 
 
 def test_table_with_a_field_of_the_wrong_shape_fails(tmp_path):
     rewrite(FIX / "nmos_tt_27.npz", tmp_path / "nmos_tt_27.npz", vth=np.zeros((1, 2, 3, 4), np.float32))
-    with pytest.raises(TableError, match="garbled: vth has shape"):
+    with pytest.raises(TableError, match=r"nmos_tt_27\.npz is garbled: vth has shape"):
         tables.load("nmos", "tt", 27, tmp_path)
 
 
@@ -98,7 +102,124 @@ def test_temperature_reported_by_ngspice_within_and_just_past_the_tolerance(tmp_
         tables.load("nmos", "tt", 27, tmp_path)
 
 
-# --- the build ----------------------------------------------------------------------
+# the check of a whole folder
+
+NAMES = [tables.table_name(type_, corner, temp)
+         for type_ in tables.TYPES for corner in tables.CORNERS for temp in tables.TEMPS]
+FAST = 10.0  # s; the 18 tables of build/tables take about half a second
+
+
+@pytest.fixture
+def built(tmp_path):
+    """A folder of links to the 18 tables of build/tables, each to be replaced by a bad copy."""
+    lacking = [name for name in NAMES if not (tables.OUT / name).is_file()]
+    assert not lacking, f"build/tables lacks {', '.join(lacking)}: run make tables"
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    for name in NAMES:
+        (folder / name).symlink_to(tables.OUT / name)
+    return folder
+
+
+def replace(folder, name, data: bytes):
+    (folder / name).unlink()
+    (folder / name).write_bytes(data)
+
+
+def damage(name: str) -> bytes:
+    data = bytearray((tables.OUT / name).read_bytes())
+    data[len(data) // 2:len(data) // 2 + 64] = bytes(64)
+    return bytes(data)
+
+
+def timed_failure(folder):
+    start = time.monotonic()
+    with pytest.raises(TableError) as caught:
+        tables.check_tables(folder)
+    seconds = time.monotonic() - start
+    assert seconds < FAST, f"the check took {seconds:.1f} s"
+    return str(caught.value)
+
+
+def test_check_of_the_built_tables_passes_fast(built):
+    start = time.monotonic()
+    assert tables.check_tables(built) == 18
+    assert time.monotonic() - start < FAST
+
+
+@pytest.mark.parametrize("name, make, kind", [
+    ("pmos_ss_125.npz", None, "missing"),
+    ("nmos_ff_-40.npz", lambda name: (tables.OUT / name).read_bytes()[:1_000_000], "truncated (1000000 bytes"),
+    ("nmos_tt_27.npz", damage, "garbled ("),
+    ("pmos_tt_-40.npz", lambda name: b"", "truncated (the file is empty)"),
+    ("nmos_ss_27.npz", lambda name: (tables.OUT / name).read_bytes()[:-1], "truncated ("),
+])
+def test_check_names_a_missing_truncated_or_garbled_table(built, name, make, kind):
+    if make is None:
+        (built / name).unlink()
+    else:
+        replace(built, name, make(name))
+    message = timed_failure(built)
+    assert message.startswith(f"1 of the 18 tables in {built} cannot be used:\n")
+    assert f"\n  {name}: {kind}" in message
+    assert "make tables" in message and f"canvey tables --out {built}" in message
+
+
+def test_check_names_every_bad_table_at_once(built):
+    (built / "pmos_ss_125.npz").unlink()
+    replace(built, "nmos_ff_-40.npz", (tables.OUT / "nmos_ff_-40.npz").read_bytes()[:1000])
+    replace(built, "nmos_tt_27.npz", damage("nmos_tt_27.npz"))
+    message = timed_failure(built)
+    assert message.startswith("3 of the 18 tables")
+    lines = message.splitlines()[1:-1]
+    assert [line.split(":")[0].strip() for line in lines] == ["nmos_tt_27.npz", "nmos_ff_-40.npz", "pmos_ss_125.npz"]
+    assert lines[-1].endswith("missing")
+
+
+def test_check_refuses_a_table_on_another_grid(built):
+    # the fixture's one L and two VSB values
+    (built / "nmos_tt_27.npz").unlink()
+    shutil.copy(FIX / "nmos_tt_27.npz", built / "nmos_tt_27.npz")
+    message = timed_failure(built)
+    assert "nmos_tt_27.npz: wrong grid (L holds 1 point from 1 to 1 um, not the 7 points from 0.13 to 5 um" in message
+
+
+@pytest.mark.parametrize("offset, passes", [(0.9e-6, True), (1.1e-6, False)])
+def test_grid_held_to_a_microvolt(built, tmp_path, offset, passes):
+    with np.load(tables.OUT / "pmos_ss_27.npz") as npz:
+        vgs = np.array(npz["vgs"])
+    vgs[-1] += offset
+    rewrite(tables.OUT / "pmos_ss_27.npz", tmp_path / "new.npz", vgs=vgs)
+    replace(built, "pmos_ss_27.npz", (tmp_path / "new.npz").read_bytes())
+    if passes:
+        assert tables.check_tables(built) == 18
+    else:
+        assert "pmos_ss_27.npz: wrong grid (VGS is off the grid of canvey tables by up to 1.1e-06 V)" in timed_failure(built)
+
+
+@pytest.mark.parametrize("change, says", [
+    ({"kit": "nokit 1.0, models sha256 0000"}, "wrong kit (built for 'nokit 1.0, models sha256 0000'"),
+    ({"corner": "ff"}, "wrong table (it holds corner ff, not tt)"),
+    ({"temp_ngspice": np.nan}, "garbled (temp_ngspice is nan, not a finite number)"),
+    ({"temp_ngspice": 27.5}, "wrong table (ngspice reported temperature 27.5 C, not 27 C)"),
+    ({"format": 2}, "wrong format (format 2, not 3)"),
+])
+def test_check_refuses_a_table_built_for_another_kit_or_point(built, tmp_path, change, says):
+    rewrite(tables.OUT / "nmos_tt_27.npz", tmp_path / "new.npz", **change)
+    replace(built, "nmos_tt_27.npz", (tmp_path / "new.npz").read_bytes())
+    assert f"nmos_tt_27.npz: {says}" in timed_failure(built)
+
+
+def test_check_refuses_values_that_are_not_finite(built, tmp_path):
+    with np.load(tables.OUT / "pmos_ff_27.npz") as npz:
+        values = np.array(npz["gm_id"])
+    values[3, 1, 20, 30] = np.inf
+    rewrite(tables.OUT / "pmos_ff_27.npz", tmp_path / "new.npz", gm_id=values)
+    replace(built, "pmos_ff_27.npz", (tmp_path / "new.npz").read_bytes())
+    assert "pmos_ff_27.npz: garbled (gm_id holds values that are not finite)" in timed_failure(built)
+
+
+# the build
 
 def test_build_of_one_small_table_records_what_it_ran(tmp_path):
     said = []
@@ -106,8 +227,8 @@ def test_build_of_one_small_table_records_what_it_ran(tmp_path):
                            lengths_um=(1.0,), vsb=(0.0,), command="canvey tables --test", say=said.append)
     assert said == ["tables: 1 of 1: pmos ss 125 C, " + said[0].split(", ")[-1]]
     assert summary.tables == 1 and summary.points == 54 * 54
-    t = tables.load("pmos", "ss", 125, tmp_path / "t")
-    assert t.temp_ngspice == 125 and t.command == "canvey tables --test" and t.model == "sg13_lv_pmos"
+    table = tables.load("pmos", "ss", 125, tmp_path / "t")
+    assert table.temp_ngspice == 125 and table.command == "canvey tables --test" and table.model == "sg13_lv_pmos"
     assert os.listdir(tmp_path / "t") == ["pmos_ss_125.npz"]
 
 
@@ -131,7 +252,7 @@ def test_deck_without_a_line_the_tool_sets_fails_with_it(tmp_path):
 
 
 def test_failed_ngspice_run_stops_the_build_with_its_log_and_leaves_no_table(tmp_path):
-    # The NMOS run fails (a command that ngspice lacks); the PMOS run passes: neither is kept.
+    # the NMOS run fails on a command that ngspice lacks and the PMOS run passes, and neither is kept
     deck = tmp_path / "sweep.sp"
     text = tables.DECK.read_text().replace("let il = 0\n", "if is_pmos = 0\n  nokit_command\nend\nlet il = 0\n", 1)
     assert "nokit_command" in text
@@ -145,26 +266,26 @@ def test_failed_ngspice_run_stops_the_build_with_its_log_and_leaves_no_table(tmp
     assert not (tmp_path / ".t.staging").exists()
 
 
-# --- lookups ------------------------------------------------------------------------
+# lookups
 
 def test_lookup_at_the_grid_edge_and_just_past_it():
-    t = fixture()
-    assert t.at("id_w", L1, 1.325, 0.6) > 0
+    table = fixture()
+    assert table.at("id_w", L1, 1.325, 0.6) > 0
     with pytest.raises(TableError, match=r"outside the grid: vgs = 1.326 V"):
-        t.at("id_w", L1, 1.326, 0.6)
+        table.at("id_w", L1, 1.326, 0.6)
     with pytest.raises(TableError, match=r"outside the grid: vds = -0.001 V"):
-        t.at("id_w", L1, 0.6, -0.001)
+        table.at("id_w", L1, 0.6, -0.001)
     with pytest.raises(TableError, match=r"outside the grid: vsb = 0.21 V"):
-        t.at("id_w", L1, 0.6, 0.6, 0.21)
+        table.at("id_w", L1, 0.6, 0.6, 0.21)
     with pytest.raises(TableError, match=r"outside the grid: l_m = 2e-06 m"):
-        t.at("id_w", 2e-6, 0.6, 0.6)
+        table.at("id_w", 2e-6, 0.6, 0.6)
     with pytest.raises(TableError, match="no quantity gm_over_id"):
-        t.at("gm_over_id", L1, 0.6, 0.6)
+        table.at("gm_over_id", L1, 0.6, 0.6)
 
 
-# Two points off the grid for each type at tt, 27 C, L = 1 um, VSB = 0.1 V (between
+# two points off the grid for each type at tt, 27 C, L = 1 um, VSB = 0.1 V (between
 # the fixture's 0 and 0.2 V): weak inversion (VGS 0.213 V) and strong (0.787 V).
-# The device in ngspice is 2 um wide with m = 2: 4 um in all, twice the swept width.
+# the device in ngspice is 2 um wide with m = 2: 4 um in all, twice the swept width.
 POINTS = [(0.213, 0.412), (0.787, 0.613)]
 
 
@@ -197,38 +318,38 @@ def test_lookup_agrees_with_an_ngspice_operating_point_within_3_percent(tmp_path
     op = ngspice_op(tmp_path)
     width = 4e-6
     for type_ in ("nmos", "pmos"):
-        t = fixture(type_)
+        table = fixture(type_)
         for k, (vgs, vds) in enumerate(POINTS):
             name = f"@n.x{type_}{k}.nsg13_lv_{type_}"
-            ids = t.at("id_w", L1, vgs, vds, 0.1) * width
-            gm = t.at("gm_w", L1, vgs, vds, 0.1) * width
+            ids = table.at("id_w", L1, vgs, vds, 0.1) * width
+            gm = table.at("gm_w", L1, vgs, vds, 0.1) * width
             assert ids == pytest.approx(op[f"{name}[ids]"], rel=0.03), (type_, vgs, vds)
             assert gm == pytest.approx(op[f"{name}[gm]"], rel=0.03), (type_, vgs, vds)
-            # The other type's table misses by far more than 3 %: a swapped map cannot pass.
+            # the other type's table misses by far more than 3 %, so a swapped map cannot pass
             other = fixture("pmos" if type_ == "nmos" else "nmos")
             assert abs(other.at("id_w", L1, vgs, vds, 0.1) * width / op[f"{name}[ids]"] - 1) > 0.5
 
 
 def test_gm_id_lookups_with_two_targets_in_both_orders():
-    t = fixture()
-    first = [t.at_gm_id("id_w", g, L1, 0.3) for g in (10.0, 20.0)]
-    second = [t.at_gm_id("id_w", g, L1, 0.3) for g in (20.0, 10.0)]
+    table = fixture()
+    first = [table.at_gm_id("id_w", g, L1, 0.3) for g in (10.0, 20.0)]
+    second = [table.at_gm_id("id_w", g, L1, 0.3) for g in (20.0, 10.0)]
     assert first == second[::-1]
     assert first[0] > 3 * first[1]  # more current density at the lower gm/ID
     for g in (20.0, 10.0):
-        vgs = t.vgs_at_gm_id(g, L1, 0.3)
-        assert t.at("gm_id", L1, vgs, 0.3) == pytest.approx(g, rel=1e-4)
-    assert t.vgs_at_gm_id(10.0, L1, 0.3) > t.vgs_at_gm_id(20.0, L1, 0.3)
+        vgs = table.vgs_at_gm_id(g, L1, 0.3)
+        assert table.at("gm_id", L1, vgs, 0.3) == pytest.approx(g, rel=1e-4)
+    assert table.vgs_at_gm_id(10.0, L1, 0.3) > table.vgs_at_gm_id(20.0, L1, 0.3)
 
 
 def test_gm_id_above_the_largest_or_below_the_smallest_fails():
-    t = fixture()
+    table = fixture()
     with pytest.raises(TableError, match="gm/ID = 60 1/V is above the largest"):
-        t.at_gm_id("id_w", 60.0, L1, 0.3)
+        table.at_gm_id("id_w", 60.0, L1, 0.3)
     with pytest.raises(TableError, match="gm/ID = 0.5 1/V is below the smallest"):
-        t.at_gm_id("id_w", 0.5, L1, 0.3)
+        table.at_gm_id("id_w", 0.5, L1, 0.3)
     with pytest.raises(TableError, match="a positive number"):
-        t.at_gm_id("id_w", -5.0, L1, 0.3)
+        table.at_gm_id("id_w", -5.0, L1, 0.3)
 
 
 def synthetic_table(tmp_path):
@@ -247,10 +368,10 @@ def synthetic_table(tmp_path):
 
 
 def test_interpolation_holds_for_an_exponential_and_a_power_of_l(tmp_path):
-    t = synthetic_table(tmp_path)
-    # Half-way between grid points in VGS and in log L: exact for exp(VGS) and 1/L.
+    table = synthetic_table(tmp_path)
+    # half-way between grid points in VGS and in log L, exact for exp(VGS) and 1/L
     l = np.sqrt(0.5e-6 * 1e-6)
-    assert t.at("id_w", l, 0.15, 0.25, 0.1) == pytest.approx(1e-3 * np.exp(0.15 / 0.04) * 1e-6 / l, rel=1e-5)
-    assert t.at("gm_id", 1e-6, 0.15, 0.25, 0.1) == pytest.approx(10 + 0.75 + 0.25, rel=1e-6)
-    values = t.at("id_w", 1e-6, np.array([0.3, 0.1]), np.array([0.5, 0.5]))
+    assert table.at("id_w", l, 0.15, 0.25, 0.1) == pytest.approx(1e-3 * np.exp(0.15 / 0.04) * 1e-6 / l, rel=1e-5)
+    assert table.at("gm_id", 1e-6, 0.15, 0.25, 0.1) == pytest.approx(10 + 0.75 + 0.25, rel=1e-6)
+    values = table.at("id_w", 1e-6, np.array([0.3, 0.1]), np.array([0.5, 0.5]))
     assert values[0] > values[1]
