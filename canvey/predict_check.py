@@ -1,30 +1,3 @@
-"""`canvey predict-check`: canvey.predict against ngspice on the schematic netlist
-(architecture, section 3, Predictions; design review D13).
-
-At each MOS corner tt, ff and ss (27 C, 1.2 V, typical rppd) three ngspice runs on
-build/netlist/ofcc.spice, each in a folder of its own under build/predict-check/CORNER/:
-    op  benches/predict_op.sp   ids and gm of every MOS device; beta, alpha, gamma at 1 kHz
-    zt  benches/predict_zt.sp   zt0_kohm at 10 Hz
-    t   benches/predict_t.sp    T, the open-loop gain of the Y-to-X follower at 1 Hz, on a
-                                copy of the netlist with the X buffer's inverting input cut
-Each is compared with predict.predict_point at the same point, one table a corner.
-
-Gated at 20 % relative, error = (predicted - simulated) / |simulated|: ID and gm of
-every device and beta, alpha, gamma, zt0_kohm. A device predicted off (id 0) passes
-when |ids| < 10 nA and its gm is not compared; MOS capacitors (role "cap") are listed,
-not compared. 1 - beta and 1 - alpha are held to 5e-4 absolute: a miss is printed as
-'predict-errors miss:' and does not fail the check.
-A device whose ID is under 10 nA both predicted and simulated (leakage level: the start-up
-branch running) has its ID compared at 20 % and its gm not; a miss is printed as
-'predict-leakage miss:' and does not fail the check (signoff/pending, canvey:predict-leakage).
-T and the supply current are printed, not gated.
-
-The device list comes from the netlist (the MOS devices below subcircuit ofcc), so a
-device that ngspice does not report, or that the prediction lacks, fails the check; so do
-a line of ngspice's output that cannot be read, a missing figure, ngspice's non-zero exit
-and an error line in its log.
-"""
-
 from __future__ import annotations
 
 import concurrent.futures
@@ -34,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -53,20 +27,18 @@ CORNERS = ("tt", "ff", "ss")
 TEMP = 27.0
 VDD = 1.2
 RES = "typ"
-JOBS = 3  # ngspice runs at once; the machine's rule is three at most
+JOBS = 3  # ngspice runs at once, at most
 
 LIMIT = 0.20  # relative, for ID, gm, beta, alpha, gamma, zt0_kohm
 ERRORS_TOLERANCE = 5e-4  # absolute, for 1 - beta and 1 - alpha
 OFF_AMPS = 10e-9  # a device predicted off passes below this drain current
 
 CELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
-# The figures each deck prints as `name = number`.
+# what each deck prints as `name = number`
 DECK_FIGURES = {"op": ("idd_ua", "beta", "alpha", "gamma", "one_minus_beta", "one_minus_alpha"),
                 "zt": ("zt0_kohm",),
                 "t": ("t",)}
-# Figure rows of the table: name, quantity, how it is judged.
-#   rel   20 % relative, a miss fails      abs   5e-4 absolute, a miss is listed
-#   info  printed, not gated
+# rel fails past 20 %, abs is listed past 5e-4 absolute, info is printed only
 FIGURES = (("beta", "Vx/Vy at 1 kHz", "rel"),
            ("alpha", "Izp/Iw at 1 kHz", "rel"),
            ("gamma", "-Izn/Iw at 1 kHz", "rel"),
@@ -78,13 +50,13 @@ FIGURES = (("beta", "Vx/Vy at 1 kHz", "rel"),
 
 
 class PredictCheckError(Exception):
-    """predict-check could not run, or a run gave no usable answer; the message names it."""
+    """predict-check could not run, or a run gave no usable answer."""
 
 
-# --- the netlist -------------------------------------------------------------------
+# the netlist
 
 def _logical_lines(text: str) -> list[str]:
-    """SPICE lines with their '+' continuations joined; comments and blank lines dropped."""
+    """SPICE lines with their '+' continuations joined, without comments and blank lines."""
     lines: list[str] = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -101,7 +73,7 @@ def _logical_lines(text: str) -> list[str]:
 
 def subcircuits(text: str) -> dict[str, list[str]]:
     """The body lines of each .subckt, by lowercase name."""
-    subs: dict[str, list[str]] = {}
+    bodies: dict[str, list[str]] = {}
     name = None
     for line in _logical_lines(text):
         words = line.split()
@@ -110,16 +82,16 @@ def subcircuits(text: str) -> dict[str, list[str]]:
             if name is not None or len(words) < 2:
                 raise PredictCheckError(f"netlist: .subckt inside .subckt {name} or without a name: '{line}'")
             name = words[1].lower()
-            subs[name] = []
+            bodies[name] = []
         elif key == ".ends":
             if name is None:
                 raise PredictCheckError("netlist: .ends without .subckt")
             name = None
         elif name is not None:
-            subs[name].append(line)
+            bodies[name].append(line)
     if name is not None:
         raise PredictCheckError(f"netlist: .subckt {name} has no .ends")
-    return subs
+    return bodies
 
 
 def _cell(words: list[str]) -> str:
@@ -131,17 +103,16 @@ def _cell(words: list[str]) -> str:
 
 
 def netlist_devices(text: str, top: str = "ofcc") -> dict[str, str]:
-    """Every MOS device below subcircuit `top`, by lowercase path (x1.xbx.xmtail): nmos or pmos.
-    An sg13 MOS cell other than sg13_lv_nmos and sg13_lv_pmos fails: it cannot be probed here."""
-    subs = subcircuits(text)
-    if top not in subs:
+    """nmos or pmos by lowercase path (x1.xbx.xmtail), for every MOS device below `top`."""
+    bodies = subcircuits(text)
+    if top not in bodies:
         raise PredictCheckError(f"netlist: no .subckt {top}")
     devices: dict[str, str] = {}
 
     def walk(name: str, prefix: str, seen: tuple[str, ...]):
         if name in seen:
             raise PredictCheckError(f"netlist: subcircuit {name} calls itself")
-        for line in subs[name]:
+        for line in bodies[name]:
             words = line.split()
             if words[0][0].lower() != "x":
                 continue
@@ -149,8 +120,9 @@ def netlist_devices(text: str, top: str = "ofcc") -> dict[str, str]:
             path = prefix + words[0].lower()
             if cell in CELLS:
                 devices[path] = CELLS[cell]
-            elif cell in subs:
+            elif cell in bodies:
                 walk(cell, path + ".", seen + (name,))
+            # any other sg13 MOS cell cannot be probed here
             elif re.fullmatch(r"sg13\w*mos\w*", cell):
                 raise PredictCheckError(f"netlist: device {path} is a {cell}, which predict-check cannot probe")
     walk(top, "", ())
@@ -160,9 +132,7 @@ def netlist_devices(text: str, top: str = "ofcc") -> dict[str, str]:
 
 
 def t_netlist(text: str) -> str:
-    """The netlist with the X buffer's inverting input cut from X: ofcc_core's line
-    `xbx Y X X ...` becomes `xbx Y xfb X ...`, and ofcc_core gains Lfb X xfb 1G and
-    Cfb xfb VSS 1 (DC follows X, AC held). Anything else in that place fails."""
+    """The netlist with `xbx Y X X ...` of ofcc_core made `xbx Y xfb X ...`, xfb following X at DC only."""
     lines = text.splitlines()
 
     def word(i, k=0):
@@ -190,19 +160,18 @@ def t_netlist(text: str) -> str:
 
 
 def nodeset_lines(sym_text: str) -> str:
-    """The .nodeset lines of benches/ofcc_nodeset.sym (its netlist text): one .nodeset line
-    with its '+' lines, or an .if ... .endif block of them; xschem's escapes undone."""
+    """One .nodeset line with its '+' lines, or an .if ... .endif block of them, unescaped."""
     lines = sym_text.splitlines()
-    ifs = [i for i, l in enumerate(lines) if l.lower().startswith(".if")]
+    ifs = [i for i, line in enumerate(lines) if line.lower().startswith(".if")]
     if ifs:
-        ends = [i for i, l in enumerate(lines) if i > ifs[0] and l.lower().startswith(".endif")]
+        ends = [i for i, line in enumerate(lines) if i > ifs[0] and line.lower().startswith(".endif")]
         if not ends:
             raise PredictCheckError(f"{NODESET.name}: an .if without its .endif")
         out = lines[ifs[0]:ends[0] + 1]
-        if not any(l.lower().startswith(".nodeset") for l in out):
+        if not any(line.lower().startswith(".nodeset") for line in out):
             raise PredictCheckError(f"{NODESET.name}: an .if block without a .nodeset line")
     else:
-        start = [i for i, l in enumerate(lines) if l.lower().startswith(".nodeset")]
+        start = [i for i, line in enumerate(lines) if line.lower().startswith(".nodeset")]
         if len(start) != 1:
             raise PredictCheckError(f"{NODESET.name}: {len(start)} lines start with '.nodeset', not one")
         out = [lines[start[0]]]
@@ -216,16 +185,16 @@ def nodeset_lines(sym_text: str) -> str:
     return text + "\n"
 
 
-# --- the decks ---------------------------------------------------------------------
+# the decks
 
 def set_line(text: str, start: str, line: str, deck: str) -> str:
-    """Replace the one line of the deck that starts with `start` (as canvey.tables does)."""
+    """The deck with its one line that starts with `start` replaced."""
     return tables.replace_line(text, start, line, deck, PredictCheckError)
 
 
 def deck_text(template: str, deck: str, corner: str, temp: float = TEMP, vdd: float = VDD, res: str = RES,
               devices: dict[str, str] | None = None) -> str:
-    """A deck for one run: the template's corner, temperature, supply and (op) device lists replaced."""
+    """The template with its corner, temperature, supply and (op) device lists set."""
     if corner not in CORNERS:
         raise PredictCheckError(f"no corner {corner} (the corners are {', '.join(CORNERS)})")
     text = set_line(template, ".lib cornerMOSlv.lib", f".lib cornerMOSlv.lib mos_{corner}", deck)
@@ -240,19 +209,17 @@ def deck_text(template: str, deck: str, corner: str, temp: float = TEMP, vdd: fl
 
 
 def probe(path: str, type_: str, quantity: str) -> str:
-    """The operating-point vector of one device below xdut: the only probe form that
-    works on the kit's devices (@n.xdut.PATH.nsg13_lv_nmos[ids])."""
+    """@n.xdut.PATH.nsg13_lv_nmos[ids], the only probe form that works on the kit's devices."""
     return f"@n.xdut.{path}.nsg13_lv_{type_}[{quantity}]"
 
 
-# --- ngspice's output ----------------------------------------------------------------
+# ngspice's output
 
 VALUE_LINE = re.compile(r"^(\S+) = (\S+)$")
 
 
 def parse_values(text: str, figures=(), where: str = "ngspice") -> dict[str, float]:
-    """The `name = number` lines of an ngspice log: every line that starts with '@' or
-    with a figure's name must be one, with a finite number, and no name twice."""
+    """Every line that starts with '@' or a figure's name, each read as `name = finite number` once."""
     values: dict[str, float] = {}
     for n, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
@@ -276,8 +243,7 @@ def parse_values(text: str, figures=(), where: str = "ngspice") -> dict[str, flo
 
 
 def simulated_point(values: dict[str, float], devices: dict[str, str], where: str = "ngspice") -> dict:
-    """{"devices": {path: {"id": |ids|, "gm": |gm|}}, "figures": {...}} from the parsed values;
-    a device or a figure that is not there fails, naming it."""
+    """{"devices": {path: {"id": |ids|, "gm": |gm|}}, "figures": {...}}, every one present."""
     out = {"devices": {}, "figures": {}}
     for path, type_ in devices.items():
         got = {}
@@ -294,15 +260,15 @@ def simulated_point(values: dict[str, float], devices: dict[str, str], where: st
     return out
 
 
-# --- the comparison --------------------------------------------------------------------
+# the comparison
 
-ID, GM = "ID (uA)", "gm (uS)"  # the device rows' quantities
+ID, GM = "ID (uA)", "gm (uS)"
 
 
 @dataclass
 class Row:
     corner: str
-    name: str  # device path or figure
+    name: str  # a device's path or a figure
     quantity: str
     kind: str  # rel, abs, leak, off, cap, info, none
     predicted: float
@@ -315,7 +281,7 @@ class Row:
         return self.status == "outside 20%"
 
     def scaled(self, value: float) -> str:
-        """The value as printed: device currents in uA and gm in uS (they are held in A and S)."""
+        """The value as printed, device currents in uA and gm in uS."""
         if self.quantity in (ID, GM):
             return f"{value * 1e6:.4g}"
         return f"{value:.6g}"
@@ -329,7 +295,7 @@ class Row:
 
 
 def relative_error(predicted: float, simulated: float) -> float:
-    """(predicted - simulated) / |simulated|; infinite where ngspice gives 0 and the prediction does not."""
+    """(predicted - simulated) / |simulated|, infinite where only ngspice gives 0."""
     if simulated == 0:
         return 0.0 if predicted == 0 else math.inf
     return (predicted - simulated) / abs(simulated)
@@ -353,61 +319,63 @@ def compare(corner: str, predicted: dict, simulated: dict, devices: dict[str, st
     if not isinstance(predicted, dict) or not isinstance(predicted.get("devices"), dict) \
             or not isinstance(predicted.get("figures"), dict):
         raise PredictCheckError(f"{where}: no 'devices' and 'figures'")
-    pdev = {str(k).lower(): v for k, v in predicted["devices"].items()}
-    extra = sorted(set(pdev) - set(devices))
+    by_path = {str(key).lower(): value for key, value in predicted["devices"].items()}
+    extra = sorted(set(by_path) - set(devices))
     if extra:
         raise PredictCheckError(f"{where}: predicts devices that the netlist lacks: {', '.join(extra)}")
     rows: list[Row] = []
     for path, type_ in devices.items():
-        if path not in pdev:
+        if path not in by_path:
             raise PredictCheckError(f"{where}: no prediction for device {path}")
-        p = pdev[path]
-        if not isinstance(p, dict):
+        device = by_path[path]
+        if not isinstance(device, dict):
             raise PredictCheckError(f"{where}: device {path}: not a dict")
         for key in ("type", "id", "gm", "role"):
-            if key not in p:
+            if key not in device:
                 raise PredictCheckError(f"{where}: device {path} lacks '{key}'")
-        if p["type"] != type_:
-            raise PredictCheckError(f"{where}: device {path} is predicted as {p['type']}, the netlist has {type_}")
-        pid = _number(p["id"], f"{where}: id of {path}")
-        pgm = _number(p["gm"], f"{where}: gm of {path}")
-        sid, sgm = simulated["devices"][path]["id"], simulated["devices"][path]["gm"]
-        if p["role"] == "cap":
-            rows.append(Row(corner, path, ID, "cap", pid, sid, None, "cap"))
-            rows.append(Row(corner, path, GM, "cap", pgm, sgm, None, "cap"))
-        elif pid == 0:
-            status = "off" if sid < OFF_AMPS else "outside 20%"
-            rows.append(Row(corner, path, ID, "off", pid, sid, None, status))
-            rows.append(Row(corner, path, GM, "none", pgm, sgm, None, "not compared"))
-        elif pid < OFF_AMPS and sid < OFF_AMPS:
-            error = relative_error(pid, sid)
-            rows.append(Row(corner, path, ID, "leak", pid, sid, error,
+        if device["type"] != type_:
+            raise PredictCheckError(f"{where}: device {path} is predicted as {device['type']}, "
+                                    f"the netlist has {type_}")
+        predicted_id = _number(device["id"], f"{where}: id of {path}")
+        predicted_gm = _number(device["gm"], f"{where}: gm of {path}")
+        simulated_id, simulated_gm = simulated["devices"][path]["id"], simulated["devices"][path]["gm"]
+        if device["role"] == "cap":
+            rows.append(Row(corner, path, ID, "cap", predicted_id, simulated_id, None, "cap"))
+            rows.append(Row(corner, path, GM, "cap", predicted_gm, simulated_gm, None, "cap"))
+        elif predicted_id == 0:
+            status = "off" if simulated_id < OFF_AMPS else "outside 20%"
+            rows.append(Row(corner, path, ID, "off", predicted_id, simulated_id, None, status))
+            rows.append(Row(corner, path, GM, "none", predicted_gm, simulated_gm, None, "not compared"))
+        elif predicted_id < OFF_AMPS and simulated_id < OFF_AMPS:
+            # leakage level, the start-up branch running: listed, not failed
+            error = relative_error(predicted_id, simulated_id)
+            rows.append(Row(corner, path, ID, "leak", predicted_id, simulated_id, error,
                             "ok" if abs(error) <= LIMIT else "leak miss"))
-            rows.append(Row(corner, path, GM, "none", pgm, sgm, None, "not compared"))
+            rows.append(Row(corner, path, GM, "none", predicted_gm, simulated_gm, None, "not compared"))
         else:
-            rows.append(_gated(corner, path, ID, pid, sid))
-            rows.append(_gated(corner, path, GM, pgm, sgm))
+            rows.append(_gated(corner, path, ID, predicted_id, simulated_id))
+            rows.append(_gated(corner, path, GM, predicted_gm, simulated_gm))
     for name, quantity, kind in FIGURES:
         if name not in predicted["figures"]:
             raise PredictCheckError(f"{where}: no figure {name}")
-        pv = predicted["figures"][name]
+        value = predicted["figures"][name]
         if kind == "info":
-            # T may be predicted as infinite; it is printed, not gated.
-            if isinstance(pv, bool) or not isinstance(pv, numbers.Real) or math.isnan(pv):
-                raise PredictCheckError(f"{where}: figure {name} is not a number: {pv!r}")
-            pv = float(pv)
+            # T may be predicted as infinite, and it is printed only
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or math.isnan(value):
+                raise PredictCheckError(f"{where}: figure {name} is not a number: {value!r}")
+            value = float(value)
         else:
-            pv = _number(pv, f"{where}: figure {name}")
-        sv = simulated["figures"][name]
+            value = _number(value, f"{where}: figure {name}")
+        measured = simulated["figures"][name]
         if kind == "rel":
-            rows.append(_gated(corner, name, quantity, pv, sv))
+            rows.append(_gated(corner, name, quantity, value, measured))
         elif kind == "abs":
-            error = pv - sv
-            rows.append(Row(corner, name, quantity, "abs", pv, sv, error,
+            error = value - measured
+            rows.append(Row(corner, name, quantity, "abs", value, measured, error,
                             "ok" if abs(error) <= ERRORS_TOLERANCE else "miss"))
         else:
-            error = relative_error(pv, sv) if math.isfinite(pv) else None
-            rows.append(Row(corner, name, quantity, "info", pv, sv, error, "info"))
+            error = relative_error(value, measured) if math.isfinite(value) else None
+            rows.append(Row(corner, name, quantity, "info", value, measured, error, "info"))
     return rows
 
 
@@ -446,8 +414,7 @@ def table(rows: list[Row]) -> str:
 
 
 def verdict(rows: list[Row]) -> tuple[list[str], int]:
-    """The closing lines and the exit code: 1 where any gated row is outside, else 0.
-    'predict-errors miss:' lines are listed and do not fail."""
+    """The closing lines, and the exit code, 1 where any gated row is outside."""
     lines = [f"prediction outside 20%: {_describe(r)}" for r in rows if r.failed]
     lines += [f"predict-errors miss: {_describe(r)} (tolerance {ERRORS_TOLERANCE:g})"
               for r in rows if r.status == "miss"]
@@ -466,15 +433,14 @@ def verdict(rows: list[Row]) -> tuple[list[str], int]:
     return lines, code
 
 
-# --- the runs -----------------------------------------------------------------------------
+# the runs
 
 def _tail(text: str, lines: int = 15) -> str:
     return "\n".join(text.splitlines()[-lines:])
 
 
 def run_deck(name: str, corner: str, folder: Path, deck: str, netlist: str, nodesets: str, kit: Path) -> str:
-    """One ngspice run in `folder` (made afresh); returns its log, or fails on a non-zero
-    exit or an error line."""
+    """The log of one ngspice run in `folder`, made afresh."""
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
@@ -498,8 +464,7 @@ def run_deck(name: str, corner: str, folder: Path, deck: str, netlist: str, node
 
 
 def check(corners=CORNERS, jobs: int = JOBS, out: Path = OUT, netlist: Path = NETLIST, say=print) -> int:
-    """Runs the decks at each corner, compares with canvey.predict, prints a table a corner
-    and the verdict; returns the exit code (0 pass, 1 a value outside 20 %)."""
+    """The exit code, 1 where a value is outside 20 %."""
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     kit = root / KIT
     if not kit.is_dir():
@@ -522,8 +487,13 @@ def check(corners=CORNERS, jobs: int = JOBS, out: Path = OUT, netlist: Path = NE
                                        devices=devices if name == "op" else None)
              for corner in corners for name in DECKS}
 
+    say(f"predict-check: {len(devices)} MOS devices of {netlist}, corners {', '.join(corners)}, "
+        f"{TEMP:g} C, {VDD:g} V, res {RES}; canvey.predict at each corner, then {len(decks)} ngspice runs, "
+        f"{min(jobs, JOBS)} at once, in {out}")
+
+    # imported only when the check runs
     try:
-        from . import predict  # imported only when the check runs
+        from . import predict
     except ImportError as error:
         raise PredictCheckError(f"canvey.predict cannot be imported: {error}") from error
 
@@ -532,25 +502,28 @@ def check(corners=CORNERS, jobs: int = JOBS, out: Path = OUT, netlist: Path = NE
         try:
             predicted[corner] = predict.predict_point(corner=corner, temp=TEMP, vdd=VDD, res=RES)
         except predict.PredictError as error:
-            # The predictor finds no operating point (a device that cannot carry its
-            # branch current): no device's ID or gm is predicted, so none is within 20 %.
+            # no operating point means no ID or gm at all, none of them within 20 %
             raise PredictCheckError(f"prediction outside 20%: no operating point predicted at {corner}, "
                                     f"so no ID or gm of any device: {error}") from error
-        except Exception as error:  # any other failure of the prediction fails the check, named
+        except Exception as error:
             raise PredictCheckError(f"canvey.predict failed at {corner}: {type(error).__name__}: {error}") from error
 
-    say(f"predict-check: {len(devices)} MOS devices of {netlist}, corners {', '.join(corners)}, "
-        f"{TEMP:g} C, {VDD:g} V, res {RES}; {len(decks)} ngspice runs, {min(jobs, JOBS)} at once, in {out}")
+    def timed(corner, name):
+        start = time.monotonic()
+        log = run_deck(name, corner, Path(out) / corner / name, decks[corner, name], nets[name], nodesets, kit)
+        return log, time.monotonic() - start
+
     logs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, JOBS))) as pool:
-        futures = {pool.submit(run_deck, name, corner, Path(out) / corner / name, decks[corner, name], nets[name],
-                               nodesets, kit): (corner, name) for corner, name in decks}
+        futures = {pool.submit(timed, corner, name): (corner, name) for corner, name in decks}
         for future in concurrent.futures.as_completed(futures):
+            corner, name = futures[future]
             try:
-                logs[futures[future]] = future.result()
+                logs[corner, name], seconds = future.result()
             except Exception:
                 pool.shutdown(wait=True, cancel_futures=True)
                 raise
+            say(f"predict-check: {len(logs)} of {len(decks)}: {corner} {name} ({DECKS[name].name}), {seconds:.1f} s")
 
     rows: list[Row] = []
     for corner in corners:
