@@ -1,13 +1,18 @@
-"""The `canvey` command: canvey tables, size, predict and predict-check [options]."""
-
 from __future__ import annotations
 
 import argparse
 import shlex
 import sys
+import tomllib
 from pathlib import Path
 
 from . import tables
+
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "ofcc.limits.toml"
+
+
+class SpecificationError(Exception):
+    """The specification's corners, supplies or temperatures cannot be read."""
 
 
 def _floats(text: str) -> tuple[float, ...]:
@@ -21,55 +26,168 @@ def _names(text: str) -> tuple[str, ...]:
     return tuple(x.strip() for x in text.split(",") if x.strip())
 
 
-def main(argv: list[str] | None = None) -> int:
-    argv = list(sys.argv[1:] if argv is None else argv)
-    parser = argparse.ArgumentParser(prog="canvey", description="gm/ID sizing of the OFCC cell ofcc on IHP SG13G2")
-    commands = parser.add_subparsers(dest="command", required=True)
-    cmd = commands.add_parser("tables", help="build the gm/ID tables (architecture, section 3)")
-    cmd.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs at once (default: one a core)")
-    cmd.add_argument("--out", type=Path, default=tables.OUT, help="folder of the tables (default build/tables)")
-    cmd.add_argument("--types", type=_names, default=tables.TYPES)
-    cmd.add_argument("--corners", type=_names, default=tables.CORNERS)
-    cmd.add_argument("--temps", type=_floats, default=tables.TEMPS, help="C, comma-separated")
-    cmd.add_argument("--lengths", type=_floats, default=tables.LENGTHS_UM, help="L in um, comma-separated")
-    cmd.add_argument("--vsb", type=_floats, default=tables.VSB, help="V, comma-separated")
-    cmd.add_argument("--deck", type=Path, default=tables.DECK, help="the sweep deck (default benches/sweep.sp)")
-    cmd.add_argument("--kit", default=tables.KIT)
-    cmd.add_argument("--plot", type=Path, default=None, metavar="DIR",
-                     help="write the gm/ID charts of the tables in --out to DIR; builds nothing")
-    check = commands.add_parser("predict-check",
-                                help="canvey.predict against ngspice on the schematic netlist (architecture, section 3)")
-    check.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at once (default and most: 3)")
-    check.add_argument("--corners", type=_names, default=("tt", "ff", "ss"))
-    check.add_argument("--netlist", type=Path, default=None, help="default build/netlist/ofcc.spice")
-    check.add_argument("--out", type=Path, default=None, help="folder of the runs (default build/predict-check)")
-    size = commands.add_parser("size", help="design/targets.toml and the tables to design/ofcc.param")
-    size.add_argument("--targets", type=Path, default=None, help="default design/targets.toml")
-    size.add_argument("--out", type=Path, default=None, help="default design/ofcc.param")
+def specification(path: Path = LIMITS) -> dict:
+    """The corners by name and every supply and temperature that the corners and rows name."""
+    try:
+        raw = tomllib.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SpecificationError(f"the specification {path} cannot be read: {error}") from None
+    corners = raw.get("corner", [])
+    rows = raw.get("spec", [])
+    if not isinstance(corners, list) or not isinstance(rows, list):
+        raise SpecificationError(f"{path}: [[corner]] and [[spec]] must be arrays of tables")
+    points = {"vdd": set(), "temp": set()}
+
+    def take(key, value, where):
+        for number in value if isinstance(value, list) else [value]:
+            if isinstance(number, bool) or not isinstance(number, (int, float)):
+                raise SpecificationError(f"{path}: {where} {key} = {number!r} is not a number")
+            points[key].add(float(number))
+
+    names = []
+    for corner in corners:
+        if not isinstance(corner, dict) or not isinstance(corner.get("name"), str):
+            raise SpecificationError(f"{path}: a [[corner]] without a name")
+        names.append(corner["name"])
+        for key in points:
+            if key in corner:
+                take(key, corner[key], f"corner {corner['name']}")
+    for row in rows:
+        at = row.get("at", {}) if isinstance(row, dict) else None
+        if not isinstance(at, dict):
+            raise SpecificationError(f"{path}: a [[spec]] row whose 'at' is not a table")
+        for key in points:
+            if key in at:
+                take(key, at[key], f"row {row.get('name')}")
+    for what, found in (("corner", names), ("supply", points["vdd"]), ("temperature", points["temp"])):
+        if not found:
+            raise SpecificationError(f"{path} names no {what}")
+    return {"corners": tuple(names), "vdd": tuple(sorted(points["vdd"])), "temp": tuple(sorted(points["temp"]))}
+
+
+def refusals(corner: str, temp: float, vdd: float | None, spec: dict) -> list[str]:
+    """Every option of `canvey predict` outside the specification, each with its allowed values.
+    A supply anywhere in the specification's range is taken; a temperature must also be one
+    of the tables' own, since the predictions do not interpolate in temperature."""
+    where = LIMITS.relative_to(LIMITS.parent.parent)
+    found = []
+    if corner not in spec["corners"]:
+        found.append(f"--corner {corner} is not a corner of the specification; its corners are "
+                     f"{', '.join(spec['corners'])} ({where})")
+    low, high = spec["temp"][0], spec["temp"][-1]
+    if not low <= temp <= high:
+        found.append(f"--temp {temp:.10g} C is outside the specification's temperatures, {low:g} to {high:g} C "
+                     f"({where})")
+    elif temp not in tables.TEMPS:
+        found.append(f"--temp {temp:.10g} C has no table: the tables hold "
+                     f"{', '.join(f'{t:g}' for t in tables.TEMPS)} C, and the predictions do not interpolate "
+                     f"in temperature")
+    low, high = spec["vdd"][0], spec["vdd"][-1]
+    if vdd is not None and not low <= vdd <= high:
+        found.append(f"--vdd {vdd:.10g} V is outside the specification's supplies, {low:g} to {high:g} V "
+                     f"(its points {', '.join(f'{v:g}' for v in spec['vdd'])} V, {where})")
+    return found
+
+
+def build_parser() -> argparse.ArgumentParser:
+    parser = argparse.ArgumentParser(
+        prog="canvey", description="gm/ID sizing, predictions and checks of the OFCC cell ofcc on IHP SG13G2. "
+                                   "canvey size, predict and predict-check read and check all 18 tables first.")
+    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    def command(name, summary, details):
+        return commands.add_parser(name, help=summary, description=f"{summary[0].upper()}{summary[1:]}. {details}")
+
+    build = command("tables", "build the gm/ID tables with ngspice, or draw their charts",
+                    "benches/sweep.sp sweeps one sg13_lv_nmos and one sg13_lv_pmos, one ngspice run a type, corner "
+                    "and temperature, and each run writes one table to --out. The tables are moved there only "
+                    "once every run has passed. With --plot the tables in --out are drawn and nothing is built. "
+                    "doc/tables.md (\"gm/ID tables\", section What a table holds) describes a table.")
+    build.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs at once (default: one a core)")
+    build.add_argument("--out", type=Path, default=tables.OUT, help="folder of the tables (default build/tables)")
+    build.add_argument("--types", type=_names, default=tables.TYPES,
+                       help="device types, comma-separated (default nmos,pmos)")
+    build.add_argument("--corners", type=_names, default=tables.CORNERS,
+                       help="MOS corners of cornerMOSlv.lib, comma-separated (default tt,ff,ss)")
+    build.add_argument("--temps", type=_floats, default=tables.TEMPS,
+                       help="temperatures in C, comma-separated (default -40,27,125)")
+    build.add_argument("--lengths", type=_floats, default=tables.LENGTHS_UM,
+                       help="channel lengths L in um, comma-separated (default 0.13,0.25,0.5,1,2,4,5)")
+    build.add_argument("--vsb", type=_floats, default=tables.VSB,
+                       help="source-to-bulk voltages in V, comma-separated (default 0,0.2,0.4,0.6)")
+    build.add_argument("--deck", type=Path, default=tables.DECK, help="the sweep deck (default benches/sweep.sp)")
+    build.add_argument("--kit", default=tables.KIT,
+                       help="the kit under PDK_ROOT to sweep; only ihp-sg13g2 has these devices (default ihp-sg13g2)")
+    build.add_argument("--plot", type=Path, default=None, metavar="DIR",
+                       help="write the gm/ID charts (gmid_nmos.png, gmid_pmos.png) of the tables in --out to DIR; "
+                            "builds nothing")
+
+    size = command("size", "size the OFCC from design/targets.toml and write design/ofcc.param",
+                   "Each W comes from the tables by the gm/ID method. A sizing that leaves a cascode or a tail "
+                   "out of saturation at 1.08 V, or whose predicted beta, alpha, gamma, Zt0 or idd misses its "
+                   "limit at any of the 45 points, is refused, and the file is left as it was.")
+    size.add_argument("--targets", type=Path, default=None, help="the designer's targets (default design/targets.toml)")
+    size.add_argument("--out", type=Path, default=None,
+                      help="the parameter file to write (default design/ofcc.param); what is not sized is carried "
+                           "over from it")
     size.add_argument("--tables", type=Path, default=tables.OUT, help="folder of the tables (default build/tables)")
     size.add_argument("--bias", action="store_true",
-                      help="size the bias too: the rppd's length for the unit current, and predict Iref, its move "
-                           "over the supply and the start-up current at every corner and temperature")
+                      help="size the bias too: the rppd's length for the unit current, then Iref, its move over "
+                           "the supply and the start-up current at every corner and temperature, refused past "
+                           "2.5 %% and 1 %% of Iref; without it the rppd's length is carried over")
     size.add_argument("--ia", action="store_true",
                       help="size the amplifier's resistors too: R1 from its mismatch share, R2 from the budget of "
-                           "the R2-proportional terms, R3 and RF3")
-    pred = commands.add_parser("predict", help="the predictions of cell ofcc from design/ofcc.param and the tables")
-    pred.add_argument("--corner", default="tt", help="tt, ff_rlo, ff_rhi, ss_rlo, ss_rhi (default tt)")
-    pred.add_argument("--temp", type=float, default=27.0)
-    pred.add_argument("--vdd", type=float, default=None, help="V (default 1.2, with --ia 1.08)")
-    pred.add_argument("--all", action="store_true",
-                      help="the figures and idd by branch at all 45 points; with --ia, the amplifier's terms at "
-                           "each corner and temperature")
-    pred.add_argument("--ia", action="store_true",
-                      help="the terms of the instrumentation amplifier's common-mode error, its CMRR nominal and "
-                           "at 3 sigma, and the fault half_w_input")
-    pred.add_argument("--tables", type=Path, default=tables.OUT, help="folder of the tables (default build/tables)")
-    runs = commands.add_parser("ia-runs", help="the ia bench's mismatch samples of a sign-off run: each "
-                                               "sample's terms, the worst and its cause")
-    runs.add_argument("--runs", type=Path, default=None, help="default build/signoff/ofcc/spec/ia")
-    runs.add_argument("--plot", type=Path, default=None, metavar="PNG", help="write the CMRR histogram")
-    runs.add_argument("--title", default="ia bench, 40 samples, tt, 1.08 V", help="the histogram's title")
-    args = parser.parse_args(argv)
+                           "the R2-proportional terms, R3 and RF3; without it they are carried over")
+
+    predict = command("predict", "print the predicted operating point and figures of cell ofcc",
+                      "The predictions come from design/ofcc.param and the tables: each device's operating "
+                      "point, T, beta, alpha, gamma, Zt0, 1 - beta, 1 - alpha and idd by branch. A corner, supply or "
+                      "temperature outside the specification (signoff/ofcc.limits.toml) is refused before any "
+                      "work. doc/cmrr.md (\"The instrumentation amplifier and its CMRR\", section The equation) "
+                      "describes the terms of --ia.")
+    predict.add_argument("--corner", default="tt",
+                         help="a corner of the specification: tt, ff_rlo, ff_rhi, ss_rlo or ss_rhi (default tt; "
+                              "not used with --all)")
+    predict.add_argument("--temp", type=float, default=27.0,
+                         help="temperature in C, one of the tables' -40, 27 and 125 (default 27; not used with --all)")
+    predict.add_argument("--vdd", type=float, default=None,
+                         help="supply in V, anywhere in the specification's range, 1.08 to 1.32 (default 1.2, with "
+                              "--ia 1.08; not used with --all alone)")
+    predict.add_argument("--all", action="store_true",
+                         help="the figures and idd by branch at all 45 points of the specification; with --ia, the "
+                              "amplifier's terms and CMRR at each corner and temperature at --vdd")
+    predict.add_argument("--ia", action="store_true",
+                         help="instead, the terms of the instrumentation amplifier's common-mode error, its CMRR "
+                              "nominal and at 3 sigma, and the fault half_w_input")
+    predict.add_argument("--tables", type=Path, default=tables.OUT, help="folder of the tables (default build/tables)")
+
+    check = command("predict-check", "hold canvey's predictions against ngspice on the schematic netlist",
+                    "benches/predict_op.sp, predict_zt.sp and predict_t.sp run at each corner (27 C, 1.2 V, res "
+                    "typ), and the predictions are printed beside them, a table a corner. The check fails where "
+                    "an ID, a gm, beta, alpha, gamma or Zt0 is more than 20 % off. 1 - beta and 1 - alpha are held "
+                    "to 5e-4 absolute, and a miss is listed without failing. doc/sizing.md (\"Sizing and "
+                    "predictions\", section Predicted against ngspice) gives the last run's figures.")
+    check.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at once (default and most: 3)")
+    check.add_argument("--corners", type=_names, default=("tt", "ff", "ss"),
+                       help="MOS corners, comma-separated (default tt,ff,ss)")
+    check.add_argument("--netlist", type=Path, default=None,
+                       help="the schematic netlist (default build/netlist/ofcc.spice, from make netlist)")
+    check.add_argument("--out", type=Path, default=None,
+                       help="folder of the runs, one a corner and deck (default build/predict-check)")
+
+    runs = command("ia-runs", "print the ia bench's mismatch samples of a sign-off run",
+                   "Each sample's CMRR, Ad and measured terms, then the worst sample and its largest term.")
+    runs.add_argument("--runs", type=Path, default=None,
+                      help="folder of signoff's sample runs (default build/signoff/ofcc/spec/ia)")
+    runs.add_argument("--plot", type=Path, default=None, metavar="PNG", help="also draw the CMRR histogram to PNG")
+    runs.add_argument("--title", default="ia bench, 40 samples, tt, 1.08 V",
+                      help="the histogram's title (default 'ia bench, 40 samples, tt, 1.08 V')")
+    return parser
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    args = build_parser().parse_args(argv)
     if args.command == "ia-runs":
         return _ia_runs(args)
     if args.command == "predict-check":
@@ -109,7 +227,8 @@ def _ia_runs(args) -> int:
 
 
 def _predict_check(args) -> int:
-    from . import predict_check  # imported here: it imports canvey.predict when it runs
+    # imported here: predict_check imports canvey.predict when it runs
+    from . import predict_check
 
     options = {"corners": args.corners, "jobs": args.jobs}
     if args.netlist is not None:
@@ -117,7 +236,11 @@ def _predict_check(args) -> int:
     if args.out is not None:
         options["out"] = args.out
     try:
+        tables.check_tables(tables.OUT, say=print)
         return predict_check.check(**options)
+    except tables.TableError as error:
+        print(f"canvey predict-check: {error}", file=sys.stderr)
+        return 1
     except predict_check.PredictCheckError as error:
         print(f"canvey predict-check: {error}", file=sys.stderr)
         return 1
@@ -132,20 +255,33 @@ def _size(args, command) -> int:
     if args.out is not None:
         options["out"] = args.out
     try:
+        tables.check_tables(args.tables, say=print)
         sizing.run(**options)
         return 0
     except (sizing.SizingError, tables.TableError) as error:
         print(f"canvey size: {error}", file=sys.stderr)
         return 1
-    except Exception as error:  # a prediction or parameter error: named, and nothing written
+    except Exception as error:
+        # a prediction or parameter error: named, and nothing written
         print(f"canvey size: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 
 
 def _predict(args) -> int:
+    try:
+        refused = refusals(args.corner, args.temp, args.vdd, specification())
+    except SpecificationError as error:
+        print(f"canvey predict: {error}", file=sys.stderr)
+        return 1
+    if refused:
+        for line in refused:
+            print(f"canvey predict: {line}", file=sys.stderr)
+        return 1
+
     from . import ia, params, predict
 
     try:
+        tables.check_tables(args.tables, say=print)
         if args.ia and args.all:
             ia.report_all(args.vdd or ia.VDD, args.tables)
         elif args.ia:
