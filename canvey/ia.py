@@ -1,7 +1,3 @@
-"""The three-OFCC transimpedance instrumentation amplifier (architecture, section 6): its
-resistors for `canvey size --ia` and the terms of its common-mode error for
-`canvey predict --ia`."""
-
 from __future__ import annotations
 
 import math
@@ -32,7 +28,7 @@ NAMES = ("ia_r1", "ia_r2", "ia_r3", "w_ia_r1", "l_ia_r1", "w_ia_r2", "l_ia_r2", 
          "w_ia_rf", "l_ia_rf")
 MISMATCH_LIB = Path("libs.tech") / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
 
-# architecture, section 6: random terms at 3 sigma, nominal ones in magnitude
+# the CMRR budget, random terms at 3 sigma and nominal ones in magnitude
 BUDGET = {"dr1": 4.5e-4, "pair": 4.0e-4, "zt": 1.5e-4, "loop": 1e-4, "ycm": 1e-4, "gout": 1e-4}
 BUDGET_NOMINAL = 3e-4
 BUDGET_RANDOM = 6.2e-4
@@ -47,7 +43,7 @@ PAIR = {"min1": "xmin1", "min2": "xmin2"}
 
 
 class IaError(Exception):
-    """A target, parameter or prediction of the amplifier that cannot be used; the message names it."""
+    """A target, parameter or prediction of the amplifier that cannot be used."""
 
 
 # targets
@@ -68,25 +64,26 @@ def read_targets(raw: dict, where: str = "targets") -> dict:
             raise IaError(f"ia.{key} = {value:g} must be positive")
         return float(value)
 
-    t = {key: number(key) for key in ("r1_kohm", "gain", "ad_kohm", "r2_min_kohm", "r2_max_kohm",
+    targets = {key: number(key) for key in ("r1_kohm", "gain", "ad_kohm", "r2_min_kohm", "r2_max_kohm",
                                       "dr1_share", "w_r2_um", "w_r3_um", "w_rf_um")}
-    lo, hi = (r / 1e3 for r in R2_RANGE)
-    if t["r2_min_kohm"] < lo:
-        raise IaError(f"ia.r2_min_kohm = {t['r2_min_kohm']:g}: R2 is chosen from {lo:g} kOhm up")
-    if t["r2_max_kohm"] > hi:
-        raise IaError(f"ia.r2_max_kohm = {t['r2_max_kohm']:g}: R2 is chosen up to {hi:g} kOhm")
-    if t["r2_min_kohm"] > t["r2_max_kohm"]:
-        raise IaError(f"ia.r2_min_kohm = {t['r2_min_kohm']:g} is above ia.r2_max_kohm = {t['r2_max_kohm']:g}")
-    equation = t["r1_kohm"] * t["gain"]
-    if not math.isclose(t["ad_kohm"], equation, rel_tol=1e-9):
-        raise IaError(f"ia.gain = {t['gain']:g}: Ad = R1 R3 / R2 = {t['r1_kohm']:g} x {t['gain']:g} = "
-                      f"{equation:g} kOhm, not ia.ad_kohm = {t['ad_kohm']:g}")
-    if t["dr1_share"] >= 1e-2:
-        raise IaError(f"ia.dr1_share = {t['dr1_share']:g}: a share of the common-mode error must be under 1e-2")
+    low, high = (r / 1e3 for r in R2_RANGE)
+    if targets["r2_min_kohm"] < low:
+        raise IaError(f"ia.r2_min_kohm = {targets['r2_min_kohm']:g}: R2 is chosen from {low:g} kOhm up")
+    if targets["r2_max_kohm"] > high:
+        raise IaError(f"ia.r2_max_kohm = {targets['r2_max_kohm']:g}: R2 is chosen up to {high:g} kOhm")
+    if targets["r2_min_kohm"] > targets["r2_max_kohm"]:
+        raise IaError(f"ia.r2_min_kohm = {targets['r2_min_kohm']:g} is above "
+                      f"ia.r2_max_kohm = {targets['r2_max_kohm']:g}")
+    equation = targets["r1_kohm"] * targets["gain"]
+    if not math.isclose(targets["ad_kohm"], equation, rel_tol=1e-9):
+        raise IaError(f"ia.gain = {targets['gain']:g}: Ad = R1 R3 / R2 = {targets['r1_kohm']:g} x "
+                      f"{targets['gain']:g} = {equation:g} kOhm, not ia.ad_kohm = {targets['ad_kohm']:g}")
+    if targets["dr1_share"] >= 1e-2:
+        raise IaError(f"ia.dr1_share = {targets['dr1_share']:g}: a share of the common-mode error must be under 1e-2")
     for key in ("w_r2_um", "w_r3_um", "w_rf_um"):
-        if t[key] * 1e-6 < W_RPPD_MIN - 1e-12:
-            raise IaError(f"ia.{key} = {t[key]:g}: under the kit's {W_RPPD_MIN * 1e6:g} um")
-    return t
+        if targets[key] * 1e-6 < W_RPPD_MIN - 1e-12:
+            raise IaError(f"ia.{key} = {targets[key]:g}: under the kit's {W_RPPD_MIN * 1e6:g} um")
+    return targets
 
 
 def resistors(p: dict, where: str = "design/ofcc.param") -> dict:
@@ -122,10 +119,10 @@ def mos_mismatch(path: Path | None = None) -> dict:
     return out
 
 
-def device_sigma(mm: dict, type_: str, w: float, l: float, m: float) -> tuple[float, float]:
-    """One sigma of a device's threshold (V) and of its current factor (relative). The kit
-    scales delvto and factuo with 1/sqrt(m W L) and draws dw and dl once an instance."""
-    k = mm[type_]
+def device_sigma(mismatch: dict, type_: str, w: float, l: float, m: float) -> tuple[float, float]:
+    """One sigma of a device's threshold (V) and of its current factor (relative)."""
+    # the kit scales delvto and factuo with 1/sqrt(m W L) and draws dw and dl once an instance
+    k = mismatch[type_]
     area = m * w * l * 1e12
     vth = k["delvto"] / math.sqrt(area)
     beta = math.sqrt((k["factuo"] / math.sqrt(area)) ** 2 + (k["dw"] / w) ** 2 + (k["dl"] / l) ** 2)
@@ -142,8 +139,7 @@ def _spice(folder: Path, deck: str, text: str):
 
 def rppd_sigma(w: float, l: float, count: int = RPPD_COUNT, seed: int = RPPD_SEED, res: str = "typ",
                temp: float = 27.0) -> dict:
-    """The mean and the relative sigma of one rppd bar from `count` bars in one ngspice deck
-    with the kit's mismatch and a fixed seed, each bar alone driven by 1 mA."""
+    """The mean and relative sigma of one rppd bar, from `count` bars of one seeded mismatch run."""
     folder = Path(tempfile.mkdtemp(prefix="rppd-mc-"))
     bars = "".join(f"I{k} 0 a{k} 1m\nXR{k} a{k} 0 0 rppd w={w * 1e6:.6g}u l={l * 1e6:.6g}u m=1 b=0\n"
                    for k in range(count))
@@ -157,10 +153,10 @@ def rppd_sigma(w: float, l: float, count: int = RPPD_COUNT, seed: int = RPPD_SEE
             raise IaError(f"the rppd mismatch run ({count} bars of {w * 1e6:g} x {l * 1e6:g} um) failed or printed "
                           f"{len(found)} of its bars:\n{done.stdout[-1500:]}{done.stderr[-500:]}")
         ohms = np.array(list(found.values())) / 1e-3
-        mean, sd = float(ohms.mean()), float(ohms.std(ddof=1))
-        if not mean > 0 or not sd > 0:
-            raise IaError(f"the rppd mismatch run gave a mean of {mean:g} ohm and a sigma of {sd:g} ohm")
-        return {"ohms": mean, "sigma": sd / mean, "count": count, "seed": seed}
+        mean, deviation = float(ohms.mean()), float(ohms.std(ddof=1))
+        if not mean > 0 or not deviation > 0:
+            raise IaError(f"the rppd mismatch run gave a mean of {mean:g} ohm and a sigma of {deviation:g} ohm")
+        return {"ohms": mean, "sigma": deviation / mean, "count": count, "seed": seed}
     finally:
         shutil.rmtree(folder, ignore_errors=True)
 
@@ -168,8 +164,7 @@ def rppd_sigma(w: float, l: float, count: int = RPPD_COUNT, seed: int = RPPD_SEE
 # resistor sizes
 
 def rppd_length(ohms: float, w: float, res: str = "typ", temp: float = 27.0) -> tuple[float, float]:
-    """The length of one rppd bar of width w for `ohms`, from two ngspice ops of the bar
-    (R = a + b L) and checked by a third within 0.2 %; returns the length and its ohms."""
+    """The length of a bar of width w for `ohms` from ngspice ops (R = a + b L), held to 0.2 %."""
     l_a, l_b = 10e-6, 100e-6
     r_a = predict.rppd_ohms(res, temp, w, l_a, bars=1)
     r_b = predict.rppd_ohms(res, temp, w, l_b, bars=1)
@@ -185,22 +180,21 @@ def rppd_length(ohms: float, w: float, res: str = "typ", temp: float = 27.0) -> 
     return length, got
 
 
-def size_r1(t: dict, say=print) -> dict:
-    """R1's bar from its mismatch share: the kit's sigma measured at a reference width,
-    the area for 3 sigma of dR1/R1 (two bars) within the share, then sigma measured again
-    at the size chosen, which is refused if it misses the share."""
-    r1 = t["r1_kohm"] * 1e3
-    share = t["dr1_share"]
+def size_r1(targets: dict, say=print) -> dict:
+    """R1's bar for its mismatch share, refused where the sigma measured at that size misses it."""
+    r1 = targets["r1_kohm"] * 1e3
+    share = targets["dr1_share"]
     l_ref, _ = rppd_length(r1, W_R1_REFERENCE)
-    ref = rppd_sigma(W_R1_REFERENCE, l_ref)
-    coefficient = ref["sigma"] * math.sqrt(W_R1_REFERENCE * l_ref)
+    reference = rppd_sigma(W_R1_REFERENCE, l_ref)
+    coefficient = reference["sigma"] * math.sqrt(W_R1_REFERENCE * l_ref)
     area = (3 * math.sqrt(2) * coefficient / share) ** 2
     w = math.ceil(math.sqrt(area * W_R1_REFERENCE / l_ref) / GRID) * GRID
     length, ohms = rppd_length(r1, w)
     got = rppd_sigma(w, length)
     three_sigma = 3 * math.sqrt(2) * got["sigma"]
     say(f"size --ia: rppd mismatch at {W_R1_REFERENCE * 1e6:g} x {l_ref * 1e6:.4g} um: one bar's sigma "
-        f"{ref['sigma']:.3g} ({ref['count']} bars, seed {ref['seed']}), {coefficient * 1e8:.3g} %um / sqrt(W L)")
+        f"{reference['sigma']:.3g} ({reference['count']} bars, seed {reference['seed']}), "
+        f"{coefficient * 1e8:.3g} %um / sqrt(W L)")
     say(f"size --ia: R1 one bar of {w * 1e6:.4g} x {length * 1e6:.4g} um ({w * length * 1e12:.0f} um2, "
         f"{ohms:.2f} ohm); one bar's sigma {got['sigma']:.3g}, so 3 sigma of dR1/R1 is {three_sigma:.3g} "
         f"for a share of {share:g}")
@@ -210,20 +204,19 @@ def size_r1(t: dict, say=print) -> dict:
     return {"ia_r1": r1, "w_ia_r1": w, "l_ia_r1": length}
 
 
-def choose_r2(per_ohm: dict, t: dict) -> tuple[float, str]:
-    """R2 in ia.r2_min_kohm..ia.r2_max_kohm: the largest that holds each R2-proportional
-    term within its budget (W1 then drives the lightest load), else the least."""
-    lo, hi = t["r2_min_kohm"] * 1e3, t["r2_max_kohm"] * 1e3
+def choose_r2(per_ohm: dict, targets: dict) -> tuple[float, str]:
+    """The largest R2 of the range that holds each R2-proportional term within budget, else the least."""
+    low, high = targets["r2_min_kohm"] * 1e3, targets["r2_max_kohm"] * 1e3
     limit = min(BUDGET[name] / abs(value) if value else math.inf for name, value in per_ohm.items())
-    if limit >= hi:
-        return hi, (f"the R2-proportional terms stay within their budgets up to the greatest R2 of the range "
-                    f"(at {hi / 1e3:g} kOhm: {_terms_at(per_ohm, hi)})")
-    if limit >= lo:
-        r2 = max(lo, math.floor(limit / R2_STEP) * R2_STEP)
+    if limit >= high:
+        return high, (f"the R2-proportional terms stay within their budgets up to the greatest R2 of the range "
+                      f"(at {high / 1e3:g} kOhm: {_terms_at(per_ohm, high)})")
+    if limit >= low:
+        r2 = max(low, math.floor(limit / R2_STEP) * R2_STEP)
         return r2, (f"the largest R2 that holds the R2-proportional terms within their budgets "
                     f"({_terms_at(per_ohm, r2)}); W1 drives R2")
-    return lo, (f"the least R2 of the range: the R2-proportional terms grow with R2 and miss their budgets "
-                f"even there ({_terms_at(per_ohm, lo)})")
+    return low, (f"the least R2 of the range: the R2-proportional terms grow with R2 and miss their budgets "
+                 f"even there ({_terms_at(per_ohm, low)})")
 
 
 def _terms_at(per_ohm: dict, r2: float) -> str:
@@ -231,24 +224,24 @@ def _terms_at(per_ohm: dict, r2: float) -> str:
     return ", ".join(f"{label[name]} {abs(value) * r2:.2g} of {BUDGET[name]:g}" for name, value in per_ohm.items())
 
 
-def size(p: dict, t: dict, folder: Path = tables.OUT, say=print) -> dict:
-    """The amplifier's resistors for design/ofcc.param from the targets and the sized cell p."""
-    ia_t = t["ia"]
-    out = size_r1(ia_t, say)
-    kit = predict.Kit(t["corner"], t["temp"], folder)
-    pred = predict.predict_point(t["corner"], t["temp"], t["vdd_min"], p=p, kit=kit)
-    model = Model(kit, p, pred, {d.name: d for d in predict.devices(p)})
+def size(p: dict, targets: dict, folder: Path = tables.OUT, say=print) -> dict:
+    """The amplifier's resistors from the targets and the sized cell p."""
+    amplifier = targets["ia"]
+    out = size_r1(amplifier, say)
+    kit = predict.Kit(targets["corner"], targets["temp"], folder)
+    point = predict.predict_point(targets["corner"], targets["temp"], targets["vdd_min"], p=p, kit=kit)
+    model = Model(kit, p, point, {d.name: d for d in predict.devices(p)})
     nodes = operating_point(model)
-    r2_probe = ia_t["r2_max_kohm"] * 1e3
-    nominal = nominal_terms(model, nodes, r2_probe, t["rf"], FREQ)
+    r2_probe = amplifier["r2_max_kohm"] * 1e3
+    nominal = nominal_terms(model, nodes, r2_probe, targets["rf"], FREQ)
     per_ohm = {name: nominal[name] / r2_probe for name in ("ycm", "gout")}
-    r2, why = choose_r2(per_ohm, ia_t)
-    say(f"size --ia: R2 = {r2 / 1e3:g} kOhm ({t['corner']}, {t['temp']:g} C, {t['vdd_min']:g} V, "
+    r2, why = choose_r2(per_ohm, amplifier)
+    say(f"size --ia: R2 = {r2 / 1e3:g} kOhm ({targets['corner']}, {targets['temp']:g} C, {targets['vdd_min']:g} V, "
         f"{FREQ / 1e3:g} kHz): {why}")
     out["ia_r2"] = r2
-    out["ia_r3"] = ia_t["gain"] * r2
-    for key, ohms in (("r2", r2), ("r3", out["ia_r3"]), ("rf", t["rf"])):
-        w = ia_t[f"w_{key}_um"] * 1e-6
+    out["ia_r3"] = amplifier["gain"] * r2
+    for key, ohms in (("r2", r2), ("r3", out["ia_r3"]), ("rf", targets["rf"])):
+        w = amplifier[f"w_{key}_um"] * 1e-6
         length, got = rppd_length(ohms, w)
         out[f"w_ia_{key}"], out[f"l_ia_{key}"] = w, length
         say(f"size --ia: {key.upper()} one bar of {w * 1e6:g} x {length * 1e6:.4g} um, {got:.2f} ohm "
@@ -265,8 +258,7 @@ BUFFER_NODES = ("tail", "f1", "f2", "a1", "b1", "b2", "gp", "gn", "op", "on", "o
 
 @dataclass
 class Shift:
-    """A device's mismatch: its threshold moved by vth (V, away from conduction for either
-    type) and its current factor scaled by beta."""
+    """A threshold moved by vth away from conduction and a current factor scaled by beta."""
     vth: float = 0.0
     beta: float = 1.0
 
@@ -275,39 +267,37 @@ class Shift:
 class Model:
     kit: predict.Kit
     p: dict
-    pred: dict
+    point: dict
     devices: dict
     widths: dict = field(default_factory=dict)
     shifts: dict = field(default_factory=dict)
 
 
-def _current(model: Model, dev, vgs, vds, vsb):
-    shift = model.shifts.get(dev.name, Shift())
-    w = model.widths.get(dev.name, dev.w)
-    return shift.beta * model.kit.current(dev.type, w, dev.l, dev.m, vgs - shift.vth, vds, vsb)
+def _current(model: Model, device, vgs, vds, vsb):
+    shift = model.shifts.get(device.name, Shift())
+    w = model.widths.get(device.name, device.w)
+    return shift.beta * model.kit.current(device.type, w, device.l, device.m, vgs - shift.vth, vds, vsb)
 
 
-def _terminals(dev, v, vdd):
-    d, g, s = v[dev.d], v[dev.g], v[dev.s]
-    if dev.type == "nmos":
+def _terminals(device, v, vdd):
+    d, g, s = v[device.d], v[device.g], v[device.s]
+    if device.type == "nmos":
         return g - s, d - s, s
     return s - g, s - d, vdd - s
 
 
 def buffer_dc(model: Model, nodes: dict, buffer: str, load: float = 0.0) -> dict:
-    """One buffer's operating point with its two halves solved apart, from `nodes` (the
-    symmetric solution of predict.operating_point to start with), its input held and
-    `load` amps out of its output. A large load is reached in steps."""
+    """One buffer's operating point with its halves solved apart and `load` amps out of its output."""
     v = dict(nodes)
     vdd = v["vdd"]
     names = [f"{buffer}.{n}" for n in BUFFER_NODES]
-    dev = {name.split(".")[-1][2:]: d for name, d in model.devices.items()
-           if name.startswith(f"x1.{buffer}.") and d.role != "cap"}
+    parts = {name.split(".")[-1][2:]: d for name, d in model.devices.items()
+             if name.startswith(f"x1.{buffer}.") and d.role != "cap"}
 
     def residual(x, amps):
         node = dict(v)
         node.update(zip(names, x))
-        i = {key: _current(model, d, *_terminals(d, node, vdd)) for key, d in dev.items()}
+        i = {key: _current(model, d, *_terminals(d, node, vdd)) for key, d in parts.items()}
         return 1e6 * np.array([
             i["in1"] + i["in2"] - i["tail"],
             i["top1"] - i["in1"] - i["pc1"],
@@ -336,8 +326,8 @@ def buffer_dc(model: Model, nodes: dict, buffer: str, load: float = 0.0) -> dict
     for k in range(1, steps + 1):
         amps = start + (load - start) * k / steps
         solved = settle(x, amps)
-        if solved is None and k == 1 and nodes is not model.pred["nodes"]:
-            solved = settle(np.array([model.pred["nodes"][n] for n in names]), amps)
+        if solved is None and k == 1 and nodes is not model.point["nodes"]:
+            solved = settle(np.array([model.point["nodes"][n] for n in names]), amps)
         if solved is None:
             raise IaError(f"x1.{buffer}: no operating point in the tables' model past {amps * 1e6:.3g} uA "
                           f"out of its output ({load * 1e6:.3g} uA asked)")
@@ -347,10 +337,8 @@ def buffer_dc(model: Model, nodes: dict, buffer: str, load: float = 0.0) -> dict
 
 
 def operating_point(model: Model, r2: float | None = None, start: dict | None = None) -> dict:
-    """The cell's nodes with both buffers solved apart, from `start` (default the symmetric
-    solution). With r2, the X buffer's offset over R2 (OFCC3's, which OFCC1 and OFCC2 do
-    not cancel) loads the W stage through RF3."""
-    nodes = buffer_dc(model, start or model.pred["nodes"], "xbx")
+    """The cell's nodes, with r2 the W stage loaded by OFCC3's X offset over R2."""
+    nodes = buffer_dc(model, start or model.point["nodes"], "xbx")
     load = (nodes["xbx.out"] - nodes["xbx.inp"]) / r2 if r2 else 0.0
     return buffer_dc(model, nodes, "xbw", load)
 
@@ -360,9 +348,9 @@ def _net(name: str) -> str:
 
 
 def capacitance(kit: predict.Kit, type_: str, w: float, l: float, m: float, vgs: float, vsb: float):
-    """A MOS capacitor's gate capacitance at VDS = 0 to its channel (source and drain
-    together) and to its body. Past the tables' longest L it grows with the gate area."""
+    """A MOS capacitor's gate capacitance at VDS = 0, to its channel and to its body."""
     table = kit.table[type_]
+    # past the tables' longest L it grows with the gate area
     l_eff = min(l, kit.l_max)
     vgs, _, vsb = kit._clip(vgs, 0.0, vsb)
     scale = w * m * l / l_eff
@@ -386,40 +374,37 @@ class Network:
 
 
 def network(model: Model, nodes: dict, cut: bool = False) -> Network:
-    """The cell's small-signal network at the operating point `nodes`: each device's gm,
-    gds and gmb from its table, the MOS capacitors' gate capacitance and leakage; the bias
-    subcircuit's nets are held. With cut, the X buffer's inverting input (MIN1's gate) is a
-    node of its own, T, for the loop gain."""
+    """The small-signal network at `nodes`, the bias held. With cut, MIN1's gate of xbx is node T."""
     kit, vdd = model.kit, nodes["vdd"]
     stamps, caps, gm_of = [], [], {}
-    for dev in model.devices.values():
-        if dev.name.startswith("x2."):
+    for device in model.devices.values():
+        if device.name.startswith("x2."):
             continue
-        vgs, vds, vsb = _terminals(dev, nodes, vdd)
-        d, g, s = _net(dev.d), _net(dev.g), _net(dev.s)
-        w = model.widths.get(dev.name, dev.w)
-        if dev.role == "cap":
-            channel, body = capacitance(kit, dev.type, w, dev.l, dev.m, vgs, vsb)
+        vgs, vds, vsb = _terminals(device, nodes, vdd)
+        d, g, s = _net(device.d), _net(device.g), _net(device.s)
+        w = model.widths.get(device.name, device.w)
+        if device.role == "cap":
+            channel, body = capacitance(kit, device.type, w, device.l, device.m, vgs, vsb)
             caps += [(g, d, channel), (g, "0", body)]
-            stamps.append((g, g, d, 0.0, gate_leakage(kit, dev.type, w, dev.l, dev.m, vgs), 0.0))
+            stamps.append((g, g, d, 0.0, gate_leakage(kit, device.type, w, device.l, device.m, vgs), 0.0))
             continue
-        if cut and dev.name == "x1.xbx.xmin1":
+        if cut and device.name == "x1.xbx.xmin1":
             g = "T"
-        shift = model.shifts.get(dev.name, Shift())
-        i = _current(model, dev, vgs, vds, vsb)
+        shift = model.shifts.get(device.name, Shift())
+        i = _current(model, device, vgs, vds, vsb)
         if i <= 0:
             continue
-        at = (w, dev.l, dev.m, vgs - shift.vth, vds, vsb)
-        gm = kit.quantity(dev.type, "gm_id", *at) * i
-        gain = kit.quantity(dev.type, "gm_gds", *at)
+        at = (w, device.l, device.m, vgs - shift.vth, vds, vsb)
+        gm = kit.quantity(device.type, "gm_id", *at) * i
+        gain = kit.quantity(device.type, "gm_gds", *at)
         gds = gm / gain if gain > 0 else 0.0
-        gmb = kit.quantity(dev.type, "gmb_w", *at) * i / kit.quantity(dev.type, "id_w", *at)
+        gmb = kit.quantity(device.type, "gmb_w", *at) * i / kit.quantity(device.type, "id_w", *at)
         stamps.append((d, g, s, gm, gds, gmb))
-        gm_of[dev.name] = gm
-    names = sorted(({n for st in stamps for n in st[:3]} | {n for c in caps for n in c[:2]}) - FIXED)
+        gm_of[device.name] = gm
+    names = sorted(({n for stamp in stamps for n in stamp[:3]} | {n for c in caps for n in c[:2]}) - FIXED)
     index = {n: k for k, n in enumerate(names)}
-    gmat = np.zeros((len(names), len(names)))
-    cmat = np.zeros((len(names), len(names)))
+    g_matrix = np.zeros((len(names), len(names)))
+    c_matrix = np.zeros((len(names), len(names)))
 
     def add(matrix, row, col, value):
         if row in index and col in index:
@@ -428,19 +413,17 @@ def network(model: Model, nodes: dict, cut: bool = False) -> Network:
     # current from d to s: gm (vg - vs) + gds (vd - vs) - gmb vs, the body held
     for d, g, s, gm, gds, gmb in stamps:
         for row, sign in ((d, 1), (s, -1)):
-            add(gmat, row, g, sign * gm)
-            add(gmat, row, d, sign * gds)
-            add(gmat, row, s, -sign * (gm + gds + gmb))
+            add(g_matrix, row, g, sign * gm)
+            add(g_matrix, row, d, sign * gds)
+            add(g_matrix, row, s, -sign * (gm + gds + gmb))
     for a, b, value in caps:
         for row, col, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
-            add(cmat, row, col, sign * value)
-    return Network(index, gmat, cmat, gm_of)
+            add(c_matrix, row, col, sign * value)
+    return Network(index, g_matrix, c_matrix, gm_of)
 
 
 def solve(net: Network, freq: float, driven: dict, resistors=(), injected=None) -> tuple[dict, dict]:
-    """Node voltages with the nodes of `driven` held at their values and the currents of
-    `injected` (A) fed into theirs, and the current that each held node takes out of the
-    network (A)."""
+    """Node voltages with `driven` held and `injected` fed in, and the current each held node takes."""
     names = list(net.index)
     names += sorted({n for a, b, _ in resistors for n in (a, b)} - set(names) - FIXED)
     index = {n: k for k, n in enumerate(names)}
@@ -454,12 +437,12 @@ def solve(net: Network, freq: float, driven: dict, resistors=(), injected=None) 
                 y[index[row], index[col]] += value
     held = [index[n] for n in driven]
     free = [k for k in range(size) if k not in held]
-    vh = np.array(list(driven.values()), dtype=complex)
+    held_values = np.array(list(driven.values()), dtype=complex)
     feed = np.zeros(size, dtype=complex)
     for n, amps in (injected or {}).items():
         feed[index[n]] += amps
-    vf = np.linalg.solve(y[np.ix_(free, free)], feed[free] - y[np.ix_(free, held)] @ vh)
-    v = dict(zip((names[k] for k in free), vf))
+    free_values = np.linalg.solve(y[np.ix_(free, free)], feed[free] - y[np.ix_(free, held)] @ held_values)
+    v = dict(zip((names[k] for k in free), free_values))
     v.update(driven)
     full = np.array([v[n] for n in names])
     return v, {n: -(y[index[n]] @ full) for n in driven}
@@ -468,12 +451,11 @@ def solve(net: Network, freq: float, driven: dict, resistors=(), injected=None) 
 # the amplifier's terms
 
 def ofcc3(net: Network, r2: float, rf: float, freq: float) -> dict:
-    """OFCC3 in the amplifier: Y3 and R2's far end (W2 and W1) driven alike (common mode)
-    and apart (W2 alone), ZP3 and ZN3 held. Acm/Ad of OFCC3 and 1 - beta3 = (Vw2 - Vx3) / Vw2."""
+    """Acm/Ad of OFCC3 and 1 - beta3 = (Vw2 - Vx3) / Vw2, with ZP3 and ZN3 held."""
     around = [("X", "W1", r2), ("W", "X", rf)]
     common, taken_cm = solve(net, freq, {"Y": 1.0, "W1": 1.0, "ZP": 0.0, "ZN": 0.0}, around)
     _, taken_d = solve(net, freq, {"Y": 1.0, "W1": 0.0, "ZP": 0.0, "ZN": 0.0}, around)
-    # the bench drives X1 and X2 with currents, so Vw1 = Vw2 = -R1 Icm: hence the sign
+    # the sign, since the bench drives X1 and X2 with currents and so Vw1 = Vw2 = -R1 Icm
     return {"acm_ad": -taken_cm["ZP"] / taken_d["ZP"], "one_minus_beta": 1 - common["X"],
             "izp_d": taken_d["ZP"]}
 
@@ -486,15 +468,13 @@ def loop_gain(model: Model, nodes: dict, r2: float, rf: float, freq: float) -> c
 
 
 def r1_over_zt(net: Network, r1: float, freq: float) -> complex:
-    """R1/Zt of OFCC1 (or OFCC2): a current into X, Y held, R1 from W to X; Vw = -R1 I / (1 + R1/Zt)."""
+    """R1/Zt of OFCC1 or OFCC2 from a current into X, with Y held and R1 from W to X."""
     v, _ = solve(net, freq, {"Y": 0.0, "ZP": 0.0, "ZN": 0.0}, [("W", "X", r1)], {"X": 1.0})
     return -r1 / v["W"] - 1
 
 
 def nominal_terms(model: Model, nodes: dict, r2: float, rf: float, freq: float) -> dict:
-    """The nominal terms of Acm/Ad (complex at freq): 1/(1 + T3), the pair's common-mode
-    term, R2 Ycm_zt3 / k and R2 (g_X3 + g_W3) (negative: the output stages' conductance
-    currents are not copied), with T3, k and the cell model's own Acm/Ad of OFCC3."""
+    """The nominal terms of Acm/Ad at freq, with T3, k and the cell model's own Acm/Ad of OFCC3."""
     net = network(model, nodes)
     three = ofcc3(net, r2, rf, freq)
     t3 = loop_gain(model, nodes, r2, rf, freq)
@@ -515,15 +495,14 @@ def nominal_terms(model: Model, nodes: dict, r2: float, rf: float, freq: float) 
             "cell": three["acm_ad"], "one_minus_beta": three["one_minus_beta"], "izp_d": three["izp_d"]}
 
 
-def _sensitivity(model: Model, mm: dict, names, figure) -> tuple[float, list]:
-    """One sigma of figure(model) from the kit's mismatch of the devices `names`: each
-    device's threshold and current factor moved by one sigma each way, added as
-    independent variables. Returns sigma and each device's share, largest first."""
+def _sensitivity(model: Model, mismatch: dict, names, figure) -> tuple[float, list]:
+    """One sigma of figure(model) over the mismatch of `names`, and each share, largest first."""
     shares = []
     total = 0.0
     for name in names:
-        dev = model.devices[name]
-        sigma_vth, sigma_beta = device_sigma(mm, dev.type, model.widths.get(name, dev.w), dev.l, dev.m)
+        device = model.devices[name]
+        width = model.widths.get(name, device.w)
+        sigma_vth, sigma_beta = device_sigma(mismatch, device.type, width, device.l, device.m)
         for kind, up, down in (("vth", Shift(vth=sigma_vth), Shift(vth=-sigma_vth)),
                                ("beta", Shift(beta=1 + sigma_beta), Shift(beta=1 - sigma_beta))):
             model.shifts = {name: up}
@@ -537,12 +516,9 @@ def _sensitivity(model: Model, mm: dict, names, figure) -> tuple[float, list]:
     return math.sqrt(total), sorted(shares, reverse=True)
 
 
-def random_terms(model: Model, nodes: dict, r: dict, rf: float, freq: float, mm: dict, rppd: dict) -> dict:
-    """One sigma of each random term: dR1/R1 (two bars, the rppd's measured sigma),
-    1/CMRR_pair3 (the first stage of OFCC3's X buffer), (R1/|Zt|) dZt/Zt (the Zt copies of
-    OFCC1 against OFCC2) and the output-stage copies of OFCC3 under common mode. `nodes`
-    is OFCC3's operating point, from which each moved device's is solved."""
-    r1, r2 = r["ia_r1"], r["ia_r2"]
+def random_terms(model: Model, nodes: dict, sizes: dict, rf: float, freq: float, mismatch: dict, rppd: dict) -> dict:
+    """One sigma of each random term, each moved device solved from OFCC3's operating point."""
+    r1, r2 = sizes["ia_r1"], sizes["ia_r2"]
     unloaded = operating_point(model, start=nodes)
 
     def one_minus_beta(m):
@@ -555,9 +531,9 @@ def random_terms(model: Model, nodes: dict, r: dict, rf: float, freq: float, mm:
     def transimpedance(m):
         return r1_over_zt(network(m, operating_point(m, start=unloaded)), r1, freq)
 
-    pair, pair_shares = _sensitivity(model, mm, FIRST_STAGE, one_minus_beta)
-    zt_one, zt_shares = _sensitivity(model, mm, ZT_COPIES, transimpedance)
-    out_copies, copy_shares = _sensitivity(model, mm, ALL_COPIES, copies)
+    pair, pair_shares = _sensitivity(model, mismatch, FIRST_STAGE, one_minus_beta)
+    zt_one, zt_shares = _sensitivity(model, mismatch, ZT_COPIES, transimpedance)
+    out_copies, copy_shares = _sensitivity(model, mismatch, ALL_COPIES, copies)
     return {"dr1": math.sqrt(2) * rppd["sigma"], "pair": pair, "zt": math.sqrt(2) * zt_one, "copies": out_copies,
             "shares": {"pair": pair_shares[:3], "zt": zt_shares[:3], "copies": copy_shares[:3]}}
 
@@ -581,18 +557,16 @@ def db(error: float) -> float:
 
 
 def combine(nominal: list, sigmas: list) -> dict:
-    """The nominal terms added as signed complex numbers, the random ones as independent
-    variables; the CMRR nominal and with the random part at 3 sigma added to the nominal's
-    magnitude."""
+    """Nominal terms added as signed complex numbers, random ones as independent variables."""
     total = complex(sum(nominal))
     sigma = math.sqrt(sum(s ** 2 for s in sigmas))
     return {"nominal": total, "sigma": sigma, "three_sigma": abs(total) + 3 * sigma,
             "cmrr_db": db(abs(total)), "cmrr_3sigma_db": db(abs(total) + 3 * sigma)}
 
 
-def ad(r: dict) -> float:
+def ad(sizes: dict) -> float:
     """Ad = R1 R3 / R2 (ohm) from the nominal resistors."""
-    return r["ia_r1"] * r["ia_r3"] / r["ia_r2"]
+    return sizes["ia_r1"] * sizes["ia_r3"] / sizes["ia_r2"]
 
 
 @dataclass
@@ -614,43 +588,43 @@ class Prediction:
 def predict_ia(corner: str = "tt", temp: float = 27.0, vdd: float = VDD, p: dict | None = None,
                folder: Path = tables.OUT, rppd: dict | None = None, faults: bool = True,
                freq: float = FREQ) -> Prediction:
-    """Every term of the amplifier's Acm/Ad at one point, its CMRR nominal and at 3 sigma,
-    and (faults) the same for half_w_input with either input device halved."""
+    """Every term of Acm/Ad at one point, the CMRR nominal and at 3 sigma, and the fault half_w_input."""
     p = param_file.read() if p is None else p
-    r = resistors(p)
-    mm = mos_mismatch()
+    sizes = resistors(p)
+    mismatch = mos_mismatch()
     if rppd is None:
-        rppd = rppd_sigma(r["w_ia_r1"], r["l_ia_r1"])
+        rppd = rppd_sigma(sizes["w_ia_r1"], sizes["l_ia_r1"])
     mos = predict.CORNERS.get(corner, (corner, "typ"))[0]
     kit = predict.Kit(mos, temp, folder)
-    pred = predict.predict_point(corner, temp, vdd, p=p, kit=kit)
-    model = Model(kit, p, pred, {d.name: d for d in predict.devices(p)})
+    point = predict.predict_point(corner, temp, vdd, p=p, kit=kit)
+    model = Model(kit, p, point, {d.name: d for d in predict.devices(p)})
 
     def evaluate():
-        nodes = operating_point(model, r["ia_r2"])
-        terms = nominal_terms(model, nodes, r["ia_r2"], p["rf"], freq)
+        nodes = operating_point(model, sizes["ia_r2"])
+        terms = nominal_terms(model, nodes, sizes["ia_r2"], p["rf"], freq)
         nominal = {"loop": terms["loop"], "pair_nominal": terms["pair"], "ycm": terms["ycm"], "gout": terms["gout"]}
         return nodes, terms, nominal
 
     nodes, terms, nominal = evaluate()
-    sigmas = random_terms(model, nodes, r, p["rf"], freq, mm, rppd)
+    sigmas = random_terms(model, nodes, sizes, p["rf"], freq, mismatch, rppd)
     spread = [sigmas[k] for k in ("dr1", "pair", "zt", "copies")]
     total = combine(list(nominal.values()), spread)
-    zt = r1_over_zt(network(model, operating_point(model)), r["ia_r1"], freq)
-    ad_model = abs(r["ia_r1"] / (1 + zt) * r["ia_r3"] * terms["izp_d"])
+    zt = r1_over_zt(network(model, operating_point(model)), sizes["ia_r1"], freq)
+    ad_model = abs(sizes["ia_r1"] / (1 + zt) * sizes["ia_r3"] * terms["izp_d"])
     found = {}
     # the fault's random part is taken as the clean cell's
     for label, device in PAIR.items() if faults else ():
         model.widths = {f"x1.{b}.{device}": model.devices[f"x1.{b}.{device}"].w / 2 for b in ("xbx", "xbw")}
         try:
-            f_nodes, f_terms, f_nominal = evaluate()
-            found[label] = {"terms": f_terms, "nominal": f_nominal, "total": combine(list(f_nominal.values()), spread),
-                            "offset": f_nodes["xbx.out"] - f_nodes["xbx.inp"]}
+            fault_nodes, fault_terms, fault_nominal = evaluate()
+            found[label] = {"terms": fault_terms, "nominal": fault_nominal,
+                            "total": combine(list(fault_nominal.values()), spread),
+                            "offset": fault_nodes["xbx.out"] - fault_nodes["xbx.inp"]}
         except IaError as error:
-            offset = buffer_dc(model, model.pred["nodes"], "xbx")
+            offset = buffer_dc(model, model.point["nodes"], "xbx")
             found[label] = {"error": str(error), "offset": offset["xbx.out"] - offset["xbx.inp"]}
         model.widths = {}
-    return Prediction(corner, temp, vdd, terms, nominal, sigmas, total, ad(r), ad_model, rppd,
+    return Prediction(corner, temp, vdd, terms, nominal, sigmas, total, ad(sizes), ad_model, rppd,
                       sigmas["shares"], found)
 
 
@@ -663,60 +637,62 @@ def _complex(z: complex) -> str:
 def report(corner: str = "tt", temp: float = 27.0, vdd: float = VDD, folder: Path = tables.OUT,
            say=print) -> Prediction:
     p = param_file.read()
-    r = resistors(p)
-    pr = predict_ia(corner, temp, vdd, p=p, folder=folder)
-    t = pr.terms
-    say(f"predict --ia: {corner}, {temp:g} C, {vdd:g} V, {FREQ / 1e3:g} kHz; R1 {r['ia_r1'] / 1e3:g} kOhm "
-        f"({r['w_ia_r1'] * 1e6:.4g} x {r['l_ia_r1'] * 1e6:.4g} um), R2 {r['ia_r2'] / 1e3:g} kOhm, "
-        f"R3 {r['ia_r3'] / 1e3:g} kOhm, RF3 {p['rf'] / 1e3:g} kOhm")
-    say(f"Ad = R1 R3 / R2 = {pr.ad_ohm / 1e3:.4f} kOhm; the model's {pr.ad_model_ohm / 1e3:.4f} kOhm "
-        f"({abs(pr.ad_model_ohm / pr.ad_ohm - 1) * 100:.3f} % off)")
-    say(f"T3 {20 * math.log10(abs(t['t3'])):.1f} dB at {FREQ / 1e3:g} kHz (pole {t['pole_hz']:.0f} Hz); "
-        f"k {t['k']:.4f}; Cz {t['cz_farad'] * 1e12:.2f} pF; rppd one bar's sigma {pr.rppd['sigma']:.3g} "
-        f"({pr.rppd['count']} bars, seed {pr.rppd['seed']})")
+    sizes = resistors(p)
+    prediction = predict_ia(corner, temp, vdd, p=p, folder=folder)
+    terms = prediction.terms
+    say(f"predict --ia: {corner}, {temp:g} C, {vdd:g} V, {FREQ / 1e3:g} kHz; R1 {sizes['ia_r1'] / 1e3:g} kOhm "
+        f"({sizes['w_ia_r1'] * 1e6:.4g} x {sizes['l_ia_r1'] * 1e6:.4g} um), R2 {sizes['ia_r2'] / 1e3:g} kOhm, "
+        f"R3 {sizes['ia_r3'] / 1e3:g} kOhm, RF3 {p['rf'] / 1e3:g} kOhm")
+    say(f"Ad = R1 R3 / R2 = {prediction.ad_ohm / 1e3:.4f} kOhm; the model's {prediction.ad_model_ohm / 1e3:.4f} kOhm "
+        f"({abs(prediction.ad_model_ohm / prediction.ad_ohm - 1) * 100:.3f} % off)")
+    rppd = prediction.rppd
+    say(f"T3 {20 * math.log10(abs(terms['t3'])):.1f} dB at {FREQ / 1e3:g} kHz (pole {terms['pole_hz']:.0f} Hz); "
+        f"k {terms['k']:.4f}; Cz {terms['cz_farad'] * 1e12:.2f} pF; rppd one bar's sigma {rppd['sigma']:.3g} "
+        f"({rppd['count']} bars, seed {rppd['seed']})")
     say(f"{'term':40s} {'kind':8s} {'value':>22s} {'3 sigma or |value|':>18s}  budget")
     for key, term, kind in ROWS:
         if kind == "random":
-            value, size = f"sigma {pr.sigmas[key]:.2e}", 3 * pr.sigmas[key]
+            value, size = f"sigma {prediction.sigmas[key]:.2e}", 3 * prediction.sigmas[key]
             budget = f"3 sigma <= {BUDGET[key]:.1e}" if key in BUDGET else "not in the budget"
         else:
-            z = pr.nominal[key]
+            z = prediction.nominal[key]
             value, size = _complex(z), abs(z)
             budget = f"<= {BUDGET[key]:.0e}" if key in BUDGET else "in 1 - beta3, not in the budget"
         say(f"{term:40s} {kind:8s} {value:>22s} {size:18.2e}  {budget}")
-    total = pr.total
+    total = prediction.total
     say(f"{'sum of the nominal terms':40s} {'nominal':8s} {_complex(total['nominal']):>22s} "
         f"{abs(total['nominal']):18.2e}  <= {BUDGET_NOMINAL:.0e}")
     say(f"{'random part':40s} {'random':8s} {'sigma ' + format(total['sigma'], '.2e'):>22s} "
         f"{3 * total['sigma']:18.2e}  3 sigma <= {BUDGET_RANDOM:.1e}")
-    say(f"{'OFCC3 alone in the cell model':40s} {'check':8s} {_complex(t['cell']):>22s} "
-        f"{abs(t['cell']):18.2e}  beside the nominal sum")
+    say(f"{'OFCC3 alone in the cell model':40s} {'check':8s} {_complex(terms['cell']):>22s} "
+        f"{abs(terms['cell']):18.2e}  beside the nominal sum")
     say(f"CMRR {total['cmrr_db']:.1f} dB nominal, {total['cmrr_3sigma_db']:.1f} dB at 3 sigma "
         f"({total['three_sigma']:.2e}; the row asks 60 dB in every sample, the budget {BUDGET_TOTAL:.1e})")
     for key, label in (("pair", "1/CMRR_pair3"), ("zt", "(R1/|Zt|) dZt/Zt"), ("copies", "output-stage copies")):
-        say(f"  {label}, largest shares: " + ", ".join(f"{name} {value:.2e}" for value, name in pr.shares[key]))
+        say(f"  {label}, largest shares: " + ", ".join(f"{name} {value:.2e}" for value, name in prediction.shares[key]))
     say("Not modelled: a sample whose follower leaves its small-signal point (a W follower without gain); "
         "the prediction holds each cell at its operating point.")
-    for label, fault in pr.faults.items():
+    for label, fault in prediction.faults.items():
         device = f"{PAIR[label][1:].upper()} ({'gate X' if label == 'min1' else 'gate Y'})"
         if "error" in fault:
             say(f"half_w_input, {device} at half W in every buffer: offset {fault['offset'] * 1e3:.1f} mV over R2 "
-                f"({fault['offset'] / r['ia_r2'] * 1e6:.1f} uA into W3); not predicted: {fault['error']}")
+                f"({fault['offset'] / sizes['ia_r2'] * 1e6:.1f} uA into W3); not predicted: {fault['error']}")
             continue
-        f_total = fault["total"]
+        fault_total = fault["total"]
         say(f"half_w_input, {device} at half W in every buffer: offset {fault['offset'] * 1e3:.1f} mV over R2 "
-            f"({fault['offset'] / r['ia_r2'] * 1e6:.1f} uA into W3); 1/(1 + T3) {_complex(fault['nominal']['loop'])}, "
+            f"({fault['offset'] / sizes['ia_r2'] * 1e6:.1f} uA into W3); "
+            f"1/(1 + T3) {_complex(fault['nominal']['loop'])}, "
             f"1/CMRR_pair3 {_complex(fault['nominal']['pair_nominal'])}, R2 (g_X3 + g_W3) "
-            f"{_complex(fault['nominal']['gout'])}; CMRR {f_total['cmrr_db']:.1f} dB nominal, "
-            f"{f_total['cmrr_3sigma_db']:.1f} dB at 3 sigma (the clean cell's random part)")
-    return pr
+            f"{_complex(fault['nominal']['gout'])}; CMRR {fault_total['cmrr_db']:.1f} dB nominal, "
+            f"{fault_total['cmrr_3sigma_db']:.1f} dB at 3 sigma (the clean cell's random part)")
+    return prediction
 
 
 def report_all(vdd: float = VDD, folder: Path = tables.OUT, say=print) -> list:
-    """The terms and the CMRR at each corner and temperature (the datasheet's information)."""
+    """The terms and the CMRR at each corner and temperature."""
     p = param_file.read()
-    r = resistors(p)
-    rppd = rppd_sigma(r["w_ia_r1"], r["l_ia_r1"])
+    sizes = resistors(p)
+    rppd = rppd_sigma(sizes["w_ia_r1"], sizes["l_ia_r1"])
     say(f"predict --ia --all: {vdd:g} V, {FREQ / 1e3:g} kHz; magnitudes; dR1/R1 from the rppd's sigma at res_typ, "
         f"27 C ({rppd['sigma']:.3g} a bar), the rest at each point")
     say(f"{'corner':7s} {'temp':>5s} {'1/(1+T3)':>9s} {'pair':>9s} {'R2Ycm/k':>9s} {'R2 g':>9s} {'sum':>9s} "
@@ -724,10 +700,11 @@ def report_all(vdd: float = VDD, folder: Path = tables.OUT, say=print) -> list:
     out = []
     for corner in predict.CORNERS:
         for temp in predict.TEMPS:
-            pr = predict_ia(corner, temp, vdd, p=p, folder=folder, rppd=rppd, faults=False)
-            n, s = pr.nominal, pr.sigmas
-            say(f"{corner:7s} {temp:5.0f} {abs(n['loop']):9.2e} {abs(n['pair_nominal']):9.2e} {abs(n['ycm']):9.2e} "
-                f"{abs(n['gout']):9.2e} {abs(pr.total['nominal']):9.2e} {s['dr1']:9.2e} {s['pair']:9.2e} "
-                f"{s['zt']:9.2e} {s['copies']:9.2e} {pr.total['cmrr_db']:8.1f} {pr.total['cmrr_3sigma_db']:8.1f}")
-            out.append(pr)
+            prediction = predict_ia(corner, temp, vdd, p=p, folder=folder, rppd=rppd, faults=False)
+            nominal, sigmas, total = prediction.nominal, prediction.sigmas, prediction.total
+            say(f"{corner:7s} {temp:5.0f} {abs(nominal['loop']):9.2e} {abs(nominal['pair_nominal']):9.2e} "
+                f"{abs(nominal['ycm']):9.2e} {abs(nominal['gout']):9.2e} {abs(total['nominal']):9.2e} "
+                f"{sigmas['dr1']:9.2e} {sigmas['pair']:9.2e} {sigmas['zt']:9.2e} {sigmas['copies']:9.2e} "
+                f"{total['cmrr_db']:8.1f} {total['cmrr_3sigma_db']:8.1f}")
+            out.append(prediction)
     return out

@@ -1,6 +1,3 @@
-"""The ia bench's mismatch samples as signoff leaves them: each sample's figures and
-measured terms, the worst sample and the term that sets it, and the CMRR histogram."""
-
 from __future__ import annotations
 
 import math
@@ -22,7 +19,7 @@ LINE = re.compile(r"^(\w+) = (.*)$")
 
 
 class RunsError(Exception):
-    """A sample that cannot be read; the message names the run and the line."""
+    """A sample that cannot be read."""
 
 
 def read_run(log: Path) -> dict:
@@ -53,7 +50,7 @@ def read_run(log: Path) -> dict:
 
 
 def read(folder: Path = RUNS) -> dict:
-    """Every sample run under `folder` (signoff's run folders, one a sample), by name."""
+    """Every sample under `folder`, one run folder of signoff's a sample, by name."""
     folder = Path(folder)
     runs = sorted(p for p in folder.iterdir() if p.is_dir()) if folder.is_dir() else []
     if not runs:
@@ -75,14 +72,15 @@ def report(runs: dict, say=print) -> str:
     say(f"{'sample':28s} {'cmrr dB':>8s} {'Ad kOhm':>8s} {'Ad err %':>8s}  "
         + "  ".join(f"{t:>19s}" for t in TERMS) + "  largest")
     for name in sorted(runs, key=lambda n: runs[n]["cmrr_db"]):
-        r = runs[name]
-        terms = "  ".join(f"{z.real:+9.2e}{z.imag:+9.2e}j" for z in r["terms"].values())
-        say(f"{name:28s} {r['cmrr_db']:8.2f} {r['ad_kohm']:8.4f} {r['ad_err_pct']:8.3f}  {terms}  {cause(r)}")
+        run = runs[name]
+        terms = "  ".join(f"{z.real:+9.2e}{z.imag:+9.2e}j" for z in run["terms"].values())
+        say(f"{name:28s} {run['cmrr_db']:8.2f} {run['ad_kohm']:8.4f} {run['ad_err_pct']:8.3f}  {terms}  {cause(run)}")
     name = worst(runs)
-    r = runs[name]
-    below = sum(run["cmrr_db"] < 60 for run in runs.values())
-    say(f"worst: {name}, {r['cmrr_db']:.2f} dB, set by {TERMS[cause(r)]} "
-        f"({abs(r['terms'][cause(r)]):.3g} of |Acm/Ad| {abs(r['acm_ad']):.3g}); "
+    run = runs[name]
+    largest = cause(run)
+    below = sum(sample["cmrr_db"] < 60 for sample in runs.values())
+    say(f"worst: {name}, {run['cmrr_db']:.2f} dB, set by {TERMS[largest]} "
+        f"({abs(run['terms'][largest]):.3g} of |Acm/Ad| {abs(run['acm_ad']):.3g}); "
         f"{below} of {len(runs)} samples under 60 dB")
     return name
 

@@ -1,7 +1,3 @@
-"""Tests of canvey.ia: the amplifier's targets and resistors, and its predicted terms
-against ngspice (the ia bench's nominal run, one-cell decks and a run of mismatch samples
-of the schematic) at tt, 27 C, 1.08 V, 1 kHz."""
-
 import math
 import re
 import shutil
@@ -15,17 +11,16 @@ from canvey import ia, params, predict_check, sizing
 from test_predict_sizing import run_leaves_file_alone, write_targets
 
 SAMPLES = 40
-# Each part of a nominal term must lie within this factor of ngspice's, with its sign.
+# each part of a nominal term must lie within this factor of ngspice's, with its sign.
 NOMINAL_FACTOR = 1.5
-# A sigma from some 30 samples is good to 13 % (one sigma). 1.3 leaves two of those and
+# a sigma from some 30 samples is good to 13 % (one sigma). 1.3 leaves two of those and
 # refuses a prediction off by a factor of 2 either way, as long as it lies within 1.54
 # of ngspice; the pair's term, 1.55 today, is a listed miss.
 RANDOM_FACTOR = 1.3
 
 
 def within(predicted: complex, measured: complex, factor: float):
-    """Real and imaginary parts of the same sign and within factor of each other; a part
-    under a tenth of the measured magnitude is held to that tenth instead."""
+    """Both parts of the same sign and within factor, or within a tenth of |measured| where smaller."""
     floor = abs(measured) / 10
     for name, p, m in (("real", predicted.real, measured.real), ("imaginary", predicted.imag, measured.imag)):
         if abs(m) < floor:
@@ -35,8 +30,7 @@ def within(predicted: complex, measured: complex, factor: float):
 
 
 def spice(folder: Path, deck: str, text: str) -> str:
-    """ngspice's output of a deck. A failed run fails the test outright (pytest.fail), so
-    that a strict xfail cannot take it for its listed miss."""
+    # a failed run fails the test outright, so that a strict xfail cannot take it for its miss
     (folder / deck).write_text(text)
     shutil.copy(Path(env()["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
     run = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder, env=env())
@@ -144,8 +138,8 @@ def test_cmrr_and_ad_arithmetic_against_a_hand_calculation():
 
 
 def test_cz_term_against_the_hand_calculation(prediction):
-    # R2 omega C / k at R2 = 2 kOhm, 1 kHz, with the 35 pF of Cz (architecture section 6's
-    # first-cut figure, and today's 8 gates of 20 x 20 um) and k = 1/4:
+    # R2 omega C / k at R2 = 2 kOhm, 1 kHz, with the 35 pF of Cz (eight gates of 20 x 20 um)
+    # and k = 1/4:
     # 2e3 x 2 pi 1e3 x 35e-12 x 4 = 1.759e-3
     hand = 2e3 * 2 * math.pi * 1e3 * 35e-12 * 4
     r2 = params.read()["ia_r2"]
@@ -198,8 +192,7 @@ def test_an_rppd_run_that_fails_is_not_a_sigma():
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
-    """The ia bench's nominal run of the schematic at tt, 27 C, 1.08 V (as make netlist
-    writes build/benches/ia.spice: xschem's title line, the .param lines, the rest)."""
+    """The ia bench's nominal run of the schematic at tt, 27 C, 1.08 V, put together as make netlist does."""
     folder = tmp_path_factory.mktemp("ia_bench")
     first, rest = netlist(folder, "ia").read_text().split("\n", 1)
     out = spice(folder, "ia.spice", first + "\n" + param_lines() + rest)
@@ -262,7 +255,8 @@ def test_loop_gain_and_the_pair_term_against_a_cut_deck(prediction, bench, cell_
     (tmp_path / "cell.spice").write_text(predict_check.t_netlist(cell_text))
     r2, rf = params.read()["ia_r2"], params.read()["rf"]
     out = spice(tmp_path, "t.sp", OFCC3.format(
-        title="T3", body=f"Vy y vmid dc 0 ac 1\nR2 x vmid {r2:g}\nRF3 w x {rf:g}", prints="let t = v(x) / v(y)\nprint t"))
+        title="T3", body=f"Vy y vmid dc 0 ac 1\nR2 x vmid {r2:g}\nRF3 w x {rf:g}",
+        prints="let t = v(x) / v(y)\nprint t"))
     t3 = complex_figures(out)["t"]
     within(prediction.nominal["loop"], 1 / (1 + t3), NOMINAL_FACTOR)
     within(prediction.nominal["pair_nominal"], bench["t_beta3"] - 1 / (1 + t3), NOMINAL_FACTOR)
@@ -300,8 +294,7 @@ def test_zt_node_and_output_conductances_against_held_decks(prediction, cell_tex
 
 @pytest.fixture(scope="module")
 def samples(tmp_path_factory):
-    """Each sample's figures from `signoff sim ... ia --schematic --samples SAMPLES` (the
-    specification's fixed draw) on make netlist's decks."""
+    """Each sample's figures from `signoff sim ... ia --schematic --samples SAMPLES`, the fixed draw."""
     for tool in ("make", "signoff", "xschem", "ngspice"):
         assert shutil.which(tool), f"{tool} is not on the PATH"
     made = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "netlist"],
@@ -309,7 +302,7 @@ def samples(tmp_path_factory):
     assert made.returncode == 0, made.stdout[-2000:] + made.stderr[-2000:]
     out = tmp_path_factory.mktemp("ia_samples")
     run = subprocess.run(["signoff", "sim", "signoff/ofcc.toml", "ia", "--schematic", "--samples", str(SAMPLES),
-                          "-j", "4", "--out", str(out)], capture_output=True, text=True, env=env(), cwd=ROOT)
+                          "-j", "2", "--out", str(out)], capture_output=True, text=True, env=env(), cwd=ROOT)
     logs = sorted(out.glob("spec/ia/*sample_*/run.log"))
     assert len(logs) == SAMPLES, run.stdout[-2000:] + run.stderr[-2000:]
     rows = []
@@ -326,7 +319,7 @@ def spread(values):
 
 
 def measured_sigmas(prediction, samples):
-    # A sample whose t_zt is over 10 times its predicted sigma has a follower out of its
+    # a sample whose t_zt is over 10 times its predicted sigma has a follower out of its
     # small-signal point (9 of the 40 today, t_zt 5.6e-3 to 1.2e-2), which the prediction
     # does not cover; the rest hold each term.
     s = prediction.sigmas

@@ -1,10 +1,3 @@
-"""Tests of the ia bench's own measurement (benches/ia.sch): its .control block, taken
-from xschem's netlist, run on tests/fixtures/ia_fixture.spice, an amplifier of
-controlled sources whose Ad, Acm and terms follow from its parameters. Needs xschem and
-ngspice on the PATH: without them these tests fail.
-"""
-
-import cmath
 import math
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Tests of canvey.ia_runs: the ia bench's samples read from signoff's run folders."""
-
 import pytest
 
 from canvey import ia_runs
@@ -9,10 +7,10 @@ def log_text(cmrr=60.0, terms=None, drop=None, extra=""):
     terms = terms or {}
     lines = ["Note: ngspice chatter", f"cmrr_db = {cmrr}", "ad_kohm = 4.99", "ad_err_pct = 0.2",
              "acm_ad_re = 1e-4", "acm_ad_im = 9e-4"]
-    for t in ia_runs.TERMS:
-        re_, im = terms.get(t, (1e-5, -1e-5))
-        lines += [f"{t}_re = {re_}", f"{t}_im = {im}"]
-    lines = [l for l in lines if not (drop and l.startswith(drop + " "))]
+    for term in ia_runs.TERMS:
+        real, imaginary = terms.get(term, (1e-5, -1e-5))
+        lines += [f"{term}_re = {real}", f"{term}_im = {imaginary}"]
+    lines = [line for line in lines if not (drop and line.startswith(drop + " "))]
     return "\n".join(lines) + "\n" + extra
 
 
