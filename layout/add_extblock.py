@@ -1,15 +1,3 @@
-"""Add EXTBlock (111/0) over every rppd body in a GDS written by Magic.
-
-Magic's IHP generator draws rppd with SalBlock (28/0) over the body but
-without EXTBlock; the kit's KLayout deck expects it there.  In each cell, the
-SalBlock shapes that touch PolyRes (128/0) are copied to EXTBlock.
-
-    $PYTHON_EXE layout/add_extblock.py build/gds/ofcc.gds [--expect N]
-
-Rewrites the file in place and prints the number of bodies covered.  Exit 1
-if the file can't be read, a PolyRes shape has no SalBlock over it, or
---expect N is given and the count differs.
-"""
 import sys
 
 import klayout.db as db
@@ -39,24 +27,28 @@ def main(argv):
     if layout.top_cell() is None:
         print(f"add_extblock: {path} has no top cell", file=sys.stderr)
         return 1
-    sal = layout.layer(*SALBLOCK)
-    res = layout.layer(*POLYRES)
-    ext = layout.layer(*EXTBLOCK)
+    salblock_layer = layout.layer(*SALBLOCK)
+    polyres_layer = layout.layer(*POLYRES)
+    extblock_layer = layout.layer(*EXTBLOCK)
+
+    # magic's rppd has SalBlock over its body but no EXTBlock, which the kit's
+    # klayout deck expects, so the SalBlock that touches PolyRes is copied
     for cell in layout.each_cell():
-        polyres = db.Region(cell.shapes(res))
+        polyres = db.Region(cell.shapes(polyres_layer))
         if polyres.is_empty():
             continue
-        salblock = db.Region(cell.shapes(sal))
+        salblock = db.Region(cell.shapes(salblock_layer))
         uncovered = polyres - salblock
         if not uncovered.is_empty():
             print(f"add_extblock: cell {cell.name}: PolyRes without SalBlock", file=sys.stderr)
             return 1
         block = salblock.interacting(polyres)
-        cell.shapes(ext).clear()
-        cell.shapes(ext).insert(block)
-    # placed bodies: count SalBlock-over-PolyRes in the flattened view
-    flat_res = db.Region(layout.top_cell().begin_shapes_rec(res)).merged()
-    bodies = flat_res.count()
+        cell.shapes(extblock_layer).clear()
+        cell.shapes(extblock_layer).insert(block)
+
+    # placed bodies
+    flat_polyres = db.Region(layout.top_cell().begin_shapes_rec(polyres_layer)).merged()
+    bodies = flat_polyres.count()
     layout.write(path)
     print(f"add_extblock: {bodies} rppd bodies covered with EXTBlock 111/0 in {path}")
     if expect is not None and bodies != expect:
