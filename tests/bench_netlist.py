@@ -1,6 +1,3 @@
-"""xschem's netlists of the benches of benches/ and of cell ofcc, for the tests that run
-them in ngspice."""
-
 import os
 import re
 import shutil
@@ -12,22 +9,22 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
 def env():
-    e = dict(os.environ, PDK="ihp-sg13g2")
-    e.setdefault("PDK_ROOT", "/opt/pdk")
-    return e
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    environment.setdefault("PDK_ROOT", "/opt/pdk")
+    return environment
 
 
 def netlist(folder: Path, bench: str) -> Path:
-    """benches/BENCH.sch netlisted by xschem into FOLDER; fails without xschem or a netlist."""
+    """Fails without xschem, ngspice or a netlist."""
     for tool in ("xschem", "ngspice"):
         assert shutil.which(tool), f"{tool} is not on the PATH: the {bench} bench's tests cannot run"
     run = subprocess.run(
         ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "design" / "xschemrc"),
          "-o", str(folder), str(ROOT / "benches" / f"{bench}.sch")],
         capture_output=True, text=True, env=env(), cwd=ROOT)
-    out = folder / f"{bench}.spice"
-    assert out.is_file(), f"xschem wrote no netlist of benches/{bench}.sch:\n{run.stdout}{run.stderr}"
-    return out
+    path = folder / f"{bench}.spice"
+    assert path.is_file(), f"xschem wrote no netlist of benches/{bench}.sch:\n{run.stdout}{run.stderr}"
+    return path
 
 
 def param_lines() -> str:
@@ -45,41 +42,37 @@ def param_lines() -> str:
 
 
 def cell_netlist(folder: Path) -> Path:
-    """design/ofcc.sch netlisted by xschem as .subckt ofcc into FOLDER/ofcc.spice, the
-    .param lines of design/ofcc.param first (as make netlist writes build/netlist/ofcc.spice)."""
+    """design/ofcc.sch as .subckt ofcc, the .param lines first as in build/netlist/ofcc.spice."""
     assert shutil.which("xschem"), "xschem is not on the PATH: the cell cannot be netlisted"
-    out = folder / "ofcc.spice"
-    out.unlink(missing_ok=True)
+    path = folder / "ofcc.spice"
+    path.unlink(missing_ok=True)
     run = subprocess.run(
         ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "design" / "xschemrc"),
          "--tcl", "set top_is_subckt 1", "-o", str(folder), str(ROOT / "design" / "ofcc.sch")],
         capture_output=True, text=True, env=env(), cwd=ROOT)
-    assert out.is_file(), f"xschem wrote no netlist of design/ofcc.sch:\n{run.stdout}{run.stderr}"
-    text = out.read_text()
+    assert path.is_file(), f"xschem wrote no netlist of design/ofcc.sch:\n{run.stdout}{run.stderr}"
+    text = path.read_text()
     assert "IS MISSING" not in text, f"a symbol of design/ofcc.sch is missing:\n{text}"
     assert re.search(r"^\.subckt ofcc Y X W ZP ZN IBM VDD VSS$", text, re.M | re.I), text
-    out.write_text(param_lines() + text)
-    return out
+    path.write_text(param_lines() + text)
+    return path
 
 
 def control_block(folder: Path, bench: str) -> str:
-    """The .control ... .endc block of benches/BENCH.sch, from xschem's netlist."""
     lines = netlist(folder, bench).read_text().splitlines()
-    starts = [i for i, l in enumerate(lines) if l.strip().lower() == ".control"]
-    ends = [i for i, l in enumerate(lines) if l.strip().lower() == ".endc"]
+    starts = [i for i, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".endc"]
     assert len(starts) == 1 and len(ends) == 1 and starts[0] < ends[0], \
         f"the {bench} bench's netlist must hold one .control ... .endc block"
     return "\n".join(lines[starts[0]:ends[0] + 1]) + "\n"
 
 
 def run_fixture(folder: Path, fixture: Path, control: str, params=None, edit=None):
-    """Runs FIXTURE with .param overrides placed after it and a bench's .control block.
-
-    Returns (exit code, {figure: printed text}, whole output)."""
+    """Returns (exit code, {figure: printed text}, whole output)."""
     text = Path(fixture).read_text()
     if edit:
         text = edit(text)
-    lines = [f".param {k}={v}" for k, v in (params or {}).items()]
+    lines = [f".param {name}={value}" for name, value in (params or {}).items()]
     deck = text + "\n" + "\n".join(lines) + "\n" + control + ".end\n"
     (folder / "deck.spice").write_text(deck)
     shutil.copy(Path(env()["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
@@ -87,7 +80,7 @@ def run_fixture(folder: Path, fixture: Path, control: str, params=None, edit=Non
                          cwd=folder, env=env())
     figures = {}
     for line in run.stdout.splitlines():
-        m = FIGURE.match(line)
-        if m:
-            figures[m.group(1)] = m.group(2)
+        found = FIGURE.match(line)
+        if found:
+            figures[found.group(1)] = found.group(2)
     return run.returncode, figures, run.stdout + run.stderr

@@ -1,14 +1,3 @@
-"""Tests of the layout generator (layout/ofcc.tcl, layout/lib.tcl) and its GDS step
-(layout/add_extblock.py).
-
-Each test runs Magic in batch on copies in a tmp folder: a small netlist of 17
-devices (NMOS and PMOS of several sizes, multi-finger, m = 2, one rppd, one MOS
-gate capacitor, the eight ports) and its parameter file, never on design/ofcc.param.
-A parameter that the netlist uses and the file lacks, or a garbled value, must stop
-the layout with a message naming the parameter and a non-zero exit.
-DRC and LVS are signoff's; these tests do not judge the drawing.
-"""
-
 import os
 import shutil
 import subprocess
@@ -85,8 +74,7 @@ XM22 IBM NB VSS VSS sg13_lv_nmos w={w_nb} l={l_nb} ng={ng_nb} m=1
 
 
 def trial(folder, params=PARAMS, circuit=CIRCUIT):
-    """Write the trial parameter file and netlist (the .param lines first, as
-    `make netlist` writes them) into folder."""
+    """The netlist holds the .param lines first, as `make netlist` writes them."""
     (folder / "ofcc.param").write_text(params)
     (folder / "ofcc.spice").write_text("** layout test netlist\n" + params + "\n" + circuit)
 
@@ -110,24 +98,26 @@ def extblock(*args):
 def gds_texts(path):
     """Text labels of the top cell, as {text: (layer, datatype)}."""
     script = ("import sys, klayout.db as db\n"
-              "ly = db.Layout(); ly.read(sys.argv[1]); top = ly.top_cell()\n"
-              "for li in ly.layer_indexes():\n"
-              "    info = ly.get_info(li)\n"
-              "    for s in top.shapes(li).each():\n"
-              "        if s.is_text(): print(s.text_string, info.layer, info.datatype)\n")
-    out = subprocess.run([PYTHON_EXE, "-c", script, str(path)], capture_output=True, text=True,
-                         check=True).stdout
-    return {w[0]: (int(w[1]), int(w[2])) for w in (line.split() for line in out.splitlines())}
+              "layout = db.Layout(); layout.read(sys.argv[1]); top = layout.top_cell()\n"
+              "for index in layout.layer_indexes():\n"
+              "    info = layout.get_info(index)\n"
+              "    for shape in top.shapes(index).each():\n"
+              "        if shape.is_text(): print(shape.text_string, info.layer, info.datatype)\n")
+    output = subprocess.run([PYTHON_EXE, "-c", script, str(path)], capture_output=True, text=True,
+                            check=True).stdout
+    return {words[0]: (int(words[1]), int(words[2]))
+            for words in (line.split() for line in output.splitlines())}
 
 
 def layer_area(path, layer, datatype):
     script = ("import sys, klayout.db as db\n"
-              "ly = db.Layout(); ly.read(sys.argv[1])\n"
-              "r = db.Region(ly.top_cell().begin_shapes_rec(ly.layer(int(sys.argv[2]), int(sys.argv[3]))))\n"
-              "print(r.merged().area() * ly.dbu * ly.dbu)\n")
-    out = subprocess.run([PYTHON_EXE, "-c", script, str(path), str(layer), str(datatype)],
-                         capture_output=True, text=True, check=True).stdout
-    return float(out)
+              "layout = db.Layout(); layout.read(sys.argv[1])\n"
+              "index = layout.layer(int(sys.argv[2]), int(sys.argv[3]))\n"
+              "shapes = layout.top_cell().begin_shapes_rec(index)\n"
+              "print(db.Region(shapes).merged().area() * layout.dbu * layout.dbu)\n")
+    output = subprocess.run([PYTHON_EXE, "-c", script, str(path), str(layer), str(datatype)],
+                            capture_output=True, text=True, check=True).stdout
+    return float(output)
 
 
 @pytest.fixture(scope="module")
