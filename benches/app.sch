@@ -4,8 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {app: beta, alpha, gamma, idd_ua, bw_mhz of cell ofcc (architecture, section 2)} -40 -640 0 0 0.5 0.5 {}
-T {Y = VMID + ac 1; RF from W to X (rf, then 10 kOhm by alter); 1 kOhm X to VMID; ZP, ZN held at VMID by 0 V sources; IBM tied to VSS} -40 -600 0 0 0.3 0.3 {}
+T {app: beta, alpha, gamma, idd_ua, bw_mhz of cell ofcc, its port relations at mid-rail} -40 -640 0 0 0.5 0.5 {}
 C {vsource.sym} 0 -400 0 0 {name=Vdd value=\{vdd\}}
 C {lab_pin.sym} 0 -430 0 0 {name=p1 sig_type=std_logic lab=vdd}
 C {gnd.sym} 0 -370 0 0 {name=l2 lab=GND}
@@ -15,8 +14,8 @@ C {gnd.sym} 100 -370 0 0 {name=l4 lab=GND}
 C {vsource.sym} 200 -400 0 0 {name=Vy value="dc 0 ac 1"}
 C {lab_pin.sym} 200 -430 0 0 {name=p5 sig_type=std_logic lab=y}
 C {lab_pin.sym} 200 -370 0 0 {name=p6 sig_type=std_logic lab=vmid}
-T {supply; VMID = vdd/2; Y = VMID + ac 1} -40 -480 0 0 0.25 0.25 {}
-T {xdut: RF = rf, then 10 kOhm} 460 -500 0 0 0.3 0.3 {}
+T {supply, VMID = vdd/2, Y = VMID + ac 1} -40 -480 0 0 0.25 0.25 {}
+T {xdut, RF = rf, then 10 kOhm} 460 -500 0 0 0.3 0.3 {}
 C {ofcc.sym} 560 -320 0 0 {name=xdut}
 C {lab_pin.sym} 480 -360 0 0 {name=p7 sig_type=std_logic lab=y}
 C {lab_pin.sym} 480 -320 0 0 {name=p8 sig_type=std_logic lab=x}
@@ -42,32 +41,24 @@ C {vsource.sym} 1160 -400 0 0 {name=Vzn value=0}
 C {lab_pin.sym} 1160 -430 0 0 {name=p23 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 1160 -370 0 0 {name=p24 sig_type=std_logic lab=vmid}
 C {code_shown.sym} -40 -160 0 0 {name=MODELS only_toplevel=true value="
-* Models for a plain ngspice run of this deck (tt, typical rppd). signoff supplies
-* its own models for each corner and drops these lines.
+* models for a plain run at tt, which signoff drops for its own
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 "}
 C {code_shown.sym} -40 -20 0 0 {name=PARAMS only_toplevel=true value="
-* The supply; signoff sets vdd for each corner and supply of a run.
+* supply, set by signoff at each point
 .param vdd=1.2
 "}
 C {code_shown.sym} 700 -160 0 0 {name=NGSPICE only_toplevel=true value="
 .control
-* app: the port relations of cell ofcc at mid-rail (architecture, section 2).
-* One instance, xdut: Y = VMID + ac 1, RF from W to X, 1 kOhm from X to VMID,
-* ZP and ZN held at VMID, IBM tied to VSS. Two settings, one after the other:
-*   RF = rf:     idd_ua (op), then beta, alpha, gamma at 1 kHz and bw_mhz
-*                (ac, 1 kHz to 1 GHz, 10 points a decade)
-*   RF = 10 kOhm (alter Rf): alpha_rf10k, gamma_rf10k at 1 kHz (ac, the one
-*                point); the copies at the largest RF that the datasheet names.
-* Current directions: i(vw) is the current out of the W pin (W -> Vw -> RF);
-* i(vzp) and i(vzn) are the currents out of the ZP and ZN pins (pin -> source
-* -> VMID). alpha = Izp/Iw and gamma = -Izn/Iw, all three out of their pins.
-* beta, alpha and gamma are printed as magnitudes with the sign of their real
-* part at 1 kHz, so a reversed port shows as a negative figure.
-* A figure that cannot be measured stops the run with exit code 1 and no figure
-* printed; bw_mhz alone (a stretch row) is left out when Vx/Vy does not fall
-* 3 dB below 1 GHz.
+* RF = rf for idd_ua, beta, alpha, gamma and bw_mhz, then RF = 10 kOhm for
+* alpha_rf10k and gamma_rf10k, since the copy error grows with RF (design review, C4)
+* i(vw), i(vzp) and i(vzn) flow out of their pins, alpha = Izp/Iw, gamma = -Izn/Iw
+* beta, alpha and gamma are magnitudes with the sign of their real part at 1 kHz,
+* so a reversed port shows as a negative figure
+* a figure that cannot be measured stops the run with exit code 1 and no figure
+* printed, except bw_mhz (a stretch row), which is left out when Vx/Vy stays within
+* 3 dB up to 1 GHz
 set num_threads=1
 let nofig = 1e99
 let idd_ua = nofig
@@ -79,12 +70,12 @@ let gamma_rf10k = nofig
 let bw_mhz = nofig
 let ok = 0
 
-* RF = rf. Supply current at the operating point (IBM tied to VSS).
+* RF = rf, supply current at the operating point
 op
 let idd_ua = -i(vdd) * 1e6
 
-* 1 kHz to 1 GHz, 10 points a decade; the first point is 1 kHz.
-* Each ratio has its own name, so that a failed line leaves no old value behind.
+* 1 kHz to 1 GHz, the first point at 1 kHz
+* each ratio has its own name, so that a failed line leaves no old value behind
 ac dec 10 1k 1g
 unlet r_beta r_alpha r_gamma
 let r_beta = v(x)[0] / v(y)[0]
@@ -111,9 +102,9 @@ while k lt n
   let k = k + 1
 end
 
-* RF = 10 kOhm: alpha and gamma at 1 kHz.
+* RF = 10 kOhm
 alter rf = 10k
-* One point: the vectors are scalars, read without an index.
+* one point, so the vectors are scalars and read without an index
 ac lin 1 1k 1k
 unlet r_alpha_rf10k r_gamma_rf10k
 let r_alpha_rf10k = i(vzp) / i(vw)

@@ -4,8 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: ibias_ua and ibias_dev_pct of cell ofcc (architecture, sections 2 and 4)} -40 -640 0 0 0.5 0.5 {}
-T {IBM held at 0.6 V; DC sweep of VDD from 1.08 to 1.32 V; Y at VMID = VDD/2, RF from W to X, 1 kOhm X to VMID, ZP and ZN at VMID} -40 -600 0 0 0.3 0.3 {}
+T {bias: ibias_ua and ibias_dev_pct of cell ofcc, the bias current at 1.2 V and its move over the supply} -40 -640 0 0 0.5 0.5 {}
 C {vsource.sym} 0 -400 0 0 {name=Vdd value=\{vdd\}}
 C {lab_pin.sym} 0 -430 0 0 {name=p1 sig_type=std_logic lab=vdd}
 C {gnd.sym} 0 -370 0 0 {name=l2 lab=GND}
@@ -37,34 +36,29 @@ C {vsource.sym} 1260 -400 0 0 {name=Vibm value=0.6}
 C {lab_pin.sym} 1260 -430 0 0 {name=p23 sig_type=std_logic lab=ibm}
 C {gnd.sym} 1260 -370 0 0 {name=l24 lab=GND}
 C {code_shown.sym} -40 -200 0 0 {name=MODELS only_toplevel=true value="
-* Models for a plain ngspice run of this deck (tt, typical rppd). signoff supplies
-* its own models for each corner and drops these lines.
+* models for a plain run at tt, which signoff drops for its own
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 "}
 C {code_shown.sym} -40 -60 0 0 {name=PARAMS only_toplevel=true value="
-* VMID = VDD/2 follows the supply (a bench part).
+* VMID follows the supply
 Emid vmid 0 vdd 0 0.5
-* The supply's value at the operating point; the sweep sets it from 1.08 to 1.32 V.
+* supply at the operating point, swept from 1.08 to 1.32 V
 .param vdd=1.2
 "}
 C {code_shown.sym} 700 -200 0 0 {name=NGSPICE only_toplevel=true value="
 .control
-* bias: the bias current of cell ofcc over the supply (architecture, section 4; D14).
-* IBM, the cascoded copy of the bias current, is held at a fixed 0.6 V by Vibm, so
-* that its own drain does not move with VDD; the rest of the cell sits as in the
-* app bench, VMID = VDD/2 from Emid (a bench part). DC sweep of Vdd from 1.08 to
-* 1.32 V in 10 mV steps; the current into IBM is -i(Vibm).
-*   ibias_ua      the current at 1.2 V, in uA
-*   ibias_dev_pct the largest abs(I/I(1.2 V) - 1) over the sweep, in %
-* A figure that cannot be measured stops the run with exit code 1.
+* Vibm holds IBM at 0.6 V, so that the copy's own drain does not move with VDD
+*   ibias_ua       the current into IBM at 1.2 V, in uA
+*   ibias_dev_pct  the largest abs(I/I(1.2 V) - 1) from 1.08 to 1.32 V, in %
+* a figure that cannot be measured stops the run with exit code 1
 set num_threads=1
 let nofig = 1e99
 let ibias_ua = nofig
 let ibias_dev_pct = nofig
-* 100 TOhm from every node to ground keeps the matrix regular where nets float: the
-* rppd_short cell, whose nets the nodesets cannot name, found no operating point at
-* ss_rhi, -40 C without it. The clean cell's figures move by under 1e-4 of their value.
+* rshunt puts 100 TOhm from every node to ground, because the rppd_short cell, whose
+* nets the nodesets cannot name, found no operating point at ss_rhi, -40 C without it.
+* The clean cell's figures move by under 1e-4 of their value.
 option rshunt=1e14
 echo \\"bias: start = op at 1.08 V from the nodesets, rshunt 1e14, then 10 mV steps\\"
 dc Vdd 1.08 1.32 0.01

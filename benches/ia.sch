@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ia: cmrr_db, ad_kohm, ad_err_pct of the three-OFCC transimpedance instrumentation amplifier (architecture, section 6)} -40 -760 0 0 0.5 0.5 {}
-T {OFCC1, OFCC2: R1 from W to X, Y at VMID, bench currents into X1 and X2; OFCC3: Y3 = W2, R2 from X3 to W1, RF3 from W3 to X3, ZP3 into R3 to VMID} -40 -720 0 0 0.3 0.3 {}
-T {held: ZP1, ZN1, ZP2, ZN2, ZN3 at VMID by 0 V sources; IBM of each cell tied to VSS} -40 -690 0 0 0.3 0.3 {}
+T {ia: cmrr_db, ad_kohm, ad_err_pct of the three-OFCC transimpedance instrumentation amplifier, and its measured terms} -40 -760 0 0 0.5 0.5 {}
 C {vsource.sym} 0 -400 0 0 {name=Vdd value=\{vdd\}}
 C {lab_pin.sym} 0 -430 0 0 {name=p1 sig_type=std_logic lab=vdd}
 C {gnd.sym} 0 -370 0 0 {name=l2 lab=GND}
@@ -77,9 +75,9 @@ C {vsource.sym} 1060 240 0 0 {name=Vzn3 value=0}
 C {lab_pin.sym} 1060 210 0 0 {name=p55 sig_type=std_logic lab=zn3}
 C {lab_pin.sym} 1060 270 0 0 {name=p56 sig_type=std_logic lab=vmid}
 C {code_shown.sym} 200 -560 0 0 {name=DRIVE only_toplevel=true value="
-* drive: one ac source split by frequency, so that one operating point serves both
+* one ac source split by frequency, so that one operating point serves both
 * drives. The tank Lc, Cc blocks the common-mode path at 1000 Hz exactly and Ld, Cd
-* the differential one at 1000.02 Hz; the control block reads both points.
+* the differential one at 1000.02 Hz, and the control block reads both points.
 Vdrive drive 0 dc 0 ac 1
 Lc drive tc 1p
 Cc drive tc 25330.295910584446
@@ -87,22 +85,21 @@ Rc tc 0 1
 Ld drive td 1p
 Cd drive td 25329.28272914356
 Rd td 0 1
-* into X1: +td/2 + tc; into X2: -td/2 + tc
+* +td/2 + tc into X1, -td/2 + tc into X2
 Gd1 vmid x1 td 0 0.5
 Gc1 vmid x1 tc 0 1
 Gd2 vmid x2 td 0 -0.5
 Gc2 vmid x2 tc 0 1
 "}
 C {code_shown.sym} -40 560 0 0 {name=MODELS only_toplevel=true value="
-* Models for a plain ngspice run of this deck (tt, typical rppd, no mismatch). signoff
-* supplies its own models for each corner and sample and drops these lines.
+* models for a plain run at tt without mismatch, which signoff drops for its own
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 "}
 C {code_shown.sym} -40 700 0 0 {name=PARAMS only_toplevel=true value="
-* The supply; the specification's cmrr row is at 1.08 V.
+* supply, 1.08 V for the cmrr row
 .param vdd=1.08
-* Ad by the equation, R1 R3 / R2, from the nominal resistors of design/ofcc.param.
+* Ad = R1 R3 / R2 from the nominal resistors
 .csparam ad_eq=\{ia_r1*ia_r3/ia_r2\}
 "}
 C {ia_nodeset.sym} 560 560 0 0 {name=NODESET}
@@ -123,12 +120,12 @@ let t_zt_re = nofig
 let t_zt_im = nofig
 let t_rest_re = nofig
 let t_rest_im = nofig
-* Source stepping at once: on the three extracted cells, where a mismatch sample
-* leaves Newton from the nodesets, gmin stepping took minutes or failed, and source
-* stepping found the operating point in some 2 minutes.
+* source stepping at once, because where a mismatch sample of the three extracted
+* cells leaves Newton from the nodesets, gmin stepping took minutes or failed and
+* source stepping found the operating point in some 2 minutes
 option gminsteps=0
 
-* points 0 (1000 Hz, differential alone) and 2 (1000.02 Hz, common mode alone); each
+* points 0 (1000 Hz, differential alone) and 2 (1000.02 Hz, common mode alone), each
 * node solved for a unit differential (d) and a unit common-mode (c) drive from the
 * two points, so that what leaks through a tank is counted
 ac lin 3 1000 1000.02

@@ -1,15 +1,11 @@
 v {xschem version=3.4.7 file_version=1.2
-* Starting guesses for the operating point of bench ia: every net of the three
-* instances xo1, xo2 and xo3 that benches/ofcc_nodeset.sym names for xdut. The
-* numbers are the operating point of the schematic in bench ia at tt, 27 C, 1.08 V
-* without mismatch (design/ofcc.param of the commit that brought this text; ngspice
-* op and 'print all' on build/benches/ia.spice), rounded to 1 mV.
-* Why its own: the sets of ofcc_nodeset.sym come from ss_rlo and sit up to 150 mV
-* from the bias nets at tt, 1.08 V. With them most mismatch samples of the three
-* extracted cells left Newton for gmin stepping, some minutes an op; with these
-* three samples converged at once (some 9 s a run).
-* Nodesets only start the solver: the solution they lead to is checked by the
-* bench's figures. A change of sizes calls for new numbers here.
+* the nets of xo1, xo2 and xo3 that ofcc_nodeset.sym names for xdut, from an ngspice
+* op of the schematic in bench ia at tt, 27 C, 1.08 V without mismatch ('print all'
+* on build/benches/ia.spice, rounded to 1 mV). The sets of ofcc_nodeset.sym sit up
+* to 150 mV off the bias nets there and sent most mismatch samples of the extracted
+* cells to gmin stepping, some minutes an op.
+* the bench's figures check the solution that these lead to
+* new sizes call for new numbers
 }
 G {}
 K {type=netlist_commands

@@ -1,35 +1,18 @@
 v {xschem version=3.4.4 file_version=1.2
-* Starting guesses for the operating point of cell ofcc, instance xdut, in the
-* benches app, zt and step: every net of the cell that is not a port or a
-* device's internal node. The numbers are the operating point of the schematic
-* in bench app at ss_rlo, 27 C, 1.2 V (design/ofcc.param as `canvey size --bias` wrote it
-* from design/targets.toml in the commit that brought this text; ngspice op and
-* 'print all'), rounded to 1 mV. There are three sets, chosen by .if on the
-* parameter vdd: under 1.14 V, under 1.26 V and above (the rows' 1.08, 1.2 and
-* 1.32 V); in each, a net that sits below VDD keeps its drop from VDD at 1.2 V,
-* the tails below Y theirs from VDD/2. Numbers, not {vdd-...} expressions:
-* ngspice 45 stops with '.nodeset syntax error' on an expression for a node that
-* the circuit lacks (an extraction whose nets signoff cannot name, as in the
-* fault rppd_short, lacks them all), and on a number it warns and goes on.
-* The point ss_rlo, 27 C is the one from which Newton converges at once at all 45
-* points of the specification on the schematic; numbers from tt, 27 C left the
-* six points at ss, -40 C and ss_rlo, 125 C, 1.2 V to gmin stepping.
-* Why all of them: with only the five bias nets set (up to commit 8b1f53b),
-* every op needed gmin stepping, and on signoff's extractions, which differ
-* from run to run, that and source stepping failed at ss, -40 C in 3 of 144
-* op runs (48 extractions at ss_rlo -40 C 1.2 V, ss_rhi -40 C 1.32 V and
-* tt -40 C 1.2 V; a fourth ended in a transient op). With these, Newton
-* converged at once in all 2880 op runs of 64 extractions at the 45 points
-* (op-only copies of the app deck, ngspice -b).
-* The same test on the sized design, and again with the bias of `canvey size --bias`
-* (K = 4, start-up MS3 on vcp and vcn): Newton converges at once at all 45 points on
-* the schematic (op-only copies of the app deck; without these lines, ss_rlo, -40 C,
-* 1.2 V needed gmin stepping).
-* The net rbm between the rppd's two bars has none: with the KLU solver (the
-* startup bench) ngspice cannot set one there ('KLU mode cannot create a new
-* element'), and the op does not need it.
-* Nodesets only start the solver: the solution they lead to is checked by the
-* benches' figures. A change of sizes calls for new numbers here.
+* every net of xdut that is neither a port nor a device's internal node, from an
+* ngspice op of the schematic in bench app at ss_rlo, 27 C, 1.2 V ('print all',
+* rounded to 1 mV). From ss_rlo, 27 C Newton converges at once at all 45 points on
+* the schematic. With the five bias nets alone every op needed gmin stepping, and on
+* signoff's extractions that and source stepping failed at ss, -40 C in 3 of 144 runs.
+* three sets, chosen by vdd (under 1.14 V, under 1.26 V, above). A net below VDD
+* keeps its drop from VDD at 1.2 V, and the tails below Y keep theirs from VDD/2.
+* numbers, not expressions of vdd, because ngspice 45 stops with '.nodeset syntax
+* error' on an expression for a node that the circuit lacks, as in an extraction
+* whose nets signoff cannot name (the fault rppd_short)
+* rbm, between the rppd's two bars, has none, since with KLU (the startup bench)
+* ngspice cannot set one there ('KLU mode cannot create a new element')
+* the benches' figures check the solution that these lead to
+* new sizes call for new numbers
 }
 G {}
 K {type=netlist_commands

@@ -1,22 +1,8 @@
 * predict_op: the operating point of every MOS device of cell ofcc, and beta, alpha, gamma
-*
-* The set-up of the app bench (benches/app.sch) on the schematic netlist: one instance,
-* xdut; Y = VMID + ac 1, RF from W to X, 1 kOhm from X to VMID, ZP and ZN held at VMID,
-* IBM tied to VSS. After `op` it prints ids and gm of each device named in the lists
-* predict_nmos and predict_pmos (paths below xdut), then idd_ua; after `ac` at 1 kHz,
-* beta = Vx/Vy, alpha = Izp/Iw, gamma = -Izn/Iw with the app bench's current directions
-* and signs (magnitudes with the sign of their real part), and 1 - beta, 1 - alpha.
-* Each figure is printed as `name = number`. A figure that cannot be measured stops
-* the run with exit code 1 and no figure printed.
-*
-* Beside it in the run folder: ofcc.spice (build/netlist/ofcc.spice, from make netlist),
-* ofcc_nodeset.spice (the .nodeset lines of benches/ofcc_nodeset.sym) and the kit's
-* .spiceinit. `canvey predict-check` (canvey/predict_check.py) runs a copy of this deck
-* at each corner: it replaces the lines that start with '.lib cornerMOSlv.lib',
-* '.lib cornerRES.lib', '.temp', '.param vdd', 'set predict_nmos' and 'set predict_pmos',
-* the last two with every MOS device of the netlist. As it stands, the deck runs at tt,
-* 27 C, 1.2 V and prints the tail devices of the two buffers only.
 
+* the app bench's set-up on the schematic netlist. canvey predict-check runs a copy at
+* each corner, in which it replaces the lines that start with '.lib cornerMOSlv.lib',
+* '.lib cornerRES.lib', '.temp', '.param vdd', 'set predict_nmos' and 'set predict_pmos'.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .temp 27
@@ -45,8 +31,8 @@ let beta = nofig
 let alpha = nofig
 let gamma = nofig
 
-* The operating point. A device that ngspice lacks gives an error line and
-* no value; canvey predict-check fails on either.
+* a device that ngspice lacks gives an error line and no value, and predict-check
+* fails on either
 op
 foreach d $predict_nmos
   print @n.xdut.{$d}.nsg13_lv_nmos[ids] @n.xdut.{$d}.nsg13_lv_nmos[gm]
@@ -56,7 +42,7 @@ foreach d $predict_pmos
 end
 let idd_ua = -i(vdd) * 1e6
 
-* 1 kHz, one point: the vectors are scalars, read without an index.
+* 1 kHz, one point, so the vectors are scalars and read without an index
 ac lin 1 1k 1k
 unlet r_beta r_alpha r_gamma
 let r_beta = v(x) / v(y)

@@ -4,8 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {startup: ibias_ratio of cell ofcc (architecture, section 2; design review D1)} -40 -640 0 0 0.5 0.5 {}
-T {VDD ramps from 0 to vdd in 1 us and in 1 ms; IBM held at 0.6 V; the rest as in the app bench; reference: op with the nodesets of the on-state} -40 -600 0 0 0.3 0.3 {}
+T {startup: ibias_ratio of cell ofcc, the bias current after VDD ramps up from 0 against that of the on-state} -40 -640 0 0 0.5 0.5 {}
 C {vsource.sym} 0 -400 0 0 {name=Vdd value="dc \{vdd\} pwl(0 0 \{t_ramp\} \{vdd\})"}
 C {lab_pin.sym} 0 -430 0 0 {name=p1 sig_type=std_logic lab=vdd}
 C {gnd.sym} 0 -370 0 0 {name=l2 lab=GND}
@@ -37,48 +36,35 @@ C {vsource.sym} 1260 -400 0 0 {name=Vibm value=0.6}
 C {lab_pin.sym} 1260 -430 0 0 {name=p23 sig_type=std_logic lab=ibm}
 C {gnd.sym} 1260 -370 0 0 {name=l24 lab=GND}
 C {code_shown.sym} -40 -200 0 0 {name=MODELS only_toplevel=true value="
-* Models for a plain ngspice run of this deck (tt, typical rppd). signoff supplies
-* its own models for each corner and drops these lines.
+* models for a plain run at tt, which signoff drops for its own
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 "}
 C {code_shown.sym} -40 -60 0 0 {name=PARAMS only_toplevel=true value="
-* VMID = VDD/2 follows the supply (a bench part).
+* VMID follows the supply
 Emid vmid 0 vdd 0 0.5
-* The supply after the ramp (signoff sets 1.08 V for this row) and the ramp time.
+* supply after the ramp (1.08 V for this row) and ramp time
 .param vdd=1.08
 .param t_ramp=1u
-* ngspice's KLU solver: on the extracted cell (5440 lines, ss_rhi, -40 C) the 1 us ramp
-* took 15 s against 74 s with the default solver, at the same 2114 time points, and the
-* whole bench 82 s with ibias_ratio 0.999681, which the default gave as well in about
-* 5.5 min a run of sign-off. (The step bench with KLU ran over 8 min against 73 s, so
-* only this bench has it.)
+* KLU runs this bench on the extracted cell some 5 times faster with the same figure,
+* but the step bench slower, so only this bench has it (Bias: sizing, benches and
+* figures, section Benches)
 .options klu
 "}
 C {code_shown.sym} 700 -200 0 0 {name=NGSPICE only_toplevel=true value="
 .control
-* startup: does the bias start from a dead supply (architecture, section 2; D1)?
-* The reference is an op at vdd with the starting guesses of the on-state
-* (ofcc_nodeset.sym), the current into IBM held at 0.6 V: iref_ua. Then VDD ramps
-* from 0 (the cell dead: the transient's initial point is at 0 V) to vdd in 1 us
-* and, after reset, in 1 ms; the current into IBM 20 us after the ramp's end is
-* i_1us_ua and i_1ms_ua. ibias_ratio is the one of the two ratios to iref that is
-* further from 1.
-* The run is void (exit code 1, no figure) where iref is under 0.34 uA: half the
-* smallest bias current that `canvey predict` gave at the row's 15 points with the
-* first cut's bias (0.68 uA at ss_rhi, -40 C, 1.08 V, design/ofcc.param of commit
-* 3ad57e8), so a reference sitting on the zero-current state cannot pass (D1); also
-* where a transient ends early or a current is missing. With the bias of `canvey
-* size --bias` (commit 8d0f2b4) the smallest predicted is 0.62 uA in MB1 and 0.53 uA
-* in the IBM copy that this bench reads (ss_rhi, -40 C, 1.08 V): 0.34 uA is now 64 %
-* of the latter, stricter than half, and the extracted cell reads 0.55 uA there.
-* Steps: at most 10 ns in the 1 us ramp and 0.1 us in the 1 ms one; with 2 us the
-* 1 ms ramp stopped with 'timestep too small' at ss_rhi, -40 C (schematic), near
-* 0.63 V of supply, as the bias came on, and with 50 ns the 1 us ramp stopped so at
-* ss_rlo, -40 C. With the start-up of MS3 on vcp and vcn, 0.2 us in the 1 ms ramp
-* stopped so at xdut.x1.xbx.tail, at 0.35 to 0.87 V of supply, at 1 to 3 of the 15
-* corner and temperature points (schematic, 1.08 V), the points changing with the
-* start-up's sizes; with 0.1 us none did in the four sizings tried.
+* iref_ua is the current into IBM (held at 0.6 V) in an op at vdd from the on-state's
+* starting guesses (ofcc_nodeset.sym).
+* VDD then ramps from 0, where the transient's initial point leaves the cell dead, to
+* vdd in 1 us and, after reset, in 1 ms. i_1us_ua and i_1ms_ua are the currents into
+* IBM 20 us after each ramp's end, and ibias_ratio is the one of their ratios to iref
+* that is further from 1.
+* the run is void (exit code 1, no figure) where iref is under 0.34 uA, so that a
+* reference on the zero-current state cannot pass, and where a transient ends early
+* or a current is missing.
+* steps of at most 10 ns in the 1 us ramp and 0.1 us in the 1 ms one, since longer
+* ones stopped with 'timestep too small' as the bias came on (Bias: sizing, benches
+* and figures, section Benches)
 set num_threads=1
 let nofig = 1e99
 let iref_ua = nofig

@@ -4,16 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {step: overshoot_pct of cell ofcc, the worst at X, W and ZP over four cases (architecture, section 2; design review, D2)} -40 -760 0 0 0.5 0.5 {}
-T {one instance, four cases one after another (y_step, x_step, r_wx, r_xm, r_wm set by alterparam); steps at 1 us; ZP's current read by Vzp; ZN held at VMID; IBM tied to VSS} -40 -720 0 0 0.3 0.3 {}
+T {step: overshoot_pct of cell ofcc, the worst small-step overshoot at X, W and ZP over four cases} -40 -760 0 0 0.5 0.5 {}
 C {vsource.sym} 0 -560 0 0 {name=Vdd value=\{vdd\}}
 C {lab_pin.sym} 0 -590 0 0 {name=p1 sig_type=std_logic lab=vdd}
 C {gnd.sym} 0 -530 0 0 {name=l2 lab=GND}
 C {vsource.sym} 100 -560 0 0 {name=Vmid value=\{vdd/2\}}
 C {lab_pin.sym} 100 -590 0 0 {name=p3 sig_type=std_logic lab=vmid}
 C {gnd.sym} 100 -530 0 0 {name=l4 lab=GND}
-T {supply; VMID = vdd/2} -40 -640 0 0 0.25 0.25 {}
-T {xdut: step y_step at Y, step x_step into X; RF = r_wx, r_xm X to VMID, r_wm W to VMID} 460 -620 0 0 0.3 0.3 {}
+T {supply, VMID = vdd/2} -40 -640 0 0 0.25 0.25 {}
+T {xdut, y_step at Y, x_step into X, RF = r_wx, r_xm X to VMID, r_wm W to VMID} 460 -620 0 0 0.3 0.3 {}
 C {ofcc.sym} 560 -440 0 0 {name=xdut}
 C {lab_pin.sym} 480 -480 0 0 {name=p5 sig_type=std_logic lab=y}
 C {lab_pin.sym} 480 -440 0 0 {name=p6 sig_type=std_logic lab=x}
@@ -42,64 +41,47 @@ C {vsource.sym} 1260 -520 0 0 {name=Vzp value=0}
 C {lab_pin.sym} 1260 -550 0 0 {name=p23 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 1260 -490 0 0 {name=p24 sig_type=std_logic lab=vmid}
 C {code_shown.sym} -40 -360 0 0 {name=MODELS only_toplevel=true value="
-* Models for a plain ngspice run of this deck (tt, typical rppd). signoff supplies
-* its own models for each corner and drops these lines.
+* models for a plain run at tt, which signoff drops for its own
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 "}
 C {code_shown.sym} -40 -220 0 0 {name=PARAMS only_toplevel=true value="
-* The supply; signoff sets vdd for each corner and supply of a run.
+* supply, set by signoff at each point
 .param vdd=1.2
 "}
 C {code_shown.sym} -40 -120 0 0 {name=CASES only_toplevel=true value="
-* The four cases' settings: y_step (V) at Y, x_step (A) into X, and the
-* resistors r_wx (RF, W to X), r_xm (X to VMID), r_wm (W to VMID), in Ohm.
-* These are the first case's (y1k); the .control sets each case in turn.
+* case y1k, y_step at Y (V), x_step into X (A), r_wx = RF from W to X, r_xm from X
+* to VMID and r_wm from W to VMID (Ohm)
+* the .control sets each case in turn
 .param y_step=10m x_step=0 r_wx=1k r_xm=1k r_wm=1g
 "}
 C {code_shown.sym} 700 -300 0 0 {name=NGSPICE only_toplevel=true value="
 .control
-* step: the worst small-step overshoot of cell ofcc at X, W and ZP over four
-* cases (architecture, section 2; design review D2), run one after another on
-* the one instance xdut; alterparam and reset set each case:
+* four cases on the one instance xdut, set in turn by alterparam and reset
 *   case  y_step  x_step  r_wx     r_xm     r_wm
 *   y1k   10 mV   0       1 kOhm   1 kOhm   1 GOhm
 *   y10k  10 mV   0       10 kOhm  1 kOhm   1 GOhm
 *   i1k   0       1 uA    1 kOhm   1 GOhm   2 kOhm
 *   i10k  0       1 uA    10 kOhm  1 GOhm   2 kOhm
-* y_step is a step at Y from VMID (Vy); x_step a current step into X from
-* VMID (Ix); r_wm is the second stage's R2 in the amplifier; 1 GOhm stands for
-* a resistor that the case does not have. ZP is read as the current out of
-* its pin through Vzp to VMID; ZN is held at VMID; IBM is tied to VSS.
-* In the current-step cases X is a virtual ground: it ends where it started,
-* give or take the loop's small error, so its overshoot has no step to be
-* measured against; X is measured in the voltage-step cases only.
+* r_wm is the amplifier's R2, and 1 GOhm stands for a resistor that the case lacks.
+* X is measured in the voltage-step cases only, because in the current-step cases
+* it is a virtual ground and ends where it started.
 *
-* Overshoot of a signal s with its step at t0 = 1 us:
-*   s0 = mean of s before t0 (the operating point), sf = s at the end (41 us),
-*   os = 100 * max over t >= t0 of (s - sf)/(sf - s0), or 0 where that is < 0;
-*   this holds for either sign of step. os is rounded to 1e-4 %.
-*   overshoot_pct is the largest os of all ten signals.
-* A failed measure stops the run with exit code 1 and no figure printed: a
-* transient that ends before 41 us, or a signal that is missing, that moves by
-* less than 0.1 mV (0.1 uA at ZP), that strays more than 1 % of its step from
-* sf in the last 4 us (not settled: it has no final value), or that leaves
-* +-100 V (A).
+* overshoot of a signal s with its step at t0 = 1 us, for either sign of step
+*   s0 = mean of s before t0, sf = s at 41 us
+*   os = 100 * max over t >= t0 of (s - sf)/(sf - s0), 0 where negative,
+*        rounded to 1e-4 %
+*   overshoot_pct = the largest os of the ten signals
+* no figure is printed and the run exits with code 1 where a transient ends
+* before 41 us, or a signal is missing, moves by less than 0.1 mV (0.1 uA at
+* ZP), strays more than 1 % of its step from sf in the last 4 us, or leaves
+* +-100 V (A)
 *
-* Time: 41 us a case, the step at 1 us. On the first cut at tt, 1.2 V, W
-* settled with a time constant of about 2 us at 27 C with RF = 10 kOhm, and at
-* -40 C a quarter of its step came with one of about 10 us: 40 us is 4 of
-* those. Steps are ngspice's own, at most 200 ns, with its truncation error
-* held tighter than its defaults: trtol=0.2 and chgtol=1e-18 (reset drops what
-* the option command set, so each case sets them again). On the schematic at
-* tt, 27 C, 1.2 V this read every overshoot within 0.02 % (absolute) of a run
-* with 2 ns steps, in 273 to 306 steps a case; at the defaults with at most
-* 200 ns, X's overshoot in y1k read 8.20 % against 7.15 %, and W's in i1k
-* 7.90 % against 0 (the trapezoidal rule's own ringing). On the test fixture's
-* second-order responses (1.5 to 37 %) it read within 0.2 % (absolute) of the
-* hand formula.
-* The sources' pulses start at 1 us, as t0 and the windows here assume: change
-* them together. One thread.
+* 41 us a case and steps of at most 200 ns, with trtol=0.2 and chgtol=1e-18,
+* since the default tolerances ring (Sizing and predictions, section Time and
+* tolerances of the step bench). reset drops option settings, so each case sets
+* them again. The sources' pulses start at 1 us, as t0 and the windows assume,
+* so change them together.
 set num_threads=1
 let vmin = 1e-4
 let imin = 1e-7
@@ -127,8 +109,8 @@ foreach case y1k y10k i1k i10k
   reset
   option trtol=0.2 chgtol=1e-18
   save v(x) v(w) i(vzp)
-* A new empty plot first, so that a transient that makes no plot of its own
-* leaves no vector of the case before to be measured.
+* a new empty plot first, so that a transient that makes no plot of its own
+* leaves no vector of the case before to be measured
   setplot new
   let dn = 0
   tran 10n 41u 0 200n

@@ -1,21 +1,9 @@
 * sweep: one sg13_lv_nmos or sg13_lv_pmos, for Canvey's gm/ID tables
-*
-* DC sweeps of one device, W = w_sweep, ng = 1, source at 0 V: VGS (inner) and
-* VDS (outer) from 0 to vend in vstep, for each L of sweep_lengths and each
-* VSB of sweep_vsb (alterparam and reset). For the PMOS every voltage has the
-* opposite sign, so the tables hold VSG, VSD and VBS. Each (L, VSB) pair writes
-* one raw file, sweep_<L index>_<VSB index>.raw, with the device's own
-* operating-point values: ids gm gds gmb vth cgg cgd cdd, and the noise
-* densities sid (thermal, A^2/Hz) and sfl (flicker, A^2/Hz at 1 Hz, as PSP 103
-* reports it), the gate current ige, the saturation voltage vdss, and the node voltages v(g) v(d) v(b) that the reader checks
-* against the grid.
-*
-* `canvey tables` (canvey/tables.py) runs a copy of this deck for each type,
-* corner and temperature: it replaces the lines that start with
-* '.lib cornerMOSlv.lib', '.temp', '.param is_pmos', '.param w_sweep' and
-* 'set sweep_' by its own. As it stands, `ngspice -b sweep.sp` (with the kit's
-* .spiceinit beside it) sweeps the NMOS at tt, 27 C.
 
+* canvey tables runs a copy for each type, corner and temperature, in which it replaces
+* the lines that start with '.lib cornerMOSlv.lib', '.temp', '.param is_pmos',
+* '.param w_sweep' and 'set sweep_'. Every PMOS voltage has the opposite sign, so its
+* tables hold VSG, VSD and VBS.
 .lib cornerMOSlv.lib mos_tt
 .temp 27
 .param is_pmos=0
@@ -63,6 +51,7 @@ foreach l $sweep_lengths
       save @n.xm1.nsg13_lv_nmos[sfl] @n.xm1.nsg13_lv_nmos[ige] @n.xm1.nsg13_lv_nmos[vdss]
     end
     dc vg 0 $&vend $&vstep vd 0 $&vend $&vstep
+* canvey reads sweep_<L index>_<VSB index>.raw
     set fn = sweep_{$&il}_{$&iv}.raw
     write $fn
     destroy all

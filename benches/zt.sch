@@ -4,15 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {zt: zt0_kohm of cell ofcc (architecture, section 2)} -40 -640 0 0 0.5 0.5 {}
-T {W to X through 1 GH (DC loop, AC open); ac current into X; Y, ZP, ZN at VMID; IBM tied to VSS} -40 -600 0 0 0.3 0.3 {}
+T {zt: zt0_kohm of cell ofcc, the open-loop transimpedance from X to W at 10 Hz} -40 -640 0 0 0.5 0.5 {}
 C {vsource.sym} 0 -400 0 0 {name=Vdd value=\{vdd\}}
 C {lab_pin.sym} 0 -430 0 0 {name=p1 sig_type=std_logic lab=vdd}
 C {gnd.sym} 0 -370 0 0 {name=l2 lab=GND}
 C {vsource.sym} 100 -400 0 0 {name=Vmid value=\{vdd/2\}}
 C {lab_pin.sym} 100 -430 0 0 {name=p3 sig_type=std_logic lab=vmid}
 C {gnd.sym} 100 -370 0 0 {name=l4 lab=GND}
-T {supply; VMID = vdd/2} -40 -480 0 0 0.25 0.25 {}
+T {supply, VMID = vdd/2} -40 -480 0 0 0.25 0.25 {}
 C {ofcc.sym} 560 -320 0 0 {name=xdut}
 C {lab_pin.sym} 480 -360 0 0 {name=p5 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 480 -320 0 0 {name=p6 sig_type=std_logic lab=x}
@@ -32,24 +31,21 @@ C {ind.sym} 960 -400 0 0 {name=L1 value=1G}
 C {lab_pin.sym} 960 -430 0 0 {name=p17 sig_type=std_logic lab=w}
 C {lab_pin.sym} 960 -370 0 0 {name=p18 sig_type=std_logic lab=xs}
 C {code_shown.sym} -40 -200 0 0 {name=MODELS only_toplevel=true value="
-* Models for a plain ngspice run of this deck (tt, typical rppd). signoff supplies
-* its own models for each corner and drops these lines.
+* models for a plain run at tt, which signoff drops for its own
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 "}
 C {code_shown.sym} -40 -60 0 0 {name=PARAMS only_toplevel=true value="
-* The supply; signoff sets vdd for each corner and supply of a run.
+* supply, set by signoff at each point
 .param vdd=1.2
 "}
 C {code_shown.sym} 700 -200 0 0 {name=NGSPICE only_toplevel=true value="
 .control
-* zt: open-loop transimpedance of cell ofcc (architecture, section 2).
-* W is tied to X through L1 = 1 GH: a DC loop that sets the operating point,
-* and at 10 Hz an open one (63 GOhm). An ac current of 1 A flows from VMID
-* into X through Iin; Vix reads the current into the X pin itself, which
-* leaves out the small part that L1 carries. Y, ZP and ZN sit at VMID.
-* zt0_kohm = abs(Vw/Ix) at 10 Hz, in kOhm. A figure that cannot be measured
-* stops the run with exit code 1 and no figure printed.
+* L1 = 1 GH closes the W-X loop at DC for the operating point and opens it at
+* 10 Hz (63 GOhm). Vix reads the current into the X pin itself, without the small
+* part that L1 carries.
+* zt0_kohm = abs(Vw/Ix) at 10 Hz
+* a figure that cannot be measured stops the run with exit code 1 and no figure printed
 set num_threads=1
 let nofig = 1e99
 let zt0_kohm = nofig

@@ -106,7 +106,7 @@ C {lab_pin.sym} 1020 330 0 1 {name=p80 lab=b2}
 C {lab_pin.sym} 980 360 0 0 {name=p81 lab=out}
 C {lab_pin.sym} 1020 390 0 1 {name=p82 lab=b2}
 C {lab_pin.sym} 1020 360 0 1 {name=p83 lab=VSS}
-T {ofcc_buf: unity-gain buffer of the X and W stages (architecture section 1).} -300 -250 0 0 0.3 0.3 {}
+T {ofcc_buf: unity-gain buffer of the X and W stages.} -300 -250 0 0 0.3 0.3 {}
 T {NMOS pair (inp +, inn -) into a folded cascode; one NMOS floating device (Mfl, gate vabn) sets the} -300 -225 0 0 0.3 0.3 {}
 T {class-AB current of the cascoded common-source outputs Mop/Mon; gp, gn go out to the copies.} -300 -200 0 0 0.3 0.3 {}
 T {Compensation, MOS gates: Cmp from out to gp (Miller) and Cmn from out to b2, the source of the output-side NMOS cascode (cascode compensation).} -300 -175 0 0 0.3 0.3 {}

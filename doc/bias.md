@@ -53,11 +53,36 @@ move at most 1.93 % (ss_rlo, -40 C); start-up at most 0.097 % (ff_rhi, 125 C).
 - benches/startup.sch: the reference is an op at 1.08 V with the on-state's nodesets; VDD then
   ramps from 0 in 1 us and, after reset, in 1 ms; prints the three currents and
   `ibias_ratio`, the ratio further from 1. The run is void under 0.34 uA of reference (D1).
-  It runs with ngspice's KLU solver: on the extracted cell some 5 times faster than the
-  default, with the same figure.
+  It runs with ngspice's KLU solver, on the extracted cell some 5 times faster than the
+  default with the same figure.
 - Their own measurements are tested on fixtures in tests/test_bias_benches.py (the worse
   ratio and the larger move in both orders, the void floor from both sides, a missing and a
   garbled deck).
+
+The start-up bench's void floor of 0.34 uA is half the smallest bias current that `canvey
+predict` gave at the row's 15 points with the first cut's bias (0.68 uA at ss_rhi, -40 C,
+1.08 V, design/ofcc.param of commit 3ad57e8). With the bias of `canvey size --bias` (commit
+8d0f2b4) the smallest predicted is 0.62 uA in MB1 and 0.53 uA in the IBM copy that the bench
+reads (ss_rhi, -40 C, 1.08 V). The floor is now 64 % of the latter, stricter than half, and
+the extracted cell reads 0.55 uA there (the bench's note of commit 2d027dc).
+
+The bench's longest time steps were found on the schematic, where a longer step stopped
+ngspice with 'timestep too small':
+
+| ramp | longest step | result | cell |
+|---|---|---|---|
+| 1 ms | 2 us | stopped at ss_rhi, -40 C near 0.63 V of supply, as the bias came on | as in commit 16d630f |
+| 1 us | 50 ns | stopped at ss_rlo, -40 C | as in commit 16d630f |
+| 1 ms | 0.2 us | stopped at xdut.x1.xbx.tail at 0.35 to 0.87 V of supply, at 1 to 3 of the 15 points at 1.08 V, the points changing with the start-up's sizes | MS3 on vcp and vcn, commit 8d0f2b4 |
+| 1 ms | 0.1 us (kept) | no stop in the four sizings tried | MS3 on vcp and vcn, commit 8d0f2b4 |
+
+The 1 us ramp keeps steps of at most 10 ns.
+
+The bench runs with ngspice's KLU solver (commit 93a6c26). On the extracted cell at ss_rhi,
+-40 C (a netlist of 5440 lines) the 1 us ramp took 15 s against 74 s with the default
+solver, at the same 2114 time points, and the whole bench 82 s against about 5.5 min, with
+ibias_ratio 0.999681 from both. The step bench ran over 8 min with KLU against 73 s without,
+so only the start-up bench uses it.
 
 ## Figures
 

@@ -75,6 +75,28 @@ moves 38 mV for 9.5 mV at W, slowly, through Cz. The first cut held that drain a
 0.25 V. Step 6 gives the output stages a cascode bias of their own and moves Cz between the
 Zt node and X (signoff/pending, canvey:copy-cascodes and canvey:cz-to-x).
 
+## Time and tolerances of the step bench
+
+The step bench's run time and tolerances were set on the first-cut cell when the bench was
+written (commit 521644b, ngspice on the step bench at tt). At 1.2 V and RF = 10 kOhm, W
+settled with a time constant of about 2 us at 27 C, and at -40 C a quarter of its step came
+with one of about 10 us. A case therefore runs 40 us after its step, four of the longer time
+constants.
+
+With steps of at most 200 ns and ngspice's default truncation error, two overshoots on the
+schematic at tt, 27 C, 1.2 V were far from a run with 2 ns steps, because of the
+trapezoidal rule's own ringing:
+
+| overshoot | default tolerances, at most 200 ns | 2 ns steps |
+|---|---|---|
+| X in case y1k | 8.20 % | 7.15 % |
+| W in case i1k | 7.90 % | 0 |
+
+With trtol=0.2 and chgtol=1e-18 every overshoot read within 0.02 % (absolute) of the 2 ns
+run, in 273 to 306 steps a case. On the second-order responses of
+tests/fixtures/step_fixture.spice (1.5 to 37 %) the bench read within 0.2 % (absolute) of the
+hand formula.
+
 ## Predicted against ngspice (D7, D13)
 
 `make predict-check` on commit 3a3fe49, schematic netlist, 27 C, 1.2 V, res typ: all 403
