@@ -2,9 +2,16 @@
 
 The bias of cell ofcc (design/ofcc_bias.sch) is a beta multiplier: MB1 and MB2 (K = 4 units
 of MB1) under the PMOS mirror MB3, MB4, the rppd in MB2's source as two bars in series (RB1,
-RB2), MB2 cascoded by MB2C so that its drain's move with VDD does not reach it
-(architecture, section 4; D14). vcn, vcp and vabn come from unit copies into long diodes; IBM
-is a cascoded copy.
+RB2), MB2 cascoded by MB2C so that its drain's move with VDD does not reach it (D14). vcn,
+vcp and vabn come from unit copies into long diodes; IBM is a cascoded copy. With the rppd R
+in the source of the wide device, the current is
+
+    Iref = 2 / (uCox (W/L) R^2) (1 - 1/sqrt(K))^2
+
+with uCox W/L that of MB1, so Iref moves with 1/R^2 over the resistor corners (rlo, rhi) and
+with mobility over temperature. The start-up branch must leave no static current above 1 % of
+Iref at the operating point, and the IBM copy's move over 1.08 to 1.32 V must stay under 5 %
+(the sizer aims at 2.5 %).
 
 ## Start-up
 
@@ -13,7 +20,7 @@ vcn near VSS, MS3 conducts and pulls st up; MS1 (gate st, 0.15 x 10 um) then pul
 VSS and the core starts. Running, MS2 (a unit mirror on vbn) holds st near VSS and MS3's VSG
 is vcp - vcn. At ff_rhi, -40 C, 1.32 V, in an ngspice op of the bias bench on the schematic
 (tests/test_predict_sizing.py), MS3 carries 0.34 % of the current into IBM, against the 1 %
-of architecture section 4.
+allowed.
 
 What was tried before commit 8d0f2b4, each on the schematic in the working copy (ngspice op
 at 30 points, and the startup bench at 15 points):
@@ -36,8 +43,8 @@ and stopped with 'timestep too small'. From vbp to VSS it needs VT only; 0.65 x 
 It sizes the length of each rppd bar for the unit current (1.1 uA at tt, 27 C, 1.2 V): the
 resistance from the multiplier's on-state in the tables, the length from two ngspice ops of
 the rppd (R = a + b L), checked with a third. Then, at each corner and temperature, it
-prints Iref at 1.2 V from the tables and from the equation of architecture section 4 (with
-MB1's square-law uCox W/L = gm^2 / (2 ID)), the IBM copy at 0.6 V, its move over 1.08..1.32 V
+prints Iref at 1.2 V from the tables and from the equation above (with MB1's square-law
+uCox W/L = gm^2 / (2 ID)), the IBM copy at 0.6 V, its move over 1.08..1.32 V
 and the start-up current at the operating point; a move over 2.5 % or a start-up current over
 1 % refuses the sizing. With K = 3 it refused: 2.53 % at ss_rlo, -40 C. With K = 4
 (commit 8d0f2b4, `canvey size --bias`): two bars of 0.5 x 69.34 um, 70.7 kOhm at tt, 27 C;

@@ -39,8 +39,8 @@ difference dR1/R1 has 4.49e-4 at 3 sigma against its 4.5e-4 share. R2 is the lea
 ## The equation
 
 Under common mode, W1, W2, X3, W3 and OFCC3's Zt node follow the input, and every path from
-them to a fixed potential draws a current that reaches ZP3 as the signal does. To first order
-(architecture, section 6), with each term signed,
+them to a fixed potential draws a current that reaches ZP3 as the signal does. To first order,
+with each term signed,
 
     Acm/Ad = dR1/R1 + (R1/Zt) dZt/Zt + 1/(1 + T3) + 1/CMRR_pair3 + R2 Ycm_zt3 / k + R2 (g_X3 + g_W3)
 

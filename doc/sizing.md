@@ -1,7 +1,7 @@
 # Sizing and predictions
 
 `canvey size` turns design/targets.toml and the gm/ID tables (doc/tables.md) into
-design/ofcc.param (architecture, section 3, Sizing). `canvey predict` and
+design/ofcc.param. `canvey predict` and
 `make predict-check` say how far the tables' picture of the cell is from ngspice's.
 
 ## How a size is made
@@ -120,7 +120,7 @@ tt, 27 C. The loop gain of 80 dB at 1 kHz that the amplifier's budget asks for i
 predicted nor measured yet (signoff/pending, canvey:loop-gain).
 
 What the predictor models: every branch current from the tables at the node voltages it
-solves branch by branch (architecture section 3); devices longer than 5 um as 5 um devices
+solves branch by branch; devices longer than 5 um as 5 um devices
 of width W x 5 / L; devices narrower than 0.5 um (the start-up injector MS1, the output
 devices) with a width factor from one ngspice op of the device beside a 2 um one; the gate
 leakage of the Zt node's capacitor (`ig_w`), which sets much of Zt0. At tt, 27 C, 1.08 V

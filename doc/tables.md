@@ -1,6 +1,6 @@
 # gm/ID tables
 
-Canvey sizes from its own sweeps of the kit's devices (architecture, section 3, Tables).
+Canvey sizes from its own sweeps of the kit's devices.
 `make tables` (`canvey tables`) runs benches/sweep.sp once for each type, corner and
 temperature and writes build/tables/{nmos,pmos}_{corner}_{temp}.npz.
 
@@ -45,6 +45,9 @@ side of the gm/ID peak. A lookup outside the grid fails with the axis and the va
 gm/ID above the peak or below the smallest value fails with both numbers. A load whose file
 is missing, garbled or lacks a field, or whose type, corner or temperature (asked, or as
 ngspice reported it, within 0.01 C) is not the one asked for, fails with that name.
+`canvey size`, `canvey predict` and `canvey predict-check` first read all 18 tables in full
+(`tables.check_tables`, under half a second) and stop, naming every table that is missing,
+truncated, garbled, of another grid or built on another kit, before any long work.
 
 Example, the question of the issue that asked for the tables ("what W gives gm/ID 15 at
 L = 1 um, VDS 0.3 V, ss, 125 C"): ID/W = 0.675 A/m at VGS = 0.264 V, so 10 uA needs
