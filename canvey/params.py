@@ -1,5 +1,3 @@
-"""design/ofcc.param: read and write the one parameter file (SPICE .param lines)."""
-
 from __future__ import annotations
 
 import re

@@ -1,13 +1,5 @@
-"""Tests of the bias and startup benches' own measurements (benches/bias.sch,
-benches/startup.sch): the worst pick of each, in both orders, its limits and its
-failures on a missing or garbled input.
-
-The .control block is taken from xschem's netlist of each bench, so the code under
-test is the bench's own. It runs on a fixture in place of cell ofcc
-(tests/fixtures/bias_fixture.spice, startup_fixture.spice): a B source that draws a
-known current from IBM. Needs xschem and ngspice on the PATH: without them these
-tests fail.
-"""
+# the benches' own .control blocks, from xschem's netlists, on fixtures that draw a known
+# current from IBM; without xschem and ngspice on the PATH these tests fail
 
 from pathlib import Path
 
@@ -36,7 +28,7 @@ def run_fixture(folder, fixture, control, params=None, edit=None):
     return code, {k: float(v) for k, v in figures.items()}, out
 
 
-# --- bias: ibias_dev_pct is the largest deviation from the current at 1.2 V -------
+# bias: ibias_dev_pct is the largest deviation from the current at 1.2 V
 
 @pytest.mark.parametrize("d_lo, d_hi, worst", [
     (0.03, 0.01, 3.0), (0.01, 0.03, 3.0),      # the larger end, in both orders
@@ -100,7 +92,7 @@ def test_bias_sweep_of_25_points(tmp_path, bias_control, sweep, points, worst):
         assert "ibias_ua" not in f and "ibias_dev_pct" not in f, out
 
 
-# --- startup: ibias_ratio is the ratio further from 1 ------------------------------
+# startup: ibias_ratio is the ratio further from 1
 
 @pytest.mark.parametrize("i_1us, i_1ms, ratio", [
     ("0.97u", "1.01u", 0.97), ("1.01u", "0.97u", 0.97),   # the one further from 1, both orders
@@ -134,7 +126,7 @@ def test_startup_void_under_its_reference_floor(tmp_path, startup_control, i_ref
         assert code == 0 and f["ibias_ratio"] == pytest.approx(1.0, rel=1e-4), out
 
 
-# --- a missing and a garbled input fail both benches ---------------------------------
+# a missing or garbled input fails both benches
 
 @pytest.mark.parametrize("bench", ["bias", "startup"])
 @pytest.mark.parametrize("edit", [

@@ -1,32 +1,15 @@
-"""Tests of canvey.predict and canvey.sizing on the full tables of build/tables
-(make check builds them first) and design/ofcc.param.
-
-Hand calculations (tt, 27 C, 1.2 V):
-  - one device: gm/ID = 2 / (VGS - VTH + 2 n Ut), n = 1.35, Ut = kT/q = 25.85 mV, for
-    MB1 (near strong inversion) and the input pair (near weak), held to 25 %: a factor
-    of 2 cannot pass. Two cases written for the first sizing, MB2's gm/ID against
-    1 / (n Ut) and the multiplier's current by the weak-inversion equation
-    I = n Ut ln(K) / R, no longer hold on the sized design and stay as listed misses.
-  - the bias: Iref by the equation of architecture section 4 with MB1's square-law uCox
-    (W/L) = gm^2 / (2 ID) and R from the kit's rppd sheet and end resistance over the
-    drawn bars, within 20 %; the IBM copy against an ngspice op of the bias bench,
-    within 5 %; the start-up current against the same op stays a listed miss.
-  - one mirror: the tail is m_tail unit devices at MB1's gate voltage, so its current
-    is m_tail times MB1's, within the drain-voltage difference (5 %).
-
-The supply current, device by device, and the input pairs are held against an ngspice
-op of the cell (xschem's netlist of design/ofcc.sch in the app bench's set-up).
-"""
+# the full tables of build/tables are needed (make check builds them first)
 
 import math
 import re
+import shlex
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from canvey import params, predict, sizing
+from canvey import bias, cli, params, predict, sizing, tables
 
 UT = 1.380649e-23 * 300.15 / 1.602176634e-19
 N_SLOPE = 1.35
@@ -176,6 +159,123 @@ def test_bad_targets_stop_with_their_name(tmp_path, old, new, says):
     run_leaves_file_alone(tmp_path, targets, says)
 
 
+def refused_before_long_work(monkeypatch, targets, out, match, **options):
+    """A sizing refused with `match` before a table is read or ngspice runs, with the
+    parameter file `out` (if there is one) left byte for byte as it was."""
+    def long_work(*args, **kwargs):
+        raise AssertionError("long work started before the refusal")
+    monkeypatch.setattr(tables, "load", long_work)
+    monkeypatch.setattr(predict, "Kit", long_work)
+    monkeypatch.setattr(subprocess, "run", long_work)
+    before = out.read_bytes() if out.is_file() else None
+    with pytest.raises(sizing.SizingError, match=match):
+        sizing.run(targets, out, say=lambda line: None, points=[("tt", 27.0, 1.2)], **options)
+    assert (out.read_bytes() if out.is_file() else None) == before
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("tail = 8 ", "tail = 8\ntial = 8 ", "unknown key tial in section [currents] (the nearest known key is tail)"),
+    ("vsb = 0.2\n", "vsb = 0.2\nvbs = 0.2\n",
+     "unknown key vbs in section [roles.cascode] (the nearest known key is vsb)"),
+    ("[bench]", "[benches]\nrf_kohm = 1\n[bench]", "unknown section [benches] (the nearest known section is [bench])"),
+    ("[roles.pair]", "[roles.pairs]\ngm_id = 21.3\n[roles.pair]",
+     r"unknown section [roles.pairs] (the nearest known section is [roles.pair])"),
+])
+def test_unknown_target_is_refused_with_its_nearest_known_name(tmp_path, monkeypatch, old, new, says):
+    # the found case: tial = 8 under [currents], which the sizing read as nothing
+    assert sizing.TARGETS.read_text().count(old) == 1
+    targets = write_targets(tmp_path, lambda t: t.replace(old, new))
+    out = tmp_path / "ofcc.param"
+    shutil.copy(params.PARAM_FILE, out)
+    refused_before_long_work(monkeypatch, targets, out, re.escape(f"{targets}: {says}"), bias=True, amplifier=True)
+
+
+def with_unit_current(path, old, new):
+    """The parameter file at `path` with its unit-current record rewritten."""
+    line = f"* The rppd's length l_rb is sized for bias.unit_current_ua = {old} uA.\n"
+    text = path.read_text()
+    assert text.count(line) == 1
+    path.write_text(text.replace(line, line.replace(old, new) if new else ""))
+
+
+@pytest.mark.parametrize("targets_ua, file_ua", [("1.1001", "1.1"), ("1.1", "1.1001"), ("1.0999", "1.1")])
+def test_a_changed_unit_current_without_bias_is_refused(tmp_path, monkeypatch, targets_ua, file_ua):
+    # the carried rppd was sized for the recorded current; any other is refused, as the
+    # compare is exact
+    targets = write_targets(tmp_path, lambda t: t.replace("unit_current_ua = 1.1\n",
+                                                          f"unit_current_ua = {targets_ua}\n"))
+    out = tmp_path / "ofcc.param"
+    shutil.copy(params.PARAM_FILE, out)
+    with_unit_current(out, "1.1", file_ua)
+    refused_before_long_work(monkeypatch, targets, out, re.escape(
+        f"bias.unit_current_ua = {targets_ua}, but l_rb in {out} is sized for {file_ua} uA: the bias must be "
+        "resized with `canvey size --bias`"))
+
+
+def test_a_parameter_file_without_the_unit_current_is_refused(tmp_path, monkeypatch):
+    out = tmp_path / "ofcc.param"
+    shutil.copy(params.PARAM_FILE, out)
+    with_unit_current(out, "1.1", None)
+    refused_before_long_work(monkeypatch, sizing.TARGETS, out,
+                             "does not say which unit current it was sized for: run canvey size --bias")
+
+
+def test_the_unit_current_it_was_sized_for_is_accepted(tmp_path):
+    # the same number in another spelling, and the record carried into the new file
+    targets = write_targets(tmp_path, lambda t: t.replace("unit_current_ua = 1.1\n", "unit_current_ua = 1.10\n"))
+    out = tmp_path / "ofcc.param"
+    shutil.copy(params.PARAM_FILE, out)
+    sizing.run(targets, out, say=lambda line: None, points=[("tt", 27.0, 1.2)])
+    assert params.read(out) == params.read(params.PARAM_FILE)
+    assert "* The rppd's length l_rb is sized for bias.unit_current_ua = 1.1 uA.\n" in out.read_text()
+
+
+def test_a_folder_that_cannot_be_written_is_refused_first(tmp_path, monkeypatch):
+    folder = tmp_path / "design"
+    folder.mkdir()
+    out = folder / "ofcc.param"
+    shutil.copy(params.PARAM_FILE, out)
+    folder.chmod(0o555)
+    try:
+        (folder / "probe").touch()
+    except PermissionError:
+        pass
+    else:
+        # root writes past the mode: a folder that is a file stops it instead
+        (folder / "probe").unlink()
+        folder.chmod(0o755)
+        out = tmp_path / "a-file" / "ofcc.param"
+        out.parent.write_text("not a folder\n")
+    try:
+        refused_before_long_work(monkeypatch, sizing.TARGETS, out,
+                                 f"cannot write the parameter file {re.escape(str(out))}: ", bias=True, amplifier=True)
+    finally:
+        folder.chmod(0o755)
+    assert sorted(path.name for path in folder.iterdir()) == ["ofcc.param"]
+
+
+@pytest.mark.parametrize("kind", ["folder", "file"])
+def test_an_output_that_is_no_file_or_cannot_be_written_is_refused_first(tmp_path, monkeypatch, kind):
+    out = tmp_path / "ofcc.param"
+    if kind == "folder":
+        out.mkdir()
+        says = "it is a folder"
+    else:
+        shutil.copy(params.PARAM_FILE, out)
+        out.chmod(0o444)
+        try:
+            out.open("r+b").close()
+        except PermissionError:
+            says = "Permission denied"
+        else:
+            # root writes past the mode: the file under a path that is a file instead
+            out.chmod(0o644)
+            out = out / "ofcc.param"
+            says = "Not a directory"
+    refused_before_long_work(monkeypatch, sizing.TARGETS, out, f"cannot write the parameter file .*{says}",
+                             bias=True, amplifier=True)
+
+
 def test_cascode_out_of_saturation_at_the_low_supply_is_refused_by_name(tmp_path):
     # Mirrors asked to keep 0.3 V under their cascodes push vcn up, and the
     # self-biased cascode over the fold mirror out of saturation at 1.08 V.
@@ -183,16 +283,21 @@ def test_cascode_out_of_saturation_at_the_low_supply_is_refused_by_name(tmp_path
     run_leaves_file_alone(tmp_path, targets, r"refused: out of saturation at 1.08 V, tt, 27 C: .*x1\.xbx\.xmnc1")
 
 
-def test_sizing_of_the_targets_gives_the_committed_parameter_file(tmp_path):
-    # One point of the 45 (and of the bias's 15) for time; the full run is
-    # `canvey size --bias --ia`, which wrote the committed file. The amplifier's
-    # resistors are carried over here (tests/test_ia.py sizes them).
+def test_sizing_with_the_committed_options_gives_the_committed_parameter_file(tmp_path, capsys):
+    # the options the committed file names, all 45 points and 15 bias points; only the
+    # line that names the command differs, by the --out option
+    committed = params.PARAM_FILE.read_text().splitlines()
+    command = re.fullmatch(r"\* Generated by `canvey (size[^`]*)` .*", committed[1])
+    assert command, committed[1]
+    options = shlex.split(command[1])
     out = tmp_path / "ofcc.param"
-    shutil.copy(params.PARAM_FILE, out)
-    said = []
-    sizing.run(sizing.TARGETS, out, say=said.append, points=[("ff_rlo", 125.0, 1.32)], bias=True,
-               bias_points=[("ss_rlo", -40.0)])
-    assert params.read(out) == params.read(params.PARAM_FILE)
+    assert cli.main(options + ["--out", str(out)]) == 0
+    said = capsys.readouterr().out.splitlines()
+    written = out.read_text().splitlines()
+    assert len(written) == len(committed)
+    assert written[1] == committed[1].replace(f"`canvey {command[1]}`",
+                                              f"`canvey {command[1]} --out {shlex.quote(str(out))}`")
+    assert written[:1] + written[2:] == committed[:1] + committed[2:]
     assert any(line.startswith("size: idd_ua binds at ff_rlo 125 C 1.32 V") for line in said)
     assert any(line.startswith("size --bias: rppd 2 bars of 0.5 x") for line in said)
 
@@ -212,11 +317,11 @@ def test_sizing_without_bias_and_without_a_file_to_carry_from_stops(tmp_path):
     assert not out.exists()
 
 
-# --- the bias: `canvey size --bias` -----------------------------------------------------
+# the bias, canvey size --bias
 
 def test_predicted_iref_against_the_equation_as_a_hand_calculation(tt):
-    # Architecture section 4: I = 2 / (uCox (W/L) R^2) (1 - 1/sqrt K)^2, as a hand calculation at tt,
-    # 27 C, 1.2 V, with uCox (W/L) of MB1 taken as a square-law device's gm^2 / (2 ID)
+    # I = 2 / (uCox (W/L) R^2) (1 - 1/sqrt K)^2 (doc/bias.md, `canvey size --bias`), as a hand
+    # calculation at tt, 27 C, 1.2 V, with uCox (W/L) of MB1 taken as a square-law device's gm^2 / (2 ID)
     # at its predicted point (79.4 uA/V^2) and R of the two drawn bars of 0.5 x 69.34 um:
     # 2 (260 x 69.34 / 0.512 + 2 x 35 / 0.5) = 2 (35212 + 140) = 70703 ohm.
     # The tables' Iref is 1.10 uA and the equation 1.26 uA: a factor of 2 in R^2, K or
@@ -230,8 +335,8 @@ def test_predicted_iref_against_the_equation_as_a_hand_calculation(tt):
     hand = 2 / (beta * r ** 2) * (1 - 1 / math.sqrt(p["k_b"])) ** 2
     assert mb1["id"] == pytest.approx(hand, rel=0.20)
     kit = predict.Kit("tt", 27.0)
-    core = predict.bias_core(kit, p, 1.2, tt["r_bias"])
-    assert sizing.equation_current(kit, p, core, tt["r_bias"]) == pytest.approx(hand, rel=0.01)
+    core = bias.core(kit, p, 1.2, tt["r_bias"])
+    assert bias.equation_current(kit, p, core, tt["r_bias"]) == pytest.approx(hand, rel=0.01)
 
 
 def test_rppd_of_two_bars_against_one_of_twice_the_length():
@@ -244,7 +349,8 @@ def test_rppd_of_two_bars_against_one_of_twice_the_length():
 
 @pytest.mark.parametrize("old, new, says", [
     ("k_b = 4 ", "k_b = 1 ", "bias.k_b = 1: the multiplier's ratio K must be a whole number above 1"),
-    ("unit_current_ua = 1.1", "unit_current_ua = 0.005", r"bias.unit_current_ua = 0.005: the rppd's bars would be .* um long"),
+    ("unit_current_ua = 1.1", "unit_current_ua = 0.005",
+     r"bias.unit_current_ua = 0.005: the rppd's bars would be .* um long"),
     ("w_inj_um = 0.15\n", "", "bias: missing key w_inj_um"),
     ("w_st_um = 0.5", "w_st_um = 0.1", "bias.w_st_um = 0.1: under the kit's 0.15 um"),
 ])
@@ -269,17 +375,17 @@ class FakeKit:
 
 
 def fake_bias(monkeypatch, table):
-    """predict_bias on made-up figures: table[(corner, temp)] = (iref at 1.08, 1.2, 1.32 V,
+    """bias.check on made-up figures: table[(corner, temp)] = (iref at 1.08, 1.2, 1.32 V,
     start-up fraction); IBM equal to Iref."""
-    monkeypatch.setattr(sizing.predict, "Kit", FakeKit)
-    monkeypatch.setattr(sizing.predict, "rppd_ohms", lambda res, temp, w, l: 1e5)
-    monkeypatch.setattr(sizing, "equation_current", lambda kit, p, core, r: 1e-6)
+    monkeypatch.setattr(predict, "Kit", FakeKit)
+    monkeypatch.setattr(predict, "rppd_ohms", lambda res, temp, w, l: 1e5)
+    monkeypatch.setattr(bias, "equation_current", lambda kit, p, core, r: 1e-6)
 
-    def bias_at(kit, p, vdd, r):
-        lo, mid, hi, frac = table[(kit.corner, kit.temp)]
+    def at_supply(kit, p, vdd, r):
+        lo, mid, hi, fraction = table[(kit.corner, kit.temp)]
         i = {1.08: lo, 1.2: mid, 1.32: hi}[vdd]
-        return {"iref": i, "ibm": i, "startup": frac * i, "core": {}}
-    monkeypatch.setattr(sizing, "bias_at", bias_at)
+        return {"iref": i, "ibm": i, "startup": fraction * i, "core": {}}
+    monkeypatch.setattr(bias, "at_supply", at_supply)
 
 
 @pytest.mark.parametrize("points", [[("tt", 27.0), ("ss_rhi", -40.0)], [("ss_rhi", -40.0), ("tt", 27.0)]])
@@ -288,24 +394,24 @@ def test_bias_prediction_picks_the_worst_in_both_orders(monkeypatch, points):
     # ss_rhi: Iref 0.91 uA, a move of 1.1 %, start-up 0.2 %
     fake_bias(monkeypatch, {("tt", 27.0): (0.98e-6, 1e-6, 1.01e-6, 0.001),
                             ("ss", -40.0): (0.9e-6, 0.91e-6, 0.92e-6, 0.002)})
-    got = sizing.predict_bias({"w_rb": 0.5e-6, "l_rb": 69e-6, "k_b": 4}, say=lambda line: None, points=points)
+    got = bias.check({"w_rb": 0.5e-6, "l_rb": 69e-6, "k_b": 4}, say=lambda line: None, points=points)
     assert got["move_pct"] == (pytest.approx(2.0), "tt 27 C")
     assert got["startup_pct"] == (pytest.approx(0.2), "ss_rhi -40 C")
     assert got["iref_min"] == (pytest.approx(0.91e-6), "ss_rhi -40 C")
     assert got["iref_max"] == (pytest.approx(1e-6), "tt 27 C")
 
 
-@pytest.mark.parametrize("lo, frac, says", [
+@pytest.mark.parametrize("lo, fraction, says", [
     (0.97499e-6, 0.001, "the move over 1.08..1.32 V is 2.501 %"), (0.97501e-6, 0.001, None),
     (1e-6, 0.01001, "the start-up branch carries 1.0010 % of Iref"), (1e-6, 0.00999, None),
 ])
-def test_bias_prediction_limits(monkeypatch, lo, frac, says):
+def test_bias_prediction_limits(monkeypatch, lo, fraction, says):
     # just past and just inside the 2.5 % move and the 1 % start-up current
-    fake_bias(monkeypatch, {("tt", 27.0): (lo, 1e-6, 1e-6, frac)})
-    predict_it = lambda: sizing.predict_bias({"w_rb": 0.5e-6, "l_rb": 69e-6, "k_b": 4}, say=lambda line: None,
-                                             points=[("tt", 27.0)])
+    fake_bias(monkeypatch, {("tt", 27.0): (lo, 1e-6, 1e-6, fraction)})
+    predict_it = lambda: bias.check({"w_rb": 0.5e-6, "l_rb": 69e-6, "k_b": 4}, say=lambda line: None,
+                                    points=[("tt", 27.0)])
     if says:
-        with pytest.raises(sizing.SizingError, match=says):
+        with pytest.raises(bias.BiasError, match=says):
             predict_it()
     else:
         predict_it()
@@ -339,7 +445,7 @@ def test_predicted_ibm_current_against_an_ngspice_op(tmp_path):
     ibm, _ = bias_bench_op(tmp_path, "tt", "typ", 27.0, 1.2)
     p = params.read()
     kit = predict.Kit("tt", 27.0)
-    got = sizing.bias_at(kit, p, 1.2, predict.rppd_ohms("typ", 27.0, p["w_rb"], p["l_rb"]))
+    got = bias.at_supply(kit, p, 1.2, predict.rppd_ohms("typ", 27.0, p["w_rb"], p["l_rb"]))
     assert got["ibm"] == pytest.approx(ibm, rel=0.05)
 
 
@@ -352,13 +458,13 @@ def test_start_up_current_against_an_ngspice_op(tmp_path):
     ibm, ms3 = bias_bench_op(tmp_path, "ff", "wcs", -40.0, 1.32)
     p = params.read()
     kit = predict.Kit("ff", -40.0)
-    core = predict.bias_core(kit, p, 1.32, predict.rppd_ohms("wcs", -40.0, p["w_rb"], p["l_rb"]))
+    core = bias.core(kit, p, 1.32, predict.rppd_ohms("wcs", -40.0, p["w_rb"], p["l_rb"]))
     assert core["i_ms3"] / core["i1"] == pytest.approx(ms3 / ibm, rel=0.5)
 
 
 def test_rppd_length_that_misses_the_current_is_refused(tmp_path, monkeypatch):
     # an rppd whose R grows as L^1.5: the straight line through 10 and 100 um asks for a
     # length that gives some 58 kOhm instead of 70.7, and the third op catches it
-    monkeypatch.setattr(sizing.predict, "rppd_ohms", lambda res, temp, w, l, bars=2: 1.22e11 * l ** 1.5)
+    monkeypatch.setattr(predict, "rppd_ohms", lambda res, temp, w, l, bars=2: 1.22e11 * l ** 1.5)
     run_leaves_file_alone(tmp_path, sizing.TARGETS, r"bias: the rppd's bars of .* um give .* kOhm and Iref .* uA, "
                                                     r"not 1.1 uA within 2 %", bias=True, bias_points=[("tt", 27.0)])
