@@ -1,5 +1,3 @@
-"""python -m canvey: the same as the `canvey` command."""
-
 import sys
 
 from .cli import main

@@ -48,6 +48,9 @@ class IaError(Exception):
 
 # targets
 
+KEYS = ("r1_kohm", "gain", "ad_kohm", "r2_min_kohm", "r2_max_kohm", "dr1_share", "w_r2_um", "w_r3_um", "w_rf_um")
+
+
 def read_targets(raw: dict, where: str = "targets") -> dict:
     """The [ia] section of design/targets.toml, checked against the amplifier's equation."""
     section = raw.get("ia")
@@ -64,8 +67,7 @@ def read_targets(raw: dict, where: str = "targets") -> dict:
             raise IaError(f"ia.{key} = {value:g} must be positive")
         return float(value)
 
-    targets = {key: number(key) for key in ("r1_kohm", "gain", "ad_kohm", "r2_min_kohm", "r2_max_kohm",
-                                      "dr1_share", "w_r2_um", "w_r3_um", "w_rf_um")}
+    targets = {key: number(key) for key in KEYS}
     low, high = (r / 1e3 for r in R2_RANGE)
     if targets["r2_min_kohm"] < low:
         raise IaError(f"ia.r2_min_kohm = {targets['r2_min_kohm']:g}: R2 is chosen from {low:g} kOhm up")

@@ -22,7 +22,7 @@ LIMITS = {  # the specification's binding rows that the predictions cover
 }
 ROLES = ("mirror", "cascode", "pair", "output", "class_ab")
 ROLE_KEYS = ("gm_id", "l_um", "vds", "vsb")
-# the keys of each section of design/targets.toml; [ia] is read by canvey/ia.py
+# the keys of each section of design/targets.toml
 KEYS = {
     "supply": ("vdd", "vdd_min", "temp", "corner"),
     "bias": ("unit_current_ua", "k_b", "w_rb_um", "w_st_um", "l_st_um", "w_inj_um", "l_inj_um"),
@@ -31,6 +31,7 @@ KEYS = {
     "cascode_bias": ("mirror_vds_n", "mirror_vds_p", "l_bcn_um", "l_bcp_um"),
     "compensation": ("w_cm_um", "l_cm_um", "m_cmp", "m_cmn", "w_cz_um", "l_cz_um", "m_cz"),
     "bench": ("rf_kohm",),
+    "ia": ia.KEYS,
 }
 SECTIONS = ("supply", "bias", "currents", "roles", "cascode_bias", "compensation", "bench")
 KNOWN_SECTIONS = SECTIONS + ("ia",)

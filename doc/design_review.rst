@@ -100,7 +100,7 @@ sign-off then reports, and low where it costs only run time or disk space.
      - VSB at 4 values, 7 L values, float32, and one ngspice process a type, corner and
        temperature with alterparam loops. `make tables` remakes the set only when the sweep
        deck, canvey/tables.py or the kit's MOS files change.
-     - `make bench-tables` prints points, seconds and size (doc/tables.md). The time holds.
+     - `make bench` prints the seconds and peak memory of the tables' build on 1 and 2 workers (doc/tables.md). The time holds.
        The size is over the plan's estimate of about 50 MB.
    * - D10
      - `make test` under 10 min could not hold a 40 min sign-off.

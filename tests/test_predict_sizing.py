@@ -177,6 +177,7 @@ def refused_before_long_work(monkeypatch, targets, out, match, **options):
     ("tail = 8 ", "tail = 8\ntial = 8 ", "unknown key tial in section [currents] (the nearest known key is tail)"),
     ("vsb = 0.2\n", "vsb = 0.2\nvbs = 0.2\n",
      "unknown key vbs in section [roles.cascode] (the nearest known key is vsb)"),
+    ("gain = 5 ", "gain = 5\ngian = 5 ", "unknown key gian in section [ia] (the nearest known key is gain)"),
     ("[bench]", "[benches]\nrf_kohm = 1\n[bench]", "unknown section [benches] (the nearest known section is [bench])"),
     ("[roles.pair]", "[roles.pairs]\ngm_id = 21.3\n[roles.pair]",
      r"unknown section [roles.pairs] (the nearest known section is [roles.pair])"),

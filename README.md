@@ -62,15 +62,21 @@ predicted beta, alpha, gamma, Zt0 or idd misses its limit at any of the 45 point
 device or the row and point; a refused sizing leaves the parameter file as it was. `canvey
 size --bias` sizes the bias as well: the length of the rppd's two bars for the unit current at
 tt, 27 C, 1.2 V, and prints Iref at each corner and temperature (from the tables and from the
-bias equation of doc/bias.md), its move over 1.08..1.32 V and the start-up branch's
+bias equation of Bias: sizing, benches and figures), its move over 1.08..1.32 V and the start-up branch's
 current at the operating point, refusing a move over 2.5 % or a start-up current over 1 % of
 Iref; without --bias the rppd's length is carried over from design/ofcc.param. `canvey size
 --ia` sizes the instrumentation amplifier's resistors (the [ia] targets: R1 from its mismatch
 share, R2 from the budget, R3 and RF3) and writes them into design/ofcc.param; without --ia they
 are carried over. `canvey predict [--corner C --temp T --vdd V | --all]` prints the predicted
 operating point of every device, T, beta, alpha, gamma, Zt0, the errors 1 - beta and 1 -
-alpha and the supply current by branch. `canvey predict --ia [--all]` prints each term of the
-amplifier's common-mode error (doc/cmrr.md, section The equation) at tt, 27 C, 1.08 V (with --all at
+alpha and the supply current by branch; a corner, temperature or supply outside the
+specification's (its five corners, -40, 27 and 125 C, 1.08 to 1.32 V) stops it with the allowed
+values. `canvey size`, `canvey predict` and `canvey predict-check` first read all 18 tables in
+full and stop on a missing, truncated or garbled one, and `canvey size` stops on an unknown key
+in design/targets.toml (naming the nearest known one), on a unit current other than the one the
+carried rppd was sized for, and on a parameter file it cannot write, before any long work and
+leaving the file as it was. `canvey predict --ia [--all]` prints each term of the
+amplifier's common-mode error (The instrumentation amplifier and its CMRR, section The equation) at tt, 27 C, 1.08 V (with --all at
 every corner and temperature), the predicted CMRR nominal and at 3 sigma, and the fault
 half_w_input. doc/cmrr.md describes the amplifier, its bench and these figures.
 
@@ -101,21 +107,32 @@ signoff/pending; `make signoff` passes on PASS or OPEN and fails on anything els
 
 ## Repository
 
-    README.md  Makefile  pyproject.toml  .ci/run
-    canvey/        the Python package: `canvey tables` (tables.py: build, load, lookups),
-                   `canvey size` (sizing.py), `canvey predict` (predict.py), `canvey
-                   predict-check` (predict_check.py), the amplifier's model (ia.py), its
-                   samples (ia_runs.py), params.py (reads design/ofcc.param)
-    design/        targets.toml (what the designer sets)  ofcc.param (every size, from `canvey size`)  xschemrc  ofcc.sch ofcc.sym ofcc_core.sch ofcc_buf.sch ofcc_bias.sch
-    benches/       app.sch zt.sch step.sch bias.sch startup.sch ia.sch (ngspice benches drawn in xschem),
-                   ofcc_nodeset.sym and ia_nodeset.sym (their starting guesses), sweep.sp (the tables' device sweep), predict_op.sp
-                   predict_zt.sp predict_t.sp (predict-check's ngspice decks)
-    layout/        ofcc.tcl lib.tcl (Magic, run in batch)
-    signoff/       ofcc.toml  ofcc.limits.toml (equal copy of the locked file)  pending
-    spec/          table.md values.csv (written by signoff)
-    doc/           design_review.rst (the review table: each fault of the plan and what covers it),
-                   tables.md and tables/ (the gm/ID charts), sizing.md (sizes and predictions), bias.md,
-                   cmrr.md (the instrumentation amplifier and its CMRR)
-    tests/         pytest; fixtures/ (the step bench's deck, small tables); faults/ (the planted faults' patches)
+    README.md  Makefile  pyproject.toml  .ci/run (what CI runs)  .gitignore
+    canvey/        the Python package, run as `canvey` or `python -m canvey` (cli.py):
+                   tables.py (`canvey tables`: build, check, load, lookups), sizing.py (`canvey
+                   size`), predict.py (`canvey predict`: the cell's operating point and figures),
+                   bias.py (the bias's equation, prediction and sizing), ia.py (the
+                   instrumentation amplifier's terms and resistors), ia_runs.py (`canvey
+                   ia-runs`), predict_check.py (`canvey predict-check`), params.py (reads
+                   design/ofcc.param)
+    design/        targets.toml (what the designer sets), ofcc.param (every size, from `canvey
+                   size`), xschemrc, ofcc.sch and ofcc.sym (the cell), ofcc_core, ofcc_buf and
+                   ofcc_bias (.sch and .sym, its parts)
+    benches/       app.sch zt.sch step.sch bias.sch startup.sch ia.sch (ngspice benches drawn in
+                   xschem), ofcc_nodeset.sym and ia_nodeset.sym (their starting guesses),
+                   sweep.sp (the tables' device sweep), predict_op.sp predict_zt.sp
+                   predict_t.sp (predict-check's decks)
+    layout/        ofcc.tcl and lib.tcl (Magic, run in batch), add_extblock.py (KLayout: EXTBlock
+                   over each rppd body)
+    signoff/       ofcc.toml, ofcc.limits.toml (equal copy of the locked specification), pending
+    spec/          table.md and values.csv (written by signoff), README.md (the run they are from)
+    doc/           design_review.rst (each fault of the reviews and what covers it), tables.md
+                   and tables/ (the gm/ID charts), sizing.md (sizes and predictions), bias.md,
+                   cmrr.md and cmrr_hist.png (the instrumentation amplifier and its CMRR)
+    tests/         pytest: one file a part (test_tables, test_cli, test_predict_sizing,
+                   test_fast_paths, test_predict_check, test_bias_benches, test_step_pick,
+                   test_ia, test_ia_bench, test_ia_runs, test_layout, test_flow) and
+                   bench_netlist.py (their netlist helpers); fixtures/ (small decks and tables);
+                   faults/ (the planted faults' patches)
 
 Everything built goes to build/ and is not committed.

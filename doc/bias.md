@@ -50,6 +50,11 @@ and the start-up current at the operating point; a move over 2.5 % or a start-up
 (commit 8d0f2b4, `canvey size --bias`): two bars of 0.5 x 69.34 um, 70.7 kOhm at tt, 27 C;
 move at most 1.93 % (ss_rlo, -40 C); start-up at most 0.097 % (ff_rhi, 125 C).
 
+design/ofcc.param records in a comment line the unit current that its rppd was sized for.
+`canvey size` without --bias carries the rppd over and stops, before any long work, where the
+targets' unit_current_ua differs from that record or the record is missing, since the carried
+rppd would set another current: the bias must be resized with `canvey size --bias`.
+
 ## Benches
 
 - benches/bias.sch: IBM held at 0.6 V, the rest as in the app bench with VMID = VDD/2; DC

@@ -73,11 +73,25 @@ misses by 100 %, so a swapped type or a lost factor of 2 cannot pass.
 
 ## Time and size (D9)
 
-`make bench-tables` builds all 18 tables on 2 workers in a folder of its own. On commit
-3a3fe49 (12 quantities a point, 8-core machine) it wrote 1,469,664 points in 16.7 s,
-87,886 points a second, 58.8 MB. The time is well inside the 3 min on 2 cores of
-architecture section 5. The size is 18 % over the plan's estimate of about 50 MB
-(architecture, section 3), because `ig_w` and `vdss` were added to every point.
+`make bench` builds all 18 tables on 1 and on 2 workers, each in a folder of its own, and
+times the sizer and the predictor on them. At commit 42cb566 on the 8-core machine, with two
+other jobs running (`make bench`):
+
+| run | seconds | peak MB |
+|---|---|---|
+| `canvey tables -j 1` | 38.3 | 41 |
+| `canvey tables -j 2` | 19.3 | 41 |
+| `canvey size` | 5.1 | 224 |
+| `canvey size --bias` | 6.8 | 224 |
+| `canvey predict --all` | 5.4 | 219 |
+
+The peak is that of the largest single process; the sizer and the predictor fork one worker
+a core for the 45 points, and each worker shares the parent's tables until it writes. Before
+commit 2430a13 the same runs took 80.9, 113.8 and 81.7 s and 648, 707 and 680 MB (the
+Makefile of commit 679621c on commit 7cbcceb), most of it 3.35 million single-point lookups
+through numpy and 126 loads of the same tables. The tables hold 1,469,664 points in 58.8 MB,
+18 % over the plan's estimate of about 50 MB, because `ig_w` and `vdss` were added to every
+point.
 
 ## Charts
 
