@@ -68,13 +68,13 @@ C {code_shown.sym} 700 -300 0 0 {name=NGSPICE only_toplevel=true value="
 * it is a virtual ground and ends where it started.
 *
 * overshoot of a signal s with its step at t0 = 1 us, for either sign of step
-*   s0 = mean of s before t0, sf = s at 41 us
-*   os = 100 * max over t >= t0 of (s - sf)/(sf - s0), 0 where negative,
-*        rounded to 1e-4 %
-*   overshoot_pct = the largest os of the ten signals
+*   initial = mean of s before t0, final = s at 41 us
+*   overshoot = 100 * max over t >= t0 of (s - final)/(final - initial), 0 where
+*        negative, rounded to 1e-4 %
+*   overshoot_pct = the largest overshoot of the ten signals
 * no figure is printed and the run exits with code 1 where a transient ends
 * before 41 us, or a signal is missing, moves by less than 0.1 mV (0.1 uA at
-* ZP), strays more than 1 % of its step from sf in the last 4 us, or leaves
+* ZP), strays more than 1 % of its step from final in the last 4 us, or leaves
 * +-100 V (A)
 *
 * 41 us a case and steps of at most 200 ns, with trtol=0.2 and chgtol=1e-18,
@@ -91,7 +91,7 @@ compose c_x_step values 0    0     1u   1u
 compose c_r_wx   values 1k   10k   1k   10k
 compose c_r_xm   values 1k   1k    1g   1g
 compose c_r_wm   values 1g   1g    2k   2k
-let osv = vector(10) * 0 - 1
+let overshoots = vector(10) * 0 - 1
 let done = vector(4) * 0
 let c = 0
 let k = 0
@@ -112,31 +112,31 @@ foreach case y1k y10k i1k i10k
 * a new empty plot first, so that a transient that makes no plot of its own
 * leaves no vector of the case before to be measured
   setplot new
-  let dn = 0
+  let reached = 0
   tran 10n 41u 0 200n
-  let dn = time[length(time) - 1] ge 41u - 1n
-  let done[c] = dn
-  let mpre = time lt 1u
-  let mpost = time ge 1u
-  let mlast = time ge 37u
+  let reached = time[length(time) - 1] ge 41u - 1n
+  let done[c] = reached
+  let before = time lt 1u
+  let after = time ge 1u
+  let settling = time ge 37u
 * signals: v(x) in cases y1k and y10k only, then v(w) and i(vzp)
   let j = 0
   foreach sig v(x) v(w) i(vzp)
     if c lt 2 or j gt 0
-      unlet sg s0 sf ds smin d os stray
-      let sg = $sig
-      let s0 = mean(sg * mpre) / mean(mpre)
-      let sf = sg[length(sg) - 1]
-      let ds = sf - s0
-      let smin = vmin
+      unlet signal initial final swing least peak overshoot stray
+      let signal = $sig
+      let initial = mean(signal * before) / mean(before)
+      let final = signal[length(signal) - 1]
+      let swing = final - initial
+      let least = vmin
       if j eq 2
-        let smin = imin
+        let least = imin
       end
-      let d = vecmax((sg - sf) / ds * mpost) * 100
-      let os = floor((d + abs(d)) / 2 * 1e4 + 0.5) / 1e4
-      let stray = vecmax(abs(sg - sf) * mlast) / abs(ds)
-      if abs(ds) ge smin and stray le 0.01 and vecmax(abs(sg)) lt 100 and os lt 1e6
-        let osv[k] = os
+      let peak = vecmax((signal - final) / swing * after) * 100
+      let overshoot = floor((peak + abs(peak)) / 2 * 1e4 + 0.5) / 1e4
+      let stray = vecmax(abs(signal - final) * settling) / abs(swing)
+      if abs(swing) ge least and stray le 0.01 and vecmax(abs(signal)) lt 100 and overshoot lt 1e6
+        let overshoots[k] = overshoot
       else
         echo \\"step: $sig of case $case not measured (missing, no step, not settled, or out of range)\\"
       end
@@ -146,30 +146,30 @@ foreach case y1k y10k i1k i10k
   end
   let c = c + 1
 end
-let ok = (vecmin(done) eq 1) and (vecmin(osv) ge 0)
+let ok = (vecmin(done) eq 1) and (vecmin(overshoots) ge 0)
 if ok eq 1
-  let os = osv[0]
-  echo \\"os_y1k_x = $&os\\"
-  let os = osv[1]
-  echo \\"os_y1k_w = $&os\\"
-  let os = osv[2]
-  echo \\"os_y1k_zp = $&os\\"
-  let os = osv[3]
-  echo \\"os_y10k_x = $&os\\"
-  let os = osv[4]
-  echo \\"os_y10k_w = $&os\\"
-  let os = osv[5]
-  echo \\"os_y10k_zp = $&os\\"
-  let os = osv[6]
-  echo \\"os_i1k_w = $&os\\"
-  let os = osv[7]
-  echo \\"os_i1k_zp = $&os\\"
-  let os = osv[8]
-  echo \\"os_i10k_w = $&os\\"
-  let os = osv[9]
-  echo \\"os_i10k_zp = $&os\\"
-  let os = vecmax(osv)
-  echo \\"overshoot_pct = $&os\\"
+  let overshoot = overshoots[0]
+  echo \\"os_y1k_x = $&overshoot\\"
+  let overshoot = overshoots[1]
+  echo \\"os_y1k_w = $&overshoot\\"
+  let overshoot = overshoots[2]
+  echo \\"os_y1k_zp = $&overshoot\\"
+  let overshoot = overshoots[3]
+  echo \\"os_y10k_x = $&overshoot\\"
+  let overshoot = overshoots[4]
+  echo \\"os_y10k_w = $&overshoot\\"
+  let overshoot = overshoots[5]
+  echo \\"os_y10k_zp = $&overshoot\\"
+  let overshoot = overshoots[6]
+  echo \\"os_i1k_w = $&overshoot\\"
+  let overshoot = overshoots[7]
+  echo \\"os_i1k_zp = $&overshoot\\"
+  let overshoot = overshoots[8]
+  echo \\"os_i10k_w = $&overshoot\\"
+  let overshoot = overshoots[9]
+  echo \\"os_i10k_zp = $&overshoot\\"
+  let overshoot = vecmax(overshoots)
+  echo \\"overshoot_pct = $&overshoot\\"
 else
   echo \\"step: a signal was not measured, or a case did not reach 41 us: no figure is printed\\"
   quit 1
