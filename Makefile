@@ -66,7 +66,7 @@ klayout_python = \
     done; \
   fi
 
-.PHONY: all netlist layout tables bench charts predict-check check signoff test ia-report ia-corners cmrr-plot \
+.PHONY: all netlist layout tables bench signoff-times charts predict-check check signoff test ia-report ia-corners cmrr-plot \
         venv klayout-python announce-all announce-test clean
 
 all: announce-all klayout-python netlist layout signoff
@@ -78,7 +78,8 @@ announce-all:
 
 announce-test:
 	@echo "make test: make check (the tables, predict-check's 9 ngspice runs, pytest), then make signoff"
-	echo "      (DRC, LVS, extraction, 205 ngspice runs and the faults' 40), then make ia-report; some 35 minutes on 8 cores"
+	echo "      (DRC, LVS, extraction, 205 ngspice runs and the faults' 40), make signoff-times and make ia-report;"
+	echo "      some 35 minutes on 8 cores"
 
 # venv
 
@@ -221,6 +222,38 @@ bench: tables | $(VENV)/installed
 	  printf '%-12s %8.1f %8d  %s\n' $$run $$seconds $$((kilobytes / 1024)) "$$(cat build/bench/$$run.command)"
 	done
 
+# The cost of the last sign-off run, from the times of its files: each bench's runs and
+# their summed seconds (a run's deck is written when it starts and its log when it ends),
+# and each fault's seconds from its first file to its last.
+SIGNOFF_RUN ?= build/signoff/ofcc
+signoff-times:
+	@shopt -s nullglob
+	folder=$(SIGNOFF_RUN)
+	test -f $$folder/report.json || { echo "make signoff-times: no sign-off run in $$folder (no report.json)"; exit 1; }
+	test -d $$folder/spec || { echo "make signoff-times: $$folder has no spec folder"; exit 1; }
+	printf '%-22s %5s %9s\n' bench runs seconds
+	total=0
+	for bench in $$folder/spec/*/; do
+	  runs=0; seconds=0
+	  for run in $$bench*/; do
+	    test -f $$run/run.sp || { echo "make signoff-times: $$run has no run.sp"; exit 1; }
+	    test -f $$run/run.log || { echo "make signoff-times: $$run has no run.log"; exit 1; }
+	    seconds=$$(awk -v s="$$seconds" -v a="$$(stat -c %.3Y $$run/run.sp)" -v b="$$(stat -c %.3Y $$run/run.log)" \
+	      'BEGIN { printf "%.3f", s + b - a }')
+	    runs=$$((runs + 1))
+	  done
+	  test $$runs -gt 0 || { echo "make signoff-times: $$bench holds no run"; exit 1; }
+	  printf '%-22s %5d %9.0f\n' $$(basename $$bench) $$runs $$seconds
+	  total=$$(awk -v s="$$total" -v b="$$seconds" 'BEGIN { printf "%.3f", s + b }')
+	done
+	printf '%-22s %5s %9.0f\n' "spec, summed" "" $$total
+	for fault in $$folder/faults/*/; do
+	  test -d "$$fault" || continue
+	  runs=$$(find $$fault -name run.sp | wc -l)
+	  seconds=$$(find $$fault -type f -printf '%T@\n' | sort -n | awk 'NR == 1 { a = $$1 } { b = $$1 } END { printf "%.3f", b - a }')
+	  printf '%-22s %5d %9.0f\n' "fault $$(basename $$fault)" $$runs $$seconds
+	done
+
 # The charts of doc/tables.md, from the tables in build/tables.
 charts: tables | $(VENV)/installed
 	$(CANVEY) tables --out build/tables --plot doc/tables
@@ -271,7 +304,7 @@ signoff: netlist layout
 	    echo "make signoff: fails on the last line of signoff run: '$$verdict'"; exit 1 ;;
 	esac
 
-test: announce-test klayout-python check signoff ia-report
+test: announce-test klayout-python check signoff signoff-times ia-report
 
 # The cmrr row's samples of the last sign-off run, each with its terms, and the worst
 # one's cause.

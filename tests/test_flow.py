@@ -300,3 +300,70 @@ def test_an_old_python_stops_the_venv(standin):
     assert run.returncode != 0
     assert "is 'Python 3.9.2'; Canvey needs Python 3.11 or later" in run.stdout
     assert not (standin / "build" / "venv").exists()
+
+
+# make signoff-times: the cost of the last sign-off run
+
+def signoff_run(folder, runs, faults=()):
+    run_folder = folder / "signoff"
+    (run_folder / "spec").mkdir(parents=True)
+    (run_folder / "report.json").write_text("{}\n")
+    start = 1_700_000_000.0
+    for bench, seconds in runs.items():
+        for i, length in enumerate(seconds):
+            run = run_folder / "spec" / bench / f"tt_{i}"
+            run.mkdir(parents=True)
+            (run / "run.sp").write_text("* deck\n")
+            (run / "run.log").write_text("figure = 1\n")
+            os.utime(run / "run.sp", (start, start))
+            os.utime(run / "run.log", (start + length, start + length))
+    for name, (first, last) in faults:
+        fault = run_folder / "faults" / name
+        (fault / "run" / "spec" / "bias" / "tt").mkdir(parents=True)
+        for file, when in (("patch.log", first), ("run/spec/bias/tt/run.sp", first + 1), ("run.log", last)):
+            (fault / file).write_text("\n")
+            os.utime(fault / file, (start + when, start + when))
+    return run_folder
+
+
+def times(run_folder):
+    run = make(run_folder.parent, "signoff-times", f"SIGNOFF_RUN={run_folder}")
+    rows = {}
+    for line in run.stdout.splitlines():
+        words = line.split()
+        if words and words[-1].isdigit():
+            counted = len(words) > 2 and words[-2].isdigit()
+            rows[" ".join(words[:-2] if counted else words[:-1])] = words[-2:] if counted else words[-1:]
+    return run, rows
+
+
+def test_signoff_times_sums_each_bench_and_times_each_fault(tmp_path):
+    run_folder = signoff_run(tmp_path, {"step": [10.0, 3.0], "bias": [100.0]}, faults=[("rppd_short", (0.0, 250.0))])
+    run, rows = times(run_folder)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert rows["step"] == ["2", "13"]
+    assert rows["bias"] == ["1", "100"]
+    assert rows["spec, summed"] == ["113"]
+    assert rows["fault rppd_short"] == ["1", "250"]
+
+
+def test_signoff_times_fails_without_a_run(tmp_path):
+    run = make(tmp_path, "signoff-times", f"SIGNOFF_RUN={tmp_path / 'none'}")
+    assert run.returncode != 0
+    assert "no sign-off run" in run.stdout
+
+
+def test_signoff_times_fails_on_a_run_without_its_log(tmp_path):
+    run_folder = signoff_run(tmp_path, {"step": [10.0, 3.0]})
+    (run_folder / "spec" / "step" / "tt_1" / "run.log").unlink()
+    run, _ = times(run_folder)
+    assert run.returncode != 0
+    assert "tt_1/ has no run.log" in run.stdout
+
+
+def test_signoff_times_fails_on_a_bench_without_runs(tmp_path):
+    run_folder = signoff_run(tmp_path, {"step": [10.0]})
+    (run_folder / "spec" / "zt").mkdir()
+    run, _ = times(run_folder)
+    assert run.returncode != 0
+    assert "zt/ holds no run" in run.stdout

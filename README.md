@@ -12,7 +12,7 @@ corners, 1.08 / 1.2 / 1.32 V, -40 / 27 / 125 C.
 On a machine with the tools below, a fresh clone needs two commands and nothing else:
 
     make          netlist, layout and `signoff run`; prints the verdict and spec/table.md
-    make test     the tests: `make check`, `make signoff`, then `make ia-report`
+    make test     the tests: `make check`, `make signoff`, `make signoff-times`, then `make ia-report`
 
 The first target that runs canvey makes build/venv from pyproject.toml with PATH's python3
 (or `PYTHON3=...`), installs canvey into it and runs every `canvey` call from there. Python
@@ -54,6 +54,9 @@ benches/sweep.sp, the kit's MOS models or canvey/tables.py change; `make charts`
 doc/tables/. doc/tables.md says what a table holds and how to look a size up. `make bench` is
 a benchmark, not a test: it prints the seconds and peak memory of the tables' full build on 1
 and 2 workers, `canvey size`, `canvey size --bias` and `canvey predict --all`, one after another.
+`make signoff-times` prints the cost of the last sign-off run from the times of its files:
+each bench's runs and their summed seconds, and each fault's seconds; `make test` runs it after
+`make signoff`.
 
 `canvey size` sizes the OFCC from design/targets.toml (branch currents in units of the bias
 current; gm/ID, L and VDS of each role) and the tables, and writes design/ofcc.param. It
