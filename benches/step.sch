@@ -77,7 +77,7 @@ C {code_shown.sym} 700 -300 0 0 {name=NGSPICE only_toplevel=true value="
 * ZP), strays more than 1 % of its step from final in the last 4 us, or leaves
 * +-100 V (A)
 *
-* 41 us a case and steps of at most 200 ns, with trtol=0.2 and chgtol=1e-18,
+* 41 us a case and steps of at most 1 us, with trtol=0.2 and chgtol=1e-18,
 * since the default tolerances ring (Sizing and predictions, section Time and
 * tolerances of the step bench). reset drops option settings, so each case sets
 * them again. The sources' pulses start at 1 us, as t0 and the windows assume,
@@ -113,7 +113,7 @@ foreach case y1k y10k i1k i10k
 * leaves no vector of the case before to be measured
   setplot new
   let reached = 0
-  tran 10n 41u 0 200n
+  tran 10n 41u 0 1u
   let reached = time[length(time) - 1] ge 41u - 1n
   let done[c] = reached
   let before = time lt 1u

@@ -1,10 +1,12 @@
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 import bench_netlist
-from bench_netlist import control_block
+from bench_netlist import FIGURE, control_block, env, netlist, param_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "tests" / "fixtures" / "step_fixture.spice"
@@ -163,3 +165,22 @@ def test_runaway_signal_fails(tmp_path, step_control):
     params["a_y1k_w"] = "200"
     code, figures, output = run_fixture(tmp_path, step_control, params)
     assert code != 0 and not figures, output
+
+
+# the bench itself on the schematic at tt, 27 C, 1.2 V
+
+# overshoot_pct with steps of at most 200 ns (commit 4900c4d), before they became 1 us
+OVERSHOOT_200NS = 8.2388
+
+
+def test_schematic_figure_holds_with_the_longer_steps(tmp_path):
+    deck = netlist(tmp_path, "step")
+    lines = deck.read_text().splitlines(keepends=True)
+    deck.write_text(lines[0] + param_lines() + "".join(lines[1:]))
+    shutil.copy(Path(env()["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path)
+    run = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=tmp_path, env=env(),
+                         timeout=600)
+    figures = dict(m.groups() for m in map(FIGURE.match, run.stdout.splitlines()) if m)
+    assert run.returncode == 0 and "overshoot_pct" in figures, run.stdout[-2000:]
+    # 0.5 % of the row's 20 % band
+    assert abs(float(figures["overshoot_pct"]) - OVERSHOOT_200NS) <= 0.1

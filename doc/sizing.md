@@ -97,6 +97,26 @@ run, in 273 to 306 steps a case. On the second-order responses of
 tests/fixtures/step_fixture.spice (1.5 to 37 %) the bench read within 0.2 % (absolute) of the
 hand formula.
 
+On the extracted cell most of a run goes into factoring the matrix of its wire resistances
+(24 of 30 s in case y1k at ss_rhi, -40 C, 1.08 V), and with steps of at most 200 ns more than
+half of a case's 425 time points lay in the settled tail at 200 ns. The bench now takes steps of
+at most 1 us, which keep at least five points in the 4 us settling window and cut a run
+from 57.5 to 37.8 CPU seconds at that point. At all 45 points of the overshoot row (`signoff
+sim signoff/ofcc.toml step` on the extracted cell of commit 20331d1) no overshoot_pct moved by
+more than 0.015 % (absolute) from the sign-off run of commit eceff61, and the worst stayed
+23.05 % at ss_rhi, -40 C, 1.08 V. On the schematic at tt, 27 C, 1.2 V it reads 8.2371 %
+against 8.2388 % (tests/test_step_pick.py holds it to 0.1 %).
+
+What did not pay:
+
+| change | at ss_rhi, -40 C, 1.08 V (extracted) |
+|---|---|
+| ngspice's KLU solver | case y1k took 57 s against 19 s, the factor time 44 s against 15 s |
+| chgtol at its default | 23.29 % against 23.05 %, over the 0.1 % that the row allows |
+| gear integration at the default trtol | 23.76 % |
+| capacitance-only extraction | 11 times faster, but alpha, gamma and their RF = 10 kOhm rows moved by 0.0007 to 0.0025, over the 0.0003 that 0.5 % of their band allows, since the wires in the mirrors' sources set part of the copy error |
+| steps of at most 2 or 4 us | 31 and 32 CPU seconds, with a settling window of two or one points |
+
 ## Predicted against ngspice (D7, D13)
 
 `make predict-check` on commit 3a3fe49, schematic netlist, 27 C, 1.2 V, res typ: all 403
