@@ -96,6 +96,19 @@ solver, at the same 2114 time points, and the whole bench 82 s against about 5.5
 ibias_ratio 0.999681 from both. The step bench ran over 8 min with KLU against 73 s without,
 so only the start-up bench uses it.
 
+On the extracted cell at ss_rhi, -40 C the run is bound by its longest steps: the 1 us ramp
+and the 20 us after it take 2114 points at 10 ns, and the 1 ms ramp 10,208 at 0.1 us, with
+no point rejected in either. The bias comes on near 0.597 ms (0.645 V of supply), where the
+current into IBM goes from 5 pA to 0.48 uA within some 10 us. With a longest step of 1, 2 or
+5 us in the 1 ms ramp ngspice stopped there with 'timestep too small' at the fold node
+xdut.x1_xbx_f2, and it did so as well with gear integration, itl4 = 50, rshunt of 100 TOhm
+or 1 TOhm, gmin 1e-15, xmu 0.2, abstol 1e-15 (the off state's currents lie under the default
+1 pA), abstol with reltol 1e-4 or vntol 0.1 uV, and without KLU (tried on copies of the
+sign-off deck of commit eceff61). So the 1 ms ramp keeps 0.1 us. The cell without a start-up
+(fault startup_removed) costs no more a run, 69 CPU seconds against 75 for the clean cell
+there; its 15 runs take some 17 minutes of CI because signoff runs a fault's points one
+after another.
+
 ## Figures
 
 The figures of this section come from the sign-off run of commit 3a3fe49 (`make signoff` in
