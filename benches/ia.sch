@@ -122,8 +122,10 @@ let t_rest_re = nofig
 let t_rest_im = nofig
 * source stepping at once, because where a mismatch sample of the three extracted
 * cells leaves Newton from the nodesets, gmin stepping took minutes or failed and
-* source stepping found the operating point in some 2 minutes
-option gminsteps=0
+* source stepping found the operating point in some 2 minutes. No transient op after
+* it: in three sign-off runs it rescued no sample, and where source stepping failed
+* (samples 13 and 25 of the run of commit 4900c4d) it ran past signoff's 30 minutes.
+optran 1 0 1 0 1u 0
 
 * points 0 (1000 Hz, differential alone) and 2 (1000.02 Hz, common mode alone), each
 * node solved for a unit differential (d) and a unit common-mode (c) drive from the

@@ -22,8 +22,9 @@ class RunsError(Exception):
     """A sample that cannot be read."""
 
 
-def read_run(log: Path) -> dict:
-    """The figures of one run's log: every name of NAMES once, each a finite number."""
+def read_run(log: Path) -> dict | None:
+    """The figures of one run's log: every name of NAMES once, each a finite number, or None
+    where the log holds none of them (the bench printed no figure)."""
     if not log.is_file():
         raise RunsError(f"{log}: no run log")
     found = {}
@@ -40,6 +41,8 @@ def read_run(log: Path) -> dict:
         if match[1] in found:
             raise RunsError(f"{log}:{number}: {match[1]} printed twice")
         found[match[1]] = value
+    if not found:
+        return None
     lacking = [name for name in NAMES if name not in found]
     if lacking:
         raise RunsError(f"{log}: lacks {', '.join(lacking)}")
@@ -50,12 +53,20 @@ def read_run(log: Path) -> dict:
 
 
 def read(folder: Path = RUNS) -> dict:
-    """Every sample under `folder`, one run folder of signoff's a sample, by name."""
+    """Every sample under `folder`, one run folder of signoff's a sample, by name; a sample
+    whose run printed no figure is None."""
     folder = Path(folder)
     runs = sorted(p for p in folder.iterdir() if p.is_dir()) if folder.is_dir() else []
     if not runs:
         raise RunsError(f"{folder}: no sample runs")
-    return {run.name: read_run(run / "run.log") for run in runs}
+    samples = {run.name: read_run(run / "run.log") for run in runs}
+    if all(sample is None for sample in samples.values()):
+        raise RunsError(f"{folder}: no sample printed a figure")
+    return samples
+
+
+def measured(runs: dict) -> dict:
+    return {name: run for name, run in runs.items() if run is not None}
 
 
 def cause(run: dict) -> str:
@@ -64,11 +75,15 @@ def cause(run: dict) -> str:
 
 
 def worst(runs: dict) -> str:
-    """The sample of least CMRR."""
+    """The measured sample of least CMRR."""
+    runs = measured(runs)
     return min(runs, key=lambda name: runs[name]["cmrr_db"])
 
 
 def report(runs: dict, say=print) -> str:
+    unmeasured = sorted(name for name, run in runs.items() if run is None)
+    total = len(runs)
+    runs = measured(runs)
     say(f"{'sample':28s} {'cmrr dB':>8s} {'Ad kOhm':>8s} {'Ad err %':>8s}  "
         + "  ".join(f"{t:>19s}" for t in TERMS) + "  largest")
     for name in sorted(runs, key=lambda n: runs[n]["cmrr_db"]):
@@ -81,7 +96,10 @@ def report(runs: dict, say=print) -> str:
     below = sum(sample["cmrr_db"] < 60 for sample in runs.values())
     say(f"worst: {name}, {run['cmrr_db']:.2f} dB, set by {TERMS[largest]} "
         f"({abs(run['terms'][largest]):.3g} of |Acm/Ad| {abs(run['acm_ad']):.3g}); "
-        f"{below} of {len(runs)} samples under 60 dB")
+        f"{below} of {len(runs)} {'measured ' if unmeasured else ''}samples under 60 dB")
+    if unmeasured:
+        say(f"not measured: {', '.join(unmeasured)} ({len(unmeasured)} of {total} samples printed no figure, "
+            f"their ngspice run failed or ran out of time; sign-off counts them against the cmrr row)")
     return name
 
 
@@ -90,7 +108,7 @@ def plot(runs: dict, path: Path, title: str):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    values = [run["cmrr_db"] for run in runs.values()]
+    values = [run["cmrr_db"] for run in measured(runs).values()]
     fig, ax = plt.subplots(figsize=(5, 3), dpi=100)
     ax.hist(values, bins=range(int(min(values)) - 1, int(max(values)) + 2), color="0.5", edgecolor="k")
     ax.axvline(60, color="r", linestyle="--", label="60 dB")

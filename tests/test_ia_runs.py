@@ -74,3 +74,23 @@ def test_histogram_is_written(tmp_path):
     path = tmp_path / "h.png"
     ia_runs.plot(ia_runs.read(tmp_path / "runs"), path, "test")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.mark.parametrize("names", [("s1", "s2", "s3"), ("s3", "s1", "s2")])
+def test_a_sample_without_figures_is_listed_not_measured(tmp_path, names):
+    write(tmp_path, names[0], log_text(58.0))
+    write(tmp_path, names[1], "Note: Starting source stepping\nWarning: source stepping failed\n")
+    write(tmp_path, names[2], log_text(61.0))
+    runs = ia_runs.read(tmp_path)
+    assert runs[names[1]] is None
+    lines = []
+    assert ia_runs.report(runs, lines.append) == names[0]
+    assert "1 of 2 measured samples under 60 dB" in lines[-2]
+    assert lines[-1].startswith(f"not measured: {names[1]} (1 of 3 samples printed no figure")
+
+
+def test_no_sample_with_figures_fails(tmp_path):
+    write(tmp_path, "s1", "Note: Transient op started\n")
+    write(tmp_path, "s2", "")
+    with pytest.raises(ia_runs.RunsError, match="no sample printed a figure"):
+        ia_runs.read(tmp_path)
