@@ -56,11 +56,13 @@ set num_threads=1
 let nofig = 1e99
 let ibias_ua = nofig
 let ibias_dev_pct = nofig
-* rshunt puts 100 TOhm from every node to ground, because the rppd_short cell, whose
-* nets the nodesets cannot name, found no operating point at ss_rhi, -40 C without it.
-* The clean cell's figures move by under 1e-4 of their value.
-option rshunt=1e14
-echo \\"bias: start = op at 1.08 V from the nodesets, rshunt 1e14, then 10 mV steps\\"
+* rshunt puts 10 TOhm from every node to ground, because the rppd_short cell, whose
+* nets the nodesets cannot name, found no operating point at ss, -40 C without it: at
+* 100 TOhm gmin and source stepping still failed on one extraction in some 80 (Bias:
+* sizing, benches and figures, section Benches). The clean cell's figures move by
+* under 3e-4 of their value.
+option rshunt=1e13
+echo \\"bias: start = op at 1.08 V from the nodesets, rshunt 1e13, then 10 mV steps\\"
 dc Vdd 1.08 1.32 0.01
 let ib = -i(vibm)
 let sup = v(vdd)

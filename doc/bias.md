@@ -59,9 +59,20 @@ rppd would set another current: the bias must be resized with `canvey size --bia
 
 - benches/bias.sch: IBM held at 0.6 V, the rest as in the app bench with VMID = VDD/2; DC
   sweep of VDD from 1.08 to 1.32 V in 10 mV; prints `ibias_ua` (at 1.2 V) and
-  `ibias_dev_pct` (the largest move against 1.2 V). ngspice's rshunt puts 100 TOhm from
-  every node to ground. Without it the cell of the fault rppd_short, whose nets the
-  nodesets cannot name, found no operating point at ss_rhi, -40 C.
+  `ibias_dev_pct` (the largest move against 1.2 V). ngspice's rshunt puts 10 TOhm from
+  every node to ground. The cell of the fault rppd_short has only its ports named (signoff
+  names the extracted nets from LVS, which the short fails), so the nodesets miss and the
+  op at 1.08 V starts from zero. Without rshunt it found no operating point at ss_rhi,
+  -40 C. With 100 TOhm (commits 2d027dc to this change) one extraction in some 80 still
+  failed at ss, -40 C: gmin stepping, true gmin stepping and source stepping failed, and
+  ngspice's transient op ran some 10 minutes before 'timestep too small' (the fault's run in
+  the 2-core .ci/run of commit f27c3a5, and run 33 of `signoff sim signoff/ofcc.toml bias
+  --corner ss_rlo,ss_rhi --at temp=-40` repeated on the faulted copy, each run extracting
+  anew). On a copy of that failing deck, 10 and 1 TOhm let dynamic gmin stepping finish
+  (14 s and 10 s, ibias_dev_pct 28.1803 as on the other extractions), gmin = 1e-15 did
+  not, and a transient op that ramps the supplies (optran with a 20 us ramp) ran over
+  8 minutes. On the clean cell 10 TOhm moves no point of ibias_dev by more than 4e-4 of a
+  percentage point against spec/values.csv as committed in 7cbcceb.
 - benches/startup.sch: the reference is an op at 1.08 V with the on-state's nodesets; VDD then
   ramps from 0 in 1 us and, after reset, in 1 ms; prints the three currents and
   `ibias_ratio`, the ratio further from 1. The run is void under 0.34 uA of reference (D1).

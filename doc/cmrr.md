@@ -148,6 +148,19 @@ The worst, sample 37, has `t_zt` = -8.0e-3 - j1.5e-2 of its |Acm/Ad| of 1.63e-2.
 The two rows made the spec stage 871 s against 550 s before (8 cores): 29 samples reach their
 operating point from the nodesets in some 5 s, 11 need source stepping of about 2 minutes.
 
+Which samples need source stepping changes with the extraction, which names and orders the
+nets anew on every run: `signoff sim -j 3 signoff/ofcc.toml ia --samples 40` on commit
+24b6b19 gave the row's figures of the run of commit eceff61 (29 of 40 under 60 dB, 35.7563 dB
+at sample 37 to 61.5112 dB), with 12 samples on source stepping, and 21 CPU minutes in all.
+On copies of its decks sample 7 took 69 s (source stepping) and sample 1 4.1 s (Newton from
+the nodesets). ngspice's KLU solver took 6.5 s and 1.8 s on those two decks, but in the same
+`signoff sim` run with it 11 samples found no operating point: KLU met singular matrices at
+changing nodes during source stepping; with rshunt of 100 TOhm two failing decks found it,
+with 1 TOhm one of them. `option itl1=300` or `1000` left sample 7 on source stepping at
+133 s and 85 s, `srcsteps=10` or `30` saved some 4 s, and a transient op with a supply ramp
+in place of source stepping ran over 4 minutes on samples 7, 13 and 25. The bench keeps the
+default solver.
+
 ## half_w_input
 
 The fault draws MIN1 (the pair device whose gate is the follower's own output) at half width:
