@@ -1,9 +1,11 @@
 v {xschem version=3.4.7 file_version=1.2
-* the nets of xo1, xo2 and xo3 that ofcc_nodeset.sym names for xdut, from an ngspice
-* op of the schematic in bench ia at tt, 27 C, 1.08 V without mismatch ('print all'
-* on build/benches/ia.spice, rounded to 1 mV). The sets of ofcc_nodeset.sym sit up
-* to 150 mV off the bias nets there and sent most mismatch samples of the extracted
-* cells to gmin stepping, some minutes an op.
+* the nets of xo1, xo2 and xo3 that ofcc_nodeset.sym names for xdut, and the bench's
+* own nets between the cells, from an ngspice op of the schematic in bench ia at tt,
+* 27 C, 1.08 V without mismatch ('print all' on build/benches/ia.spice, rounded to
+* 1 mV). The sets of ofcc_nodeset.sym sit up to 150 mV off the bias nets there and
+* sent most mismatch samples of the extracted cells to gmin stepping, some minutes an
+* op; without the bench's nets 11 or 12 of 40 samples went to source stepping, about a
+* minute each (doc/cmrr.md).
 * the bench's figures check the solution that these lead to
 * new sizes call for new numbers
 }
@@ -37,6 +39,8 @@ format="
 + v(xo3.x1.xbx.f1)=0.854 v(xo3.x1.xbx.f2)=0.855 v(xo3.x1.xbx.on)=0.226 v(xo3.x1.xbx.op)=0.849 v(xo3.x1.xbx.tail)=0.258
 + v(xo3.x1.zn1)=0.226 v(xo3.x1.zp1)=0.849 v(xo3.x1.zt)=0.540 v(xo3.x2.ab1)=0.378 v(xo3.x2.b2c)=0.269
 + v(xo3.x2.br)=0.077 v(xo3.x2.ib1)=0.000 v(xo3.x2.st)=0.000
+.nodeset v(x1)=0.540 v(w1)=0.540 v(r1a)=0.540 v(x2)=0.540 v(w2)=0.540 v(r1b)=0.540
++ v(x3)=0.540 v(w3)=0.540 v(zp3)=0.541
 "}
 V {}
 S {}

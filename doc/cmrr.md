@@ -67,10 +67,10 @@ both drives: at 1000 Hz only the differential drive (+1/2 into X1, -1/2 into X2)
 1000.02 Hz only the common-mode one (1 into each). Every node is solved for a unit of each
 drive from the two points, so what leaks through a tank is counted. ngspice repeats the
 operating point for every ac analysis, and on the three extracted cells a mismatch sample far
-from the starting guesses needs source stepping, about 2 minutes an op. Newton starts from
-benches/ia_nodeset.sym, the operating point of the nominal schematic at tt, 27 C, 1.08 V;
-gmin stepping is left out, since on these cells it took minutes or failed where source
-stepping succeeded. The bench's measurement is tested on tests/fixtures/ia_fixture.spice, an
+from the starting guesses needs source stepping, one to two minutes an op. Newton starts from
+benches/ia_nodeset.sym, the operating point of the nominal schematic at tt, 27 C, 1.08 V, on
+the cells' own nets and on the bench's nets between them; gmin stepping is left out, since on
+these cells it took minutes or failed where source stepping succeeded. The bench's measurement is tested on tests/fixtures/ia_fixture.spice, an
 amplifier of controlled sources with known terms (tests/test_ia_bench.py).
 
 ## Nominal terms, predicted and measured
@@ -151,7 +151,7 @@ operating point from the nodesets in some 5 s, 11 need source stepping of about 
 Which samples need source stepping changes with the extraction, which names and orders the
 nets anew on every run: `signoff sim -j 3 signoff/ofcc.toml ia --samples 40` on commit
 24b6b19 gave the row's figures of the run of commit eceff61 (29 of 40 under 60 dB, 35.7563 dB
-at sample 37 to 61.5112 dB), with 12 samples on source stepping, and 21 CPU minutes in all.
+at sample 37 to 61.5112 dB), with 11 samples on source stepping, and 21 CPU minutes in all.
 On copies of its decks sample 7 took 69 s (source stepping) and sample 1 4.1 s (Newton from
 the nodesets). ngspice's KLU solver took 6.5 s and 1.8 s on those two decks, but in the same
 `signoff sim` run with it 11 samples found no operating point: KLU met singular matrices at
@@ -160,6 +160,16 @@ with 1 TOhm one of them. `option itl1=300` or `1000` left sample 7 on source ste
 133 s and 85 s, `srcsteps=10` or `30` saved some 4 s, and a transient op with a supply ramp
 in place of source stepping ran over 4 minutes on samples 7, 13 and 25. The bench keeps the
 default solver.
+
+What sent those samples to source stepping was the bench's own nets: ia_nodeset.sym named
+only the cells' nets, so X, W, ZP3 and the resistors' ends started at 0 V. With them set to
+the nominal op (0.540 V, ZP3 0.541 V), 10 of those 11 decks reached the operating point by
+Newton in 4 to 6 s, with the same CMRR (within 0.0025 dB); sample 7 still took source
+stepping. `signoff sim -j 8
+signoff/ofcc.toml ia --samples 40` with the new nodesets (on a new extraction) then gave the
+row's figures again (29 of 40 under 60 dB, 35.7563 dB at sample 37 to 61.509 dB; no sample's
+CMRR moved by more than 0.0025 dB nor its ad_err_pct by more than 0.0025 points), with 2
+samples on source stepping and 389 CPU seconds in all against 21 CPU minutes.
 
 ## half_w_input
 
@@ -174,9 +184,13 @@ finds no operating point for W3 and gives no prediction (a listed miss).
 
 On the extracted cells the patched copy of commit eceff61 reads -7.0 to -10.1 dB in 8 samples
 (`signoff sim signoff/ofcc.toml ia --samples 8`): Ad falls to 1.95 kOhm and OFCC1 and OFCC2 no
-longer match. Every faulted sample needed source stepping, about 3 minutes. signoff runs a
-fault's row one sample at a time, so the fault's 40 samples would take some 2 hours, past the
-hour of CI, and the patch is not in tests/faults yet (signoff/pending). Since the clean cell
+longer match. Every faulted sample needed source stepping, about 3 minutes. With the bench's
+nets in the nodesets the same 8 samples read -6.98 to -10.13 dB, each still on source
+stepping, some 100 s (13 CPU minutes in all; `signoff sim -j 8 signoff/ofcc.toml ia
+--samples 8` on a patched copy of commit 9719798 with the new ia_nodeset.sym): the faulted
+op, with 35 uA into W3, is far from the nominal one. signoff runs a fault's row one sample at
+a time, so the fault's 40 samples would take some 65 minutes, past the hour of CI, and the
+patch is not in tests/faults yet (signoff/pending). Since the clean cell
 misses the row too, a catch would say nothing about the bench until the cell meets it.
 
 ## What step 6 must change
