@@ -19,10 +19,13 @@ The first target that runs canvey makes build/venv from pyproject.toml with PATH
 3.11.7 and 3.13.5 have been run. xschem's user folder $HOME/.xschem is made where it is
 missing, so an empty HOME works.
 
-| command | what it runs | simulations | time on 8 cores |
+| command | what it runs | simulations | time on 6 cores |
 |---|---|---|---|
-| `make` | netlist, layout, `signoff run signoff/ofcc.toml`: DRC, LVS and extraction, then the benches on the extracted cell | 205 ngspice runs (app, zt and step at 45 points, bias and startup at 15, ia on 40 mismatch samples) and some 40 more for the faults | some 30 min |
-| `make test` | `make check` (the tables if they are out of date, `make predict-check`, pytest), `make signoff` as above, `make ia-report` | the tables' 18 sweeps, predict-check's 9 runs, the tests' short runs, then sign-off's | some 35 min |
+| `make` | netlist, layout, `signoff run signoff/ofcc.toml`: DRC, LVS and extraction, then the benches on the extracted cell | 205 ngspice runs (app, zt and step at 45 points, bias and startup at 15, ia on 40 mismatch samples) and some 40 more for the faults | 30.3 min |
+| `make test` | `make check` (the tables if they are out of date, `make predict-check`, pytest), `make signoff` as above, `make ia-report` | the tables' 18 sweeps, predict-check's 9 runs, the tests' short runs, then sign-off's | 32.1 min as `bash .ci/run` |
+
+The times are those of `bash .ci/run` on a fresh clone of commit fffc985 under `taskset -c
+2-7`; under `taskset -c 0,1` (2 cores) the same run took 50.2 min, sign-off 48.0 min.
 
 Each long stage prints a line when it starts and as its runs end (`k of n`); sign-off prints
 its own lines as each check ends.
