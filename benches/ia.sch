@@ -125,6 +125,10 @@ let t_rest_im = nofig
 * source stepping found the operating point in some 2 minutes. No transient op after
 * it: in three sign-off runs it rescued no sample, and where source stepping failed
 * (samples 13 and 25 of the run of commit 4900c4d) it ran past signoff's 30 minutes.
+* rshunt puts 10 TOhm from every node to ground: on the extraction of the .ci/run of
+* commit a6c7598 sample 15 left Newton and source stepping failed, and with rshunt
+* source stepping found its op (47.1174 dB, 47.1177 on other extractions).
+option rshunt=1e13
 optran 1 0 1 0 1u 0
 
 * points 0 (1000 Hz, differential alone) and 2 (1000.02 Hz, common mode alone), each
@@ -145,11 +149,13 @@ let cx2 = (v(td)[0] * v(x2)[2] - v(td)[2] * v(x2)[0]) / det
 let cx3 = (v(td)[0] * v(x3)[2] - v(td)[2] * v(x3)[0]) / det
 let ci1 = (v(td)[0] * i(vr1a)[2] - v(td)[2] * i(vr1a)[0]) / det
 let ci2 = (v(td)[0] * i(vr1b)[2] - v(td)[2] * i(vr1b)[0]) / det
-let r1a = (cw1 - cx1) / ci1
-let r1b = (cw2 - cx2) / ci2
-let t_dr1 = 2 * (r1a - r1b) / (r1a + r1b)
+* ohms_r1a, not r1a: r1a is a node of the bench, and where the let failed ngspice
+* read that node's voltage in its place
+let ohms_r1a = (cw1 - cx1) / ci1
+let ohms_r1b = (cw2 - cx2) / ci2
+let t_dr1 = 2 * (ohms_r1a - ohms_r1b) / (ohms_r1a + ohms_r1b)
 let t_beta3 = (cw2 - cx3) / cw2
-let t_zt = cw2 / r1b - cw1 / r1a
+let t_zt = cw2 / ohms_r1b - cw1 / ohms_r1a
 let t_rest = r - t_dr1 - t_beta3 - t_zt
 
 let ad_mag = mag(ad)

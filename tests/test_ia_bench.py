@@ -12,7 +12,12 @@ TERMS = ("acm_ad", "t_dr1", "t_beta3", "t_zt", "t_rest")
 
 @pytest.fixture(scope="module")
 def ia_control(tmp_path_factory):
-    return control_block(tmp_path_factory.mktemp("ia_netlist"), "ia")
+    # rshunt, 10 TOhm from every node to ground, helps the extracted cells to their
+    # operating point; here it would load the ideal nodes that the hand calculation
+    # assumes, so the fixture runs the bench's measurement without it
+    control = control_block(tmp_path_factory.mktemp("ia_netlist"), "ia")
+    assert control.count("option rshunt=1e13\n") == 1
+    return control.replace("option rshunt=1e13\n", "")
 
 
 def run(folder, control, edit=None, **params):
@@ -91,6 +96,14 @@ def test_missing_ammeter_fails(tmp_path, ia_control):
     text = FIXTURE.read_text()
     assert text.count("Vr1a w1 r1a 0\n") == 1
     code, f, out = run(tmp_path, ia_control, edit=lambda t: t.replace("Vr1a w1 r1a 0\n", "Rr1a w1 r1a 1m\n"))
+    assert "Vr1a w1 r1a 0" not in (tmp_path / "deck.spice").read_text()
+    assert code != 0 and not f, out
+
+
+def test_missing_ammeter_fails_where_acm_is_not_zero(tmp_path, ia_control):
+    # the case above is a perfect amplifier, whose Acm = 0 stops the bench alone
+    code, f, out = run(tmp_path, ia_control, edit=lambda t: t.replace("Vr1a w1 r1a 0\n", "Rr1a w1 r1a 1m\n"),
+                       y=2e-7)
     assert "Vr1a w1 r1a 0" not in (tmp_path / "deck.spice").read_text()
     assert code != 0 and not f, out
 

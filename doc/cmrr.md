@@ -171,6 +171,15 @@ row's figures again (29 of 40 under 60 dB, 35.7563 dB at sample 37 to 61.509 dB;
 CMRR moved by more than 0.0025 dB nor its ad_err_pct by more than 0.0025 points), with 2
 samples on source stepping and 389 CPU seconds in all against 21 CPU minutes.
 
+On the extraction of the `.ci/run` of commit a6c7598, samples 7 and 15 went to source stepping
+and sample 15's failed, so the cmrr row read 'not measured' in that run. On a copy of that
+deck ngspice's rshunt of 10 TOhm from every node to ground let source stepping finish in 65 s,
+at 47.1174 dB (47.1177 dB on other extractions); gmin stepping before source stepping
+failed, dynamic and true, and cost 6 to 7 minutes. The bench now sets rshunt = 1e13. Two
+runs of `signoff sim -j 6 signoff/ofcc.toml ia --samples 40`, without and with it, each sent
+samples 7 and 15 to source stepping and found every op, and no sample's CMRR differed by more
+than 0.0003 dB.
+
 ## half_w_input
 
 The fault draws MIN1 (the pair device whose gate is the follower's own output) at half width:
