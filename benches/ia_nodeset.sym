@@ -4,8 +4,8 @@ v {xschem version=3.4.7 file_version=1.2
 * 27 C, 1.08 V without mismatch ('print all' on build/benches/ia.spice, rounded to
 * 1 mV). The sets of ofcc_nodeset.sym sit up to 150 mV off the bias nets there and
 * sent most mismatch samples of the extracted cells to gmin stepping, some minutes an
-* op; without the bench's nets 11 or 12 of 40 samples went to source stepping, about a
-* minute each (doc/cmrr.md).
+* op; without the bench's nets 11 of 40 samples went to source stepping, one to two
+* minutes each (doc/cmrr.md).
 * the bench's figures check the solution that these lead to
 * new sizes call for new numbers
 }

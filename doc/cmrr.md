@@ -70,8 +70,9 @@ operating point for every ac analysis, and on the three extracted cells a mismat
 from the starting guesses needs source stepping, one to two minutes an op. Newton starts from
 benches/ia_nodeset.sym, the operating point of the nominal schematic at tt, 27 C, 1.08 V, on
 the cells' own nets and on the bench's nets between them; gmin stepping is left out, since on
-these cells it took minutes or failed where source stepping succeeded. The bench's measurement is tested on tests/fixtures/ia_fixture.spice, an
-amplifier of controlled sources with known terms (tests/test_ia_bench.py).
+these cells it took minutes or failed where source stepping succeeded. The bench's
+measurement is tested on tests/fixtures/ia_fixture.spice, an amplifier of controlled sources
+with known terms (tests/test_ia_bench.py).
 
 ## Nominal terms, predicted and measured
 
@@ -165,11 +166,11 @@ What sent those samples to source stepping was the bench's own nets: ia_nodeset.
 only the cells' nets, so X, W, ZP3 and the resistors' ends started at 0 V. With them set to
 the nominal op (0.540 V, ZP3 0.541 V), 10 of those 11 decks reached the operating point by
 Newton in 4 to 6 s, with the same CMRR (within 0.0025 dB); sample 7 still took source
-stepping. `signoff sim -j 8
-signoff/ofcc.toml ia --samples 40` with the new nodesets (on a new extraction) then gave the
-row's figures again (29 of 40 under 60 dB, 35.7563 dB at sample 37 to 61.509 dB; no sample's
-CMRR moved by more than 0.0025 dB nor its ad_err_pct by more than 0.0025 points), with 2
-samples on source stepping and 389 CPU seconds in all against 21 CPU minutes.
+stepping. `signoff sim -j 8 signoff/ofcc.toml ia --samples 40` with the new nodesets (on a
+new extraction) then gave the row's figures again (29 of 40 under 60 dB, 35.7563 dB at
+sample 37 to 61.509 dB; no sample's CMRR moved by more than 0.0025 dB nor its ad_err_pct by
+more than 0.0025 points), with 2 samples on source stepping and 389 CPU seconds in all
+against 21 CPU minutes.
 
 On the extraction of the `.ci/run` of commit a6c7598, samples 7 and 15 went to source stepping
 and sample 15's failed, so the cmrr row read 'not measured' in that run. On a copy of that
