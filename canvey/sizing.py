@@ -28,7 +28,8 @@ KEYS = {
     "bias": ("unit_current_ua", "k_b", "w_rb_um", "w_st_um", "l_st_um", "w_inj_um", "l_inj_um"),
     "currents": ("tail", "top", "fold", "output", "zt_copy", "class_ab"),
     **{f"roles.{role}": ROLE_KEYS + (("fingers",) if role == "pair" else ()) for role in ROLES},
-    "cascode_bias": ("mirror_vds_n", "mirror_vds_p", "l_bcn_um", "l_bcp_um"),
+    "cascode_bias": ("mirror_vds_n", "mirror_vds_p", "l_bcn_um", "l_bcp_um", "output_vds_n", "output_vds_p",
+                     "l_bcno_um", "l_bcpo_um"),
     "compensation": ("w_cm_um", "l_cm_um", "m_cmp", "m_cmn", "w_cz_um", "l_cz_um", "m_cz"),
     "bench": ("rf_kohm",),
     "ia": ia.KEYS,
@@ -201,6 +202,21 @@ def size(targets: dict, folder: Path = tables.OUT, say=print) -> dict:
     say(f"size: cascode bias vcn {vcn:.3f} V (mirror VDS {mirror_vds_n:.3f} V), vcp VDD - {vsg_bcp:.3f} V "
         f"(mirror VSD {mirror_vds_p:.3f} V) at {targets['corner']}, {targets['temp']:g} C")
 
+    # vcno and vcpo, the output stages' own: the output device's drain at output_vds under
+    # a cascode of the same density (w_cn, w_cp a unit), each diode (MBCNO, MBCPO) at one unit
+    output_vds_n = targets["output_vds_n"]
+    vcno = vgs_cascode + output_vds_n
+    l_bcno = targets["l_bcno_um"] * 1e-6
+    per_width = kit.current("nmos", 1e-6, l_bcno, 1, vcno, vcno) / 1e-6
+    p["w_bcno"], p["l_bcno"] = _round_w(unit / per_width), l_bcno
+    output_vds_p = targets["output_vds_p"]
+    vsg_bcpo = vsg_cascode + output_vds_p
+    l_bcpo = targets["l_bcpo_um"] * 1e-6
+    per_width = kit.current("pmos", 1e-6, l_bcpo, 1, vsg_bcpo, vsg_bcpo) / 1e-6
+    p["w_bcpo"], p["l_bcpo"] = _round_w(unit / per_width), l_bcpo
+    say(f"size: output cascode bias vcno {vcno:.3f} V (output VDS {output_vds_n:.3f} V), vcpo VDD - {vsg_bcpo:.3f} V "
+        f"(output VSD {output_vds_p:.3f} V)")
+
     compensation = targets["compensation"]
     p["w_cz"], p["l_cz"], p["m_cz"] = (compensation["w_cz_um"] * 1e-6, compensation["l_cz_um"] * 1e-6,
                                        compensation["m_cz"])
@@ -247,7 +263,8 @@ def check(p: dict, targets: dict, folder: Path = tables.OUT, say=print, points=N
 
 
 ORDER = ("l_u", "w_un", "w_up", "ng_u", "l_c", "w_cn", "w_cp", "l_pair", "w_pair", "ng_pair", "l_f", "w_f", "l_o",
-         "w_on", "w_op", "w_bcn", "l_bcn", "w_bcp", "l_bcp", "w_cz", "l_cz", "m_cz", "k_b", "w_rb", "l_rb", "w_st",
+         "w_on", "w_op", "w_bcn", "l_bcn", "w_bcp", "l_bcp", "w_bcno", "l_bcno", "w_bcpo",
+         "l_bcpo", "w_cz", "l_cz", "m_cz", "k_b", "w_rb", "l_rb", "w_st",
          "l_st", "w_inj", "l_inj", "rf", "w_cm", "l_cm", "m_cmp", "m_cmn", "m_tail", "m_top", "m_fold", "m_out",
          "m_zt", "m_ab")
 

@@ -23,8 +23,10 @@ C {lab_pin.sym} -780 140 0 0 {name=p14 lab=vbp}
 C {lab_pin.sym} -780 160 0 0 {name=p15 lab=vcn}
 C {lab_pin.sym} -780 180 0 0 {name=p16 lab=vcp}
 C {lab_pin.sym} -780 200 0 0 {name=p17 lab=vabn}
-C {lab_pin.sym} -780 220 0 0 {name=p18 lab=VDD}
-C {lab_pin.sym} -780 240 0 0 {name=p19 lab=VSS}
+C {lab_pin.sym} -780 220 0 0 {name=p30 lab=vcno}
+C {lab_pin.sym} -780 240 0 0 {name=p31 lab=vcpo}
+C {lab_pin.sym} -780 260 0 0 {name=p18 lab=VDD}
+C {lab_pin.sym} -780 280 0 0 {name=p19 lab=VSS}
 C {ofcc_bias.sym} -1100 0 0 0 {name=x2}
 C {lab_pin.sym} -1180 20 0 0 {name=p20 lab=IBM}
 C {lab_pin.sym} -1180 40 0 0 {name=p21 lab=vbn}
@@ -32,6 +34,8 @@ C {lab_pin.sym} -1180 60 0 0 {name=p22 lab=vbp}
 C {lab_pin.sym} -1180 80 0 0 {name=p23 lab=vcn}
 C {lab_pin.sym} -1180 100 0 0 {name=p24 lab=vcp}
 C {lab_pin.sym} -1180 120 0 0 {name=p25 lab=vabn}
-C {lab_pin.sym} -1180 140 0 0 {name=p26 lab=VDD}
-C {lab_pin.sym} -1180 160 0 0 {name=p27 lab=VSS}
+C {lab_pin.sym} -1180 140 0 0 {name=p32 lab=vcno}
+C {lab_pin.sym} -1180 160 0 0 {name=p33 lab=vcpo}
+C {lab_pin.sym} -1180 180 0 0 {name=p26 lab=VDD}
+C {lab_pin.sym} -1180 200 0 0 {name=p27 lab=VSS}
 T {ofcc: the OFCC core and its bias as one cell. Sizes are names from design/ofcc.param.} -300 -250 0 0 0.3 0.3 {}

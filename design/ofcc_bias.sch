@@ -12,6 +12,8 @@ C {iopin.sym} -300 120 0 0 {name=p4 lab=vcp}
 C {iopin.sym} -300 150 0 0 {name=p5 lab=vabn}
 C {iopin.sym} -300 180 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -300 210 0 0 {name=p7 lab=VSS}
+C {iopin.sym} -300 240 0 0 {name=p80 lab=vcno}
+C {iopin.sym} -300 270 0 0 {name=p81 lab=vcpo}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB1 w=\{w_un\} l=\{l_u\} ng=\{ng_u\} m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=p8 lab=vbn}
 C {lab_pin.sym} -20 0 0 0 {name=p9 lab=vbn}
@@ -103,7 +105,27 @@ C {lab_pin.sym} 1020 330 0 1 {name=p74 lab=IBM}
 C {lab_pin.sym} 980 360 0 0 {name=p75 lab=vcn}
 C {lab_pin.sym} 1020 390 0 1 {name=p76 lab=ib1}
 C {lab_pin.sym} 1020 360 0 1 {name=p77 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=MD4 w=\{w_up\} l=\{l_u\} ng=\{ng_u\} m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=p82 lab=vcno}
+C {lab_pin.sym} -20 540 0 0 {name=p83 lab=vbp}
+C {lab_pin.sym} 20 510 0 1 {name=p84 lab=VDD}
+C {lab_pin.sym} 20 540 0 1 {name=p85 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 540 0 0 {name=MBCNO w=\{w_bcno\} l=\{l_bcno\} ng=\{ng_u\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 510 0 1 {name=p86 lab=vcno}
+C {lab_pin.sym} 180 540 0 0 {name=p87 lab=vcno}
+C {lab_pin.sym} 220 570 0 1 {name=p88 lab=VSS}
+C {lab_pin.sym} 220 540 0 1 {name=p89 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 540 0 0 {name=MD5 w=\{w_un\} l=\{l_u\} ng=\{ng_u\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 510 0 1 {name=p90 lab=vcpo}
+C {lab_pin.sym} 380 540 0 0 {name=p91 lab=vbn}
+C {lab_pin.sym} 420 570 0 1 {name=p92 lab=VSS}
+C {lab_pin.sym} 420 540 0 1 {name=p93 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 540 0 0 {name=MBCPO w=\{w_bcpo\} l=\{l_bcpo\} ng=\{ng_u\} m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=p94 lab=vcpo}
+C {lab_pin.sym} 580 540 0 0 {name=p95 lab=vcpo}
+C {lab_pin.sym} 620 510 0 1 {name=p96 lab=VDD}
+C {lab_pin.sym} 620 540 0 1 {name=p97 lab=VDD}
 T {ofcc_bias: beta multiplier (MB1..MB4, rppd RB1 + RB2 in series, MB2 cascoded by MB2C), start-up MS1..MS3,} -300 -250 0 0 0.3 0.3 {}
-T {cascode gate bias vcn/vcp from long diodes, class-AB gate vabn, cascoded IBM copy.} -300 -225 0 0 0.3 0.3 {}
+T {cascode gate bias vcn/vcp of the folds and mirrors and vcno/vcpo of the output stages from long diodes, class-AB gate vabn, cascoded IBM copy.} -300 -225 0 0 0.3 0.3 {}
 T {Start-up: MS3 (source vcp, gate vcn) conducts while the core is off (vcp near VDD, vcn near VSS) and pulls st up;} -300 -200 0 0 0.3 0.3 {}
 T {MS1 (gate st) then pulls vbp down. Running, MS2 (gate vbn) holds st near VSS and MS3's VSG is vcp - vcn, about 0.3 V at most.} -300 -175 0 0 0.3 0.3 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 0 60 0 {}
-L 4 60 0 60 180 {}
-L 4 60 180 -60 180 {}
-L 4 -60 180 -60 0 {}
+L 4 60 0 60 220 {}
+L 4 60 220 -60 220 {}
+L 4 -60 220 -60 0 {}
 L 4 -80 20 -60 20 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=IBM dir=inout sim_pinnumber=1}
 T {IBM} -55 13 0 0 0.2 0.2 {}
@@ -30,10 +30,16 @@ L 4 -80 120 -60 120 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=vabn dir=inout sim_pinnumber=6}
 T {vabn} -55 113 0 0 0.2 0.2 {}
 L 4 -80 140 -60 140 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=VDD dir=inout sim_pinnumber=7}
-T {VDD} -55 133 0 0 0.2 0.2 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=vcno dir=inout sim_pinnumber=7}
+T {vcno} -55 133 0 0 0.2 0.2 {}
 L 4 -80 160 -60 160 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=VSS dir=inout sim_pinnumber=8}
-T {VSS} -55 153 0 0 0.2 0.2 {}
-T {@symname} -55 185 0 0 0.25 0.25 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=vcpo dir=inout sim_pinnumber=8}
+T {vcpo} -55 153 0 0 0.2 0.2 {}
+L 4 -80 180 -60 180 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=VDD dir=inout sim_pinnumber=9}
+T {VDD} -55 173 0 0 0.2 0.2 {}
+L 4 -80 200 -60 200 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=VSS dir=inout sim_pinnumber=10}
+T {VSS} -55 193 0 0 0.2 0.2 {}
+T {@symname} -55 225 0 0 0.25 0.25 {}
 T {@name} 65 -15 0 0 0.2 0.2 {}

@@ -13,6 +13,8 @@ C {iopin.sym} -300 150 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -300 180 0 0 {name=p6 lab=vbp}
 C {iopin.sym} -300 210 0 0 {name=p7 lab=vcn}
 C {iopin.sym} -300 240 0 0 {name=p8 lab=vcp}
+C {iopin.sym} -300 360 0 0 {name=p120 lab=vcno}
+C {iopin.sym} -300 390 0 0 {name=p121 lab=vcpo}
 C {iopin.sym} -300 270 0 0 {name=p9 lab=vabn}
 C {iopin.sym} -300 300 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -300 330 0 0 {name=p11 lab=VSS}
@@ -83,7 +85,7 @@ C {lab_pin.sym} 20 330 0 1 {name=p62 lab=VDD}
 C {lab_pin.sym} 20 360 0 1 {name=p63 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 360 0 0 {name=Mopc w=\{w_cp\} l=\{l_c\} ng=\{ng_u\} m=\{m_out\} model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 390 0 1 {name=p64 lab=out}
-C {lab_pin.sym} 180 360 0 0 {name=p65 lab=vcp}
+C {lab_pin.sym} 180 360 0 0 {name=p65 lab=vcpo}
 C {lab_pin.sym} 220 330 0 1 {name=p66 lab=op}
 C {lab_pin.sym} 220 360 0 1 {name=p67 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 360 0 0 {name=Mon w=\{w_on\} l=\{l_o\} ng=\{ng_u\} m=\{m_out\} model=sg13_lv_nmos spiceprefix=X}
@@ -93,7 +95,7 @@ C {lab_pin.sym} 420 390 0 1 {name=p70 lab=VSS}
 C {lab_pin.sym} 420 360 0 1 {name=p71 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 360 0 0 {name=Monc w=\{w_cn\} l=\{l_c\} ng=\{ng_u\} m=\{m_out\} model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 330 0 1 {name=p72 lab=out}
-C {lab_pin.sym} 580 360 0 0 {name=p73 lab=vcn}
+C {lab_pin.sym} 580 360 0 0 {name=p73 lab=vcno}
 C {lab_pin.sym} 620 390 0 1 {name=p74 lab=on}
 C {lab_pin.sym} 620 360 0 1 {name=p75 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 360 0 0 {name=Cmp w=\{w_cm\} l=\{l_cm\} ng=\{ng_u\} m=\{m_cmp\} model=sg13_lv_nmos spiceprefix=X}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 0 60 0 {}
-L 4 60 0 60 260 {}
-L 4 60 260 -60 260 {}
-L 4 -60 260 -60 0 {}
+L 4 60 0 60 300 {}
+L 4 60 300 -60 300 {}
+L 4 -60 300 -60 0 {}
 L 4 -80 20 -60 20 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=inp dir=inout sim_pinnumber=1}
 T {inp} -55 13 0 0 0.2 0.2 {}
@@ -42,10 +42,16 @@ L 4 -80 200 -60 200 {}
 B 5 -82.5 197.5 -77.5 202.5 {name=vabn dir=inout sim_pinnumber=10}
 T {vabn} -55 193 0 0 0.2 0.2 {}
 L 4 -80 220 -60 220 {}
-B 5 -82.5 217.5 -77.5 222.5 {name=VDD dir=inout sim_pinnumber=11}
-T {VDD} -55 213 0 0 0.2 0.2 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=vcno dir=inout sim_pinnumber=11}
+T {vcno} -55 213 0 0 0.2 0.2 {}
 L 4 -80 240 -60 240 {}
-B 5 -82.5 237.5 -77.5 242.5 {name=VSS dir=inout sim_pinnumber=12}
-T {VSS} -55 233 0 0 0.2 0.2 {}
-T {@symname} -55 265 0 0 0.25 0.25 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=vcpo dir=inout sim_pinnumber=12}
+T {vcpo} -55 233 0 0 0.2 0.2 {}
+L 4 -80 260 -60 260 {}
+B 5 -82.5 257.5 -77.5 262.5 {name=VDD dir=inout sim_pinnumber=13}
+T {VDD} -55 253 0 0 0.2 0.2 {}
+L 4 -80 280 -60 280 {}
+B 5 -82.5 277.5 -77.5 282.5 {name=VSS dir=inout sim_pinnumber=14}
+T {VSS} -55 273 0 0 0.2 0.2 {}
+T {@symname} -55 305 0 0 0.25 0.25 {}
 T {@name} 65 -15 0 0 0.2 0.2 {}
