@@ -17,7 +17,8 @@ set placement {
      x1/xbx/XMfl x1/xbx/XMon x1/xbx/XMonc x1/xbx/XCmp}
     {x1/xbw/XMtail x1/xbw/XMin1 x1/xbw/XMin2 x1/xbw/XMnc1 x1/xbw/XMnc2 x1/xbw/XMm1 x1/xbw/XMm2
      x1/xbw/XMfl x1/xbw/XMon x1/xbw/XMonc x1/xbw/XCmp}
-    {x1/xbx/XCmn x1/xbw/XCmn x1/XMzn x1/XMznc x1/XMpn x1/XMpnc x1/XMqnc x1/XMqnm x1/XMqn x1/XMqnc2}
+    {x1/xbx/XCmn x1/xbw/XCmn x1/XMzn x1/XMznc x1/XMpn x1/XMpnc x1/XMqnc x1/XMqnm x1/XMqn x1/XMqnc2
+     x2/XMD5 x2/XMBCNO}
     {x2/XMB1 x2/XMB2 x2/XMB2C x2/XMS2 x2/XMS1 x2/XMD2 x2/XMBCN x2/XMAF x2/XMAR x2/XMIB x2/XMIBC
      x1/XMnno x1/XMnnoc}
     {{x2/XRB1 R90}}
@@ -25,14 +26,16 @@ set placement {
     {x1/XCz:1}
     {x1/XCz:2}
     {x1/XCz:3}
+    {x1/XCz:4}
+    {x1/XCz:5}
     {x1/xbx/XMtop1 x1/xbx/XMtop2 x1/xbx/XMpc1 x1/xbx/XMpc2 x1/xbx/XMop x1/xbx/XMopc
      x1/XMzp x1/XMzpc x1/XMpp x1/XMppc x1/XMqp x1/XMqpc x1/XMqpc2 x1/XMqpm}
     {x1/xbw/XMtop1 x1/xbw/XMtop2 x1/xbw/XMpc1 x1/xbw/XMpc2 x1/xbw/XMop x1/xbw/XMopc
      x1/XMnpo x1/XMnpoc}
-    {x2/XMB3 x2/XMB4 x2/XMS3 x2/XMD1 x2/XMBCP x2/XMD3}
+    {x2/XMB3 x2/XMB4 x2/XMS3 x2/XMD1 x2/XMBCP x2/XMD3 x2/XMD4 x2/XMBCPO}
 }
 # devices drawn as several cells, and the number of parts
-set split {x1/XCz 3}
+set split {x1/XCz 5}
 
 set placement_file [env_or OFCC_PLACEMENT ""]
 if {$placement_file ne ""} { source $placement_file }
