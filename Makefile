@@ -66,7 +66,7 @@ klayout_python = \
     done; \
   fi
 
-.PHONY: all netlist layout tables bench signoff-times charts predict-check check signoff test ia-report ia-corners cmrr-plot \
+.PHONY: all netlist layout tables bench signoff-times charts predict-check loop-gain check signoff test ia-report ia-corners cmrr-plot \
         venv klayout-python announce-all announce-test clean
 
 all: announce-all klayout-python netlist layout signoff
@@ -269,6 +269,20 @@ predict-check: tables build/netlist/ofcc.spice | $(VENV)/installed
 	@$(took)
 	echo "$(CANVEY) predict-check"
 	$(CANVEY) predict-check
+
+# T of the Y-to-X follower at 1 kHz, tt, 27 C, 1.08 V on the schematic (benches/loop_gain.sp):
+# the X buffer's inverting input is cut from X and fed back through 1 GH, so the loop
+# keeps its operating point and is open at AC. The cut must change exactly one line.
+loop-gain: build/netlist/ofcc.spice $(KIT)/ngspice/.spiceinit
+	@mkdir -p build/loop-gain
+	cp benches/loop_gain.sp design/ofcc.param $(KIT)/ngspice/.spiceinit build/loop-gain/
+	sed -e '/^\.subckt ofcc_core /,/^\.ends/ s/^xbx Y X X /xbx Y xfb X /' \
+	    -e '/^\.subckt ofcc_core /,/^\.ends/ s/^\.ends/Lfb X xfb 1G\nCfb xfb VSS 1\n.ends/' \
+	    build/netlist/ofcc.spice > build/loop-gain/ofcc_t.spice
+	cuts=$$(grep -c '^xbx Y xfb X ' build/loop-gain/ofcc_t.spice || true)
+	if [ "$$cuts" != 1 ]; then echo "make loop-gain: $$cuts lines 'xbx Y xfb X' in the cut netlist, not one"; exit 1; fi
+	(cd build/loop-gain && ngspice -b loop_gain.sp > loop_gain.log 2>&1) || { tail -5 build/loop-gain/loop_gain.log; exit 1; }
+	grep -E '^(t_1k_db|t_1k_deg|t_1hz_db|f_unity_hz) = ' build/loop-gain/loop_gain.log
 
 # tests and sign-off
 
