@@ -182,6 +182,16 @@ def build_parser() -> argparse.ArgumentParser:
     runs.add_argument("--plot", type=Path, default=None, metavar="PNG", help="also draw the CMRR histogram to PNG")
     runs.add_argument("--title", default="ia bench, 40 samples, tt, 1.08 V",
                       help="the histogram's title (default 'ia bench, 40 samples, tt, 1.08 V')")
+
+    margins = command("margins", "print each binding row's worst value, where, and its margin",
+                      "From the values of a sign-off run (spec/values.csv) and the specification "
+                      "(signoff/ofcc.limits.toml): the point of least margin of each binding row, the margin as a "
+                      "share of the band (max - min, or the one limit's size). Exits 1 where a row is missed or a "
+                      "point measured nothing.")
+    margins.add_argument("--values", type=Path, default=None, help="the run's values (default spec/values.csv)")
+    margins.add_argument("--limits", type=Path, action="append", default=None,
+                         help="a file of [[spec]] rows, given once for each (default signoff/ofcc.limits.toml and "
+                              "signoff/ofcc.toml)")
     return parser
 
 
@@ -192,6 +202,8 @@ def main(argv: list[str] | None = None) -> int:
         return _ia_runs(args)
     if args.command == "predict-check":
         return _predict_check(args)
+    if args.command == "margins":
+        return _margins(args)
     command = "canvey " + " ".join(shlex.quote(a) for a in argv)
     if args.command == "size":
         return _size(args, command)
@@ -243,6 +255,17 @@ def _predict_check(args) -> int:
         return 1
     except predict_check.PredictCheckError as error:
         print(f"canvey predict-check: {error}", file=sys.stderr)
+        return 1
+
+
+def _margins(args) -> int:
+    from . import margins
+
+    options = {key: value for key, value in (("values", args.values), ("limits", args.limits)) if value is not None}
+    try:
+        return margins.report(**options)
+    except margins.MarginsError as error:
+        print(f"canvey margins: {error}", file=sys.stderr)
         return 1
 
 
