@@ -115,7 +115,7 @@ def _on_state(kit, p, vdd, r_bias):
 
 def core(kit: predict.Kit, p: dict, vdd: float, r_bias: float) -> dict:
     """The bias subcircuit on its own: the beta multiplier's on-state (i1 in MB1, i2 in
-    MB2 and the rppd), the cascode gate biases vcn and vcp, the class-AB gate vabn and
+    MB2 and the rppd), the cascode gate biases vcn, vcp, vcno and vcpo, the class-AB gate vabn and
     the start-up node st with the currents of MS3 and MS1 there (A and V)."""
     key = ("core", vdd, r_bias, tuple(sorted(p.items())), tuple(sorted(kit.narrow.items())))
     if key not in kit.memo:
@@ -139,6 +139,22 @@ def _core(kit, p, vdd, r_bias):
             break
         vcp = x
 
+    # vcno: MD4 (unit PMOS) into the MBCNO diode; vcpo: MD5 (unit NMOS) from the MBCPO diode
+    vcno = vcn
+    for _ in range(30):
+        i_d4 = current(pmos, p["w_up"], p["l_u"], 1, vsgp, vdd - vcno)
+        x = vgs_for(nmos, p["w_bcno"], p["l_bcno"], 1, i_d4, name="x2.xmbcno")
+        if abs(x - vcno) < 1e-7:
+            break
+        vcno = x
+    vcpo = vcp
+    for _ in range(30):
+        i_d5 = current(nmos, p["w_un"], p["l_u"], 1, vbn, vcpo)
+        x = vdd - vgs_for(pmos, p["w_bcpo"], p["l_bcpo"], 1, i_d5, name="x2.xmbcpo")
+        if abs(x - vcpo) < 1e-7:
+            break
+        vcpo = x
+
     # class-AB bias: MD3 (m_ab units) into MAF over the MAR diode
     vabn = 0.65
     for _ in range(30):
@@ -155,7 +171,8 @@ def _core(kit, p, vdd, r_bias):
     excess = lambda s: current(nmos, p["w_un"], p["l_u"], 1, vbn, s) - i_s3(s)
     st = 1e-6 if excess(1e-6) >= 0 else brentq(excess, 1e-6, vcp - 1e-6, xtol=1e-9)
     i_s1 = current(nmos, p["w_inj"], p["l_inj"], 1, st, vbp)
-    return {"vbn": vbn, "vbp": vbp, "vcn": vcn, "vcp": vcp, "vabn": vabn, "ab1": ab1, "b2c": b2c,
+    return {"vbn": vbn, "vbp": vbp, "vcn": vcn, "vcp": vcp, "vcno": vcno, "vcpo": vcpo, "vabn": vabn, "ab1": ab1,
+            "b2c": b2c,
             "br": i2 * r_bias, "st": st, "i1": i1, "i2": i2, "i_ms3": i_s3(st), "i_ms1": i_s1}
 
 

@@ -253,7 +253,7 @@ def size(p: dict, targets: dict, folder: Path = tables.OUT, say=print) -> dict:
 
 # the cell's small-signal model
 
-FIXED = {"0", "vdd", "vbn", "vbp", "vcn", "vcp", "vabn"}
+FIXED = {"0", "vdd", "vbn", "vbp", "vcn", "vcp", "vcno", "vcpo", "vabn"}
 PORTS = {"xbx.inp": "Y", "xbx.out": "X", "xbw.inp": "zt", "xbw.out": "W", "zp": "ZP", "zn": "ZN"}
 BUFFER_NODES = ("tail", "f1", "f2", "a1", "b1", "b2", "gp", "gn", "op", "on", "out")
 
@@ -284,8 +284,8 @@ def _current(model: Model, device, vgs, vds, vsb):
 def _terminals(device, v, vdd):
     d, g, s = v[device.d], v[device.g], v[device.s]
     if device.type == "nmos":
-        return g - s, d - s, s
-    return s - g, s - d, vdd - s
+        return g - s, d - s, s - (v[device.b] if device.b else 0.0)
+    return s - g, s - d, (v[device.b] if device.b else vdd) - s
 
 
 def buffer_dc(model: Model, nodes: dict, buffer: str, load: float = 0.0) -> dict:
@@ -385,9 +385,16 @@ def network(model: Model, nodes: dict, cut: bool = False) -> Network:
         vgs, vds, vsb = _terminals(device, nodes, vdd)
         d, g, s = _net(device.d), _net(device.g), _net(device.s)
         w = model.widths.get(device.name, device.w)
+        if device.name == "x1.xcz":
+            # the C-V run's own figures, since Cz sits near flat band with its whole gate
+            # facing X
+            figures = model.point["figures"]
+            caps.append((g, d, figures["cz_pf"] * 1e-12))
+            stamps.append((g, g, d, 0.0, figures["g_leak_cz_ns"] * 1e-9, 0.0))
+            continue
         if device.role == "cap":
             channel, body = capacitance(kit, device.type, w, device.l, device.m, vgs, vsb)
-            caps += [(g, d, channel), (g, "0", body)]
+            caps += [(g, d, channel), (g, _net(device.b) if device.b else "0", body)]
             stamps.append((g, g, d, 0.0, gate_leakage(kit, device.type, w, device.l, device.m, vgs), 0.0))
             continue
         if cut and device.name == "x1.xbx.xmin1":
@@ -481,19 +488,16 @@ def nominal_terms(model: Model, nodes: dict, r2: float, rf: float, freq: float) 
     three = ofcc3(net, r2, rf, freq)
     t3 = loop_gain(model, nodes, r2, rf, freq)
     t3_low = loop_gain(model, nodes, r2, rf, 1.0)
-    held = {"Y": 0.0, "X": 0.0, "W": 0.0, "ZP": 0.0, "ZN": 0.0, "zt": 0.0,
-            "xbx.gp": 0.0, "xbx.gn": 0.0, "xbw.gp": 0.0, "xbw.gn": 0.0}
-    _, zt = solve(net, freq, dict(held, zt=1.0))
-    _, gx = solve(net, freq, dict(held, X=1.0))
-    _, gw = solve(net, freq, dict(held, W=1.0))
+    # the common mode moves Y, X, the Zt node and W alike with the output stages' gates held,
+    # so Cz, from the Zt node to X, carries none of it
+    held = {"ZP": 0.0, "ZN": 0.0, "xbx.gp": 0.0, "xbx.gn": 0.0, "xbw.gp": 0.0, "xbw.gn": 0.0}
+    _, common = solve(net, freq, dict(held, Y=1.0, X=1.0, W=1.0, zt=1.0))
     gm = net.gm
     k = (gm["x1.xmzp"] + gm["x1.xmzn"]) / (gm["x1.xbx.xmop"] + gm["x1.xbx.xmon"])
     loop = 1 / (1 + t3)
-    cz = model.devices["x1.xcz"]
-    vgs, _, vsb = _terminals(cz, nodes, nodes["vdd"])
-    return {"loop": loop, "pair": three["one_minus_beta"] - loop, "ycm": -r2 * zt["zt"] / k,
-            "gout": r2 * (gx["X"] + gw["W"]), "t3": t3, "pole_hz": freq / (t3_low / t3).imag, "k": k,
-            "cz_farad": sum(capacitance(model.kit, cz.type, cz.w, cz.l, cz.m, vgs, vsb)),
+    return {"loop": loop, "pair": three["one_minus_beta"] - loop, "ycm": -r2 * common["zt"] / k,
+            "gout": r2 * (common["X"] + common["W"]), "t3": t3, "pole_hz": freq / (t3_low / t3).imag, "k": k,
+            "cz_farad": model.point["figures"]["cz_pf"] * 1e-12,
             "cell": three["acm_ad"], "one_minus_beta": three["one_minus_beta"], "izp_d": three["izp_d"]}
 
 

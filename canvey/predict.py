@@ -28,6 +28,8 @@ TEMPS = (-40.0, 27.0, 125.0)
 R_X = 1e3  # the app bench's resistor from X to mid-rail
 W_NARROW = 0.5e-6  # narrower devices carry more current per width than the tables' 2 um one
 RB_BARS = 2  # the bias rppd: RB1 and RB2 in series, each w_rb x l_rb (design/ofcc_bias.sch)
+CZ_DECK = Path(__file__).resolve().parent.parent / "benches" / "cz_cv.sp"
+CZ_FIGURE = re.compile(r"^(cz_pf|gz_ns) = (\S+)\s*$", re.M)
 
 
 class PredictError(Exception):
@@ -316,6 +318,45 @@ def _narrow_op(corner, temp, type_, w, l, vgs, vds):
         shutil.rmtree(folder, ignore_errors=True)
 
 
+def cz_gate(corner: str, temp: float, w: float, l: float, vgx: float = 0.0, deck: Path = CZ_DECK) -> dict:
+    """One gate of the Zt node's capacitor XCz with vgx from its gate (Zt node) to its source,
+    drain and well (X): capacitance (F) and conductance (S) from an ngspice ac run of
+    benches/cz_cv.sp at a MOS corner (tt, ff, ss) and temperature."""
+    key = ("cz", corner, float(temp), w, l, vgx, str(deck))
+    if key not in _OPS:
+        _OPS[key] = _cz_ac(corner, temp, w, l, vgx, Path(deck))
+    return _OPS[key]
+
+
+def _cz_ac(corner, temp, w, l, vgx, deck):
+    if not deck.is_file():
+        raise PredictError(f"no deck {deck} for Cz")
+    text = deck.read_text()
+    for start, line in ((".lib cornerMOSlv.lib", f".lib cornerMOSlv.lib mos_{corner}"), (".temp", f".temp {temp:g}"),
+                        (".param w_cz", f".param w_cz={w * 1e6:g}u l_cz={l * 1e6:g}u vx=0.6 vgx={vgx:g}")):
+        text = tables.replace_line(text, start, line, deck, PredictError)
+    kit = tables.kit_dir()
+    folder = Path(tempfile.mkdtemp(prefix="cz-"))
+    try:
+        shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+        (folder / deck.name).write_text(text)
+        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent))
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
+        found = {name: value for name, value in CZ_FIGURE.findall(done.stdout)}
+        try:
+            figures = {name: float(value) for name, value in found.items()}
+        except ValueError:
+            figures = {}
+        errors = [line for line in done.stdout.splitlines() + done.stderr.splitlines() if tables.ERROR_LINE.search(line)]
+        if done.returncode != 0 or errors or set(figures) != {"cz_pf", "gz_ns"} \
+                or not all(math.isfinite(x) for x in figures.values()) or not figures["cz_pf"] > 0:
+            raise PredictError(f"the C-V run of Cz ({deck.name}, mos_{corner}, {temp:g} C) gave no capacitance:\n"
+                               f"{done.stdout[-1500:]}{done.stderr[-500:]}")
+        return {"c": figures["cz_pf"] * 1e-12, "g": figures["gz_ns"] * 1e-9}
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
 def rppd_ohms(res: str, temp: float, w: float, l: float, bars: int = RB_BARS) -> float:
     """The resistance of an rppd of `bars` bars in series (the bias's RB1 and RB2 by
     default) at a corner and temperature, from one ngspice op of the resistor alone at
@@ -360,6 +401,7 @@ class Device:
     g: str
     s: str
     role: str
+    b: str = ""        # the body's net where it is not the rail of its type
     note: str = ""
     id: float = 0.0
     gm: float = 0.0
@@ -377,8 +419,8 @@ def devices(p: dict) -> list[Device]:
     nmos, pmos = "nmos", "pmos"
     out = []
 
-    def add(name, type_, w, l, m, d, g, s, role):
-        out.append(Device(name, type_, w, l, m, d, g, s, role))
+    def add(name, type_, w, l, m, d, g, s, role, b=""):
+        out.append(Device(name, type_, w, l, m, d, g, s, role, b))
 
     for buffer in ("xbx", "xbw"):  # ofcc_buf twice: X (inp Y, out X) and W (inp zt, out W)
         prefix = f"x1.{buffer}."
@@ -397,30 +439,32 @@ def devices(p: dict) -> list[Device]:
         add(prefix + "xmm1", nmos, p["w_un"], p["l_u"], p["m_fold"], f"{buffer}.b1", f"{buffer}.a1", "0", "mirror")
         add(prefix + "xmm2", nmos, p["w_un"], p["l_u"], p["m_fold"], f"{buffer}.b2", f"{buffer}.a1", "0", "mirror")
         add(prefix + "xmop", pmos, p["w_op"], p["l_o"], p["m_out"], f"{buffer}.op", f"{buffer}.gp", "vdd", "output")
-        add(prefix + "xmopc", pmos, p["w_cp"], p["l_c"], p["m_out"], f"{buffer}.out", "vcp", f"{buffer}.op", "cascode")
+        add(prefix + "xmopc", pmos, p["w_cp"], p["l_c"], p["m_out"], f"{buffer}.out", "vcpo", f"{buffer}.op",
+            "cascode")
         add(prefix + "xmon", nmos, p["w_on"], p["l_o"], p["m_out"], f"{buffer}.on", f"{buffer}.gn", "0", "output")
-        add(prefix + "xmonc", nmos, p["w_cn"], p["l_c"], p["m_out"], f"{buffer}.out", "vcn", f"{buffer}.on", "cascode")
+        add(prefix + "xmonc", nmos, p["w_cn"], p["l_c"], p["m_out"], f"{buffer}.out", "vcno", f"{buffer}.on",
+            "cascode")
         add(prefix + "xcmp", nmos, p["w_cm"], p["l_cm"], p["m_cmp"], f"{buffer}.out", f"{buffer}.gp", f"{buffer}.out",
             "cap")
         add(prefix + "xcmn", nmos, p["w_cm"], p["l_cm"], p["m_cmn"], f"{buffer}.b2", f"{buffer}.out", f"{buffer}.b2",
             "cap")
     add("x1.xmzp", pmos, p["w_op"], p["l_o"], p["m_zt"], "zp1", "xbx.gp", "vdd", "copy")
-    add("x1.xmzpc", pmos, p["w_cp"], p["l_c"], p["m_zt"], "zt", "vcp", "zp1", "cascode")
+    add("x1.xmzpc", pmos, p["w_cp"], p["l_c"], p["m_zt"], "zt", "vcpo", "zp1", "cascode")
     add("x1.xmzn", nmos, p["w_on"], p["l_o"], p["m_zt"], "zn1", "xbx.gn", "0", "copy")
-    add("x1.xmznc", nmos, p["w_cn"], p["l_c"], p["m_zt"], "zt", "vcn", "zn1", "cascode")
-    add("x1.xcz", pmos, p["w_cz"], p["l_cz"], p["m_cz"], "vdd", "zt", "vdd", "cap")
+    add("x1.xmznc", nmos, p["w_cn"], p["l_c"], p["m_zt"], "zt", "vcno", "zn1", "cascode")
+    add("x1.xcz", pmos, p["w_cz"], p["l_cz"], p["m_cz"], "xbx.out", "zt", "xbx.out", "cap", b="xbx.out")
     add("x1.xmpp", pmos, p["w_op"], p["l_o"], p["m_out"], "pp1", "xbw.gp", "vdd", "copy")
-    add("x1.xmppc", pmos, p["w_cp"], p["l_c"], p["m_out"], "zp", "vcp", "pp1", "cascode")
+    add("x1.xmppc", pmos, p["w_cp"], p["l_c"], p["m_out"], "zp", "vcpo", "pp1", "cascode")
     add("x1.xmpn", nmos, p["w_on"], p["l_o"], p["m_out"], "pn1", "xbw.gn", "0", "copy")
-    add("x1.xmpnc", nmos, p["w_cn"], p["l_c"], p["m_out"], "zp", "vcn", "pn1", "cascode")
+    add("x1.xmpnc", nmos, p["w_cn"], p["l_c"], p["m_out"], "zp", "vcno", "pn1", "cascode")
     add("x1.xmqp", pmos, p["w_op"], p["l_o"], 1, "qp1", "xbw.gp", "vdd", "copy")
-    add("x1.xmqpc", pmos, p["w_cp"], p["l_c"], 1, "qn", "vcp", "qp1", "cascode")
+    add("x1.xmqpc", pmos, p["w_cp"], p["l_c"], 1, "qn", "vcpo", "qp1", "cascode")
     add("x1.xmqnc", nmos, p["w_cn"], p["l_c"], 1, "qn", "vcn", "qn2", "cascode")
     add("x1.xmqnm", nmos, p["w_un"], p["l_u"], 1, "qn2", "qn", "0", "mirror")
     add("x1.xmnno", nmos, p["w_un"], p["l_u"], p["m_out"], "nn1", "qn", "0", "mirror")
     add("x1.xmnnoc", nmos, p["w_cn"], p["l_c"], p["m_out"], "zn", "vcn", "nn1", "cascode")
     add("x1.xmqn", nmos, p["w_on"], p["l_o"], 1, "qn3", "xbw.gn", "0", "copy")
-    add("x1.xmqnc2", nmos, p["w_cn"], p["l_c"], 1, "qp", "vcn", "qn3", "cascode")
+    add("x1.xmqnc2", nmos, p["w_cn"], p["l_c"], 1, "qp", "vcno", "qn3", "cascode")
     add("x1.xmqpc2", pmos, p["w_cp"], p["l_c"], 1, "qp", "vcp", "qp2", "cascode")
     add("x1.xmqpm", pmos, p["w_up"], p["l_u"], 1, "qp2", "qp", "vdd", "mirror")
     add("x1.xmnpo", pmos, p["w_up"], p["l_u"], p["m_out"], "np1", "qp", "vdd", "mirror")
@@ -442,11 +486,15 @@ def devices(p: dict) -> list[Device]:
     add("x2.xmar", nmos, p["w_on"], p["l_o"], p["m_ab"], "ab1", "ab1", "0", "class-ab")
     add("x2.xmib", nmos, p["w_un"], p["l_u"], 1, "ib1", "vbn", "0", "mirror")
     add("x2.xmibc", nmos, p["w_cn"], p["l_c"], 1, "ibm", "vcn", "ib1", "cascode")
+    add("x2.xmd4", pmos, p["w_up"], p["l_u"], 1, "vcno", "vbp", "vdd", "mirror")
+    add("x2.xmbcno", nmos, p["w_bcno"], p["l_bcno"], 1, "vcno", "vcno", "0", "bias")
+    add("x2.xmd5", nmos, p["w_un"], p["l_u"], 1, "vcpo", "vbn", "0", "mirror")
+    add("x2.xmbcpo", pmos, p["w_bcpo"], p["l_bcpo"], 1, "vcpo", "vcpo", "vdd", "bias")
     return out
 
 
 NEEDED = ("l_u", "w_un", "w_up", "l_c", "w_cn", "w_cp", "l_pair", "w_pair", "l_f", "w_f", "l_o", "w_on",
-          "w_op", "w_bcn", "l_bcn", "w_bcp", "l_bcp", "w_cz", "l_cz", "m_cz", "k_b", "w_rb", "l_rb", "w_st",
+          "w_op", "w_bcn", "l_bcn", "w_bcp", "l_bcp", "w_bcno", "l_bcno", "w_bcpo", "l_bcpo", "w_cz", "l_cz", "m_cz", "k_b", "w_rb", "l_rb", "w_st",
           "l_st", "w_inj", "l_inj", "rf", "w_cm", "l_cm", "m_cmp", "m_cmn", "m_tail", "m_top", "m_fold", "m_out",
           "m_zt", "m_ab")
 
@@ -498,8 +546,10 @@ def operating_point(kit: Kit, p: dict, vdd: float, r_bias: float) -> dict:
 
     core = bias.core(kit, p, vdd, r_bias)
     vbn, vbp, vcn, vcp, vabn = core["vbn"], core["vbp"], core["vcn"], core["vcp"], core["vabn"]
+    vcno, vcpo = core["vcno"], core["vcpo"]
     vsgp = vdd - vbp
-    v.update({k: core[k] for k in ("vbn", "vbp", "vcn", "vcp", "vabn", "ab1", "b2c", "br", "st")}, ib1=0.0)
+    v.update({k: core[k] for k in ("vbn", "vbp", "vcn", "vcp", "vcno", "vcpo", "vabn", "ab1", "b2c", "br", "st")},
+             ib1=0.0)
 
     # the two buffers are the same circuit at the same bias, inputs and outputs at
     # mid-rail, so X's solution is W's too
@@ -524,10 +574,10 @@ def operating_point(kit: Kit, p: dict, vdd: float, r_bias: float) -> dict:
                                 name=f"x1.{buffer}.xmfl")
             b2 = cascode_source(kit, nmos, p["w_cn"], p["l_c"], p["m_fold"], i_fold, vcn, gn, vdd, f"x1.{buffer}.xmnc2")
             i_on = current(nmos, p["w_on"], p["l_o"], p["m_out"], x["gn"], x["on"])
-            on = vcn - vgs_for(nmos, p["w_cn"], p["l_c"], p["m_out"], i_on, mid - x["on"], x["on"],
-                               name=f"x1.{buffer}.xmonc")
-            op = vcp + vgs_for(pmos, p["w_cp"], p["l_c"], p["m_out"], i_on, x["op"] - mid, vdd - x["op"],
-                               name=f"x1.{buffer}.xmopc")
+            on = vcno - vgs_for(nmos, p["w_cn"], p["l_c"], p["m_out"], i_on, mid - x["on"], x["on"],
+                                name=f"x1.{buffer}.xmonc")
+            op = vcpo + vgs_for(pmos, p["w_cp"], p["l_c"], p["m_out"], i_on, x["op"] - mid, vdd - x["op"],
+                                name=f"x1.{buffer}.xmopc")
             gp = vdd - vgs_for(pmos, p["w_op"], p["l_o"], p["m_out"], i_on, vdd - x["op"], name=f"x1.{buffer}.xmop")
             return {"tail": tail, "f": f, "a1": a1, "b1": b1, "gn": gn, "b2": b2, "on": on, "op": op, "gp": gp}
 
@@ -553,11 +603,11 @@ def operating_point(kit: Kit, p: dict, vdd: float, r_bias: float) -> dict:
         start = vdd - 0.24 if type_ == "pmos" else 0.25
         return _iterate(step, {"s": start}, cascode_name)["s"]
 
-    v["zp1"] = copy_source(pmos, p["w_cp"], p["l_c"], p["m_zt"], v["xbx.gp"], mid, vcp, "x1.xmzpc")
-    v["zn1"] = copy_source(nmos, p["w_cn"], p["l_c"], p["m_zt"], v["xbx.gn"], mid, vcn, "x1.xmznc")
+    v["zp1"] = copy_source(pmos, p["w_cp"], p["l_c"], p["m_zt"], v["xbx.gp"], mid, vcpo, "x1.xmzpc")
+    v["zn1"] = copy_source(nmos, p["w_cn"], p["l_c"], p["m_zt"], v["xbx.gn"], mid, vcno, "x1.xmznc")
     v["zp"] = v["zn"] = mid
-    v["pp1"] = copy_source(pmos, p["w_cp"], p["l_c"], p["m_out"], v["xbw.gp"], mid, vcp, "x1.xmppc")
-    v["pn1"] = copy_source(nmos, p["w_cn"], p["l_c"], p["m_out"], v["xbw.gn"], mid, vcn, "x1.xmpnc")
+    v["pp1"] = copy_source(pmos, p["w_cp"], p["l_c"], p["m_out"], v["xbw.gp"], mid, vcpo, "x1.xmppc")
+    v["pn1"] = copy_source(nmos, p["w_cn"], p["l_c"], p["m_out"], v["xbw.gn"], mid, vcno, "x1.xmpnc")
 
     # ZN: Mqp's current into the qn diode through Mqnc, copied m_out times by Mnno, and
     # Mqn's from the qp diode through Mqpc2, copied by Mnpo
@@ -565,13 +615,14 @@ def operating_point(kit: Kit, p: dict, vdd: float, r_bias: float) -> dict:
         def step(x):
             if first_pmos:
                 i = current(pmos, p["w_op"], p["l_o"], 1, vdd - v["xbw.gp"], vdd - x["s1"])
-                s1 = vcp + vgs_for(pmos, p["w_cp"], p["l_c"], 1, i, x["s1"] - x["d"], vdd - x["s1"], name="x1.xmqpc")
+                s1 = vcpo + vgs_for(pmos, p["w_cp"], p["l_c"], 1, i, x["s1"] - x["d"], vdd - x["s1"],
+                                    name="x1.xmqpc")
                 gate = lambda s: vgs_for(nmos, p["w_un"], p["l_u"], 1, i, s, name="x1.xmqnm")
                 s2 = cascode_source(kit, nmos, p["w_cn"], p["l_c"], 1, i, vcn, gate, vdd, "x1.xmqnc")
                 d = gate(s2)
             else:
                 i = current(nmos, p["w_on"], p["l_o"], 1, v["xbw.gn"], x["s1"])
-                s1 = vcn - vgs_for(nmos, p["w_cn"], p["l_c"], 1, i, x["d"] - x["s1"], x["s1"], name="x1.xmqnc2")
+                s1 = vcno - vgs_for(nmos, p["w_cn"], p["l_c"], 1, i, x["d"] - x["s1"], x["s1"], name="x1.xmqnc2")
                 gate = lambda s: vdd - vgs_for(pmos, p["w_up"], p["l_u"], 1, i, vdd - s, name="x1.xmqpm")
                 s2 = cascode_source(kit, pmos, p["w_cp"], p["l_c"], 1, i, vcp, gate, vdd, "x1.xmqpc2")
                 d = gate(s2)
@@ -607,10 +658,11 @@ def bias_point(kit: Kit, parts: list[Device], v: dict):
     for device in parts:
         drain, gate, source = v[device.d], v[device.g], v[device.s]
         if device.type == "nmos":
-            device.vgs, device.vds, device.vsb = gate - source, drain - source, source
+            body = v[device.b] if device.b else 0.0
+            device.vgs, device.vds, device.vsb = gate - source, drain - source, source - body
         else:
-            vdd = v["vdd"]
-            device.vgs, device.vds, device.vsb = source - gate, source - drain, vdd - source
+            body = v[device.b] if device.b else v["vdd"]
+            device.vgs, device.vds, device.vsb = source - gate, source - drain, body - source
         if device.l > kit.l_max:
             device.note = "long"
         if device.role == "cap":
@@ -635,23 +687,25 @@ def _cascode_r(gm_c, gmb_c, gds_c, gds_bottom):
     return ro + rb + (gm_c + gmb_c) * ro * rb
 
 
-def small_signal(kit: Kit, cell: dict, v: dict, p: dict) -> dict:
-    """T, beta, alpha, gamma, Zt0 and the errors from the small-signal model."""
+def small_signal(kit: Kit, cell: dict, v: dict, p: dict, cz_gate: dict) -> dict:
+    """T, beta, alpha, gamma, Zt0 and the errors from the small-signal model; cz_gate is one
+    gate of Cz (cz_gate())."""
     rf = p["rf"]
     out = {}
 
-    # Zt node: the two cascoded copies and the tunnelling conductance of Cz's gate
+    # Zt node: the two cascoded copies, and Cz's gate conductance to X, which holds still
+    # while Zt0 is measured
     r_up = _cascode_r(cell["x1.xmzpc"].gm, cell["x1.xmzpc"].gmb, cell["x1.xmzpc"].gds, cell["x1.xmzp"].gds)
     r_down = _cascode_r(cell["x1.xmznc"].gm, cell["x1.xmznc"].gmb, cell["x1.xmznc"].gds, cell["x1.xmzn"].gds)
     cz = cell["x1.xcz"]
-    step = 0.01
-    gate_current = lambda vgs: kit.quantity("pmos", "ig_w", cz.w, cz.l, cz.m, vgs, 0.0, 0.0)
-    g_leak = (gate_current(cz.vgs + step) - gate_current(cz.vgs - step)) / (2 * step)
+    g_leak = cz_gate["g"] * cz.m
     r_zt = 1 / (1 / r_up + 1 / r_down + g_leak)
     copy_ratio = (cell["x1.xmzp"].gm + cell["x1.xmzn"].gm) / (cell["x1.xbx.xmop"].gm + cell["x1.xbx.xmon"].gm)
     out["zt0_kohm"] = copy_ratio * r_zt / 1e3
     out["r_zt_mohm"] = r_zt / 1e6
     out["g_leak_cz_ns"] = g_leak * 1e9
+    out["cz_gate_pf"] = cz_gate["c"] * 1e12
+    out["cz_pf"] = cz_gate["c"] * cz.m * 1e12
 
     def buffer_gain(buffer):
         stage = lambda name: cell[f"x1.{buffer}.{name}"]
@@ -695,20 +749,37 @@ def small_signal(kit: Kit, cell: dict, v: dict, p: dict) -> dict:
     return out
 
 
-def branches(cell: dict, v: dict) -> dict:
-    """The supply current branch by branch (A): the devices whose source is at VDD."""
-    groups = {
-        "bias core (MB3, MB4)": ["x2.xmb3", "x2.xmb4"],
-        "bias distribution (MD1, MD3) and MD2's diode MBCP": ["x2.xmd1", "x2.xmd3", "x2.xmbcp"],
-        "X stage: first stage tops": ["x1.xbx.xmtop1", "x1.xbx.xmtop2"],
-        "X stage: output": ["x1.xbx.xmop"],
-        "Zt node copy (PMOS)": ["x1.xmzp"],
-        "W stage: first stage tops": ["x1.xbw.xmtop1", "x1.xbw.xmtop2"],
-        "W stage: output": ["x1.xbw.xmop"],
-        "ZP copy (PMOS)": ["x1.xmpp"],
-        "ZN branches (Mqp, Mqpm, Mnpo)": ["x1.xmqp", "x1.xmqpm", "x1.xmnpo"],
-    }
-    return {label: sum(cell[name].id for name in names) for label, names in groups.items()}
+# the supply current's branches, by the devices whose source is at VDD
+BRANCHES = {
+    "bias core (MB3, MB4)": ("x2.xmb3", "x2.xmb4"),
+    "cascode bias vcn, vcp (MD1, MBCP)": ("x2.xmd1", "x2.xmbcp"),
+    "output cascode bias vcno, vcpo (MD4, MBCPO)": ("x2.xmd4", "x2.xmbcpo"),
+    "class-AB bias (MD3)": ("x2.xmd3",),
+    "X stage: first stage tops": ("x1.xbx.xmtop1", "x1.xbx.xmtop2"),
+    "X stage: output": ("x1.xbx.xmop",),
+    "Zt node copy (MZP)": ("x1.xmzp",),
+    "W stage: first stage tops": ("x1.xbw.xmtop1", "x1.xbw.xmtop2"),
+    "W stage: output": ("x1.xbw.xmop",),
+    "ZP copy (MPP)": ("x1.xmpp",),
+    "ZN branches (MQP, MQPM, MNPO)": ("x1.xmqp", "x1.xmqpm", "x1.xmnpo"),
+}
+IDD_BUDGET_UA = 65.0  # at tt, 27 C, 1.2 V (design review D15)
+
+
+def branches(cell: dict) -> dict:
+    """The supply current branch by branch (A). A device with its source at VDD that no
+    branch lists, or one listed twice, stops the prediction."""
+    listed = [name for names in BRANCHES.values() for name in names]
+    fed = sorted(name for name, device in cell.items() if device.s == "vdd")
+    if sorted(listed) != fed:
+        lost = sorted(set(fed) - set(listed))
+        twice = sorted({name for name in listed if listed.count(name) > 1})
+        strange = sorted(set(listed) - set(fed))
+        raise PredictError("the supply branches do not count every device at VDD once: "
+                           + "; ".join(f"{what} {', '.join(names)}" for what, names in
+                                       (("not counted", lost), ("counted twice", twice),
+                                        ("not at VDD", strange)) if names))
+    return {label: sum(cell[name].id for name in names) for label, names in BRANCHES.items()}
 
 
 def predict_point(corner: str = "tt", temp: float = 27.0, vdd: float = 1.2, res: str | None = None,
@@ -819,8 +890,9 @@ def _first_pass(corner, temp, vdd, res, p, folder, kit, r_bias, pool) -> dict:
     narrow = {(device.type, device.w, device.l): (device.vgs, device.vds) for device in parts
               if device.w < W_NARROW and device.role != "cap" and device.vgs > 0 and device.vds > 0}
     runs = {key: pool.submit(narrow_factor, kit, *key, *at) for key, at in narrow.items()}
+    cz = pool.submit(cz_gate, mos, temp, p["w_cz"], p["l_cz"])
     return {"mos": mos, "res": res, "temp": temp, "vdd": vdd, "kit": kit, "p": p, "r_bias": r_bias,
-            "parts": parts, "v": v, "runs": runs}
+            "parts": parts, "v": v, "runs": runs, "cz": cz}
 
 
 def _second_pass(first: dict) -> dict:
@@ -833,8 +905,8 @@ def _second_pass(first: dict) -> dict:
             if (device.type, device.w, device.l) in kit.narrow:
                 device.note = (device.note + " narrow").strip()
     cell = {device.name: device for device in parts}
-    figures = small_signal(kit, cell, v, p)
-    branch = branches(cell, v)
+    figures = small_signal(kit, cell, v, p, first["cz"].result())
+    branch = branches(cell)
     figures["idd_ua"] = sum(branch.values()) * 1e6
     found = {device.name: {"type": device.type, "id": device.id, "gm": device.gm, "gds": device.gds,
                            "role": device.role, "vgs": device.vgs, "vds": device.vds, "vsb": device.vsb,
@@ -862,10 +934,13 @@ def report(corner="tt", temp=27.0, vdd=1.2, folder=tables.OUT, say=print):
         f"(1 - beta {figures['one_minus_beta']:.3g}); alpha {figures['alpha']:.6f} "
         f"(1 - alpha {figures['one_minus_alpha']:.3g}); gamma {figures['gamma']:.6f}")
     say(f"Zt0 {figures['zt0_kohm']:.1f} kOhm (Zt node {figures['r_zt_mohm']:.3g} MOhm, "
-        f"Cz gate leakage {figures['g_leak_cz_ns']:.3g} nS)")
+        f"Cz gate conductance to X {figures['g_leak_cz_ns']:.3g} nS)")
+    say(f"Cz {figures['cz_pf']:.2f} pF: {p['m_cz']:g} gates of {figures['cz_gate_pf']:.4f} pF "
+        f"(ngspice C-V of one gate, {CZ_DECK.name}, 0 V from the Zt node to X)")
     say(f"idd {figures['idd_ua']:.2f} uA, by branch:")
     for name, value in result["branches"].items():
         say(f"  {name:52s} {value * 1e6:7.3f} uA")
+    say(f"  {'sum':52s} {figures['idd_ua']:7.3f} uA (budget {IDD_BUDGET_UA:g} uA at tt, 27 C, 1.2 V)")
     return result
 
 

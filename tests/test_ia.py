@@ -137,13 +137,14 @@ def test_cmrr_and_ad_arithmetic_against_a_hand_calculation():
     assert ia.ad({"ia_r1": 1e3, "ia_r2": 2e3, "ia_r3": 1e4}) == pytest.approx(5e3)
 
 
-def test_cz_term_against_the_hand_calculation(prediction):
-    # R2 omega C / k at R2 = 2 kOhm, 1 kHz, with the 35 pF of Cz (eight gates of 20 x 20 um)
-    # and k = 1/4:
-    # 2e3 x 2 pi 1e3 x 35e-12 x 4 = 1.759e-3
-    hand = 2e3 * 2 * math.pi * 1e3 * 35e-12 * 4
-    r2 = params.read()["ia_r2"]
-    assert prediction.terms["ycm"].imag * 2e3 / r2 == pytest.approx(hand, rel=0.10)
+def test_cz_carries_no_common_mode_current(prediction):
+    # Cz from the Zt node to X moves with both, so R2 Ycm_zt3 / k holds none of R2 omega Cz / k,
+    # which at R2 = 1 kOhm, 1 kHz, k = 1/4 and 18.6 pF would be 4.7e-4 of j
+    p = params.read()
+    cz = prediction.terms["cz_farad"]
+    with_cz = p["ia_r2"] * 2 * math.pi * 1e3 * cz / prediction.terms["k"]
+    assert cz == pytest.approx(p["m_cz"] * 0.93e-12, rel=0.2)
+    assert abs(prediction.nominal["ycm"].imag) < with_cz / 10
     assert prediction.terms["k"] == pytest.approx(0.25, rel=0.05)
 
 
@@ -262,32 +263,25 @@ def test_loop_gain_and_the_pair_term_against_a_cut_deck(prediction, bench, cell_
     within(prediction.nominal["pair_nominal"], bench["t_beta3"] - 1 / (1 + t3), NOMINAL_FACTOR)
 
 
-def test_zt_node_and_output_conductances_against_held_decks(prediction, cell_text, tmp_path):
-    # each output stage's gates held at AC by 1 F (DC free), its pin driven through 1 F;
-    # RF as a 1 GH inductor closes the W-X loop at DC only. ngspice: Ycm_zt3 1.087e-7 +
-    # j2.238e-7 S, g_X3 1.278e-7 S, g_W3 1.280e-7 S; so with R2 = 1 kOhm and k = 1/4,
-    # R2 Ycm_zt3 / k = 4.35e-4 + j8.95e-4 and R2 (g_X3 + g_W3) = -2.56e-4
+def test_zt_node_and_output_conductances_under_common_mode(prediction, cell_text, tmp_path):
+    # Y, X, W and the Zt node moved alike, as the common mode moves them in OFCC3, with the
+    # output stages' gates held at AC by 1 F (DC free); X, W and the Zt node are driven through
+    # 1 F each, and RF as a 1 GH inductor closes the W-X loop at DC only. Cz, from the Zt node
+    # to X, then carries nothing, while a deck that moves the Zt node alone would count it.
     hold = [f"Chold{n} {net} 0 1" for n, net in enumerate(("gpx", "gnx", "gpw", "gnw"))]
+    drive = ["Vcm cm 0 dc 0 ac 1"] + [line for n, net in enumerate(("X", "W", "zt"))
+                                      for line in (f"Vp{n} cm c{n} 0", f"Cp{n} c{n} {net} 1")]
     p = params.read()
     k = p["m_zt"] / p["m_out"]
-    base = "Vy y vmid 0\nLrf w x 1g\n"
-    (tmp_path / "cell.spice").write_text(core_insert(cell_text, hold))
-    out = spice(tmp_path, "g.sp", OFCC3.format(
-        title="output conductances",
-        body=base + "Vs s vmid dc 0 ac 1\nVa s s2 0\nCx s2 x 1\n", prints="let g = i(va)\nprint g"))
-    g_x = complex_figures(out)["g"]
-    out = spice(tmp_path, "g.sp", OFCC3.format(
-        title="output conductances",
-        body=base + "Vs s vmid dc 0 ac 1\nVa s s2 0\nCw s2 w 1\nCx x vmid 1\n", prints="let g = i(va)\nprint g"))
-    g_w = complex_figures(out)["g"]
-    (tmp_path / "cell.spice").write_text(core_insert(cell_text, hold[:2] + ["Vprobe zd zd2 0", "Czd zd2 zt 1",
-                                                                           "Vzd zd 0 dc 0 ac 1"]))
-    out = spice(tmp_path, "z.sp", OFCC3.format(title="Zt node", body=base,
-                                               prints="let y = i(v.xo3.x1.vprobe)\nprint y"))
-    y_zt = complex_figures(out)["y"]
+    (tmp_path / "cell.spice").write_text(core_insert(cell_text, hold + drive))
+    out = spice(tmp_path, "cm.sp", OFCC3.format(
+        title="common mode", body="Vy y vmid dc 0 ac 1\nLrf w x 1g",
+        prints="\n".join(f"let i{n} = i(v.xo3.x1.vp{n})\nprint i{n}" for n in range(3))))
+    found = complex_figures(out)
+    assert {"i0", "i1", "i2"} <= set(found), out[-2000:]
     r2 = p["ia_r2"]
-    within(prediction.nominal["ycm"], r2 * y_zt / k, NOMINAL_FACTOR)
-    within(prediction.nominal["gout"], -r2 * (g_x.real + g_w.real), NOMINAL_FACTOR)
+    within(prediction.nominal["ycm"], r2 * found["i2"] / k, NOMINAL_FACTOR)
+    within(prediction.nominal["gout"], -r2 * (found["i0"] + found["i1"]), NOMINAL_FACTOR)
 
 
 # random terms against mismatch samples

@@ -23,7 +23,7 @@ RPPD_END = 35e-6
 RPPD_WIDEN = 0.012e-6
 
 # the PMOS devices whose source is at VDD (MOS capacitor XCz carries no current)
-SUPPLY = ["x2.xmb3", "x2.xmb4", "x2.xmd1", "x2.xmd3", "x2.xmbcp",
+SUPPLY = ["x2.xmb3", "x2.xmb4", "x2.xmd1", "x2.xmd3", "x2.xmbcp", "x2.xmd4", "x2.xmbcpo",
           "x1.xbx.xmtop1", "x1.xbx.xmtop2", "x1.xbx.xmop", "x1.xmzp",
           "x1.xbw.xmtop1", "x1.xbw.xmtop2", "x1.xbw.xmop", "x1.xmpp",
           "x1.xmqp", "x1.xmqpm", "x1.xmnpo"]
