@@ -124,8 +124,9 @@ def build_parser() -> argparse.ArgumentParser:
 
     size = command("size", "size the OFCC from design/targets.toml and write design/ofcc.param",
                    "Each W comes from the tables by the gm/ID method. A sizing that leaves a cascode or a tail "
-                   "out of saturation at 1.08 V, or whose predicted beta, alpha, gamma, Zt0 or idd misses its "
-                   "limit at any of the 45 points, is refused, and the file is left as it was.")
+                   "out of saturation at 1.08 V, whose predicted beta, alpha, gamma, Zt0 or idd misses its "
+                   "limit at any of the 45 points, or whose idd at tt, 27 C, 1.2 V is over the 65 uA budget, is "
+                   "refused, and the file is left as it was.")
     size.add_argument("--targets", type=Path, default=None, help="the designer's targets (default design/targets.toml)")
     size.add_argument("--out", type=Path, default=None,
                       help="the parameter file to write (default design/ofcc.param); what is not sized is carried "

@@ -763,7 +763,13 @@ BRANCHES = {
     "ZP copy (MPP)": ("x1.xmpp",),
     "ZN branches (MQP, MQPM, MNPO)": ("x1.xmqp", "x1.xmqpm", "x1.xmnpo"),
 }
-IDD_BUDGET_UA = 65.0  # at tt, 27 C, 1.2 V (design review D15)
+IDD_BUDGET_UA = 65.0  # the supply budget at IDD_BUDGET_POINT, every branch counted
+IDD_BUDGET_POINT = ("tt", 27.0, 1.2)
+
+
+def budget_point() -> str:
+    corner, temp, vdd = IDD_BUDGET_POINT
+    return f"{corner}, {temp:g} C, {vdd:g} V"
 
 
 def branches(cell: dict) -> dict:
@@ -940,7 +946,7 @@ def report(corner="tt", temp=27.0, vdd=1.2, folder=tables.OUT, say=print):
     say(f"idd {figures['idd_ua']:.2f} uA, by branch:")
     for name, value in result["branches"].items():
         say(f"  {name:52s} {value * 1e6:7.3f} uA")
-    say(f"  {'sum':52s} {figures['idd_ua']:7.3f} uA (budget {IDD_BUDGET_UA:g} uA at tt, 27 C, 1.2 V)")
+    say(f"  {'sum':52s} {figures['idd_ua']:7.3f} uA (budget {IDD_BUDGET_UA:g} uA at {budget_point()})")
     return result
 
 
@@ -949,10 +955,13 @@ def report_all(folder=tables.OUT, say=print):
     say(f"{'corner':7s} {'temp':>5s} {'vdd':>5s} {'idd uA':>7s} {'beta':>9s} {'alpha':>8s} {'gamma':>8s} "
         f"{'zt0 kOhm':>9s} {'T dB':>6s}  idd by branch (uA)")
     points = [(corner, temp, vdd) for corner in CORNERS for temp in TEMPS for vdd in VDDS]
-    for (corner, temp, vdd), result in zip(points, predict_points(points, p=p, folder=folder)):
+    results = predict_points(points, p=p, folder=folder)
+    for (corner, temp, vdd), result in zip(points, results):
         figures = result["figures"]
         branch = " ".join(f"{value * 1e6:.2f}" for value in result["branches"].values())
         say(f"{corner:7s} {temp:5.0f} {vdd:5.2f} {figures['idd_ua']:7.2f} {figures['beta']:9.6f} "
             f"{figures['alpha']:8.5f} {figures['gamma']:8.5f} {figures['zt0_kohm']:9.1f} {figures['t_db']:6.1f}  "
             f"{branch}")
     say("branches: " + "; ".join(result["branches"]))
+    budget = points.index(IDD_BUDGET_POINT)
+    say(f"idd at {budget_point()}: {results[budget]['figures']['idd_ua']:.2f} uA of the {IDD_BUDGET_UA:g} uA budget")

@@ -244,6 +244,9 @@ def check(p: dict, targets: dict, folder: Path = tables.OUT, say=print, points=N
         raise SizingError(f"refused: out of saturation at {targets['vdd_min']:g} V, {targets['corner']}, {targets['temp']:g} C: "
                           + ", ".join(unsaturated))
 
+    typical = predict.predict_point(*predict.IDD_BUDGET_POINT, "typ", p=p, folder=folder)
+    idd_budget(typical["figures"], say)
+
     worst = {}
     points = points or [(corner, temp, vdd) for corner in predict.CORNERS for temp in predict.TEMPS
                         for vdd in predict.VDDS]
@@ -260,6 +263,19 @@ def check(p: dict, targets: dict, folder: Path = tables.OUT, say=print, points=N
     if failed:
         raise SizingError("refused: predicted outside the limit: " + "; ".join(failed))
     return worst
+
+
+def idd_budget(figures: dict, say=print) -> float:
+    """Refuse a predicted supply current over the budget at its point (tt, 27 C, 1.2 V)."""
+    value = figures.get("idd_ua")
+    where = predict.budget_point()
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise SizingError(f"no predicted supply current at {where}: {value!r}")
+    say(f"size: idd at {where}: predicted {value:.2f} uA of the {predict.IDD_BUDGET_UA:g} uA budget")
+    if value > predict.IDD_BUDGET_UA:
+        raise SizingError(f"refused: predicted idd {value:.2f} uA at {where}, over the {predict.IDD_BUDGET_UA:g} uA "
+                          f"budget")
+    return value
 
 
 ORDER = ("l_u", "w_un", "w_up", "ng_u", "l_c", "w_cn", "w_cp", "l_pair", "w_pair", "ng_pair", "l_f", "w_f", "l_o",

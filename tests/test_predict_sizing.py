@@ -22,11 +22,8 @@ RPPD_SHEET = 260.0
 RPPD_END = 35e-6
 RPPD_WIDEN = 0.012e-6
 
-# the PMOS devices whose source is at VDD (MOS capacitor XCz carries no current)
-SUPPLY = ["x2.xmb3", "x2.xmb4", "x2.xmd1", "x2.xmd3", "x2.xmbcp", "x2.xmd4", "x2.xmbcpo",
-          "x1.xbx.xmtop1", "x1.xbx.xmtop2", "x1.xbx.xmop", "x1.xmzp",
-          "x1.xbw.xmtop1", "x1.xbw.xmtop2", "x1.xbw.xmop", "x1.xmpp",
-          "x1.xmqp", "x1.xmqpm", "x1.xmnpo"]
+# the devices whose source is at VDD, as the predictor's supply branches list them
+SUPPLY = [name for names in predict.BRANCHES.values() for name in names]
 PAIRS = ["x1.xbx.xmtail", "x1.xbx.xmin1", "x1.xbx.xmin2",
          "x1.xbw.xmtail", "x1.xbw.xmin1", "x1.xbw.xmin2"]
 
@@ -44,23 +41,20 @@ def rppd_hand(p):
 
 @pytest.fixture(scope="module")
 def tt_op(tmp_path_factory):
-    """An ngspice op of cell ofcc at tt, 27 C, 1.2 V in the app bench's set-up (as
-    benches/predict_op.sp): the supply current and the drain current of each device of
-    SUPPLY and PAIRS, in A."""
-    from bench_netlist import cell_netlist, env
-    folder = tmp_path_factory.mktemp("cell_op")
-    cell_netlist(folder)
+    """An op of bench app (benches/app.sch as make netlist writes it) at tt, 27 C, 1.2 V: the
+    supply current and the drain current of each device of SUPPLY and PAIRS, in A."""
+    from bench_netlist import env, netlist, param_lines
+    folder = tmp_path_factory.mktemp("app_op")
+    first, rest = netlist(folder, "app").read_text().split("\n", 1)
     probes = [f"@n.xdut.{name}.nsg13_lv_pmos[ids]" for name in SUPPLY]
     probes += [f"@n.xdut.{name}.nsg13_lv_nmos[ids]" for name in PAIRS]
-    deck = ("* cell ofcc at tt, 27 C, 1.2 V\n"
-            ".lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.temp 27\n.param vdd=1.2\n"
-            ".include ofcc.spice\n"
-            "Vdd vdd 0 {vdd}\nVmid vmid 0 {vdd/2}\nVy y vmid 0\n"
-            "xdut y x wo zp zn 0 vdd 0 ofcc\n"
-            "Vw wo w 0\nRf w x {rf}\nRx x vmid 1k\nVzp zp vmid 0\nVzn zn vmid 0\n"
-            ".control\nset num_threads=1\nop\necho \"idd = $&i(vdd)\"\n"
-            + "".join(f"print {probe}\n" for probe in probes) + "quit\n.endc\n.end\n")
-    (folder / "op.spice").write_text(deck)
+    deck = first + "\n" + param_lines() + rest
+    start, end = deck.index(".control"), deck.index(".endc") + len(".endc")
+    deck = (deck[:start] + ".control\nset num_threads=1\nop\necho \"idd = $&i(vdd)\"\n"
+            + "".join(f"print {probe}\n" for probe in probes) + "quit\n.endc" + deck[end:])
+    for line in (".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".param vdd=1.2"):
+        assert line in deck, line
+    (folder / "op.spice").write_text(deck.replace(".lib cornerMOSlv.lib mos_tt", ".lib cornerMOSlv.lib mos_tt\n.temp 27"))
     shutil.copy(Path(env()["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
     run = subprocess.run(["ngspice", "-b", "op.spice"], capture_output=True, text=True, cwd=folder, env=env())
     found = dict(re.findall(r"^(idd|@n\.xdut\.\S+) = (\S+)$", run.stdout, re.M))
@@ -109,22 +103,57 @@ def test_tail_mirror_against_its_unit_count(tt, tt_op):
         assert d[name]["id"] == pytest.approx(tt_op["ids"][name], rel=0.05), name
 
 
-def test_supply_current_against_an_ngspice_op(tt, tt_op):
-    # ngspice: 52.65 uA from Vdd, 52.63 uA of it through the 16 devices of SUPPLY, so the
-    # list is whole (its smallest, MZP at 1.04 uA, is 2 % of the total)
+def test_supply_current_against_the_app_bench(tt, tt_op):
+    # ngspice: 55.41 uA from Vdd and through the devices of the branches, so the branches are
+    # whole (the smallest, MZP at 1.08 uA, is 1.9 % of the total)
     simulated = tt_op["ids"]
     assert sum(simulated[name] for name in SUPPLY) == pytest.approx(tt_op["idd"], rel=2e-3)
 
-    # 51.32 uA predicted, -2.5 %: a factor of 2 or a lost branch of 2.6 uA is outside 5 %
+    # 54.28 uA predicted, -2.0 %: a factor of 2 is far outside 5 %
     assert tt["figures"]["idd_ua"] * 1e-6 == pytest.approx(tt_op["idd"], rel=0.05)
 
-    # device by device, the worst -7.3 % (the W output, ZP copy and MQP)
-    for name in SUPPLY:
-        assert tt["devices"][name]["id"] == pytest.approx(simulated[name], rel=0.10), name
+    # branch by branch within 10 %, the worst -5.2 % (the W output and the ZP copy); a lost
+    # branch is -100 %
+    for label, names in predict.BRANCHES.items():
+        assert tt["branches"][label] == pytest.approx(sum(simulated[name] for name in names), rel=0.10), label
 
-    # the predicted total holds those 16 devices, each once: one lost is 2 % or more
+    # the predicted total is the sum of the branches, each device once
     total = sum(tt["devices"][name]["id"] for name in SUPPLY)
+    assert len(set(SUPPLY)) == len(SUPPLY)
     assert tt["figures"]["idd_ua"] == pytest.approx(total * 1e6, rel=1e-9)
+    assert sum(tt["branches"].values()) == pytest.approx(total, rel=1e-9)
+
+    # the budget holds on both
+    assert tt["figures"]["idd_ua"] <= predict.IDD_BUDGET_UA
+    assert tt_op["idd"] * 1e6 <= predict.IDD_BUDGET_UA
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda b: {k: tuple(n for n in v if n != "x2.xmd4") for k, v in b.items()}, "not counted x2.xmd4"),
+    (lambda b: dict(b, extra=("x1.xmzp",)), "counted twice x1.xmzp"),
+    (lambda b: dict(b, extra=("x2.xmd5",)), "not at VDD x2.xmd5"),
+])
+def test_supply_branches_that_miss_or_repeat_a_device_stop(monkeypatch, change, says):
+    cell = {device.name: device for device in predict.devices(params.read())}
+    assert set(predict.branches(cell)) == set(predict.BRANCHES)
+    monkeypatch.setattr(predict, "BRANCHES", change(predict.BRANCHES))
+    with pytest.raises(predict.PredictError, match=f"do not count every device at VDD once: .*{says}"):
+        predict.branches(cell)
+
+
+@pytest.mark.parametrize("idd, says", [
+    (65.01, "refused: predicted idd 65.01 uA at tt, 27 C, 1.2 V, over the 65 uA budget"),
+    (64.99, None),
+    (float("nan"), "no predicted supply current at tt, 27 C, 1.2 V: nan"),
+    (None, "no predicted supply current at tt, 27 C, 1.2 V: None"),
+])
+def test_supply_budget_just_past_and_just_inside(idd, says):
+    figures = {} if idd is None else {"idd_ua": idd}
+    if says:
+        with pytest.raises(sizing.SizingError, match=re.escape(says)):
+            sizing.idd_budget(figures, say=lambda line: None)
+    else:
+        assert sizing.idd_budget(figures, say=lambda line: None) == idd
 
 
 def write_targets(tmp_path, change):

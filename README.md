@@ -64,8 +64,9 @@ each bench's runs and their summed seconds, and each fault's seconds; `make test
 `canvey size` sizes the OFCC from design/targets.toml (branch currents in units of the bias
 current; gm/ID, L and VDS of each role) and the tables, and writes design/ofcc.param. It
 refuses a sizing that leaves a cascode or a tail out of saturation at 1.08 V, or whose
-predicted beta, alpha, gamma, Zt0 or idd misses its limit at any of the 45 points, naming the
-device or the row and point; a refused sizing leaves the parameter file as it was. `canvey
+predicted beta, alpha, gamma, Zt0 or idd misses its limit at any of the 45 points, or whose
+predicted idd at tt, 27 C, 1.2 V is over the 65 uA budget, naming the device or the row and
+point; a refused sizing leaves the parameter file as it was. `canvey
 size --bias` sizes the bias as well: the length of the rppd's two bars for the unit current at
 tt, 27 C, 1.2 V, and prints Iref at each corner and temperature (from the tables and from the
 bias equation of Bias: sizing, benches and figures), its move over 1.08..1.32 V and the start-up branch's
@@ -75,7 +76,8 @@ Iref; without --bias the rppd's length is carried over from design/ofcc.param. `
 share, R2 from the budget, R3 and RF3) and writes them into design/ofcc.param; without --ia they
 are carried over. `canvey predict [--corner C --temp T --vdd V | --all]` prints the predicted
 operating point of every device, T, beta, alpha, gamma, Zt0, the errors 1 - beta and 1 -
-alpha and the supply current by branch; a corner, temperature or supply outside the
+alpha, the supply current by branch and their sum beside the 65 uA budget, and Cz from an
+ngspice C-V of one of its gates (benches/cz_cv.sp); a corner, temperature or supply outside the
 specification's (its five corners, -40, 27 and 125 C, 1.08 to 1.32 V) stops it with the allowed
 values. `canvey size`, `canvey predict` and `canvey predict-check` first read all 18 tables in
 full and stop on a missing, truncated or garbled one, and `canvey size` stops on an unknown key
