@@ -220,6 +220,14 @@ def size(targets: dict, folder: Path = tables.OUT, say=print) -> dict:
     compensation = targets["compensation"]
     p["w_cz"], p["l_cz"], p["m_cz"] = (compensation["w_cz_um"] * 1e-6, compensation["l_cz_um"] * 1e-6,
                                        compensation["m_cz"])
+    mos = predict.CORNERS.get(targets["corner"], (targets["corner"],))[0]
+    try:
+        gate = predict.cz_gate(mos, targets["temp"], p["w_cz"], p["l_cz"])
+    except predict.PredictError as error:
+        raise SizingError(str(error)) from None
+    say(f"size: Cz one gate of {p['w_cz'] * 1e6:g} x {p['l_cz'] * 1e6:g} um {gate['c'] * 1e12:.4f} pF at 0 V from the "
+        f"Zt node to X (ngspice C-V, {predict.CZ_DECK.name}, {mos}, {targets['temp']:g} C), {p['m_cz']:g} gates "
+        f"{gate['c'] * p['m_cz'] * 1e12:.2f} pF")
     p["k_b"] = targets["k_b"]
     p["w_rb"] = targets["w_rb_um"] * 1e-6
     p["l_rb"] = None  # sized by canvey.bias, or carried over

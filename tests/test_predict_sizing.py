@@ -330,6 +330,9 @@ def test_sizing_with_the_committed_options_gives_the_committed_parameter_file(tm
     assert written[:1] + written[2:] == committed[:1] + committed[2:]
     assert any(line.startswith("size: idd_ua binds at ff_rlo 125 C 1.32 V") for line in said)
     assert any(line.startswith("size --bias: rppd 2 bars of 0.5 x") for line in said)
+    assert any(re.match(r"size: Cz one gate of 20 x 20 um 0\.9\d+ pF at 0 V .*, 20 gates 1[89]\.\d+ pF$", line)
+               for line in said)
+    assert any(line.startswith("size: idd at tt, 27 C, 1.2 V: predicted ") for line in said)
 
 
 def test_sizing_without_bias_carries_the_rppd_over(tmp_path):
@@ -498,3 +501,46 @@ def test_rppd_length_that_misses_the_current_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(predict, "rppd_ohms", lambda res, temp, w, l, bars=2: 1.22e11 * l ** 1.5)
     run_leaves_file_alone(tmp_path, sizing.TARGETS, r"bias: the rppd's bars of .* um give .* kOhm and Iref .* uA, "
                                                     r"not 1.1 uA within 2 %", bias=True, bias_points=[("tt", 27.0)])
+
+
+# the Zt node's capacitor
+
+def test_cz_gate_against_a_transient_ramp_and_a_dc_sweep(tmp_path):
+    # one gate of 20 x 20 um at 0 V, tt, 27 C: 0.932 pF and 14.8 pS from the ac run of
+    # benches/cz_cv.sp. A 20 mV ramp over 1 us across the same bias draws C dV/dt (18.6 nA),
+    # and the dc gate current at -50 and +50 mV gives the conductance (15.1 pS; nearer 0 V the
+    # currents are too small for ngspice's resolution); the runs must agree within 5 and 10 %,
+    # where a factor of 2 or a gate counted m_cz times is far off.
+    from bench_netlist import env
+    p = params.read()
+    gate = predict.cz_gate("tt", 27.0, p["w_cz"], p["l_cz"])
+    deck = (f"* one gate of Cz, ramp and dc\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n"
+            f"Vx x 0 0.6\nVg zt 0 pwl(0 0.59 1u 0.59 2u 0.61 3u 0.61)\n"
+            f"XCz x zt x x sg13_lv_pmos w={p['w_cz'] * 1e6:g}u l={p['l_cz'] * 1e6:g}u ng=1 m=1\n"
+            ".control\nset num_threads=1\ntran 2n 3u\nmeas tran ramp avg i(vg) from=1.25u to=1.75u\n"
+            "dc vg 0.55 0.65 0.1\nlet g = (i(vg)[0] - i(vg)[1]) / 0.1\necho \"g = $&g\"\nquit\n.endc\n.end\n")
+    (tmp_path / "ramp.sp").write_text(deck)
+    shutil.copy(Path(env()["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path)
+    run = subprocess.run(["ngspice", "-b", "ramp.sp"], capture_output=True, text=True, cwd=tmp_path, env=env())
+    found = dict(re.findall(r"^(ramp|g)\s+=\s+(\S+)", run.stdout, re.M))
+    assert run.returncode == 0 and set(found) == {"ramp", "g"}, run.stdout + run.stderr
+    assert -float(found["ramp"]) / (0.02 / 1e-6) == pytest.approx(gate["c"], rel=0.05)
+    assert float(found["g"]) == pytest.approx(gate["g"], rel=0.10)
+    assert 0.85e-12 < gate["c"] < 1.05e-12
+
+
+@pytest.mark.parametrize("case, says", [
+    ("corner", "the C-V run of Cz .* gave no capacitance"),
+    ("missing", "no deck .* for Cz"),
+    ("garbled", r"0 lines start with '\.param w_cz'"),
+])
+def test_cz_run_that_cannot_give_a_capacitance_fails(tmp_path, case, says):
+    deck = tmp_path / "cz_cv.sp"
+    text = predict.CZ_DECK.read_text()
+    if case == "garbled":
+        text = text.replace(".param w_cz", ".param wcz")
+    if case != "missing":
+        deck.write_text(text)
+    corner = "nokit" if case == "corner" else "tt"
+    with pytest.raises(predict.PredictError, match=says):
+        predict.cz_gate(corner, 27.0, 20e-6, 20e-6, deck=deck)
