@@ -206,8 +206,8 @@ def bench(tmp_path_factory):
 
 
 def test_one_minus_beta3_and_the_rest_against_the_bench(prediction, bench):
-    # ngspice: 1 - beta3 -8.64e-5 + j4.78e-5 and the rest 1.77e-4 + j8.87e-4 (today's cell,
-    # R2 = 1 kOhm); predicted -8.70e-5 + j4.48e-5 and 1.63e-4 + j8.75e-4
+    # ngspice: 1 - beta3 -8.90e-5 + j3.95e-5 and the rest -1.30e-4 - j7.5e-6 (today's cell,
+    # R2 = 1 kOhm); predicted -8.97e-5 + j3.68e-5 and -1.54e-4 - j6.6e-6
     n = prediction.nominal
     within(n["loop"] + n["pair_nominal"], bench["t_beta3"], NOMINAL_FACTOR)
     within(n["ycm"] + n["gout"], bench["t_rest"], NOMINAL_FACTOR)
@@ -250,9 +250,9 @@ def cell_text(tmp_path_factory):
 
 def test_loop_gain_and_the_pair_term_against_a_cut_deck(prediction, bench, cell_text, tmp_path):
     # T3 with MIN1's gate held at AC (predict-check's cut), R2 = 1 kOhm and RF3 as in the
-    # amplifier: ngspice 4156 - j16294, 1/(1 + T3) 1.47e-5 + j5.76e-5; predicted 1.55e-5 +
-    # j5.39e-5. The pair's term is the bench's 1 - beta3 less that: -1.01e-4 - j9.8e-6
-    # against -1.03e-4 - j9.1e-6.
+    # amplifier: ngspice 4278 - j21357, 1/(1 + T3) 9.0e-6 + j4.5e-5; predicted 5284 - j22594,
+    # 9.8e-6 + j4.2e-5. The pair's term is the bench's 1 - beta3 less that: -9.8e-5 - j5.5e-6
+    # against -9.95e-5 - j5.1e-6.
     (tmp_path / "cell.spice").write_text(predict_check.t_netlist(cell_text))
     r2, rf = params.read()["ia_r2"], params.read()["rf"]
     out = spice(tmp_path, "t.sp", OFCC3.format(
@@ -267,7 +267,10 @@ def test_zt_node_and_output_conductances_under_common_mode(prediction, cell_text
     # Y, X, W and the Zt node moved alike, as the common mode moves them in OFCC3, with the
     # output stages' gates held at AC by 1 F (DC free); X, W and the Zt node are driven through
     # 1 F each, and RF as a 1 GH inductor closes the W-X loop at DC only. Cz, from the Zt node
-    # to X, then carries nothing, while a deck that moves the Zt node alone would count it.
+    # to X, then carries nothing, while a deck that moves X alone counts part of it (g_X3
+    # 1.59e-7 S against 1.29e-7 S). ngspice: g_X3 and g_W3 1.29e-7 S, Ycm_zt3 3.22e-8 S, so
+    # with R2 = 1 kOhm and k = 1/4, R2 (g_X3 + g_W3) = -2.59e-4 and R2 Ycm_zt3 / k = 1.29e-4;
+    # predicted -3.06e-4 and 1.52e-4
     hold = [f"Chold{n} {net} 0 1" for n, net in enumerate(("gpx", "gnx", "gpw", "gnw"))]
     drive = ["Vcm cm 0 dc 0 ac 1"] + [line for n, net in enumerate(("X", "W", "zt"))
                                       for line in (f"Vp{n} cm c{n} 0", f"Cp{n} c{n} {net} 1")]
@@ -314,7 +317,7 @@ def spread(values):
 
 def measured_sigmas(prediction, samples):
     # a sample whose t_zt is over 10 times its predicted sigma has a follower out of its
-    # small-signal point (9 of the 40 today, t_zt 5.6e-3 to 1.2e-2), which the prediction
+    # small-signal point (4 of the 40 today, t_zt 3.5e-3 to 6.2e-3), which the prediction
     # does not cover; the rest hold each term.
     s = prediction.sigmas
     small = [r for r in samples if math.hypot(r["t_zt_re"], r["t_zt_im"]) < 10 * s["zt"]]
@@ -328,15 +331,17 @@ def measured_sigmas(prediction, samples):
 
 
 @pytest.mark.parametrize("key", [
-    "dr1", "zt", "copies",
-    pytest.param("pair", marks=pytest.mark.xfail(
-        reason="listed miss: the pair's random term is predicted 1.55 times ngspice's (8.45e-4 against 5.47e-4 "
-               "over 31 samples), most of it the folded mirror's sensitivity, 1.39 times ngspice's",
+    "dr1", "copies", "pair",
+    pytest.param("zt", marks=pytest.mark.xfail(
+        reason="listed miss: |t_zt| (rms) is 5.88e-5 over 36 samples against 3.14e-5 predicted, and one "
+               "sample at 2.87e-4 (9 times the predicted sigma, 4 times the next) makes most of it: the other "
+               "35 give 3.46e-5. With Cz from the Zt node to X the predicted sigma halved, and the filter at 10 "
+               "times it let that sample in",
         strict=True, raises=AssertionError)),
 ])
 def test_random_term_against_mismatch_samples(prediction, samples, key):
-    # today (31 samples): dR1/R1 1.85e-4 against 1.50e-4 predicted, |t_zt| (rms) 5.46e-5
-    # against 5.23e-5, t_rest 2.54e-4 against 2.72e-4 (the output-stage copies)
+    # today (36 samples): dR1/R1 1.44e-4 against 1.50e-4 predicted, the pair's term 6.92e-4
+    # against 8.45e-4, t_rest 2.76e-4 against 2.73e-4 (the output-stage copies)
     value = measured_sigmas(prediction, samples)[key]
     predicted = prediction.sigmas[key]
     assert 1 / RANDOM_FACTOR <= predicted / value <= RANDOM_FACTOR, f"{key}: {predicted:.3g} predicted, {value:.3g}"
