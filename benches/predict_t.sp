@@ -1,4 +1,4 @@
-* predict_t: T, the loop gain of the Y-to-X follower of cell ofcc at 1 Hz
+* predict_t: T, the loop gain of the Y-to-X follower of cell ofcc at 1 Hz and 1 kHz
 
 * the app bench's set-up on ofcc_t.spice, the schematic netlist with the X buffer's
 * inverting input cut from X (`xbx Y xfb X ...`, with Lfb X xfb 1G and Cfb xfb VSS 1).
@@ -28,10 +28,14 @@ Vzn zn vmid 0
 set num_threads=1
 let nofig = 1e99
 let t = nofig
+let t_1khz = nofig
 ac lin 1 1 1
 let t = mag(v(x) / v(y))
-if t lt nofig
+ac lin 1 1k 1k
+let t_1khz = mag(v(x) / v(y))
+if t lt nofig and t_1khz lt nofig
   echo "t = $&t"
+  echo "t_1khz = $&t_1khz"
 else
   echo "predict_t: t could not be measured: no figure is printed"
   quit 1

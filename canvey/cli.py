@@ -165,9 +165,9 @@ def build_parser() -> argparse.ArgumentParser:
     check = command("predict-check", "hold canvey's predictions against ngspice on the schematic netlist",
                     "benches/predict_op.sp, predict_zt.sp and predict_t.sp run at each corner (27 C, 1.2 V, res "
                     "typ), and the predictions are printed beside them, a table a corner. The check fails where "
-                    "an ID, a gm, beta, alpha, gamma or Zt0 is more than 20 % off. 1 - beta and 1 - alpha are held "
-                    "to 5e-4 absolute, and a miss is listed without failing. doc/sizing.md (\"Sizing and "
-                    "predictions\", section Predicted against ngspice) gives the last run's figures.")
+                    "an ID, a gm, beta, alpha, gamma, Zt0 or T at 1 kHz is more than 20 % off. 1 - beta and 1 - "
+                    "alpha are held to 5e-4 absolute, and a miss is listed without failing. doc/sizing.md (\"Sizing "
+                    "and predictions\", section Predicted against ngspice) gives the last run's figures.")
     check.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at once (default and most: 3)")
     check.add_argument("--corners", type=_names, default=("tt", "ff", "ss"),
                        help="MOS corners, comma-separated (default tt,ff,ss)")

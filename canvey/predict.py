@@ -26,6 +26,7 @@ CORNERS = {  # the specification's corners: MOS corner and rppd corner
 VDDS = (1.08, 1.2, 1.32)
 TEMPS = (-40.0, 27.0, 125.0)
 R_X = 1e3  # the app bench's resistor from X to mid-rail
+T_LOW_HZ, T_HZ = 1.0, 1e3  # T as predict-check reads it, and where the amplifier's budget asks 80 dB
 W_NARROW = 0.5e-6  # narrower devices carry more current per width than the tables' 2 um one
 RB_BARS = 2  # the bias rppd: RB1 and RB2 in series, each w_rb x l_rb (design/ofcc_bias.sch)
 CZ_DECK = Path(__file__).resolve().parent.parent / "benches" / "cz_cv.sp"
@@ -688,8 +689,8 @@ def _cascode_r(gm_c, gmb_c, gds_c, gds_bottom):
 
 
 def small_signal(kit: Kit, cell: dict, v: dict, p: dict, cz_gate: dict) -> dict:
-    """T, beta, alpha, gamma, Zt0 and the errors from the small-signal model; cz_gate is one
-    gate of Cz (cz_gate())."""
+    """alpha, gamma, Zt0 and the pair's common-mode term from the small-signal model; cz_gate
+    is one gate of Cz (cz_gate())."""
     rf = p["rf"]
     out = {}
 
@@ -707,33 +708,11 @@ def small_signal(kit: Kit, cell: dict, v: dict, p: dict, cz_gate: dict) -> dict:
     out["cz_gate_pf"] = cz_gate["c"] * 1e12
     out["cz_pf"] = cz_gate["c"] * cz.m * 1e12
 
-    def buffer_gain(buffer):
-        stage = lambda name: cell[f"x1.{buffer}.{name}"]
-        r_top = 1 / max(stage("xmtop2").gds + stage("xmin2").gds, 1e-15)
-        r_fold_up = _cascode_r(stage("xmpc2").gm, stage("xmpc2").gmb, stage("xmpc2").gds, 1 / r_top)
-        r_fold_down = _cascode_r(stage("xmnc2").gm, stage("xmnc2").gmb, stage("xmnc2").gds, stage("xmm2").gds)
-        r_fold = 1 / (1 / r_fold_up + 1 / r_fold_down)
-        gm_out = stage("xmop").gm + stage("xmon").gm
-        r_out = 1 / (1 / _cascode_r(stage("xmopc").gm, stage("xmopc").gmb, stage("xmopc").gds, stage("xmop").gds)
-                     + 1 / _cascode_r(stage("xmonc").gm, stage("xmonc").gmb, stage("xmonc").gds, stage("xmon").gds))
-        return stage("xmin2").gm * r_fold, gm_out, r_out
-
-    # the X follower's load is R_X beside RF into W, which the current-feedback loop
-    # holds: X supplies only Ix = Vw / Zt, with Vw = Vx (1 + RF / R_X)
-    a1, gm_out_x, r_out_x = buffer_gain("xbx")
-    zt = out["zt0_kohm"] * 1e3
-    r_load = zt / (1 + rf / R_X)
-    t = a1 * gm_out_x / (1 / r_load + 1 / r_out_x)
-    out["t"] = t
-    out["t_db"] = 20 * math.log10(t)
-
     # the pair's common-mode term: the tail's gds moves both halves alike, and the mirror
     # cancels it but for the mismatch of its two sides' loads
     tail, pair = cell["x1.xbx.xmtail"], cell["x1.xbx.xmin2"]
     m1, m2 = cell["x1.xbx.xmm1"], cell["x1.xbx.xmm2"]
-    common_mode = tail.gds / (2 * pair.gm) * abs(m2.gds - m1.gds) / max(m1.gm, 1e-30)
-    out["one_minus_beta"] = 1 / (1 + t) + common_mode
-    out["beta"] = 1 - out["one_minus_beta"]
+    out["pair_common_mode"] = tail.gds / (2 * pair.gm) * abs(m2.gds - m1.gds) / max(m1.gm, 1e-30)
 
     # W stage and its copies, vw = Iw (RF + R_X), the copies' drains held
     w_stage = lambda name: cell[f"x1.xbw.{name}"]
@@ -918,8 +897,28 @@ def _second_pass(first: dict) -> dict:
                            "role": device.role, "vgs": device.vgs, "vds": device.vds, "vsb": device.vsb,
                            "vdss": device.vdss, "vth": device.vth, "note": device.note}
              for device in parts}
-    return {"devices": found, "figures": figures, "nodes": v, "branches": branch, "r_bias": r_bias,
-            "corner": first["mos"], "res": first["res"], "temp": first["temp"], "vdd": vdd}
+    result = {"devices": found, "figures": figures, "nodes": v, "branches": branch, "r_bias": r_bias,
+              "corner": first["mos"], "res": first["res"], "temp": first["temp"], "vdd": vdd}
+    figures.update(follower(kit, p, result, parts))
+    return result
+
+
+def follower(kit: Kit, p: dict, result: dict, parts: list[Device]) -> dict:
+    """T, the X follower's loop gain with its inverting input cut, in the app bench's set-up
+    (R_X from X to mid-rail, RF from W to X, ZP and ZN held), at T_LOW_HZ and T_HZ, and beta
+    with it; from the cell's small-signal network of canvey.ia, its buffers solved again
+    from the prediction's nodes."""
+    from . import ia  # here, since canvey.ia imports this module
+
+    model = ia.Model(kit, p, result, {device.name: device for device in parts})
+    try:
+        nodes = ia.operating_point(model)
+        low, high = (ia.loop_gain(model, nodes, R_X, p["rf"], freq) for freq in (T_LOW_HZ, T_HZ))
+    except (ia.IaError, np.linalg.LinAlgError) as error:
+        raise PredictError(f"T: {error}") from None
+    one_minus_beta = (1 / (1 + high)).real + result["figures"]["pair_common_mode"]
+    return {"t": abs(low), "t_1khz": abs(high), "t_db": 20 * math.log10(abs(high)),
+            "one_minus_beta": one_minus_beta, "beta": 1 - one_minus_beta}
 
 
 def report(corner="tt", temp=27.0, vdd=1.2, folder=tables.OUT, say=print):
@@ -936,7 +935,8 @@ def report(corner="tt", temp=27.0, vdd=1.2, folder=tables.OUT, say=print):
         say(f"{name:18s} {device['role']:9s} {device['id'] * 1e6:8.3f} {device['gm'] * 1e6:8.2f} {gm_id:6.1f} "
             f"{gain:7.1f} {device['vgs']:6.3f} {device['vds']:6.3f} {device['vdss']:6.3f} {device['note']}")
     figures = result["figures"]
-    say(f"T {figures['t']:.4g} ({figures['t_db']:.1f} dB); beta {figures['beta']:.6f} "
+    say(f"T {figures['t']:.4g} at {T_LOW_HZ:g} Hz, {figures['t_1khz']:.4g} ({figures['t_db']:.1f} dB) at "
+        f"{T_HZ / 1e3:g} kHz; beta {figures['beta']:.6f} "
         f"(1 - beta {figures['one_minus_beta']:.3g}); alpha {figures['alpha']:.6f} "
         f"(1 - alpha {figures['one_minus_alpha']:.3g}); gamma {figures['gamma']:.6f}")
     say(f"Zt0 {figures['zt0_kohm']:.1f} kOhm (Zt node {figures['r_zt_mohm']:.3g} MOhm, "
@@ -953,14 +953,14 @@ def report(corner="tt", temp=27.0, vdd=1.2, folder=tables.OUT, say=print):
 def report_all(folder=tables.OUT, say=print):
     p = param_file.read()
     say(f"{'corner':7s} {'temp':>5s} {'vdd':>5s} {'idd uA':>7s} {'beta':>9s} {'alpha':>8s} {'gamma':>8s} "
-        f"{'zt0 kOhm':>9s} {'T dB':>6s}  idd by branch (uA)")
+        f"{'zt0 kOhm':>9s} {'T dB 1k':>7s}  idd by branch (uA)")
     points = [(corner, temp, vdd) for corner in CORNERS for temp in TEMPS for vdd in VDDS]
     results = predict_points(points, p=p, folder=folder)
     for (corner, temp, vdd), result in zip(points, results):
         figures = result["figures"]
         branch = " ".join(f"{value * 1e6:.2f}" for value in result["branches"].values())
         say(f"{corner:7s} {temp:5.0f} {vdd:5.2f} {figures['idd_ua']:7.2f} {figures['beta']:9.6f} "
-            f"{figures['alpha']:8.5f} {figures['gamma']:8.5f} {figures['zt0_kohm']:9.1f} {figures['t_db']:6.1f}  "
+            f"{figures['alpha']:8.5f} {figures['gamma']:8.5f} {figures['zt0_kohm']:9.1f} {figures['t_db']:7.1f}  "
             f"{branch}")
     say("branches: " + "; ".join(result["branches"]))
     budget = points.index(IDD_BUDGET_POINT)

@@ -29,7 +29,7 @@ VDD = 1.2
 RES = "typ"
 JOBS = 3  # ngspice runs at once, at most
 
-LIMIT = 0.20  # relative, for ID, gm, beta, alpha, gamma, zt0_kohm
+LIMIT = 0.20  # relative, for ID, gm, beta, alpha, gamma, zt0_kohm, t_1khz
 ERRORS_TOLERANCE = 5e-4  # absolute, for 1 - beta and 1 - alpha
 OFF_AMPS = 10e-9  # a device predicted off passes below this drain current
 
@@ -37,7 +37,7 @@ CELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 # what each deck prints as `name = number`
 DECK_FIGURES = {"op": ("idd_ua", "beta", "alpha", "gamma", "one_minus_beta", "one_minus_alpha"),
                 "zt": ("zt0_kohm",),
-                "t": ("t",)}
+                "t": ("t", "t_1khz")}
 # rel fails past 20 %, abs is listed past 5e-4 absolute, info is printed only
 FIGURES = (("beta", "Vx/Vy at 1 kHz", "rel"),
            ("alpha", "Izp/Iw at 1 kHz", "rel"),
@@ -46,6 +46,7 @@ FIGURES = (("beta", "Vx/Vy at 1 kHz", "rel"),
            ("one_minus_beta", "1 - beta", "abs"),
            ("one_minus_alpha", "1 - alpha", "abs"),
            ("t", "T at 1 Hz", "info"),
+           ("t_1khz", "T at 1 kHz", "rel"),
            ("idd_ua", "IDD (uA)", "info"))
 
 

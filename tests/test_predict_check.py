@@ -12,7 +12,7 @@ from canvey import predict_check
 from canvey.predict_check import PredictCheckError
 
 DEVICES = {"x1.xbx.xmtail": "nmos", "x1.xbx.xmtop1": "pmos", "x2.xms1": "nmos", "x1.xcz": "pmos"}
-FIGURES = {"beta": 0.9995, "alpha": 1.0005, "gamma": 0.999, "zt0_kohm": 1000.0, "t": 4e4,
+FIGURES = {"beta": 0.9995, "alpha": 1.0005, "gamma": 0.999, "zt0_kohm": 1000.0, "t": 4e4, "t_1khz": 2e4,
            "one_minus_beta": 5e-4, "one_minus_alpha": -5e-4, "idd_ua": 57.0}
 
 
@@ -68,6 +68,16 @@ def test_twenty_percent_just_inside_passes_and_just_past_fails():
     _, lines, code = judge(predicted(zt0_kohm=1000.0 * 0.799))
     assert code == 1
     assert any(line.startswith("prediction outside 20%: zt0_kohm Zt0 at tt: predicted 799,") for line in lines)
+
+
+def test_loop_gain_at_1_khz_is_gated_and_at_1_hz_printed_only():
+    _, lines, code = judge(predicted(t_1khz=2e4 * 1.199, t=4e4 * 3))
+    assert code == 0 and not any(line.startswith("prediction outside") for line in lines)
+    rows, lines, code = judge(predicted(t_1khz=2e4 * 0.799))
+    assert code == 1
+    assert [r.status for r in rows if r.name == "t_1khz"] == ["outside 20%"]
+    assert any(line.startswith("prediction outside 20%: t_1khz T at 1 kHz at tt: predicted 15980, simulated 20000,")
+               for line in lines)
 
 
 def test_errors_held_to_5e_4_absolute_and_a_miss_does_not_fail():
@@ -200,7 +210,8 @@ def test_progress_names_each_run_as_it_ends(tmp_path, monkeypatch):
     op = "".join(f"{predict_check.probe(path, type_, quantity)} = 1e-06\n"
                  for path, type_ in devices.items() for quantity in ("ids", "gm"))
     logs = {"op": op + "".join(f"{name} = {FIGURES[name]}\n" for name in predict_check.DECK_FIGURES["op"]),
-            "zt": f"zt0_kohm = {FIGURES['zt0_kohm']}\n", "t": f"t = {FIGURES['t']}\n"}
+            "zt": f"zt0_kohm = {FIGURES['zt0_kohm']}\n",
+            "t": f"t = {FIGURES['t']}\nt_1khz = {FIGURES['t_1khz']}\n"}
     ran = []
 
     def run_deck(name, corner, folder, deck, netlist_text, nodesets, kit):
@@ -285,6 +296,21 @@ def test_real_decks_at_tt_read_every_device_and_agree_with_kirchhoff(tt_values):
     # the closed loop from the open-loop gain: beta = T / (1 + T) within the pair's
     # common-mode term, a few 1e-3 (design review D13).
     assert abs(figures["beta"] - figures["t"] / (1 + figures["t"])) < 5e-3 and figures["t"] > 100
+
+
+def test_loop_gain_at_1_khz_and_1_08_v_against_predict_t(tmp_path):
+    # where the amplifier's budget asks T >= 80 dB (tt, 27 C, 1.08 V, 1 kHz): ngspice 21 780
+    # (86.8 dB), predicted 23 200, +6.5 %; a factor of 2 either way is far outside 20 %
+    from canvey import predict
+    text = _netlist()
+    root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    deck = predict_check.deck_text(predict_check.DECKS["t"].read_text(), "predict_t.sp", "tt", vdd=1.08)
+    log = predict_check.run_deck("t", "tt", tmp_path / "t", deck, predict_check.t_netlist(text),
+                                 predict_check.nodeset_lines(predict_check.NODESET.read_text()), root / "ihp-sg13g2")
+    measured = predict_check.parse_values(log, predict_check.DECK_FIGURES["t"])
+    assert measured["t_1khz"] >= 1e4
+    figures = predict.predict_point("tt", 27.0, 1.08, "typ")["figures"]
+    assert figures["t_1khz"] == pytest.approx(measured["t_1khz"], rel=0.20)
 
 
 def test_make_predict_check_names_a_device_predicted_30_percent_high(tt_values, tmp_path, monkeypatch, capsys):

@@ -97,12 +97,12 @@ every corner, supply and temperature on the extracted cell (information, not a r
 `make predict-check` (`canvey predict-check`) runs benches/predict_op.sp, predict_zt.sp and
 predict_t.sp with ngspice on build/netlist/ofcc.spice at tt, ff and ss (27 C, 1.2 V; one folder
 a run under build/predict-check) and prints, a table a corner, canvey.predict's ID and gm of
-every MOS device and its beta, alpha, gamma, Zt0, 1 - beta, 1 - alpha and T beside ngspice's.
-It fails with 'prediction outside 20%' where an ID, a gm, beta, alpha, gamma or Zt0 is further
-off; 1 - beta and 1 - alpha are held to 5e-4 absolute, and a miss is printed as
+every MOS device and its beta, alpha, gamma, Zt0, 1 - beta, 1 - alpha and T (at 1 Hz and 1 kHz)
+beside ngspice's. It fails with 'prediction outside 20%' where an ID, a gm, beta, alpha, gamma,
+Zt0 or T at 1 kHz is further off; 1 - beta and 1 - alpha are held to 5e-4 absolute, and a miss is printed as
 'predict-errors miss' without failing; a device under 10 nA both predicted and simulated (the
 start-up branch, running) has its ID compared too, a miss printed as 'predict-leakage miss'
-without failing (signoff/pending); T is printed only.
+without failing (signoff/pending); T at 1 Hz is printed only.
 
 `bash .ci/run` is what CI runs: it installs a venv in build/venv from pyproject.toml, builds
 the tables, runs `make test` and prints the minutes of each part.
