@@ -13,14 +13,22 @@ design/ofcc.param. `canvey predict` and
   at which the tables are read; W = ID / (ID/W) at tt, 27 C, rounded to 10 nm.
 - The cascode bias diodes MBCN and MBCP are sized so that the mirrors under the cascodes keep
   0.23 V (NMOS) and 0.23 V (PMOS) of drain-source voltage at tt, 27 C.
+- The output stages have cascode gates of their own, vcno and vcpo. The diodes MBCNO and MBCPO,
+  fed by the unit mirrors MD4 and MD5, are sized so that the output devices keep 0.28 V at tt,
+  27 C. The copies of the Zt node, ZP and ZN take the same gates at the same current density,
+  so each copy's drain sits where its original's does.
 - K, the start-up branch's sizes and the compensation gates are the targets' own numbers.
+  `canvey size` prints the capacitance of one gate of Cz from an ngspice ac run of
+  benches/cz_cv.sp (the gate at 0 V against source, drain and well, as on the Zt node and X)
+  and the total of the m_cz gates.
   `canvey size --bias` sizes the rppd's length for the unit current and predicts the bias
   at 15 corner and temperature points (doc/bias.md); without --bias the length is carried
   over from design/ofcc.param.
 - Then the sized cell is predicted. At tt, 27 C, 1.08 V every cascode and tail must have VDS
-  at least the model's VDSAT, or the sizing is refused with the devices' names; every row
-  that the predictions cover is predicted at the 45 points, its binding point printed, and a
-  row outside its limit refuses the sizing. Nothing is written then.
+  at least the model's VDSAT, or the sizing is refused with the devices' names. The supply
+  current at tt, 27 C, 1.2 V must be at most 65 uA, every branch counted. Every row that the
+  predictions cover is predicted at the 45 points, its binding point printed, and a row
+  outside its limit refuses the sizing. Nothing is written then.
 
 ## Why these targets
 
@@ -40,15 +48,21 @@ The stronger inversion raised the multiplier's current. With K = 4 and the first
 used there. Since `canvey size --bias` sizes the rppd for the unit current, K is 4 again, for
 the move over the supply (doc/bias.md).
 
-Binding points printed by `canvey size --bias` on commit 8d0f2b4:
+Binding points printed by `canvey size --bias --ia` on commit 510d3e5 (the cell of step 6,
+Cz of 20 gates from the Zt node to X):
 
-| row | binding point | predicted |
-|---|---|---|
-| beta | ff_rlo, 125 C, 1.08 V | 0.99898 |
-| alpha | ff_rlo, 125 C, 1.08 V | 1.0012 |
-| gamma | ff_rlo, 125 C, 1.08 V | 1.0111 |
-| Zt0 | ff_rlo, 125 C, 1.32 V | 375 kOhm |
-| idd | ff_rlo, 125 C, 1.32 V | 111.0 uA |
+| row | binding point | predicted | schematic, ngspice |
+|---|---|---|---|
+| beta | ff_rlo, 125 C, 1.08 V | 0.99910 | |
+| alpha | ff_rlo, 125 C, 1.08 V | 1.0031 | |
+| gamma | ff_rlo, 125 C, 1.08 V | 1.0144 | |
+| Zt0 | ff_rlo, 125 C, 1.08 V | 631 kOhm | 833 kOhm |
+| idd | ff_rlo, 125 C, 1.32 V | 116.6 uA | |
+
+The Zt0 column's ngspice figure is benches/predict_zt.sp run by hand at that point (mos_ff,
+res_bcs, 125 C) on the same commit, as predict-check runs its decks. There
+the prediction is 24 % low at 1.08 and 1.2 V (1402 against 1861 kOhm) and 19 % low at 1.32 V
+(2517 against 3101 kOhm), further off than at 27 C, where predict-check holds it.
 
 ## The overshoot row
 
@@ -119,30 +133,69 @@ What did not pay:
 
 ## Predicted against ngspice (D7, D13)
 
-`make predict-check` on commit 3a3fe49, schematic netlist, 27 C, 1.2 V, res typ: all 403
-gated values within 20 %, the largest error 10.2 % (gm of x1.xmzn at ss). No predict-errors
-miss. Eight predict-leakage misses, on the start-up devices MS1, MS2 and MS3, which run at
-fA to pA (signoff/pending, canvey:predict-leakage).
+`make predict-check` on commit 510d3e5, schematic netlist, 27 C, 1.2 V, res typ: all 430 gated
+values within 20 %, the largest error 18.7 % (Zt0 at ff). No predict-errors miss. Eight
+predict-leakage misses, on the start-up devices MS1, MS2 and MS3, which run at fA to pA
+(signoff/pending, canvey:predict-leakage). The bias branches of the output cascodes (MD4,
+MBCNO, MD5, MBCPO) are within 4.3 %.
 
-| corner | Zt0 kOhm pred / sim | T pred / sim | 1 - beta pred / sim | 1 - alpha pred / sim | idd uA pred / sim |
-|---|---|---|---|---|---|
-| tt | 1737 / 1808 | 88 880 / 49 320 | 1.4e-5 / -7.4e-5 | -3.0e-4 / -2.7e-4 | 51.3 / 52.6 |
-| ff | 736 / 751 | 34 820 / 14 620 | 3.0e-5 / -6.7e-5 | -3.6e-4 / -3.1e-4 | 56.4 / 57.5 |
-| ss | 3767 / 3948 | 149 300 / 140 900 | 1.3e-5 / -7.5e-5 | -2.4e-4 / -2.2e-4 | 46.8 / 48.0 |
+| corner | Zt0 kOhm pred / sim | T at 1 Hz pred / sim | T at 1 kHz pred / sim | 1 - beta pred / sim | 1 - alpha pred / sim | idd uA pred / sim |
+|---|---|---|---|---|---|---|
+| tt | 6422 / 7484 | 70 110 / 74 480 | 20 530 / 19 840 | 1.7e-5 / -8.1e-5 | -3.1e-4 / -2.7e-4 | 54.3 / 55.4 |
+| ff | 5236 / 6443 | 20 660 / 21 580 | 14 240 / 14 140 | 5.0e-5 / -8.8e-5 | -3.7e-4 / -3.1e-4 | 59.5 / 60.3 |
+| ss | 8005 / 8788 | 193 900 / 208 700 | 22 390 / 21 390 | 1.1e-5 / -7.7e-5 | -2.5e-4 / -2.3e-4 | 49.7 / 50.7 |
 
-T is printed, not gated. The prediction takes the X stage's load as the current-feedback
-loop leaves it, Zt0 / (1 + RF / 1 kOhm) in parallel with the cascoded output. ngspice's T
-(open-loop Vx/Vy at 1 Hz with the buffer's inverting input held at AC) is 1.8 times lower at
-tt and 2.4 times lower at ff, where the model is still too simple; at ss the two agree within
-6 %. 1 - beta in ngspice is negative and about 1e-4, a term the prediction does not hold
-(1/(1 + T) alone is 1e-5). `canvey predict --vdd 1.08` on the same commit gives T = 99.3 dB at
-tt, 27 C. The loop gain of 80 dB at 1 kHz that the amplifier's budget asks for is neither
-predicted nor measured yet (signoff/pending, canvey:loop-gain).
+T is the X follower's loop gain with the X buffer's inverting input held at AC
+(benches/predict_t.sp), and the prediction takes it from the cell's small-signal network,
+the one that `canvey predict --ia` solves. T at 1 kHz is gated, T at 1 Hz is printed only.
+Two effects set T and a formula that treats the class-AB gates as one node misses both. The
+NMOS output's gate gn hangs on the source of the floating class-AB device MFL, so it moves
+about 1/26 as much as gp (tt, 1.2 V). At 1 Hz the gate leakage of the Miller capacitors XCMP
+and XCMN, from X back into the first stage, lowers T from 4.3e5 to 7.0e4 at tt and from
+3.1e5 to 2.1e4 at ff. At 1 kHz their capacitance rules and the leakage moves T by 2.5 %.
+Such a formula predicted 2.56e5 at tt. 1 - beta in ngspice is negative and about 1e-4, a term
+the prediction does not hold (the real part of 1/(1 + T) alone is 1e-5).
+
+The amplifier's budget asks T of at least 80 dB at 1 kHz, tt, 27 C, 1.08 V. There
+benches/predict_t.sp gives 21 780 (86.8 dB) and the prediction 23 200 (+6.5 %);
+tests/test_predict_check.py holds both.
+
+The supply current branch by branch at tt, 27 C, 1.2 V (`canvey predict` on commit 4de4a9e
+against an op of bench app, tests/test_predict_sizing.py). The branches are the devices
+whose source is at VDD, and a device at VDD in no branch stops the prediction. The budget is
+65 uA.
+
+| branch | devices | predicted uA | ngspice uA |
+|---|---|---|---|
+| bias core | MB3, MB4 | 2.18 | 2.21 |
+| cascode bias vcn, vcp | MD1, MBCP | 2.27 | 2.28 |
+| output cascode bias vcno, vcpo | MD4, MBCPO | 2.25 | 2.27 |
+| class-AB bias | MD3 | 2.17 | 2.19 |
+| X stage, first stage | MTOP1, MTOP2 | 12.72 | 12.83 |
+| X stage, output | MOP | 4.20 | 4.33 |
+| Zt node copy | MZP | 1.05 | 1.08 |
+| W stage, first stage | MTOP1, MTOP2 | 12.72 | 12.83 |
+| W stage, output | MOP | 4.20 | 4.43 |
+| ZP copy | MPP | 4.20 | 4.43 |
+| ZN branches | MQP, MQPM, MNPO | 6.33 | 6.53 |
+| sum | | 54.28 | 55.41 |
+
+Cz's gate at 0 V from the Zt node to X, one 20 x 20 um gate, from `canvey predict --corner C
+--temp T` on commit 510d3e5 (benches/cz_cv.sp at the point's MOS corner):
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 0.905 pF, 8.2 pS | 0.932 pF, 14.8 pS | 0.989 pF, 32.8 pS |
+| ff | 0.911 pF, 33.6 pS | 0.939 pF, 61.4 pS | 1.010 pF, 150 pS |
+| ss | 0.900 pF, 1.9 pS | 0.926 pF, 3.6 pS | 0.977 pF, 7.5 pS |
+
+A transient of the same gate (a 20 mV ramp in 1 us) gives 0.932 pF at tt, 27 C, and
+tests/test_predict_sizing.py holds the two within 5 %.
 
 What the predictor models: every branch current from the tables at the node voltages it
-solves branch by branch; devices longer than 5 um as 5 um devices
-of width W x 5 / L; devices narrower than 0.5 um (the start-up injector MS1, the output
-devices) with a width factor from one ngspice op of the device beside a 2 um one; the gate
-leakage of the Zt node's capacitor (`ig_w`), which sets much of Zt0. At tt, 27 C, 1.08 V
-`canvey predict --vdd 1.08` (commit 3a3fe49) gives 78 nS of gate leakage against the node's
-own 8.69 MOhm, and Zt0 = 2173 kOhm.
+solves branch by branch; devices longer than 5 um as 5 um devices of width W x 5 / L; devices
+narrower than 0.5 um (the start-up injector MS1, the output devices, MBCNO) with a width
+factor from one ngspice op of the device beside a 2 um one; Cz's capacitance and gate
+conductance from the ngspice run above. Cz's conductance goes to X, which holds still while
+Zt0 is measured, so it counts in Zt0, but at 0.3 nS (tt, 27 C) against the Zt node's own
+39 nS it no longer sets it.
