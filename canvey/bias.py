@@ -139,7 +139,7 @@ def _core(kit, p, vdd, r_bias):
             break
         vcp = x
 
-    # vcno: MD4 (unit PMOS) into the MBCNO diode; vcpo: MD5 (unit NMOS) from the MBCPO diode
+    # vcno from MD4 into the MBCNO diode, vcpo from MD5 out of the MBCPO diode
     vcno = vcn
     for _ in range(30):
         i_d4 = current(pmos, p["w_up"], p["l_u"], 1, vsgp, vdd - vcno)

@@ -386,8 +386,8 @@ def network(model: Model, nodes: dict, cut: bool = False) -> Network:
         d, g, s = _net(device.d), _net(device.g), _net(device.s)
         w = model.widths.get(device.name, device.w)
         if device.name == "x1.xcz":
-            # the C-V run's own figures, since Cz sits near flat band with its whole gate
-            # facing X
+            # from the C-V run, since the tables' VGS stops at 0 V, where Cz sits, and their
+            # gate conductance there reads 3.3 pS a gate against ngspice's 14.8 pS (tt, 27 C)
             figures = model.point["figures"]
             caps.append((g, d, figures["cz_pf"] * 1e-12))
             stamps.append((g, g, d, 0.0, figures["g_leak_cz_ns"] * 1e-9, 0.0))
