@@ -124,8 +124,9 @@ def build_parser() -> argparse.ArgumentParser:
 
     size = command("size", "size the OFCC from design/targets.toml and write design/ofcc.param",
                    "Each W comes from the tables by the gm/ID method. A sizing that leaves a cascode or a tail "
-                   "out of saturation at 1.08 V, or whose predicted beta, alpha, gamma, Zt0 or idd misses its "
-                   "limit at any of the 45 points, is refused, and the file is left as it was.")
+                   "out of saturation at 1.08 V, whose predicted beta, alpha, gamma, Zt0 or idd misses its "
+                   "limit at any of the 45 points, or whose idd at tt, 27 C, 1.2 V is over the 65 uA budget, is "
+                   "refused, and the file is left as it was.")
     size.add_argument("--targets", type=Path, default=None, help="the designer's targets (default design/targets.toml)")
     size.add_argument("--out", type=Path, default=None,
                       help="the parameter file to write (default design/ofcc.param); what is not sized is carried "
@@ -164,9 +165,9 @@ def build_parser() -> argparse.ArgumentParser:
     check = command("predict-check", "hold canvey's predictions against ngspice on the schematic netlist",
                     "benches/predict_op.sp, predict_zt.sp and predict_t.sp run at each corner (27 C, 1.2 V, res "
                     "typ), and the predictions are printed beside them, a table a corner. The check fails where "
-                    "an ID, a gm, beta, alpha, gamma or Zt0 is more than 20 % off. 1 - beta and 1 - alpha are held "
-                    "to 5e-4 absolute, and a miss is listed without failing. doc/sizing.md (\"Sizing and "
-                    "predictions\", section Predicted against ngspice) gives the last run's figures.")
+                    "an ID, a gm, beta, alpha, gamma, Zt0 or T at 1 kHz is more than 20 % off. 1 - beta and 1 - "
+                    "alpha are held to 5e-4 absolute, and a miss is listed without failing. doc/sizing.md (\"Sizing "
+                    "and predictions\", section Predicted against ngspice) gives the last run's figures.")
     check.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at once (default and most: 3)")
     check.add_argument("--corners", type=_names, default=("tt", "ff", "ss"),
                        help="MOS corners, comma-separated (default tt,ff,ss)")

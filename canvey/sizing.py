@@ -220,6 +220,14 @@ def size(targets: dict, folder: Path = tables.OUT, say=print) -> dict:
     compensation = targets["compensation"]
     p["w_cz"], p["l_cz"], p["m_cz"] = (compensation["w_cz_um"] * 1e-6, compensation["l_cz_um"] * 1e-6,
                                        compensation["m_cz"])
+    mos = predict.CORNERS.get(targets["corner"], (targets["corner"],))[0]
+    try:
+        gate = predict.cz_gate(mos, targets["temp"], p["w_cz"], p["l_cz"])
+    except predict.PredictError as error:
+        raise SizingError(str(error)) from None
+    say(f"size: Cz one gate of {p['w_cz'] * 1e6:g} x {p['l_cz'] * 1e6:g} um {gate['c'] * 1e12:.4f} pF at 0 V from the "
+        f"Zt node to X (ngspice C-V, {predict.CZ_DECK.name}, {mos}, {targets['temp']:g} C), {p['m_cz']:g} gates "
+        f"{gate['c'] * p['m_cz'] * 1e12:.2f} pF")
     p["k_b"] = targets["k_b"]
     p["w_rb"] = targets["w_rb_um"] * 1e-6
     p["l_rb"] = None  # sized by canvey.bias, or carried over
@@ -244,6 +252,9 @@ def check(p: dict, targets: dict, folder: Path = tables.OUT, say=print, points=N
         raise SizingError(f"refused: out of saturation at {targets['vdd_min']:g} V, {targets['corner']}, {targets['temp']:g} C: "
                           + ", ".join(unsaturated))
 
+    typical = predict.predict_point(*predict.IDD_BUDGET_POINT, "typ", p=p, folder=folder)
+    idd_budget(typical["figures"], say)
+
     worst = {}
     points = points or [(corner, temp, vdd) for corner in predict.CORNERS for temp in predict.TEMPS
                         for vdd in predict.VDDS]
@@ -260,6 +271,19 @@ def check(p: dict, targets: dict, folder: Path = tables.OUT, say=print, points=N
     if failed:
         raise SizingError("refused: predicted outside the limit: " + "; ".join(failed))
     return worst
+
+
+def idd_budget(figures: dict, say=print) -> float:
+    """Refuse a predicted supply current over the budget at its point (tt, 27 C, 1.2 V)."""
+    value = figures.get("idd_ua")
+    where = predict.budget_point()
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise SizingError(f"no predicted supply current at {where}: {value!r}")
+    say(f"size: idd at {where}: predicted {value:.2f} uA of the {predict.IDD_BUDGET_UA:g} uA budget")
+    if value > predict.IDD_BUDGET_UA:
+        raise SizingError(f"refused: predicted idd {value:.2f} uA at {where}, over the {predict.IDD_BUDGET_UA:g} uA "
+                          f"budget")
+    return value
 
 
 ORDER = ("l_u", "w_un", "w_up", "ng_u", "l_c", "w_cn", "w_cp", "l_pair", "w_pair", "ng_pair", "l_f", "w_f", "l_o",
