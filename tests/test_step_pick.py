@@ -169,18 +169,25 @@ def test_runaway_signal_fails(tmp_path, step_control):
 
 # the bench itself on the schematic at tt, 27 C, 1.2 V
 
-# overshoot_pct with steps of at most 200 ns (commit 4900c4d), before they became 1 us
-OVERSHOOT_200NS = 8.2388
-
-
-def test_schematic_figure_holds_with_the_longer_steps(tmp_path):
+def step_figure(tmp_path, max_step):
     deck = netlist(tmp_path, "step")
     lines = deck.read_text().splitlines(keepends=True)
-    deck.write_text(lines[0] + param_lines() + "".join(lines[1:]))
+    text = lines[0] + param_lines() + "".join(lines[1:])
+    assert text.count("  tran 10n 41u 0 1u\n") == 1
+    deck.write_text(text.replace("  tran 10n 41u 0 1u\n", f"  tran 10n 41u 0 {max_step}\n"))
     shutil.copy(Path(env()["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path)
     run = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=tmp_path, env=env(),
                          timeout=600)
     figures = dict(m.groups() for m in map(FIGURE.match, run.stdout.splitlines()) if m)
     assert run.returncode == 0 and "overshoot_pct" in figures, run.stdout[-2000:]
-    # 0.5 % of the row's 20 % band
-    assert abs(float(figures["overshoot_pct"]) - OVERSHOOT_200NS) <= 0.1
+    return float(figures["overshoot_pct"])
+
+
+def test_schematic_figure_holds_with_the_longer_steps(tmp_path):
+    # against steps of at most 200 ns, which the bench took before 1 us; 0.1 is 0.5 % of
+    # the row's 20 % band
+    (tmp_path / "long").mkdir()
+    (tmp_path / "short").mkdir()
+    long_steps = step_figure(tmp_path / "long", "1u")
+    short_steps = step_figure(tmp_path / "short", "200n")
+    assert abs(long_steps - short_steps) <= 0.1, (long_steps, short_steps)
