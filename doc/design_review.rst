@@ -76,16 +76,17 @@ sign-off then reports, and low where it costs only run time or disk space.
      - medium
      - R2/Zt3 is in the budget and the predictions. Its share is now part of
        R2 Ycm_zt3 / k <= 1e-4 (architecture, section 6).
-     - `canvey predict --ia` predicts R2 Ycm_zt3 / k, and bench ia measures it in `t_rest`
-       (doc/cmrr.md). It is far over its share, mostly the current of Cz to VDD, so the row
-       waits for the core of step 6 (ofcc:spec:cmrr, canvey:cz-to-x).
+     - `canvey predict --ia` predicts R2 Ycm_zt3 / k, and a one-cell ngspice deck in
+       tests/test_ia.py holds it. With Cz from the Zt node to X since step 6 it is the Zt
+       copies' output conductance alone, still over its share (canvey:zt-node-conductance).
    * - D7
      - A pair with a mirror load and one output stage gives 44 to 60 dB of loop gain.
      - medium
      - A cascoded folded first stage. The target is now 80 dB at 1 kHz (D18).
-     - `make predict-check` prints T beside ngspice's at tt, ff and ss (doc/sizing.md). T is
-       not gated, its prediction runs high at tt and ff, and 80 dB at 1 kHz is neither
-       predicted nor measured (canvey:loop-gain, step 6).
+     - `make predict-check` holds T at 1 kHz to 20 % of ngspice's at tt, ff and ss, and
+       `make loop-gain` measures it at tt, 27 C, 1.08 V on the schematic, where
+       tests/test_predict_check.py holds it to at least 80 dB. The extracted cell's loop is
+       not cut (canvey:loop-gain-extracted).
    * - D8
      - An uncascoded Zt node gives under 200 kOhm at 125 C.
      - medium
@@ -146,23 +147,30 @@ sign-off then reports, and low where it costs only run time or disk space.
      - medium
      - At most 65 uA typical, with the new cascode-bias branches counted and the cut taken
        from the W stage.
-     - Not built. The branches come with the core of step 6, and nothing holds the typical
-       current to 65 uA yet (canvey:idd-budget).
+     - `canvey predict` lists the supply current branch by branch at every corner, the new
+       cascode-bias branches included, and `canvey size` refuses a sizing predicted over
+       65 uA at tt, 27 C, 1.2 V. tests/test_predict_sizing.py holds the branches against
+       bench app's op. The idd row at 45 points in every sign-off run.
    * - D16
      - Output stages with their own cascode bias break alpha and gamma unless their copies
        follow, since a copy whose drain sits lower carries 7 to 9 % less current.
      - medium
      - The ZP and ZN copies take their cascode gates from the W stage's bias lines and the
        Zt copies from the X stage's, at the same current density.
-     - Not built. The output stages still share the folds' cascode bias (canvey:copy-cascodes,
-       step 6).
+     - The output stages' own gates vcno and vcpo (design/ofcc_bias.sch), taken by the
+       copies MZPC, MPPC, MQPC and MZNC, MPNC, MQNC2. alpha, gamma, alpha_rf10k and
+       gamma_rf10k at 45 points in every sign-off run.
    * - D17
      - The PMOS capacitor between the Zt node and X sits near flat band, at 21 % of its oxide
        value, and extraction adds about 5 points of overshoot.
      - medium
      - The capacitor is chosen on the extracted step bench with the schematic at 14 % or
        less, and has its own line in the area budget.
-     - Not built. Cz still runs from the Zt node to VDD (canvey:cz-to-x, step 6).
+     - Cz is 20 PMOS gates from the Zt node to X in an NWell of their own, chosen on the
+       extracted step bench (Sizing and predictions, section The overshoot row), and `canvey size`
+       takes a gate's capacitance from an ngspice C-V (benches/cz_cv.sp), which
+       tests/test_predict_sizing.py holds against a transient ramp. Its rows in the layout
+       are its line in the area budget (Margins, section Area).
    * - D18
      - The CMRR budget did not close. The loop-gain target differed between sections, the
        pair's term was counted twice, and the transimpedance mismatch of OFCC1 against
@@ -172,9 +180,9 @@ sign-off then reports, and low where it costs only run time or disk space.
        term once, and the transimpedance mismatch in the budget with the Zt copies sized
        for it.
      - `canvey predict --ia` prints every term, and tests/test_ia.py holds each kind against
-       bench ia or a one-cell ngspice deck (doc/cmrr.md). The 40 samples run in sign-off. Not
-       built: the Zt copies sized for their mismatch (step 7) and a bench of T at 1 kHz
-       (step 6) (canvey:cmrr-budget, canvey:loop-gain, canvey:predict-ia).
+       bench ia or a one-cell ngspice deck (doc/cmrr.md). The 40 samples run in sign-off, and
+       `make loop-gain` measures T at 1 kHz. Not built: the Zt copies sized for their
+       mismatch (step 7) (canvey:cmrr-budget, canvey:predict-ia).
    * - D19
      - A cascoded tail under the NMOS pair has no room at ss, -40 C, 1.08 V, where the
        pair's source sits at 0.183 V.
@@ -189,8 +197,9 @@ sign-off then reports, and low where it costs only run time or disk space.
      - medium
      - The X and W output devices and their copies are cascoded (design/ofcc_buf.sch), and
        R2 (g_X3 + g_W3) has its own share in the budget of architecture section 6.
-     - `canvey predict --ia` prints R2 (g_X3 + g_W3), still over its share, and a one-cell
-       ngspice deck holds it (tests/test_ia.py; canvey:cmrr-gox, step 6).
+     - `canvey predict --ia` prints R2 (g_X3 + g_W3), and a one-cell ngspice deck holds it
+       (tests/test_ia.py). Both output stages are cascoded on their own bias since step 6,
+       and the term is still some 2.6 times its share (canvey:cmrr-gox).
    * - C2
      - No row checks a usable signal range, since every row is small-signal at the
        operating point.

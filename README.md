@@ -104,6 +104,16 @@ Zt0 or T at 1 kHz is further off; 1 - beta and 1 - alpha are held to 5e-4 absolu
 start-up branch, running) has its ID compared too, a miss printed as 'predict-leakage miss'
 without failing (signoff/pending); T at 1 Hz is printed only.
 
+`make loop-gain` measures T, the loop gain of the Y-to-X follower, at 1 kHz, tt, 27 C, 1.08 V
+on the schematic (benches/loop_gain.sp): the X buffer's inverting input is cut from X and fed
+back through 1 GH, so the loop keeps its operating point and is open at AC. It prints T in dB
+and degrees, T at 1 Hz and the unity-gain frequency.
+
+`canvey margins [--values FILE] [--limits FILE ...]` prints each binding row's worst value,
+its point and its margin as a share of the band, from a run's spec/values.csv (default the
+committed one); it exits 1 where a row misses or a point measured nothing. doc/margins.md
+holds its table for the committed run, with the supply current by branch and the area.
+
 `bash .ci/run` is what CI runs: it installs a venv in build/venv from pyproject.toml, builds
 the tables, runs `make test` and prints the minutes of each part.
 
@@ -121,25 +131,28 @@ signoff/pending; `make signoff` passes on PASS or OPEN and fails on anything els
                    size`), predict.py (`canvey predict`: the cell's operating point and figures),
                    bias.py (the bias's equation, prediction and sizing), ia.py (the
                    instrumentation amplifier's terms and resistors), ia_runs.py (`canvey
-                   ia-runs`), predict_check.py (`canvey predict-check`), params.py (reads
-                   design/ofcc.param)
+                   ia-runs`), predict_check.py (`canvey predict-check`), margins.py (`canvey
+                   margins`), params.py (reads design/ofcc.param)
     design/        targets.toml (what the designer sets), ofcc.param (every size, from `canvey
                    size`), xschemrc, ofcc.sch and ofcc.sym (the cell), ofcc_core, ofcc_buf and
                    ofcc_bias (.sch and .sym, its parts)
     benches/       app.sch zt.sch step.sch bias.sch startup.sch ia.sch (ngspice benches drawn in
                    xschem), ofcc_nodeset.sym and ia_nodeset.sym (their starting guesses),
                    sweep.sp (the tables' device sweep), predict_op.sp predict_zt.sp
-                   predict_t.sp (predict-check's decks)
+                   predict_t.sp (predict-check's decks), cz_cv.sp (one gate of Cz, for canvey
+                   size), loop_gain.sp (`make loop-gain`)
     layout/        ofcc.tcl and lib.tcl (Magic, run in batch), add_extblock.py (KLayout: EXTBlock
                    over each rppd body)
     signoff/       ofcc.toml, ofcc.limits.toml (equal copy of the locked specification), pending
     spec/          table.md and values.csv (written by signoff), README.md (the run they are from)
     doc/           design_review.rst (each fault of the reviews and what covers it), tables.md
                    and tables/ (the gm/ID charts), sizing.md (sizes and predictions), bias.md,
-                   cmrr.md and cmrr_hist.png (the instrumentation amplifier and its CMRR)
+                   cmrr.md and cmrr_hist.png (the instrumentation amplifier and its CMRR),
+                   margins.md (each row's worst point and margin, supply and area)
     tests/         pytest: one file a part (test_tables, test_cli, test_predict_sizing,
                    test_fast_paths, test_predict_check, test_bias_benches, test_step_pick,
-                   test_ia, test_ia_bench, test_ia_runs, test_layout, test_flow) and
+                   test_ia, test_ia_bench, test_ia_runs, test_layout, test_flow,
+                   test_loop_gain, test_margins) and
                    bench_netlist.py (their netlist helpers); fixtures/ (small decks and tables);
                    faults/ (the planted faults' patches)
 

@@ -103,6 +103,58 @@ Nearly all of the nominal error is one term: the current of the Zt node's capaci
 (34.9 pF, eight gates to VDD) through R2 / k, the imaginary part of R2 Ycm_zt3 / k. It alone
 holds the amplifier at 60.5 dB without any mismatch, and it doubles with R2.
 
+## Step 6
+
+Step 6 moved Cz between the Zt node and X, gave the output stages cascode gates of their own
+(vcno, vcpo) that the ZP, ZN and Zt copies share, and halved the buffers' Miller caps
+(Sizing and predictions, section The overshoot row). Cz now follows the common mode at both
+ends and carries no common-mode current, so the largest nominal term of the first cut is
+gone.
+
+Nominal terms at tt, 27 C, 1.08 V, 1 kHz, R2 = 1 kOhm, commit 18b1a37. Predicted by `canvey
+predict --ia`; the one-cell decks of tests/test_ia.py (T3 with MIN1's gate cut, the Zt node
+and output conductances with the output gates held); bench ia by `signoff sim
+signoff/ofcc.toml ia --samples 0 --corner tt --at vdd=1.08`, with --schematic and on the
+extracted cell:
+
+| term | predicted | one-cell deck | schematic | extracted |
+|---|---|---|---|---|
+| 1/(1 + T3) | 6.3e-6 + j2.3e-5 | | | |
+| 1/CMRR_pair3 | -9.9e-5 - j4.6e-6 | | | |
+| 1 - beta3 (`t_beta3`) | -9.3e-5 + j1.8e-5 | | -9.23e-5 + j1.96e-5 | -1.59e-4 + j1.98e-5 |
+| R2 Ycm_zt3 / k | 1.52e-4 | 1.29e-4 | | |
+| R2 (g_X3 + g_W3) | -3.06e-4 - j3.3e-6 | -2.59e-4 | | |
+| rest (`t_rest`) | -1.54e-4 | -1.30e-4 | -1.30e-4 - j3.8e-6 | -1.29e-4 - j2.3e-6 |
+| Acm/Ad | -2.46e-4 + j1.5e-5 | | -2.22e-4 + j1.57e-5 | -2.88e-4 + j1.73e-5 |
+| CMRR | 72.2 dB | | 73.05 dB | 70.80 dB |
+| Ad | 5.0009 kOhm | | 4.9973 kOhm | 4.9996 kOhm |
+
+T3 is 92.4 dB at 1 kHz in the prediction and 91.9 dB in `make loop-gain` (the app bench's
+loads). The three R2 terms scale together: the Zt copies are the X output at a quarter of
+its width, so R2 Ycm_zt3 / k equals R2 g_X3, and the rest is -R2 g_X3. Extraction adds
+-6.6e-5 to 1 - beta3 and nothing to the rest.
+
+The cmrr row in the signoff run on a fresh clone of commit 18b1a37 (`make ia-report` on its
+samples): 11 of 40 samples under 60 dB, from 39.75 dB (sample 30) to 82.96 dB, against 29 of
+40 on the first cut.
+
+![CMRR of the 40 samples](cmrr_hist.png)
+
+The histogram is written by `make cmrr-plot` from that run's samples.
+
+| samples | CMRR | largest term |
+|---|---|---|
+| 7 | 39.7 to 45.0 dB | `t_zt`, 5.7e-3 to 1.05e-2: a follower of OFCC1 or OFCC2 off its operating point |
+| 4 | 53.9 to 59.3 dB | `t_beta3` (sample 14, -1.66e-3) or `t_rest` (-4.0e-4 to -9.3e-4) |
+| 29 | 61.2 to 83.0 dB | `t_beta3`, `t_rest` or `t_zt`, each under 9.3e-4 |
+
+The worst, sample 30, has `t_zt` = -3.13e-3 - j9.99e-3 of its |Acm/Ad| of 1.03e-2, with
+`t_beta3` 4.3e-4, `t_rest` 3.5e-4 and `t_dr1` 1.5e-4. The model predicts `t_zt` at 3.14e-5
+at one sigma, so this sample is some 330 sigma out: the follower has left its small-signal
+point, which the model does not describe. `t_beta3` and `t_dr1` are about one predicted
+sigma or less (8.45e-4 and 1.50e-4). The stretch row ad misses in 3 samples, worst 9.72 % (sample
+31).
+
 ## Mismatch samples
 
 At tt, 27 C, 1.08 V, 40 samples of the specification's fixed draw. Predicted one sigma from
@@ -129,13 +181,9 @@ and W, and a gain of 0.086). `t_zt` then reaches 5e-3 to 1.7e-2, and the CMRR 35
 
 ## Sign-off
 
-The spec stage of a `bash .ci/run` on a fresh clone of commit eceff61 ran the cmrr and ad rows
+On the first cut, the spec stage of a `bash .ci/run` on a fresh clone of commit eceff61 ran the cmrr and ad rows
 on the extracted cells (40 samples, tt, 27 C, 1.08 V; `make ia-report` printed each sample).
 29 of 40 samples are under 60 dB, from 35.76 dB (sample 37) to 61.51 dB.
-
-![CMRR of the 40 samples](cmrr_hist.png)
-
-The histogram is written by `make cmrr-plot` from that run's samples.
 
 | samples | CMRR | largest term |
 |---|---|---|
@@ -203,13 +251,14 @@ a time, so the fault's 40 samples would take some 65 minutes, past the hour of C
 patch is not in tests/faults yet (signoff/pending). Since the clean cell
 misses the row too, a catch would say nothing about the bench until the cell meets it.
 
-## What step 6 must change
+## What steps 7 and 8 must change
 
-- Cz from the Zt node to X: its current to VDD is the whole nominal error (8.9e-4 of j at
-  R2 = 1 kOhm).
-- The output stages' conductance, R2 (g_X3 + g_W3) at -2.6e-4 to -3.0e-4 against 1e-4, by
-  cascoding both output stages with their own bias.
 - OFCC3's W stage must carry the DC current that the offsets put across R2, or the offsets
-  must shrink (the pair's area and the folded mirror, step 7): it decides the worst samples.
-- The pair's random term, 5.5e-4 measured against 1.3e-4 of budget at one sigma: the tail and
-  the folded mirror of step 7.
+  must shrink (the pair's area and the folded mirror): it decides the worst samples.
+- The pair's random term, 8.45e-4 predicted at one sigma against 1.3e-4 of budget: the tail
+  and the folded mirror.
+- The output stages' conductance, R2 (g_X3 + g_W3) at -2.59e-4 against 1e-4, and the Zt
+  copies' R2 Ycm_zt3 / k at 1.29e-4 (signoff/pending, canvey:cmrr-gox and
+  canvey:zt-node-conductance).
+- Extraction moves 1 - beta3 from -9.2e-5 to -1.59e-4 without mismatch. The pair and its
+  folded mirror are drawn device by device in rows, without common centroid (step 8).

@@ -66,28 +66,49 @@ the prediction is 24 % low at 1.08 and 1.2 V (1402 against 1861 kOhm) and 19 % l
 
 ## The overshoot row
 
-The compensation capacitor Cz (PMOS gates from the Zt node to VDD) trades ringing at X
-against settling at W. Three gate counts were tried on the sized cell of commit 9d1305a,
-which still had the first cut's bias (K = 3, rppd 0.5 x 104 um). Step bench, after
-extraction unless marked:
+Cz closes the W-X loop, a current-feedback loop through RF whose crossover is about
+k / (2 pi Cz RF), with k = m_zt / m_out = 1/4. It is drawn as PMOS gates from the Zt node to
+X in an NWell of their own on X, so that it carries no common-mode current in the amplifier
+(The instrumentation amplifier and its CMRR, section The equation). With about 0 V across
+it, a 20 x 20 um gate sits near flat band at 0.93 pF (tt, 27 C), against some 4.4 pF for the
+same gate from the Zt node to VDD, where it sat in inversion before step 6.
 
-| Cz gates | run | worst overshoot | W in case i10k (1 uA into X, RF = 10 kOhm, 2 kOhm at W) |
-|---|---|---|---|
-| 12 | sign-off of the working copy, not committed | 12.78 % at ff_rhi, -40 C, 1.2 V over the 34 points measured | not settled within 1 % in the last 4 us at 11 of 45 points, so no figure there |
-| 10 | schematic, 4 points | 15.42 % at ss_rhi, -40 C, 1.08 V | not settled at ss_rlo, -40 C, 1.08 V |
-| 8 | sign-off of the working copy, table in commit 77fe4b9 | 22.28 % at ss_rhi, -40 C, 1.08 V, 1 of 45 points over 20 % | settled at all 45 points |
+Gate counts on the schematic of commit 3f170de (Miller caps Cmp 2 and Cmn 4 gates), step
+bench at ss_rhi, -40 C, 1.08 V, `signoff sim signoff/ofcc.toml step --schematic`:
 
-With the bias of `canvey size --bias` and the same 8 gates, the row misses at 2 of 45
-points, worst at ss_rhi, -40 C, 1.08 V (spec/table.md). It stays on signoff/pending as
-ofcc:spec:overshoot.
+| Cz gates | 8 | 12 | 16 | 20 | 24 |
+|---|---|---|---|---|---|
+| worst case there | 53.0 % | 30.4 % | 16.6 % | 13.98 % | 11.6 % |
 
-W settles slowly for the following reason. In case i10k at tt, -40 C, 1.08 V (schematic,
-12 gates) the W stage sinks some 5.8 uA, its PMOS output turns off (gpw from 0.62 to 1.04 V),
-and its NMOS output, whose drain sits at 0.157 V at the operating point (the cascode bias vcn,
-lowered for the self-biased cascodes), needs gnw 46 mV higher. The stage's gain falls, and zt
-moves 38 mV for 9.5 mV at W, slowly, through Cz. The first cut held that drain at about
-0.25 V. Step 6 gives the output stages a cascode bias of their own and moves Cz between the
-Zt node and X (signoff/pending, canvey:copy-cascodes and canvey:cz-to-x).
+Twenty gates were drawn (five rows of four, 19465 um2). Three attempts after extraction
+(`signoff sim signoff/ofcc.toml step` over the 45 points, or the spec stage of `signoff run`):
+
+| attempt | cell | worst overshoot |
+|---|---|---|
+| 1 | Cz 20 gates, Cmp 2, Cmn 4 gates (commit ff22fd7, spec stage) | 25.73 % at ff_rhi, 27 C, 1.32 V, 3 of 45 over 20 % |
+| 2 | as 1 with five output units (k = 1/5), working copy | 14.10 % on the schematic (ff_rhi, 125 C, 1.32 V), but the amplifier's nominal CMRR fell to 69.48 dB after extraction |
+| 3 | Cz 20 gates, Cmp 1, Cmn 2 gates (commit 18b1a37) | 14.95 % at ss_rhi, -40 C, 1.08 V |
+
+In attempt 1 the worst case is i1k at W (1 uA into X, RF = 1 kOhm), and it grows with the
+supply at ff_rhi (12.0, 16.6 and 25.7 % at 1.08, 1.2 and 1.32 V, 27 C). There the class-AB
+current of the output stages rises by 21 % from 1.08 to 1.32 V (4.15 to 5.04 uA in the W
+stage's NMOS output at 27 C, schematic op), because the pair's tail current grows with its
+drain voltage and the fold current, the tops' current less half the tail's, falls.
+Five output units lower k and the crossover, but raise the output stages' conductance in
+the amplifier's common-mode error with them (section Predicted against ngspice below, and
+The instrumentation amplifier and its CMRR). Halving the buffers' Miller caps makes both
+buffers faster, so the W-X loop keeps its phase: on the schematic one Cmp gate took the
+worst of the 45 points from 23.4 to 11.7 %, and with Cmn at two gates 9.9 %. The buffers'
+loop gain at 1 kHz rose with it, from 86.8 to 91.9 dB (`make loop-gain`).
+
+Tried on the schematic of attempt 1 and not kept, each at the 12 points of ff_rhi and
+ss_rhi at 1.08 and 1.32 V: a resistor of 1 or 2 kOhm in series with Cz (worst 18.0 and
+17.8 %, at ff_rhi, 125 C, 1.32 V in case y1k at X), a tail of 4 or 8 um (19.4 and 18.4 %)
+and output devices of 1 um (32.4 %). With five output units and a tail of 4 um one of the
+45 points read 79 %.
+
+With 16 gates (four rows) attempt 3 reads 18.98 % at ss_rhi, -40 C, 1.2 V after extraction
+in 17454 um2. Twenty gates keep the row's margin at the cost of area (19662 um2).
 
 ## Time and tolerances of the step bench
 
@@ -118,8 +139,9 @@ at most 1 us, which keep at least five points in the 4 us settling window and cu
 from 57.5 to 37.8 CPU seconds at that point. At all 45 points of the overshoot row (`signoff
 sim signoff/ofcc.toml step` on the extracted cell of commit 20331d1) no overshoot_pct moved by
 more than 0.015 % (absolute) from the sign-off run of commit eceff61, and the worst stayed
-23.05 % at ss_rhi, -40 C, 1.08 V. On the schematic at tt, 27 C, 1.2 V it reads 8.2371 %
-against 8.2388 % (tests/test_step_pick.py holds it to 0.1 %).
+23.05 % at ss_rhi, -40 C, 1.08 V. On the schematic at tt, 27 C, 1.2 V it read 8.2371 %
+against 8.2388 %; tests/test_step_pick.py runs the bench both ways and holds the two within
+0.1 % (5.4803 against 5.4801 % on the cell of commit 18b1a37).
 
 What did not pay:
 

@@ -1,0 +1,68 @@
+# Margins
+
+Each binding row of the specification and the project's own rows (alpha_rf10k, gamma_rf10k)
+at its worst point, on the extracted cell of commit 18b1a37 (`signoff run
+signoff/ofcc.toml` on a fresh clone, under `taskset -c 2-7`). The margin is the distance to
+the nearer limit. Its share is taken of the band, max - min, for a two-sided row, and of the
+limit itself for a one-sided row, so that zt0's 323 % means a worst value 4.2 times its
+minimum. The table is the output of `canvey margins --values` on that run's
+spec/values.csv.
+
+| row | limit | unit | worst | where | margin | share of band | points | status |
+|---|---|---|---|---|---|---|---|---|
+| beta | 0.97 to 1.03 |  | 1.0016 | ff_rlo temp=125 vdd=1.08 | 0.02841 | 47.4 % | 45 | met |
+| alpha | 0.97 to 1.03 |  | 1.0026 | ff_rlo temp=125 vdd=1.08 | 0.02737 | 45.6 % | 45 | met |
+| gamma | 0.97 to 1.03 |  | 1.0251 | ff_rhi temp=-40 vdd=1.32 | 0.00487 | 8.1 % | 45 | met |
+| zt0 | at least 200 | kOhm | 846.91 | ff_rlo temp=125 vdd=1.08 | 646.9 | 323.5 % | 45 | met |
+| idd | at most 150 | uA | 117.44 | ff_rlo temp=125 vdd=1.32 | 32.56 | 21.7 % | 45 | met |
+| overshoot | at most 20 | % | 14.963 | ss_rhi temp=-40 vdd=1.08 | 5.037 | 25.2 % | 45 | met |
+| ibias_dev | at most 5 | % | 1.9106 | ss_rhi temp=-40 | 3.089 | 61.8 % | 15 | met |
+| startup | 0.95 to 1.05 |  | 0.99967 | tt temp=-40 vdd=1.08 | 0.04967 | 49.7 % | 15 | met |
+| area | at most 20000 | um2 | 19662 | the bounding box of ofcc | 337.9 | 1.7 % | 1 | met |
+| cmrr | at least 60 | dB | 39.749 | tt vdd=1.08 sample 30 | -20.25 | -33.8 % | 40 | missed |
+| alpha_rf10k | 0.97 to 1.03 |  | 1.0121 | ff_rlo temp=125 vdd=1.08 | 0.01786 | 29.8 % | 45 | met |
+| gamma_rf10k | 0.97 to 1.03 |  | 1.0265 | ff_rhi temp=-40 vdd=1.32 | 0.00355 | 5.9 % | 45 | met |
+
+The tightest rows are area (1.7 %), gamma_rf10k (5.9 %) and gamma (8.1 %). gamma and
+gamma_rf10k bind at ff_rhi, -40 C, 1.32 V, as gamma did before step 6 (1.0267 there).
+overshoot, missed at 23.05 % before step 6 and at 25.73 % with Cz on X and the Miller caps
+unchanged, is met with a quarter of its band left (Sizing and predictions, section The overshoot row). cmrr is the one binding row that
+misses (The instrumentation amplifier and its CMRR, section Step 6).
+
+## Supply
+
+The supply current at tt, 27 C, 1.2 V is 55.50 uA after extraction, against 54.28 uA
+predicted by `canvey predict` from its branches and the 65 uA budget of the plan. The worst
+point is ff_rlo, 125 C, 1.32 V at 117.44 uA, 2.12 times typical. By branch, predicted
+at tt, 27 C, 1.2 V (`canvey predict`, commit 18b1a37):
+
+| branch | devices | uA |
+|---|---|---|
+| bias core | MB3, MB4 | 2.18 |
+| cascode bias vcn, vcp | MD1, MBCP | 2.27 |
+| output cascode bias vcno, vcpo | MD4, MBCPO | 2.25 |
+| class-AB bias | MD3 | 2.17 |
+| X stage, first stage tops | xbx's MTOP1, MTOP2 | 12.72 |
+| X stage, output | xbx's output stage | 4.20 |
+| Zt node copy | MZP | 1.05 |
+| W stage, first stage tops | xbw's MTOP1, MTOP2 | 12.72 |
+| W stage, output | xbw's output stage | 4.20 |
+| ZP copy | MPP | 4.20 |
+| ZN branches | MQP, MQPM, MNPO | 6.33 |
+| sum | | 54.28 |
+
+## Area
+
+The cell is 89.54 x 219.59 um (19662 um2). Cz's 20 gates take five of its rows, each a part
+of four gates in its own NWell and ring. Areas from build/gds/ofcc.placement (the boxes of
+the devices' guard rings) and the rows' pitch, against the lines of the plan's area budget:
+
+| part | device boxes | its rows across the cell | plan's lines |
+|---|---|---|---|
+| Cz, 20 gates | 9071 um2 | 11040 um2 | 4500 um2 |
+| core and bias, with the bias's rppd | 1876 um2 | 8622 um2 | 15500 um2 (core 8000, bias 3000, wiring 4500) |
+
+Cz is 2.5 times its line. The line holds some 11 gates of 20 x 20 um, while the plan's own
+estimate for the overshoot is 16 gates (about 15 pF), and 20 were drawn for the row's
+margin after extraction; each of its rows also carries a routing channel. With 16 gates the
+cell would be 17454 um2 at 18.98 % overshoot. The rest of the cell is well under its lines.
