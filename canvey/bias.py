@@ -28,6 +28,18 @@ class BiasError(Exception):
     """A bias that cannot be sized or is refused; the message names the target or the point."""
 
 
+def diode_node(step, start: float) -> float:
+    """A diode's node fed by a mirror: step(v) is the diode's voltage at the mirror's current
+    with the node at v; 30 passes at most, stopping once a pass moves it under 0.1 uV."""
+    v = start
+    for _ in range(30):
+        x = step(v)
+        if abs(x - v) < 1e-7:
+            break
+        v = x
+    return v
+
+
 def on_state(kit: predict.Kit, p: dict, vdd: float, r_bias: float) -> dict:
     """The beta multiplier's on-state (i1 in MB1, i2 in MB2 and the rppd) and vcn, which
     MB2C's gate takes from it; solved once for each supply, rppd and set of sizes."""
@@ -99,13 +111,9 @@ def _on_state(kit, p, vdd, r_bias):
         vsgp = vdd - vbp
 
         # vcn: MD1 (unit PMOS) into the MBCN diode
-        vcn_new = vcn
-        for _ in range(30):
-            i_d1 = current(pmos, p["w_up"], p["l_u"], 1, vsgp, vdd - vcn_new)
-            x = vgs_for(nmos, p["w_bcn"], p["l_bcn"], 1, i_d1, name="x2.xmbcn")
-            if abs(x - vcn_new) < 1e-7:
-                break
-            vcn_new = x
+        vcn_new = diode_node(lambda v: vgs_for(nmos, p["w_bcn"], p["l_bcn"], 1,
+                                               current(pmos, p["w_up"], p["l_u"], 1, vsgp, vdd - v),
+                                               name="x2.xmbcn"), vcn)
         done = abs(vcn_new - vcn) < 1e-6
         vcn = vcn_new
         if done:
@@ -131,29 +139,17 @@ def _core(kit, p, vdd, r_bias):
     vsgp = vdd - vbp
 
     # vcp: MD2 (unit NMOS) from the MBCP diode
-    vcp = vdd - 0.7
-    for _ in range(30):
-        i_d2 = current(nmos, p["w_un"], p["l_u"], 1, vbn, vcp)
-        x = vdd - vgs_for(pmos, p["w_bcp"], p["l_bcp"], 1, i_d2, name="x2.xmbcp")
-        if abs(x - vcp) < 1e-7:
-            break
-        vcp = x
+    vcp = diode_node(lambda v: vdd - vgs_for(pmos, p["w_bcp"], p["l_bcp"], 1,
+                                             current(nmos, p["w_un"], p["l_u"], 1, vbn, v), name="x2.xmbcp"),
+                     vdd - 0.7)
 
     # vcno from MD4 into the MBCNO diode, vcpo from MD5 out of the MBCPO diode
-    vcno = vcn
-    for _ in range(30):
-        i_d4 = current(pmos, p["w_up"], p["l_u"], 1, vsgp, vdd - vcno)
-        x = vgs_for(nmos, p["w_bcno"], p["l_bcno"], 1, i_d4, name="x2.xmbcno")
-        if abs(x - vcno) < 1e-7:
-            break
-        vcno = x
-    vcpo = vcp
-    for _ in range(30):
-        i_d5 = current(nmos, p["w_un"], p["l_u"], 1, vbn, vcpo)
-        x = vdd - vgs_for(pmos, p["w_bcpo"], p["l_bcpo"], 1, i_d5, name="x2.xmbcpo")
-        if abs(x - vcpo) < 1e-7:
-            break
-        vcpo = x
+    vcno = diode_node(lambda v: vgs_for(nmos, p["w_bcno"], p["l_bcno"], 1,
+                                        current(pmos, p["w_up"], p["l_u"], 1, vsgp, vdd - v), name="x2.xmbcno"),
+                      vcn)
+    vcpo = diode_node(lambda v: vdd - vgs_for(pmos, p["w_bcpo"], p["l_bcpo"], 1,
+                                              current(nmos, p["w_un"], p["l_u"], 1, vbn, v), name="x2.xmbcpo"),
+                      vcp)
 
     # class-AB bias: MD3 (m_ab units) into MAF over the MAR diode
     vabn = 0.65
