@@ -59,7 +59,7 @@ Cz of 20 gates from the Zt node to X):
 | Zt0 | ff_rlo, 125 C, 1.08 V | 631 kOhm | 833 kOhm |
 | idd | ff_rlo, 125 C, 1.32 V | 116.6 uA | |
 
-The Zt0 column's ngspice figure is benches/predict_zt.sp run by hand at that point (mos_ff,
+The Zt0 column's ngspice figure is benches/predict_zt.sp run once at that point (mos_ff,
 res_bcs, 125 C) on the same commit, as predict-check runs its decks. There
 the prediction is 24 % low at 1.08 and 1.2 V (1402 against 1861 kOhm) and 19 % low at 1.32 V
 (2517 against 3101 kOhm), further off than at 27 C, where predict-check holds it.
