@@ -74,12 +74,12 @@ all: announce-all klayout-python netlist layout signoff
 announce-all:
 	@echo "make: netlist, layout, then signoff run signoff/ofcc.toml: DRC, LVS and extraction, 205 ngspice runs"
 	echo "      on the extracted cell (app, zt and step at 45 points, bias and startup at 15, ia on 40 samples)"
-	echo "      and the faults (some 40 runs more); some 30 minutes on 6 cores, 48 on 2"
+	echo "      and the faults (some 40 runs more); some 35 minutes on 6 cores, 59 on 2"
 
 announce-test:
 	@echo "make test: make check (the tables, predict-check's 9 ngspice runs, pytest), then make signoff"
 	echo "      (DRC, LVS, extraction, 205 ngspice runs and the faults' 40), make signoff-times and make ia-report;"
-	echo "      some 32 minutes on 6 cores, 50 on 2"
+	echo "      some 37 minutes on 6 cores, 61 on 2"
 
 # venv
 

@@ -21,11 +21,12 @@ missing, so an empty HOME works.
 
 | command | what it runs | simulations | time on 6 cores |
 |---|---|---|---|
-| `make` | netlist, layout, `signoff run signoff/ofcc.toml`: DRC, LVS and extraction, then the benches on the extracted cell | 205 ngspice runs (app, zt and step at 45 points, bias and startup at 15, ia on 40 mismatch samples) and some 40 more for the faults | 30.3 min |
-| `make test` | `make check` (the tables if they are out of date, `make predict-check`, pytest), `make signoff` as above, `make ia-report` | the tables' 18 sweeps, predict-check's 9 runs, the tests' short runs, then sign-off's | 32.1 min as `bash .ci/run` |
+| `make` | netlist, layout, `signoff run signoff/ofcc.toml`: DRC, LVS and extraction, then the benches on the extracted cell | 205 ngspice runs (app, zt and step at 45 points, bias and startup at 15, ia on 40 mismatch samples) and some 40 more for the faults | 35.3 min |
+| `make test` | `make check` (the tables if they are out of date, `make predict-check`, pytest), `make signoff` as above, `make ia-report` | the tables' 18 sweeps, predict-check's 9 runs, the tests' short runs, then sign-off's | 37.2 min as `bash .ci/run` |
 
-The times are those of `bash .ci/run` on a fresh clone of commit fffc985 under `taskset -c
-2-7`; under `taskset -c 0,1` (2 cores) the same run took 50.2 min, sign-off 48.0 min.
+The times are those of `bash .ci/run` on a fresh clone of commit af5f5f8 under `taskset -c
+2-7`; under `taskset -c 0,1` (2 cores), run beside it, the same commit took 61.4 min, sign-off
+58.9 min.
 
 Each long stage prints a line when it starts and as its runs end (`k of n`); sign-off prints
 its own lines as each check ends.

@@ -67,10 +67,15 @@ both drives: at 1000 Hz only the differential drive (+1/2 into X1, -1/2 into X2)
 1000.02 Hz only the common-mode one (1 into each). Every node is solved for a unit of each
 drive from the two points, so what leaks through a tank is counted. ngspice repeats the
 operating point for every ac analysis, and on the three extracted cells a mismatch sample far
-from the starting guesses needs source stepping, one to two minutes an op. Newton starts from
-benches/ia_nodeset.sym, the operating point of the nominal schematic at tt, 27 C, 1.08 V, on
-the cells' own nets and on the bench's nets between them; gmin stepping is left out, since on
-these cells it took minutes or failed where source stepping succeeded. The bench's
+from the starting guesses needs gmin or source stepping, one to two minutes an op. Newton
+starts from benches/ia_nodeset.sym, the operating point of the nominal schematic at tt, 27 C,
+1.08 V, on the cells' own nets and on the bench's nets between them. Where it fails, gmin
+stepping runs and then source stepping. On the first cut gmin stepping was left out, since it
+took minutes or failed where source stepping succeeded. On the cell of step 6, sample 30's
+source stepping failed on the extraction of the `.ci/run` of commit 41d66f6, so its row read
+'not measured' there, and gmin stepping found that deck's op in 162 s (39.7493 dB). With both,
+`signoff sim -j 7 signoff/ofcc.toml ia --samples 40` sent 2 samples to gmin stepping (114
+and 121 s), and no figure moved by more than 0.0003 dB from the committed run. The bench's
 measurement is tested on tests/fixtures/ia_fixture.spice, an amplifier of controlled sources
 with known terms (tests/test_ia_bench.py).
 
