@@ -187,8 +187,10 @@ def build_parser() -> argparse.ArgumentParser:
     margins = command("margins", "print each binding row's worst value, where, and its margin",
                       "From the values of a sign-off run (spec/values.csv) and the specification "
                       "(signoff/ofcc.limits.toml): the point of least margin of each binding row, the margin as a "
-                      "share of the band (max - min, or the one limit's size). Exits 1 where a row is missed or a "
-                      "point measured nothing.")
+                      "share of the band (max - min, or the one limit's size). Each row's points are counted against "
+                      "the specification's grid (corners times supplies and temperatures, times the samples of a "
+                      "mismatch row). Exits 1 where a row is missed, a point measured nothing or a point of the "
+                      "grid is absent.")
     margins.add_argument("--values", type=Path, default=None, help="the run's values (default spec/values.csv)")
     margins.add_argument("--limits", type=Path, action="append", default=None,
                          help="a file of [[spec]] rows, given once for each (default signoff/ofcc.limits.toml and "

@@ -112,7 +112,10 @@ and degrees, T at 1 Hz and the unity-gain frequency.
 
 `canvey margins [--values FILE] [--limits FILE ...]` prints each binding row's worst value,
 its point and its margin as a share of the band, from a run's spec/values.csv (default the
-committed one); it exits 1 where a row misses or a point measured nothing. doc/margins.md
+committed one). It counts each row's points against the specification's grid (the corners
+times the row's supplies and temperatures, times the samples of a mismatch row) and reports
+'not measured (N of M points)' where a point is absent or measured nothing; a point off the
+grid, or given twice, stops it. It exits 1 where a row misses or is not measured. doc/margins.md
 holds its table for the committed run, with the supply current by branch and the area.
 
 `bash .ci/run` is what CI runs: it installs a venv in build/venv from pyproject.toml, builds
