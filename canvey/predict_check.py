@@ -275,11 +275,11 @@ class Row:
     predicted: float
     simulated: float
     error: float | None  # relative (rel, info) or absolute (abs)
-    status: str  # ok, outside 20%, miss, leak miss, off, cap, info, not compared
+    status: str  # ok, outside 20%, miss, leak miss, off, cap, cap conducts, info, not compared
 
     @property
     def failed(self) -> bool:
-        return self.status == "outside 20%"
+        return self.status in ("outside 20%", "cap conducts")
 
     def scaled(self, value: float) -> str:
         """The value as printed, device currents in uA and gm in uS."""
@@ -341,8 +341,10 @@ def compare(corner: str, predicted: dict, simulated: dict, devices: dict[str, st
         predicted_gm = _number(device["gm"], f"{where}: gm of {path}")
         simulated_id, simulated_gm = simulated["devices"][path]["id"], simulated["devices"][path]["gm"]
         if device["role"] == "cap":
-            rows.append(Row(corner, path, ID, "cap", predicted_id, simulated_id, None, "cap"))
-            rows.append(Row(corner, path, GM, "cap", predicted_gm, simulated_gm, None, "cap"))
+            # a gate capacitor carries no channel current: one over the off floor is a miss
+            status = "cap" if abs(simulated_id) < OFF_AMPS else "cap conducts"
+            rows.append(Row(corner, path, ID, "cap", predicted_id, simulated_id, None, status))
+            rows.append(Row(corner, path, GM, "none", predicted_gm, simulated_gm, None, "not compared"))
         elif predicted_id == 0:
             status = "off" if simulated_id < OFF_AMPS else "outside 20%"
             rows.append(Row(corner, path, ID, "off", predicted_id, simulated_id, None, status))
@@ -395,6 +397,9 @@ def _describe(row: Row) -> str:
     if row.kind == "off":
         return (f"{head}: predicted off (0 uA), simulated {row.scaled(row.simulated)} uA, "
                 f"not under {OFF_AMPS * 1e9:g} nA")
+    if row.kind == "cap":
+        return (f"{head}: a gate capacitor, simulated {row.scaled(row.simulated)} uA, "
+                f"not under {OFF_AMPS * 1e9:g} nA")
     return (f"{head}: predicted {row.scaled(row.predicted)}{unit}, simulated {row.scaled(row.simulated)}{unit}, "
             f"error {row.error_text()}{' %' if row.kind != 'abs' else ''}")
 
@@ -416,7 +421,8 @@ def table(rows: list[Row]) -> str:
 
 def verdict(rows: list[Row]) -> tuple[list[str], int]:
     """The closing lines, and the exit code, 1 where any gated row is outside."""
-    lines = [f"prediction outside 20%: {_describe(r)}" for r in rows if r.failed]
+    lines = [f"prediction outside 20%: {_describe(r)}" for r in rows if r.status == "outside 20%"]
+    lines += [f"capacitor conducts: {_describe(r)}" for r in rows if r.status == "cap conducts"]
     lines += [f"predict-errors miss: {_describe(r)} (tolerance {ERRORS_TOLERANCE:g})"
               for r in rows if r.status == "miss"]
     lines += [f"predict-leakage miss: {_describe(r)} (both under {OFF_AMPS * 1e9:g} nA)"
@@ -428,7 +434,7 @@ def verdict(rows: list[Row]) -> tuple[list[str], int]:
     code = 1 if any(r.failed for r in rows) else 0
     failed = sum(r.failed for r in rows)
     lines.append(f"predict-check: {'FAIL' if code else 'pass'}: {failed} of "
-                 f"{sum(r.kind in ('rel', 'off') for r in rows)} gated values outside; "
+                 f"{sum(r.kind in ('rel', 'off', 'cap') for r in rows)} gated values outside; "
                  f"{sum(r.status == 'miss' for r in rows)} predict-errors misses; "
                  f"{sum(r.status == 'leak miss' for r in rows)} predict-leakage misses")
     return lines, code

@@ -121,11 +121,15 @@ def test_device_at_leakage_level_is_compared_and_a_miss_listed(predicted_id, sim
         assert lines[-1].endswith("0 predict-errors misses; 1 predict-leakage misses")
 
 
-def test_capacitor_is_listed_not_compared():
+@pytest.mark.parametrize("amps, code, status", [(1e-3, 1, "cap conducts"), (-1e-3, 1, "cap conducts"),
+                                                (1.1e-8, 1, "cap conducts"), (9e-9, 0, "cap"),
+                                                (1e-12, 0, "cap")])
+def test_capacitor_current_over_the_off_floor_fails(amps, code, status):
     point = simulated()
-    point["devices"]["x1.xcz"] = {"id": 1e-3, "gm": 1.0}
-    rows, _, code = judge(predicted(), point)
-    assert code == 0 and [r.status for r in rows if r.name == "x1.xcz"] == ["cap", "cap"]
+    point["devices"]["x1.xcz"] = {"id": amps, "gm": 1.0}
+    rows, lines, exit_code = judge(predicted(), point)
+    assert exit_code == code and [r.status for r in rows if r.name == "x1.xcz"] == [status, "not compared"]
+    assert any(line.startswith("capacitor conducts: x1.xcz ID at tt") for line in lines) == bool(code)
 
 
 def test_prediction_lacking_a_device_or_a_figure_fails():

@@ -103,7 +103,9 @@ beside ngspice's. It fails with 'prediction outside 20%' where an ID, a gm, beta
 Zt0 or T at 1 kHz is further off; 1 - beta and 1 - alpha are held to 5e-4 absolute, and a miss is printed as
 'predict-errors miss' without failing; a device under 10 nA both predicted and simulated (the
 start-up branch, running) has its ID compared too, a miss printed as 'predict-leakage miss'
-without failing (signoff/pending); T at 1 Hz is printed only.
+without failing (signoff/pending); a gate capacitor (Cz and the Miller capacitors) is
+not predicted, and its drain current at or over 10 nA fails as 'capacitor conducts'; T at 1 Hz
+is printed only.
 
 `make loop-gain` measures T, the loop gain of the Y-to-X follower, at 1 kHz, tt, 27 C, 1.08 V
 on the schematic (benches/loop_gain.sp): the X buffer's inverting input is cut from X and fed
