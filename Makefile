@@ -274,7 +274,8 @@ predict-check: tables build/netlist/ofcc.spice | $(VENV)/installed
 # the X buffer's inverting input is cut from X and fed back through 1 GH, so the loop
 # keeps its operating point and is open at AC. The cut must change exactly one line.
 loop-gain: build/netlist/ofcc.spice $(KIT)/ngspice/.spiceinit
-	@mkdir -p build/loop-gain
+	@test -s build/netlist/ofcc.spice || { echo "make loop-gain: no netlist build/netlist/ofcc.spice (make netlist)"; exit 1; }
+	mkdir -p build/loop-gain
 	cp benches/loop_gain.sp design/ofcc.param $(KIT)/ngspice/.spiceinit build/loop-gain/
 	sed -e '/^\.subckt ofcc_core /,/^\.ends/ s/^xbx Y X X /xbx Y xfb X /' \
 	    -e '/^\.subckt ofcc_core /,/^\.ends/ s/^\.ends/Lfb X xfb 1G\nCfb xfb VSS 1\n.ends/' \

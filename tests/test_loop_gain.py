@@ -76,6 +76,7 @@ def test_missing_netlist_fails(tmp_path):
                             env={**os.environ, "PDK": "ihp-sg13g2"})
     assert result.returncode != 0
     assert "t_1k_db" not in result.stdout
+    assert "make loop-gain: no netlist build/netlist/ofcc.spice" in result.stdout
 
 
 def test_follower_off_its_operating_point_gives_no_figure(tmp_path):
