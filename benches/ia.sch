@@ -120,16 +120,10 @@ let t_zt_re = nofig
 let t_zt_im = nofig
 let t_rest_re = nofig
 let t_rest_im = nofig
-* gmin stepping, then source stepping where a mismatch sample of the three extracted
-* cells leaves Newton from the nodesets. On the first cut gmin stepping took minutes
-* or failed and source stepping found the op in some 2 minutes, so the bench took
-* source stepping alone; on the extraction of the .ci/run of commit 41d66f6 sample
-* 30's source stepping failed and dynamic gmin stepping found its op (39.7493 dB,
-* 39.749 on other extractions). No transient op: in three sign-off runs it rescued no
-* sample, and where source stepping failed (samples 13 and 25 of the run of commit
-* 4900c4d) it ran past signoff's 30 minutes. rshunt puts 10 TOhm from every node to
-* ground: on the extraction of the .ci/run of commit a6c7598 sample 15's source
-* stepping failed without it (47.1174 dB with it, 47.1177 on other extractions).
+* where Newton fails from the nodesets, gmin stepping and then source stepping, with
+* 10 TOhm from every node to ground so that source stepping can finish; no transient
+* op, which can run past signoff's time-out (The instrumentation amplifier and its
+* CMRR, section Bench)
 option rshunt=1e13
 optran 1 1 1 0 1u 0
 

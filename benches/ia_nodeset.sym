@@ -2,10 +2,8 @@ v {xschem version=3.4.7 file_version=1.2
 * the nets of xo1, xo2 and xo3 that ofcc_nodeset.sym names for xdut, and the bench's
 * own nets between the cells, from an ngspice op of the schematic in bench ia at tt,
 * 27 C, 1.08 V without mismatch ('print all' on build/benches/ia.spice, rounded to
-* 1 mV). The sets of ofcc_nodeset.sym sit up to 150 mV off the bias nets there and
-* sent most mismatch samples of the extracted cells to gmin stepping, some minutes an
-* op; without the bench's nets 11 of 40 samples went to source stepping, one to two
-* minutes each (doc/cmrr.md).
+* 1 mV). The bench's own nets are set too, because a sample whose resistors' ends start
+* at 0 V leaves Newton (The instrumentation amplifier and its CMRR, section Sign-off).
 * the bench's figures check the solution that these lead to
 * new sizes call for new numbers
 }

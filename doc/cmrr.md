@@ -71,7 +71,9 @@ from the starting guesses needs gmin or source stepping, one to two minutes an o
 starts from benches/ia_nodeset.sym, the operating point of the nominal schematic at tt, 27 C,
 1.08 V, on the cells' own nets and on the bench's nets between them. Where it fails, gmin
 stepping runs and then source stepping. On the first cut gmin stepping was left out, since it
-took minutes or failed where source stepping succeeded. On the cell of step 6, sample 30's
+took minutes or failed where source stepping succeeded. The bench runs no transient op: in
+three sign-off runs it rescued no sample, and where source stepping failed (samples 13 and 25
+of the run of commit 4900c4d) it ran past signoff's 30 minutes. On the cell of step 6, sample 30's
 source stepping failed on the extraction of the `.ci/run` of commit 41d66f6, so its row read
 'not measured' there, and gmin stepping found that deck's op in 162 s (39.7493 dB). With both,
 `signoff sim -j 7 signoff/ofcc.toml ia --samples 40` sent 2 samples to gmin stepping (114
