@@ -2,9 +2,10 @@ Design review: faults of the plan and what covers them
 ======================================================
 
 Every fault found in the reviews of the plan is listed here with the case that fails, its
-severity, the fix or the reason for none, and the test or run that covers it. D1 to D19 are
-the faults of "Design review of the plan", D15 to D19 from its second round on the
-amplifier's CMRR. C1 to C4 are the cases of the review of the plan held for issue 7, each
+severity, the fix or the reason for none, and the test or run that covers it. D1 to D25 are
+the faults of "Design review of the plan": D15 to D19 from its second round on the
+amplifier's CMRR, D20 to D24 from its third round on step 7, and D25 found by measurement
+after that round. C1 to C4 are the cases of the review of the plan held for issue 7, each
 shown by the shortest simulation of the first-cut cell.
 
 Where the covering test or run is not built yet, the row names the step of the order of work
@@ -42,8 +43,8 @@ sign-off then reports, and low where it costs only run time or disk space.
      - The step bench takes the worst of X, W and ZP over a 10 mV step at Y and a 1 uA step
        into X, each at RF = 1 and 10 kOhm.
      - benches/step.sch at 45 points in every sign-off run, and tests/test_step_pick.py for
-       its pick. The row is unmet and stands on signoff/pending as ofcc:spec:overshoot
-       (doc/sizing.md).
+       its pick. The row is met at every point after extraction since step 6 (Margins, and
+       Sizing and predictions, section The overshoot row).
    * - D3
      - A budget of 100 uA typical grows to 170 to 180 uA at the worst corner.
      - medium
@@ -191,6 +192,68 @@ sign-off then reports, and low where it costs only run time or disk space.
        mirror area, so that 1/CMRR_pair3 stays within its share at 3 sigma with Y3 below
        VMID by W2's swing.
      - Not built (canvey:tail, step 7, with the range bench and the 40 samples).
+   * - D20
+     - Every fault cannot fit in CI's hour. On 2 cores `.ci/run` took 57.6 to 61.4 min on the
+       step 6 cell before half_w_input, the layout faults, range and ia_step, and signoff
+       runs a fault's points one after another, so half_w_input's 40 samples at source
+       stepping add some 4000 s. Nodesets that fit a fault would have its patch edit the
+       bench that judges it.
+     - low
+     - Every bench and fault has a CPU-second line that sums to the hour on 2 cores (spec
+       stage at most 2100 s, faults stage at most 1200 s of wall time). The ia bench takes
+       its nodesets from a one-cell operating point of the cell under test, so no patch
+       edits a bench.
+     - `make signoff-times` prints each bench's runs and summed seconds and each fault's
+       seconds after `make signoff` in every `make test`. Not built: the lines within the
+       hour (canvey:ci-time), the ia bench's nodesets from the cell under test and
+       half_w_input in the faults stage (ofcc:faults:half_w_input, step 7, second part).
+   * - D21
+     - The pair's share had two values, 1.5e-4 at one sigma in one section and 3.5e-4 at
+       3 sigma in another. Sized to the first, the random part is 7.0e-4 and the total
+       1.0e-3, exactly 60.0 dB.
+     - medium
+     - One value, 3.5e-4 at 3 sigma (1.17e-4 at one sigma). The step 6 cell's 5.5e-4 at one
+       sigma needs a cut of 4.7 times.
+     - `canvey predict --ia` prints the pair's term and bench ia measures `t_beta3` in each
+       of the 40 samples (doc/cmrr.md). Not built: the tail's replica and the pair and
+       mirror sized for the share (canvey:tail, canvey:cmrr-budget, step 7, second part).
+   * - D22
+     - The range row covered W3 but not W1. At R2 = R1 = 1 kOhm W1 carries its own R1
+       current and R2's, so a balanced 10 uA differential input puts 15 uA plus the offset
+       current through W1, while the row asked 10 uA plus 4 sigma.
+     - medium
+     - The input range is stated per input (each within +-5 uA), 4 sigma of the offset
+       current is held to 10 uA, and the linear range at W and X is at least +-25 uA.
+     - Not built (canvey:range, step 7, first part).
+   * - D23
+     - A range of 3 % is some 300 times coarser than the CMRR needs. A sample whose offset
+       current is twice W3's idle current raises R2 g_W3 past its share while beta, alpha
+       and gamma stay within 3 %.
+     - medium
+     - A second, precision range over which R2 g_W and 1 - beta stay within their shares,
+       which must hold 4 sigma of the offset current, and t_rest fitted against each
+       sample's offset current.
+     - Not built: the range bench's precision range and bench ia's `ios_ua` (canvey:range,
+       step 7, first part).
+   * - D24
+     - Cross-corner misses would have blocked every release. gamma has 0.00487 of margin at
+       ff_rhi, -40 C, 1.32 V, and a miss at sf or fs written on signoff/pending would stand
+       against a cell that meets every row of the specification.
+     - high
+     - The cross corners are the datasheet's information, printed beside each limit, and
+       not rows of signoff/pending.
+     - Not built: the crossings run and the datasheet (canvey:crossings, canvey:datasheet,
+       step 9).
+   * - D25
+     - The range as first written passes the cell that fails. On the nominal step 6 cell
+       beta moves by under 1e-4 over -20 to +7.5 uA at W, yet in the amplifier's worst
+       mismatch samples W1's PMOS output device is cut off and the W buffer's first stage
+       sits near its rail.
+     - high
+     - The precision range also holds R1/Zt, the W follower's gain and each class-AB
+       device's current (at least a tenth of idle), and the range bench runs once under
+       mismatch at tt as information.
+     - Not built (canvey:range, step 7, first part).
    * - C1
      - The CMRR budget leaves out the output conductance of the X and W stages, which ZP3
        copies as if it were signal.
