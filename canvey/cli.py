@@ -302,18 +302,18 @@ def _predict(args) -> int:
             print(f"canvey predict: {line}", file=sys.stderr)
         return 1
 
-    from . import ia, params, predict
+    from . import cell, ia, params, predict
 
     try:
         tables.check_tables(args.tables, say=print)
         if args.ia and args.all:
-            ia.report_all(args.vdd or ia.VDD, args.tables)
+            cell.report_ia_all(args.vdd or ia.VDD, args.tables)
         elif args.ia:
-            ia.report(args.corner, args.temp, args.vdd or ia.VDD, args.tables)
+            cell.report_ia(args.corner, args.temp, args.vdd or ia.VDD, args.tables)
         elif args.all:
-            predict.report_all(args.tables)
+            cell.report_all(args.tables)
         else:
-            predict.report(args.corner, args.temp, args.vdd or 1.2, args.tables)
+            cell.report(args.corner, args.temp, args.vdd or 1.2, args.tables)
         return 0
     except (predict.PredictError, tables.TableError, ia.IaError, params.ParamError) as error:
         print(f"canvey predict: {error}", file=sys.stderr)

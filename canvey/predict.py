@@ -15,8 +15,6 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import bias
-from . import params as param_file
 from . import tables
 
 CORNERS = {  # the specification's corners: MOS corner and rppd corner
@@ -26,7 +24,6 @@ CORNERS = {  # the specification's corners: MOS corner and rppd corner
 VDDS = (1.08, 1.2, 1.32)
 TEMPS = (-40.0, 27.0, 125.0)
 R_X = 1e3  # the app bench's resistor from X to mid-rail
-T_LOW_HZ, T_HZ = 1.0, 1e3  # T as predict-check reads it, and where the amplifier's budget asks 80 dB
 W_NARROW = 0.5e-6  # narrower devices carry more current per width than the tables' 2 um one
 RB_BARS = 2  # the bias rppd: RB1 and RB2 in series, each w_rb x l_rb (design/ofcc_bias.sch)
 CZ_DECK = Path(__file__).resolve().parent.parent / "benches" / "cz_cv.sp"
@@ -538,14 +535,14 @@ def cascode_source(kit: Kit, type_, w, l, m, current, gate, drain, vdd, name):
     return brentq(excess, lo, hi, xtol=1e-9)
 
 
-def operating_point(kit: Kit, p: dict, vdd: float, r_bias: float) -> dict:
-    """Node voltages (V) and branch currents (A) of the cell in the app set-up."""
+def operating_point(kit: Kit, p: dict, vdd: float, core: dict) -> dict:
+    """Node voltages (V) and branch currents (A) of the cell in the app set-up, on the
+    bias core's voltages `core` (canvey.bias.core at the same kit, p and vdd)."""
     nmos, pmos = "nmos", "pmos"
     current, vgs_for = kit.current, kit.vgs_for
     mid = vdd / 2
     v = {"0": 0.0, "vdd": vdd, "ibm": 0.0}
 
-    core = bias.core(kit, p, vdd, r_bias)
     vbn, vbp, vcn, vcp, vabn = core["vbn"], core["vbp"], core["vcn"], core["vcp"], core["vabn"]
     vcno, vcpo = core["vcno"], core["vcpo"]
     vsgp = vdd - vbp
@@ -767,27 +764,6 @@ def branches(cell: dict) -> dict:
     return {label: sum(cell[name].id for name in names) for label, names in BRANCHES.items()}
 
 
-def predict_point(corner: str = "tt", temp: float = 27.0, vdd: float = 1.2, res: str | None = None,
-                  p: dict | None = None, folder: Path = tables.OUT, kit: Kit | None = None,
-                  r_bias: float | None = None) -> dict:
-    """The prediction at one point: `corner` a MOS corner (tt, ff, ss) with `res`
-    (typ, bcs, wcs), or one of the specification's corners (tt, ff_rlo, ...)."""
-    [result] = _predict([(corner, temp, vdd, res, kit, r_bias)], p, folder)
-    return result
-
-
-def predict_points(points, p: dict | None = None, folder: Path = tables.OUT) -> list[dict]:
-    """predict_point at each of `points`, (corner, temp, vdd) or (corner, temp, vdd, res),
-    in their order."""
-    asked = []
-    for corner, temp, vdd, *res in points:
-        asked.append((corner, temp, vdd, res[0] if res else None, None, None))
-    if p is None:
-        p = param_file.read()
-    preload([(CORNERS.get(corner, (corner,))[0], temp) for corner, temp, *_ in asked], folder)
-    return list(in_workers(_predict, asked, p, folder))
-
-
 def preload(kits, folder: Path = tables.OUT):
     """Read the tables of each (corner, temp) of `kits` before in_workers forks, so that
     every worker shares them; a missing one is left to raise at its own point."""
@@ -830,138 +806,3 @@ def _run(function, run, args):
     except Exception as error:
         return done, error
     return done, None
-
-
-def _predict(asked, p, folder):
-    if p is None:
-        p = param_file.read()
-    lacking = [name for name in NEEDED if name not in p]
-    if lacking:
-        raise PredictError(f"design/ofcc.param lacks {', '.join(lacking)}")
-
-    # the narrow devices' ngspice ops run while the next point's first pass is solved; an
-    # error is raised at its own point, in the order of the points
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=os.cpu_count() or 1)
-    try:
-        started = []
-        for corner, temp, vdd, res, kit, r_bias in asked:
-            try:
-                started.append(_first_pass(corner, temp, vdd, res, p, folder, kit, r_bias, pool))
-            except Exception as error:
-                started.append(error)
-        for first in started:
-            if isinstance(first, Exception):
-                raise first
-            yield _second_pass(first)
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
-
-
-def _first_pass(corner, temp, vdd, res, p, folder, kit, r_bias, pool) -> dict:
-    if corner in CORNERS and res is None:
-        mos, res = CORNERS[corner]
-    else:
-        mos, res = corner, res or "typ"
-    kit = kit or Kit(mos, temp, folder)
-    if r_bias is None:
-        r_bias = rppd_ohms(res, temp, p["w_rb"], p["l_rb"])
-    parts = devices(p)
-    kit.narrow = {}
-    v = operating_point(kit, p, vdd, r_bias)
-    bias_point(kit, parts, v)
-
-    # devices narrower than the tables model: their current per width from ngspice at the
-    # bias of this pass, then the operating point again
-    narrow = {(device.type, device.w, device.l): (device.vgs, device.vds) for device in parts
-              if device.w < W_NARROW and device.role != "cap" and device.vgs > 0 and device.vds > 0}
-    runs = {key: pool.submit(narrow_factor, kit, *key, *at) for key, at in narrow.items()}
-    cz = pool.submit(cz_gate, mos, temp, p["w_cz"], p["l_cz"])
-    return {"mos": mos, "res": res, "temp": temp, "vdd": vdd, "kit": kit, "p": p, "r_bias": r_bias,
-            "parts": parts, "v": v, "runs": runs, "cz": cz}
-
-
-def _second_pass(first: dict) -> dict:
-    kit, p, parts, v, vdd, r_bias = (first[name] for name in ("kit", "p", "parts", "v", "vdd", "r_bias"))
-    if first["runs"]:
-        kit.narrow = {key: run.result() for key, run in first["runs"].items()}
-        v = operating_point(kit, p, vdd, r_bias)
-        bias_point(kit, parts, v)
-        for device in parts:
-            if (device.type, device.w, device.l) in kit.narrow:
-                device.note = (device.note + " narrow").strip()
-    cell = {device.name: device for device in parts}
-    figures = small_signal(kit, cell, v, p, first["cz"].result())
-    branch = branches(cell)
-    figures["idd_ua"] = sum(branch.values()) * 1e6
-    found = {device.name: {"type": device.type, "id": device.id, "gm": device.gm, "gds": device.gds,
-                           "role": device.role, "vgs": device.vgs, "vds": device.vds, "vsb": device.vsb,
-                           "vdss": device.vdss, "vth": device.vth, "note": device.note}
-             for device in parts}
-    result = {"devices": found, "figures": figures, "nodes": v, "branches": branch, "r_bias": r_bias,
-              "corner": first["mos"], "res": first["res"], "temp": first["temp"], "vdd": vdd}
-    figures.update(follower(kit, p, result, parts))
-    return result
-
-
-def follower(kit: Kit, p: dict, result: dict, parts: list[Device]) -> dict:
-    """T, the X follower's loop gain with its inverting input cut, in the app bench's set-up
-    (R_X from X to mid-rail, RF from W to X, ZP and ZN held), at T_LOW_HZ and T_HZ, and beta
-    with it; from the cell's small-signal network of canvey.ia, its buffers solved again
-    from the prediction's nodes."""
-    from . import ia  # here, since canvey.ia imports this module
-
-    model = ia.Model(kit, p, result, {device.name: device for device in parts})
-    try:
-        nodes = ia.operating_point(model)
-        low, high = (ia.loop_gain(model, nodes, R_X, p["rf"], freq) for freq in (T_LOW_HZ, T_HZ))
-    except (ia.IaError, np.linalg.LinAlgError) as error:
-        raise PredictError(f"T: {error}") from None
-    one_minus_beta = (1 / (1 + high)).real + result["figures"]["pair_common_mode"]
-    return {"t": abs(low), "t_1khz": abs(high), "t_db": 20 * math.log10(abs(high)),
-            "one_minus_beta": one_minus_beta, "beta": 1 - one_minus_beta}
-
-
-def report(corner="tt", temp=27.0, vdd=1.2, folder=tables.OUT, say=print):
-    p = param_file.read()
-    result = predict_point(corner, temp, vdd, p=p, folder=folder)
-    say(f"predict: {corner} ({result['corner']}, res {result['res']}), {temp:g} C, {vdd:g} V; "
-        f"rppd {result['r_bias'] / 1e3:.2f} kOhm")
-    say(f"{'device':18s} {'role':9s} {'ID uA':>8s} {'gm uS':>8s} {'gm/ID':>6s} {'gm/gds':>7s} {'VGS':>6s} {'VDS':>6s} "
-        f"{'VDSAT':>6s} note")
-    for name, device in result["devices"].items():
-        gm_id = device["gm"] / device["id"] if device["id"] > 0 else 0.0
-        gds = device["gds"]
-        gain = device["gm"] / gds if gds and math.isfinite(gds) and gds > 0 else 0.0
-        say(f"{name:18s} {device['role']:9s} {device['id'] * 1e6:8.3f} {device['gm'] * 1e6:8.2f} {gm_id:6.1f} "
-            f"{gain:7.1f} {device['vgs']:6.3f} {device['vds']:6.3f} {device['vdss']:6.3f} {device['note']}")
-    figures = result["figures"]
-    say(f"T {figures['t']:.4g} at {T_LOW_HZ:g} Hz, {figures['t_1khz']:.4g} ({figures['t_db']:.1f} dB) at "
-        f"{T_HZ / 1e3:g} kHz; beta {figures['beta']:.6f} "
-        f"(1 - beta {figures['one_minus_beta']:.3g}); alpha {figures['alpha']:.6f} "
-        f"(1 - alpha {figures['one_minus_alpha']:.3g}); gamma {figures['gamma']:.6f}")
-    say(f"Zt0 {figures['zt0_kohm']:.1f} kOhm (Zt node {figures['r_zt_mohm']:.3g} MOhm, "
-        f"Cz gate conductance to X {figures['g_leak_cz_ns']:.3g} nS)")
-    say(f"Cz {figures['cz_pf']:.2f} pF: {p['m_cz']:g} gates of {figures['cz_gate_pf']:.4f} pF "
-        f"(ngspice C-V of one gate, {CZ_DECK.name}, 0 V from the Zt node to X)")
-    say(f"idd {figures['idd_ua']:.2f} uA, by branch:")
-    for name, value in result["branches"].items():
-        say(f"  {name:52s} {value * 1e6:7.3f} uA")
-    say(f"  {'sum':52s} {figures['idd_ua']:7.3f} uA (budget {IDD_BUDGET_UA:g} uA at {budget_point()})")
-    return result
-
-
-def report_all(folder=tables.OUT, say=print):
-    p = param_file.read()
-    say(f"{'corner':7s} {'temp':>5s} {'vdd':>5s} {'idd uA':>7s} {'beta':>9s} {'alpha':>8s} {'gamma':>8s} "
-        f"{'zt0 kOhm':>9s} {'T dB 1k':>7s}  idd by branch (uA)")
-    points = [(corner, temp, vdd) for corner in CORNERS for temp in TEMPS for vdd in VDDS]
-    results = predict_points(points, p=p, folder=folder)
-    for (corner, temp, vdd), result in zip(points, results):
-        figures = result["figures"]
-        branch = " ".join(f"{value * 1e6:.2f}" for value in result["branches"].values())
-        say(f"{corner:7s} {temp:5.0f} {vdd:5.2f} {figures['idd_ua']:7.2f} {figures['beta']:9.6f} "
-            f"{figures['alpha']:8.5f} {figures['gamma']:8.5f} {figures['zt0_kohm']:9.1f} {figures['t_db']:7.1f}  "
-            f"{branch}")
-    say("branches: " + "; ".join(result["branches"]))
-    budget = points.index(IDD_BUDGET_POINT)
-    say(f"idd at {budget_point()}: {results[budget]['figures']['idd_ua']:.2f} uA of the {IDD_BUDGET_UA:g} uA budget")

@@ -494,14 +494,14 @@ def check(corners=CORNERS, jobs: int = JOBS, out: Path = OUT, netlist: Path = NE
 
     # imported only when the check runs
     try:
-        from . import predict
+        from . import cell, predict
     except ImportError as error:
         raise PredictCheckError(f"canvey.predict cannot be imported: {error}") from error
 
     predicted = {}
     for corner in corners:
         try:
-            predicted[corner] = predict.predict_point(corner=corner, temp=TEMP, vdd=VDD, res=RES)
+            predicted[corner] = cell.predict_point(corner=corner, temp=TEMP, vdd=VDD, res=RES)
         except predict.PredictError as error:
             # no operating point means no ID or gm at all, none of them within 20 %
             raise PredictCheckError(f"prediction outside 20%: no operating point predicted at {corner}, "

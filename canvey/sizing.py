@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 from . import bias as bias_model
-from . import ia
+from . import cell, ia
 from . import params as param_file
 from . import predict, tables
 
@@ -244,7 +244,7 @@ def size(targets: dict, folder: Path = tables.OUT, say=print) -> dict:
 def check(p: dict, targets: dict, folder: Path = tables.OUT, say=print, points=None) -> dict:
     """Refuse a sizing with a cascode or tail out of saturation at vdd_min, or with a row
     predicted outside its limit; returns each row's worst prediction and its point."""
-    low = predict.predict_point(targets["corner"], targets["temp"], targets["vdd_min"], "typ", p=p, folder=folder)
+    low = cell.predict_point(targets["corner"], targets["temp"], targets["vdd_min"], "typ", p=p, folder=folder)
     unsaturated = [f"{name} (VDS {device['vds']:.3f} V, VDSAT {device['vdss']:.3f} V)"
                    for name, device in low["devices"].items()
                    if device["role"] in ("cascode", "tail") and device["id"] > 0 and device["vds"] < device["vdss"]]
@@ -252,13 +252,13 @@ def check(p: dict, targets: dict, folder: Path = tables.OUT, say=print, points=N
         raise SizingError(f"refused: out of saturation at {targets['vdd_min']:g} V, {targets['corner']}, {targets['temp']:g} C: "
                           + ", ".join(unsaturated))
 
-    typical = predict.predict_point(*predict.IDD_BUDGET_POINT, "typ", p=p, folder=folder)
+    typical = cell.predict_point(*predict.IDD_BUDGET_POINT, "typ", p=p, folder=folder)
     idd_budget(typical["figures"], say)
 
     worst = {}
     points = points or [(corner, temp, vdd) for corner in predict.CORNERS for temp in predict.TEMPS
                         for vdd in predict.VDDS]
-    for (corner, temp, vdd), result in zip(points, predict.predict_points(points, p=p, folder=folder)):
+    for (corner, temp, vdd), result in zip(points, cell.predict_points(points, p=p, folder=folder)):
         figures = result["figures"]
         for row, (lo, hi) in LIMITS.items():
             value = float(figures[row])
@@ -394,7 +394,7 @@ def run(targets: Path = TARGETS, out: Path = param_file.PARAM_FILE, folder: Path
     check(p, wanted, folder, say, points)
     if amplifier:
         try:
-            p.update(ia.size(p, wanted, folder, say))
+            p.update(cell.size_ia(p, wanted, folder, say))
         except ia.IaError as error:
             raise SizingError(str(error)) from None
     for name in ia.NAMES:

@@ -5,7 +5,7 @@ import random
 
 import pytest
 
-from canvey import bias, params, predict, tables
+from canvey import bias, cell, params, predict, tables
 
 CASES = [("nmos", "tt", 27.0), ("pmos", "ss", -40.0), ("nmos", "ff", 125.0)]
 LENGTHS = [0.13e-6, 0.25e-6, 0.5e-6, 0.7e-6, 1e-6, 3.3e-6, 5e-6, 0.13e-6 * (1 - 1e-12), 5e-6 * (1 + 1e-12)]
@@ -69,9 +69,9 @@ def test_kit_current_along_vgs_is_kit_current():
 def test_predict_points_in_workers_is_predict_point_one_by_one():
     p = params.read()
     points = [("tt", 27.0, 1.08), ("ss_rhi", -40.0, 1.32), ("ff_rlo", 125.0, 1.2)]
-    together = predict.predict_points(points, p=p)
+    together = cell.predict_points(points, p=p)
     for point, got in zip(points, together):
-        assert got == predict.predict_point(*point, p=p)
+        assert got == cell.predict_point(*point, p=p)
 
 
 def square_or_stop(items, stop):

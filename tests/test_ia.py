@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from bench_netlist import ROOT, cell_netlist, env, netlist, param_lines
-from canvey import ia, params, predict_check, sizing
+from canvey import cell, ia, params, predict_check, sizing
 from test_predict_sizing import run_leaves_file_alone, write_targets
 
 SAMPLES = 40
@@ -45,7 +45,7 @@ def complex_figures(text: str) -> dict:
 
 @pytest.fixture(scope="module")
 def prediction():
-    return ia.predict_ia("tt", 27.0, 1.08)
+    return cell.predict_ia("tt", 27.0, 1.08)
 
 
 # targets
@@ -154,7 +154,7 @@ def test_a_parameter_file_without_the_amplifier_fails():
     p = params.read()
     del p["ia_r2"]
     with pytest.raises(ia.IaError, match="lacks ia_r2: run canvey size --ia"):
-        ia.predict_ia(p=p, faults=False)
+        cell.predict_ia(p=p, faults=False)
 
 
 def test_a_garbled_amplifier_line_fails(tmp_path):

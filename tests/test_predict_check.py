@@ -221,10 +221,10 @@ def test_progress_names_each_run_as_it_ends(tmp_path, monkeypatch):
     point = {"devices": {path: {"type": type_, "id": 1e-6, "gm": 1e-6, "role": "mirror"}
                          for path, type_ in devices.items()},
              "figures": dict(FIGURES)}
-    stand_in = types.ModuleType("canvey.predict")
+    stand_in = types.ModuleType("canvey.cell")
     stand_in.predict_point = lambda corner, temp, vdd, res: point
-    monkeypatch.setitem(sys.modules, "canvey.predict", stand_in)
-    monkeypatch.setattr(canvey, "predict", stand_in, raising=False)
+    monkeypatch.setitem(sys.modules, "canvey.cell", stand_in)
+    monkeypatch.setattr(canvey, "cell", stand_in, raising=False)
     monkeypatch.setattr(predict_check, "run_deck", run_deck)
     lines = []
     out = tmp_path / "runs"
@@ -301,7 +301,7 @@ def test_real_decks_at_tt_read_every_device_and_agree_with_kirchhoff(tt_values):
 def test_loop_gain_at_1_khz_and_1_08_v_against_predict_t(tmp_path):
     # where the amplifier's budget asks T >= 80 dB (tt, 27 C, 1.08 V, 1 kHz): ngspice 21 780
     # (86.8 dB), predicted 23 200, +6.5 %; a factor of 2 either way is far outside 20 %
-    from canvey import predict
+    from canvey import cell
     text = _netlist()
     root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
     deck = predict_check.deck_text(predict_check.DECKS["t"].read_text(), "predict_t.sp", "tt", vdd=1.08)
@@ -309,7 +309,7 @@ def test_loop_gain_at_1_khz_and_1_08_v_against_predict_t(tmp_path):
                                  predict_check.nodeset_lines(predict_check.NODESET.read_text()), root / "ihp-sg13g2")
     measured = predict_check.parse_values(log, predict_check.DECK_FIGURES["t"])
     assert measured["t_1khz"] >= 1e4
-    figures = predict.predict_point("tt", 27.0, 1.08, "typ")["figures"]
+    figures = cell.predict_point("tt", 27.0, 1.08, "typ")["figures"]
     assert figures["t_1khz"] == pytest.approx(measured["t_1khz"], rel=0.20)
 
 
@@ -321,12 +321,12 @@ def test_make_predict_check_names_a_device_predicted_30_percent_high(tt_values, 
                               for path, type_ in devices.items()},
                   "figures": dict(point["figures"])}
     prediction["devices"]["x1.xbx.xmtail"]["id"] *= 1.3
-    stand_in = types.ModuleType("canvey.predict")
+    stand_in = types.ModuleType("canvey.cell")
     stand_in.predict_point = lambda corner, temp, vdd, res: prediction \
         if (corner, temp, vdd, res) == ("tt", 27.0, 1.2, "typ") \
         else pytest.fail(f"predict_point asked at {corner} {temp} {vdd} {res}")
-    monkeypatch.setitem(sys.modules, "canvey.predict", stand_in)
-    monkeypatch.setattr(canvey, "predict", stand_in, raising=False)
+    monkeypatch.setitem(sys.modules, "canvey.cell", stand_in)
+    monkeypatch.setattr(canvey, "cell", stand_in, raising=False)
     _kit_env(monkeypatch)
     code = cli.main(["predict-check", "--corners", "tt", "--out", str(tmp_path)])
     out = capsys.readouterr().out

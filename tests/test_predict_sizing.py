@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from canvey import bias, cli, params, predict, sizing, tables
+from canvey import bias, cell, cli, params, predict, sizing, tables
 
 UT = 1.380649e-23 * 300.15 / 1.602176634e-19
 N_SLOPE = 1.35
@@ -30,7 +30,7 @@ PAIRS = ["x1.xbx.xmtail", "x1.xbx.xmin1", "x1.xbx.xmin2",
 
 @pytest.fixture(scope="module")
 def tt():
-    return predict.predict_point("tt", 27.0, 1.2, "typ")
+    return cell.predict_point("tt", 27.0, 1.2, "typ")
 
 
 def rppd_hand(p):

@@ -129,9 +129,12 @@ signoff/pending; `make signoff` passes on PASS or OPEN and fails on anything els
     README.md  Makefile  pyproject.toml  .ci/run (what CI runs)  .gitignore
     canvey/        the Python package, run as `canvey` or `python -m canvey` (cli.py):
                    tables.py (`canvey tables`: build, check, load, lookups), sizing.py (`canvey
-                   size`), predict.py (`canvey predict`: the cell's operating point and figures),
-                   bias.py (the bias's equation, prediction and sizing), ia.py (the
-                   instrumentation amplifier's terms and resistors), ia_runs.py (`canvey
+                   size`), predict.py (Kit and the tables' lookups, the devices, the cell's
+                   operating point and small-signal figures), bias.py (the bias's equation,
+                   prediction and sizing) and ia.py (the cell's small-signal network, the
+                   instrumentation amplifier's terms and resistors), both on predict.py;
+                   cell.py (`canvey predict`: the whole cell's prediction and figures and the
+                   amplifier's, above the three, which never import it), ia_runs.py (`canvey
                    ia-runs`), predict_check.py (`canvey predict-check`), margins.py (`canvey
                    margins`), params.py (reads design/ofcc.param)
     design/        targets.toml (what the designer sets), ofcc.param (every size, from `canvey
@@ -153,7 +156,7 @@ signoff/pending; `make signoff` passes on PASS or OPEN and fails on anything els
     tests/         pytest: one file a part (test_tables, test_cli, test_predict_sizing,
                    test_fast_paths, test_predict_check, test_bias_benches, test_step_pick,
                    test_ia, test_ia_bench, test_ia_runs, test_layout, test_flow,
-                   test_loop_gain, test_margins) and
+                   test_loop_gain, test_margins, test_imports) and
                    bench_netlist.py (their netlist helpers); fixtures/ (small decks and tables);
                    faults/ (the planted faults' patches)
 
