@@ -1,8 +1,3 @@
-"""The whole cell's prediction: its operating point and figures (canvey.predict) on the
-bias core (canvey.bias), with T from the cell's small-signal network (canvey.ia); and the
-amplifier's prediction and sizing, which rest on it. It sits above the three: none of them
-imports it."""
-
 from __future__ import annotations
 
 import concurrent.futures

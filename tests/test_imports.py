@@ -1,7 +1,3 @@
-# the prediction's modules import one way: canvey.predict (Kit, the lookups, the devices, the
-# cell's operating point) at the bottom, canvey.bias and canvey.ia on it, and canvey.cell (the
-# whole cell's prediction and the reports that combine them) above the three
-
 import ast
 import subprocess
 import sys
