@@ -225,6 +225,7 @@ def predict_ia(corner: str = "tt", temp: float = 27.0, vdd: float = ia.VDD, p: d
     total = ia.combine(list(nominal.values()), spread)
     zt = ia.r1_over_zt(ia.network(model, ia.operating_point(model)), sizes["ia_r1"], freq)
     ad_model = abs(sizes["ia_r1"] / (1 + zt) * sizes["ia_r3"] * terms["izp_d"])
+    offsets = ia.offsets(model, mismatch, sizes["ia_r2"])
     found = {}
     # the fault's random part is taken as the clean cell's
     for label, device in ia.PAIR.items() if faults else ():
@@ -239,7 +240,7 @@ def predict_ia(corner: str = "tt", temp: float = 27.0, vdd: float = ia.VDD, p: d
             found[label] = {"error": str(error), "offset": offset["xbx.out"] - offset["xbx.inp"]}
         model.widths = {}
     return ia.Prediction(corner, temp, vdd, terms, nominal, sigmas, total, ia.ad(sizes), ad_model, rppd,
-                         sigmas["shares"], found)
+                         sigmas["shares"], found, offsets)
 
 
 def _complex(z: complex) -> str:
@@ -282,6 +283,14 @@ def report_ia(corner: str = "tt", temp: float = 27.0, vdd: float = ia.VDD, folde
         f"({total['three_sigma']:.2e}; the row asks 60 dB in every sample, the budget {ia.BUDGET_TOTAL:.1e})")
     for key, label in (("pair", "1/CMRR_pair3"), ("zt", "(R1/|Zt|) dZt/Zt"), ("copies", "output-stage copies")):
         say(f"  {label}, largest shares: " + ", ".join(f"{name} {value:.2e}" for value, name in prediction.shares[key]))
+    offset = prediction.offset
+    say(f"X buffer's offset Vx - Vy: {offset['nominal'] * 1e3:+.3f} mV systematic, sigma {offset['sigma'] * 1e3:.3f} mV "
+        f"from the kit's mismatch; one device's share (mV, threshold and current factor):")
+    for role, name, vth, beta in offset["devices"]:
+        say(f"  {role:16s} {name[1:].upper():6s} {1e3 * math.hypot(vth, beta):7.3f}  ({1e3 * vth:.3f}, {1e3 * beta:.3f})")
+    say(f"offset current through R2, sigma(Vos2 + Vos3 - Vos1) / R2 = {offset['ios_sigma'] * 1e6:.2f} uA "
+        f"({4 * offset['ios_sigma'] * 1e6:.1f} uA at 4 sigma, against the precision range of {ia.IOS_4SIGMA * 1e6:g} uA "
+        f"at W)")
     say("Not modelled: a sample whose follower leaves its small-signal point (a W follower without gain); "
         "the prediction holds each cell at its operating point.")
     for label, fault in prediction.faults.items():

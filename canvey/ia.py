@@ -29,16 +29,20 @@ NAMES = ("ia_r1", "ia_r2", "ia_r3", "w_ia_r1", "l_ia_r1", "w_ia_r2", "l_ia_r2", 
 MISMATCH_LIB = Path("libs.tech") / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
 
 # the CMRR budget, random terms at 3 sigma and nominal ones in magnitude
-BUDGET = {"dr1": 4.5e-4, "pair": 4.0e-4, "zt": 1.5e-4, "loop": 1e-4, "ycm": 1e-4, "gout": 1e-4}
+BUDGET = {"dr1": 4.5e-4, "pair": 3.5e-4, "zt": 1.5e-4, "copies": 2.5e-4, "loop": 1e-4, "ycm": 1e-4, "gout": 1e-4}
 BUDGET_NOMINAL = 3e-4
-BUDGET_RANDOM = 6.2e-4
+BUDGET_RANDOM = 6.4e-4
 BUDGET_TOTAL = 9.5e-4
+IOS_4SIGMA = 10e-6  # 4 sigma of the offset current, which the W stage's precision range must hold
 
 # devices whose mismatch each random term takes, below the cell's instance
 FIRST_STAGE = tuple(f"x1.xbx.{d}" for d in ("xmtail", "xmin1", "xmin2", "xmtop1", "xmtop2", "xmpc1", "xmpc2",
                                              "xmnc1", "xmnc2", "xmm1", "xmm2", "xmfl"))
 ZT_COPIES = ("x1.xmzp", "x1.xmzn", "x1.xbx.xmop", "x1.xbx.xmon")
 ALL_COPIES = ZT_COPIES + ("x1.xmpp", "x1.xmpn", "x1.xbw.xmop", "x1.xbw.xmon")
+OFFSET_ROLES = (("pair", ("xmin1", "xmin2")), ("tops", ("xmtop1", "xmtop2")), ("folded mirror", ("xmm1", "xmm2")),
+                ("cascodes", ("xmpc1", "xmpc2", "xmnc1", "xmnc2")), ("tail", ("xmtail",)),
+                ("class-AB device", ("xmfl",)))
 PAIR = {"min1": "xmin1", "min2": "xmin2"}
 
 
@@ -519,6 +523,28 @@ def random_terms(model: Model, nodes: dict, sizes: dict, rf: float, freq: float,
             "shares": {"pair": pair_shares[:3], "zt": zt_shares[:3], "copies": copy_shares[:3]}}
 
 
+def buffer_offset(model: Model, buffer: str = "xbx") -> float:
+    """A buffer's DC offset, out - inp, with nothing drawn from its output."""
+    v = buffer_dc(model, model.point["nodes"], buffer)
+    return v[f"{buffer}.out"] - v[f"{buffer}.inp"]
+
+
+def offsets(model: Model, mismatch: dict, r2: float) -> dict:
+    """The X buffer's offset: its systematic part, one sigma from the kit's mismatch with each
+    device's share (threshold and current factor), and one sigma of the amplifier's offset
+    current through R2, (Vos2 + Vos3 - Vos1) / R2 with three independent buffers."""
+    names = [f"x1.xbx.{device}" for _, devices in OFFSET_ROLES for device in devices]
+    sigma, shares = _sensitivity(model, mismatch, names, buffer_offset)
+    by_device = {name: {} for name in names}
+    for value, label in shares:
+        name, kind = label.split()
+        by_device[name][kind] = value
+    devices = [(role, name, by_device[f"x1.xbx.{name}"]["vth"], by_device[f"x1.xbx.{name}"]["beta"])
+               for role, members in OFFSET_ROLES for name in members]
+    return {"nominal": buffer_offset(model), "sigma": sigma, "devices": devices,
+            "ios_sigma": math.sqrt(3) * sigma / r2}
+
+
 # the prediction
 
 ROWS = (  # key, term, kind
@@ -564,3 +590,4 @@ class Prediction:
     rppd: dict
     shares: dict
     faults: dict
+    offset: dict

@@ -382,3 +382,27 @@ def test_half_w_input_against_a_one_cell_deck(prediction, cell_text, tmp_path):
     if measured is None:
         pytest.fail(f"the deck printed no e:\n{out[-2000:]}")
     within(prediction.faults["min1"]["terms"]["cell"], measured, NOMINAL_FACTOR)
+
+
+# the X buffer's offset
+
+def test_pair_share_of_the_offset_against_the_kit_mismatch_by_hand(prediction):
+    # MIN1's threshold moves Vx - Vy one for one: sigma = delvto_mm / sqrt(W L m in um2)
+    kit = Path(env()["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+    delvto = float(re.search(r"^\s*\.param\s+sg13g2_lv_nmos_delvto_mm\s*=\s*(\S+)", kit.read_text(), re.M | re.I)[1])
+    p = params.read()
+    by_hand = delvto / math.sqrt(p["w_pair"] * p["l_pair"] * 1e12)
+    shares = {name: (role, vth, beta) for role, name, vth, beta in prediction.offset["devices"]}
+    role, vth, beta = shares["xmin1"]
+    assert role == "pair" and vth == pytest.approx(by_hand, rel=0.05)
+    # its current factor moves Vgs by sigma_beta ID / gm, some 0.1 of the threshold's share
+    assert 0.02 < beta / vth < 0.3
+
+
+def test_offset_sigma_and_offset_current_add_the_shares(prediction):
+    offset = prediction.offset
+    total = math.sqrt(sum(vth ** 2 + beta ** 2 for _, _, vth, beta in offset["devices"]))
+    assert offset["sigma"] == pytest.approx(total, rel=1e-9)
+    assert offset["ios_sigma"] == pytest.approx(math.sqrt(3) * offset["sigma"] / params.read()["ia_r2"], rel=1e-9)
+    roles = {role for role, *_ in offset["devices"]}
+    assert {"pair", "tops", "folded mirror", "cascodes"} <= roles

@@ -86,8 +86,9 @@ in design/targets.toml (naming the nearest known one), on a unit current other t
 carried rppd was sized for, and on a parameter file it cannot write, before any long work and
 leaving the file as it was. `canvey predict --ia [--all]` prints each term of the
 amplifier's common-mode error (The instrumentation amplifier and its CMRR, section The equation) at tt, 27 C, 1.08 V (with --all at
-every corner and temperature), the predicted CMRR nominal and at 3 sigma, and the fault
-half_w_input. doc/cmrr.md describes the amplifier, its bench and these figures.
+every corner and temperature), the predicted CMRR nominal and at 3 sigma, the X buffer's offset
+(systematic, and one sigma from the kit's mismatch with each device's share) with the offset
+current through R2 that it gives, and the fault half_w_input. doc/cmrr.md describes the amplifier, its bench and these figures.
 
 The cmrr row runs bench ia on 40 mismatch samples. `make ia-report` (`canvey ia-runs`) prints
 each sample of the last sign-off run with its measured terms and names the worst sample's
