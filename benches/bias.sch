@@ -62,7 +62,10 @@ let ibias_dev_pct = nofig
 * sizing, benches and figures, section Benches). The clean cell's figures move by
 * under 3e-4 of their value.
 option rshunt=1e13
-echo \\"bias: start = op at 1.08 V from the nodesets, rshunt 1e13, then 10 mV steps\\"
+* reltol 1e-5, because at the default 1e-3 the op at 1.08 V, where the move is largest,
+* kept up to 8e-5 of its current from wherever Newton started, 0.7 % of ibias_dev_pct
+option reltol=1e-5
+echo \\"bias: start = op at 1.08 V from the nodesets, rshunt 1e13, reltol 1e-5, then 10 mV steps\\"
 dc Vdd 1.08 1.32 0.01
 let ib = -i(vibm)
 let sup = v(vdd)
@@ -75,7 +78,13 @@ while k lt n
   end
   let k = k + 1
 end
-if n eq 25 and at12 ge 0
+let ends = 0
+if n gt 0
+  if abs(sup[0] - 1.08) lt 1e-6 and abs(sup[n - 1] - 1.32) lt 1e-6
+    let ends = 1
+  end
+end
+if n eq 25 and at12 ge 0 and ends eq 1
   let i12 = ib[at12]
   if i12 gt 1e-9
     let ibias_ua = i12 * 1e6
@@ -86,9 +95,8 @@ if ibias_ua lt nofig and ibias_dev_pct lt nofig
   echo \\"ibias_ua = $&ibias_ua\\"
   echo \\"ibias_dev_pct = $&ibias_dev_pct\\"
 else
-  echo \\"bias: the sweep did not give 25 points with 1.2 V among them, or no current at 1.2 V: no figure is printed\\"
+  echo \\"bias: the sweep did not run from 1.08 to 1.32 V in 25 points with 1.2 V among them, or no current at 1.2 V: no figure is printed\\"
   quit 1
 end
 .endc
 "}
-C {ofcc_nodeset.sym} -40 60 0 0 {name=NODESET}

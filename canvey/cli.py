@@ -184,6 +184,22 @@ def build_parser() -> argparse.ArgumentParser:
     runs.add_argument("--title", default="ia bench, 40 samples, tt, 1.08 V",
                       help="the histogram's title (default 'ia bench, 40 samples, tt, 1.08 V')")
 
+    nodeset = command("nodeset", "write the bias bench's .nodeset lines from the predicted operating point",
+                      "The voltage of every inner net of cell ofcc at a corner, temperature and supply, from "
+                      "design/ofcc.param and the tables, with IBM held at 0.6 V as in the bias bench, named as "
+                      "--netlist names them (the schematic's subcircuits, or an extraction's flat names, where "
+                      "nets the extraction does not name are left out). A corner, supply or temperature outside "
+                      "the specification is refused before any work.")
+    nodeset.add_argument("--corner", required=True,
+                         help="a corner of the specification: tt, ff_rlo, ff_rhi, ss_rlo or ss_rhi")
+    nodeset.add_argument("--temp", type=float, required=True, help="temperature in C, one of -40, 27 and 125")
+    nodeset.add_argument("--vdd", type=float, required=True, help="supply in V, 1.08 to 1.32")
+    nodeset.add_argument("--netlist", type=Path, required=True,
+                         help="the cell's netlist that the deck includes (signoff's $SIGNOFF_NETLIST)")
+    nodeset.add_argument("--out", type=Path, required=True, help="the file of .nodeset lines to write")
+    nodeset.add_argument("--instance", default="xdut", help="the cell's instance in the deck (default xdut)")
+    nodeset.add_argument("--tables", type=Path, default=tables.OUT, help="folder of the tables (default build/tables)")
+
     margins = command("margins", "print each binding row's worst value, where, and its margin",
                       "From the values of a sign-off run (spec/values.csv) and the specification "
                       "(signoff/ofcc.limits.toml): the point of least margin of each binding row, the margin as a "
@@ -205,6 +221,8 @@ def main(argv: list[str] | None = None) -> int:
         return _predict_check(args)
     if args.command == "margins":
         return _margins(args)
+    if args.command == "nodeset":
+        return _nodeset(args)
     command = "canvey " + " ".join(shlex.quote(a) for a in argv)
     if args.command == "size":
         return _size(args, command)
@@ -268,6 +286,30 @@ def _margins(args) -> int:
     except margins.MarginsError as error:
         print(f"canvey margins: {error}", file=sys.stderr)
         return 1
+
+
+def _nodeset(args) -> int:
+    try:
+        refused = refusals(args.corner, args.temp, args.vdd, specification())
+    except SpecificationError as error:
+        print(f"canvey nodeset: {error}", file=sys.stderr)
+        return 1
+    if refused:
+        for line in refused:
+            print(f"canvey nodeset: {line}", file=sys.stderr)
+        return 1
+
+    from . import nodeset, params, predict
+
+    try:
+        tables.check_tables(args.tables, say=print)
+        text = nodeset.write(args.corner, args.temp, args.vdd, args.netlist, args.tables, args.instance)
+        args.out.write_text(text)
+    except (nodeset.NodesetError, predict.PredictError, tables.TableError, params.ParamError, OSError) as error:
+        print(f"canvey nodeset: {error}", file=sys.stderr)
+        return 1
+    print(f"nodeset: wrote {args.out}, {text.count('v(')} nets")
+    return 0
 
 
 def _size(args, command) -> int:

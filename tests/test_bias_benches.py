@@ -71,13 +71,14 @@ SWEEP = "dc Vdd 1.08 1.32 0.01\n"
 
 
 @pytest.mark.parametrize("sweep, points, worst", [
-    ("dc Vdd 1.08 1.32 0.01", 25, 2.0), ("dc Vdd 1.09 1.33 0.01", 25, 2.0 * 11 / 12),
+    ("dc Vdd 1.08 1.32 0.01", 25, 2.0),
     ("dc Vdd 1.08 1.31 0.01", 24, None), ("dc Vdd 1.09 1.32 0.01", 24, None),
     ("dc Vdd 1.08 1.33 0.01", 26, None), ("dc Vdd 1.07 1.32 0.01", 26, None),
+    # 25 points with 1.2 V among them, shifted by a step past either end
+    ("dc Vdd 1.09 1.33 0.01", 25, None), ("dc Vdd 1.07 1.31 0.01", 25, None),
 ])
-def test_bias_sweep_of_25_points(tmp_path, bias_control, sweep, points, worst):
-    # 1.2 V is among the points of every sweep here, so only the count decides; the
-    # fixture's 2 % at 1.08 V is 1.83 % at 1.09 V
+def test_bias_sweep_from_1v08_to_1v32(tmp_path, bias_control, sweep, points, worst):
+    # 1.2 V is among the points of every sweep here, so the count and the ends decide
     assert bias_control.count(SWEEP) == 1, bias_control
     control = bias_control.replace(SWEEP, sweep + "\n")
     code, f, out = run_fixture(tmp_path, "bias_fixture.spice", control)
