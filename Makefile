@@ -69,12 +69,13 @@ klayout_python = \
 .PHONY: all netlist layout tables bench signoff-times charts predict-check loop-gain check signoff test ia-report ia-corners cmrr-plot \
         venv klayout-python announce-all announce-test clean
 
-all: announce-all klayout-python netlist layout signoff
+all: announce-all klayout-python netlist layout tables signoff
 
 announce-all:
-	@echo "make: netlist, layout, then signoff run signoff/ofcc.toml: DRC, LVS and extraction, 205 ngspice runs"
-	echo "      on the extracted cell (app, zt and step at 45 points, bias and startup at 15, ia on 40 samples)"
-	echo "      and the faults (some 40 runs more); some 35 minutes on 6 cores, 59 on 2"
+	@echo "make: netlist, layout, the tables where missing, then signoff run signoff/ofcc.toml: DRC, LVS and"
+	echo "      extraction, 205 ngspice runs on the extracted cell (app, zt and step at 45 points, bias and"
+	echo "      startup at 15, ia on 40 samples) and the faults (some 40 runs more); some 35 minutes on 6 cores,"
+	echo "      59 on 2"
 
 announce-test:
 	@echo "make test: make check (the tables, predict-check's 9 ngspice runs, pytest), then make signoff"
@@ -295,7 +296,8 @@ check: klayout-python tables predict-check | $(VENV)/installed
 # `signoff run` judges the built views; its last line is the verdict. SIGNOFF PASS
 # and SIGNOFF OPEN (all that fails is on signoff/pending) pass here; FAIL, ERROR,
 # PARTIAL, anything else and a missing line fail. Only SIGNOFF PASS is signed off.
-signoff: netlist layout
+# The tables come first, since the bias bench (benches/bias.sh) runs canvey nodeset.
+signoff: netlist layout tables
 	@$(took)
 	mkdir -p build spec
 	touch build/signoff-start

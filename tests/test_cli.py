@@ -151,7 +151,7 @@ def subcommands():
 
 def test_help_of_every_subcommand_exits_0_and_lists_its_options(capsys):
     parser, choices = subcommands()
-    assert set(choices) == {"tables", "size", "predict", "predict-check", "ia-runs", "margins"}
+    assert set(choices) == {"tables", "size", "predict", "predict-check", "ia-runs", "margins", "nodeset"}
     with pytest.raises(SystemExit) as done:
         cli.main(["--help"])
     assert done.value.code == 0

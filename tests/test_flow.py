@@ -42,7 +42,7 @@ def run_signoff(tmp_path, lines, code=0, table="| row | worst |"):
     fake.write_text(FAKE_SIGNOFF)
     fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
     # netlist and layout are taken as made: only the verdict is under test.
-    return make(tmp_path, "signoff", "-o", "netlist", "-o", "layout", f"SIGNOFF={fake}",
+    return make(tmp_path, "signoff", "-o", "netlist", "-o", "layout", "-o", "tables", f"SIGNOFF={fake}",
                 FAKE_LINES="\n".join(lines), FAKE_EXIT=str(code), FAKE_TABLE=table)
 
 
@@ -86,7 +86,7 @@ def test_signoff_fails_with_no_output(tmp_path):
 
 
 def test_signoff_fails_when_the_tool_is_missing(tmp_path):
-    run = make(tmp_path, "signoff", "-o", "netlist", "-o", "layout",
+    run = make(tmp_path, "signoff", "-o", "netlist", "-o", "layout", "-o", "tables",
                f"SIGNOFF={tmp_path / 'no_such_signoff'}")
     assert run.returncode != 0
 

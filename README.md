@@ -21,7 +21,7 @@ missing, so an empty HOME works.
 
 | command | what it runs | simulations | time on 6 cores |
 |---|---|---|---|
-| `make` | netlist, layout, `signoff run signoff/ofcc.toml`: DRC, LVS and extraction, then the benches on the extracted cell | 205 ngspice runs (app, zt and step at 45 points, bias and startup at 15, ia on 40 mismatch samples) and some 40 more for the faults | 35.3 min |
+| `make` | netlist, layout, the tables where missing, `signoff run signoff/ofcc.toml`: DRC, LVS and extraction, then the benches on the extracted cell | 205 ngspice runs (app, zt and step at 45 points, bias and startup at 15, ia on 40 mismatch samples) and some 40 more for the faults | 35.3 min |
 | `make test` | `make check` (the tables if they are out of date, `make predict-check`, pytest), `make signoff` as above, `make ia-report` | the tables' 18 sweeps, predict-check's 9 runs, the tests' short runs, then sign-off's | 37.2 min as `bash .ci/run` |
 
 The times are those of `bash .ci/run` on a fresh clone of commit af5f5f8 under `taskset -c
@@ -110,6 +110,14 @@ on the schematic (benches/loop_gain.sp): the X buffer's inverting input is cut f
 back through 1 GH, so the loop keeps its operating point and is open at AC. It prints T in dB
 and degrees, T at 1 Hz and the unity-gain frequency.
 
+`canvey nodeset --corner C --temp T --vdd V --netlist FILE --out FILE` writes the .nodeset
+lines of the bias bench at one point: the predicted voltage of every inner net of the cell,
+with IBM at 0.6 V, named as the netlist names it (the schematic's paths, or an extraction's
+flat names, where a net the extraction does not name is left out). benches/bias.sh runs it
+at 1.08 V for each of signoff's runs of bench bias, so `make signoff` makes the tables first
+where they are missing. Bias: sizing, benches and figures (section The bias bench's operating
+point) gives its figures.
+
 `canvey margins [--values FILE] [--limits FILE ...]` prints each binding row's worst value,
 its point and its margin as a share of the band, from a run's spec/values.csv (default the
 committed one); it exits 1 where a row misses or a point measured nothing. doc/margins.md
@@ -133,12 +141,15 @@ signoff/pending; `make signoff` passes on PASS or OPEN and fails on anything els
                    bias.py (the bias's equation, prediction and sizing), ia.py (the
                    instrumentation amplifier's terms and resistors), ia_runs.py (`canvey
                    ia-runs`), predict_check.py (`canvey predict-check`), margins.py (`canvey
-                   margins`), params.py (reads design/ofcc.param)
+                   margins`), nodeset.py (`canvey nodeset`), params.py (reads
+                   design/ofcc.param)
     design/        targets.toml (what the designer sets), ofcc.param (every size, from `canvey
                    size`), xschemrc, ofcc.sch and ofcc.sym (the cell), ofcc_core, ofcc_buf and
                    ofcc_bias (.sch and .sym, its parts)
     benches/       app.sch zt.sch step.sch bias.sch startup.sch ia.sch (ngspice benches drawn in
-                   xschem), ofcc_nodeset.sym and ia_nodeset.sym (their starting guesses),
+                   xschem), bias.sh (bench bias as signoff runs it, with the nodesets of
+                   `canvey nodeset`), ofcc_nodeset.sym and ia_nodeset.sym (the other benches'
+                   starting guesses),
                    sweep.sp (the tables' device sweep), predict_op.sp predict_zt.sp
                    predict_t.sp (predict-check's decks), cz_cv.sp (one gate of Cz, for canvey
                    size), loop_gain.sp (`make loop-gain`)
@@ -153,7 +164,7 @@ signoff/pending; `make signoff` passes on PASS or OPEN and fails on anything els
     tests/         pytest: one file a part (test_tables, test_cli, test_predict_sizing,
                    test_fast_paths, test_predict_check, test_bias_benches, test_step_pick,
                    test_ia, test_ia_bench, test_ia_runs, test_layout, test_flow,
-                   test_loop_gain, test_margins) and
+                   test_loop_gain, test_margins, test_nodeset) and
                    bench_netlist.py (their netlist helpers); fixtures/ (small decks and tables);
                    faults/ (the planted faults' patches)
 

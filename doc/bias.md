@@ -59,7 +59,10 @@ rppd would set another current: the bias must be resized with `canvey size --bia
 
 - benches/bias.sch: IBM held at 0.6 V, the rest as in the app bench with VMID = VDD/2; DC
   sweep of VDD from 1.08 to 1.32 V in 10 mV; prints `ibias_ua` (at 1.2 V) and
-  `ibias_dev_pct` (the largest move against 1.2 V). ngspice's rshunt puts 10 TOhm from
+  `ibias_dev_pct` (the largest move against 1.2 V). A sweep that does not start at 1.08 V
+  and end at 1.32 V, in 25 points with 1.2 V among them, gives no figure. signoff runs it
+  as a script bench, benches/bias.sh, with its op started from `canvey nodeset` at each
+  point (section The bias bench's operating point). ngspice's rshunt puts 10 TOhm from
   every node to ground. The cell of the fault rppd_short has only its ports named (signoff
   names the extracted nets from LVS, which the short fails), so the nodesets miss and the
   op at 1.08 V starts from zero. Without rshunt it found no operating point at ss_rhi,
@@ -79,8 +82,9 @@ rppd would set another current: the bias must be resized with `canvey size --bia
   It runs with ngspice's KLU solver, on the extracted cell some 5 times faster than the
   default with the same figure.
 - Their own measurements are tested on fixtures in tests/test_bias_benches.py (the worse
-  ratio and the larger move in both orders, the void floor from both sides, a missing and a
-  garbled deck).
+  ratio and the larger move in both orders, the void floor from both sides, the sweep's
+  count and each of its ends, a missing and a garbled deck). tests/test_nodeset.py tests
+  `canvey nodeset` and benches/bias.sh.
 
 The start-up bench's void floor of 0.34 uA is half the smallest bias current that `canvey
 predict` gave at the row's 15 points with the first cut's bias (0.68 uA at ss_rhi, -40 C,
@@ -120,12 +124,89 @@ sign-off deck of commit eceff61). So the 1 ms ramp keeps 0.1 us. The cell withou
 there; its 15 runs take some 17 minutes of CI because signoff runs a fault's points one
 after another.
 
+### The bias bench's operating point
+
+For each corner and temperature, benches/bias.sh writes the deck from build/benches/bias.spice
+(make netlist) with signoff's header and cell netlist in place of the bench's own models and
+copy of the cell, and `canvey nodeset --corner C --temp T --vdd 1.08 --netlist
+$SIGNOFF_NETLIST` writes the nodesets that the deck includes. The deck is written before the
+nodesets, so that `make signoff-times` counts both. ngspice's log is run.log in the run's
+folder.
+
+`canvey nodeset` takes the predicted operating point of `canvey predict` at the point (the
+app set-up, which the bias bench shares at DC) and adds MIB's drain ib1 with IBM at 0.6 V
+and the rppd's midpoint rbm. It writes all 46 inner nets of the cell, named as the netlist
+names them: the schematic's paths (x1.xbx.f2) where the netlist holds the cell's
+subcircuits, else the flat names of an extraction (x1_xbx_f2), leaving out nets that the
+extraction does not name. Every extraction below named 45 (rbm is not named), and that of
+the fault rppd_short named none. The values are plain numbers, because ngspice 45 stops
+with '.nodeset syntax error' on an expression for a node that the circuit lacks. Against
+ngspice's op of the bench on the schematic at 1.08 V, the worst net is 15 mV off at ss_rhi,
+-40 C and 29 mV at ff_rlo, 125 C (tests/test_nodeset.py).
+
+Before this change, the nodesets were those of benches/ofcc_nodeset.sym, an op of the app
+bench at ss, 27 C chosen by the supply alone. In a fresh clone's .ci/run of commit 1db3e61
+(6 cores), tt, -40 C was reported to fail Newton and every stepping method and to take
+ngspice's transient op (3 minutes), and five of the other 14 points needed dynamic gmin
+stepping. On the extraction of `signoff sim
+-j 3 signoff/ofcc.toml bias` at commit 1db3e61 in this working copy, six points needed
+dynamic gmin stepping (tt, -40 C and five at ss), and the figures equalled
+spec/values.csv.
+
+At ngspice's default reltol of 1e-3, the op at 1.08 V, where the largest move lies, kept
+up to 8e-5 of its current from wherever Newton started. On that extraction, the predicted
+nodesets found every op by Newton, but seven points moved by 3e-4 to 6.5e-3 of their value
+(ff_rlo, 27 C read 1.25387 % against 1.26208 %), the whole difference in the sweep's first
+point. With reltol 1e-5 the old and the predicted nodesets agree within 2e-5 of the value
+at all 15 points (1.25327 and 1.25329 % there), and reltol 1e-6 gives 1.25327 % from both;
+reltol 1e-4 left 1.25389 % from the old start. The bench therefore runs at reltol 1e-5, and
+every figure moves from the committed one by the error that the default left in it.
+
+`signoff sim -j 3 signoff/ofcc.toml bias --out build/sim/extN` (extracted cell, commit
+985d98f after `make netlist layout`), three times, each run extracting anew (three
+different netlists); each point's run.log shows no gmin stepping, source stepping or
+transient op:
+
+| corner | temp C | committed % | op before | three runs % | move against committed |
+|---|---|---|---|---|---|
+| tt | -40 | 1.66899 | gmin stepping | 1.66821 | -0.047 % |
+| tt | 27 | 1.38345 | Newton | 1.37635 | -0.513 % |
+| tt | 125 | 1.20258 | Newton | 1.20153 | -0.087 % |
+| ff_rlo | -40 | 1.49773 | Newton | 1.49674 | -0.066 % |
+| ff_rlo | 27 | 1.26208 | Newton | 1.25327 | -0.698 % |
+| ff_rlo | 125 | 1.11796 | Newton | 1.11686 | -0.098 % |
+| ff_rhi | -40 | 1.47681 | Newton | 1.47448 | -0.158 % |
+| ff_rhi | 27 | 1.21470 | Newton | 1.21397 | -0.060 % |
+| ff_rhi | 125 | 1.04443 | Newton | 1.04127 | -0.303 % |
+| ss_rlo | -40 | 1.90412 | gmin stepping | 1.90316 | -0.050 % |
+| ss_rlo | 27 | 1.57342 | gmin stepping | 1.57260 | -0.052 % |
+| ss_rlo | 125 | 1.56855 | gmin stepping | 1.56751 | -0.066 % |
+| ss_rhi | -40 | 1.91057 | gmin stepping | 1.90962 (1.90961 in one run) | -0.050 % |
+| ss_rhi | 27 | 1.52606 | gmin stepping | 1.52529 | -0.050 % |
+| ss_rhi | 125 | 1.30728 | Newton | 1.30631 | -0.074 % |
+
+The three runs agree within 1e-5 of the value at every point. `ibias_ua` moved by at most
+2e-5 of its value (0.55979 against 0.55980 uA at ss_rhi, -40 C). The worst point is still
+ss_rhi, -40 C, at 1.91 % against the 5 % limit.
+
+The bench's CPU seconds, summed over its 15 runs as `make signoff-times` sums them (deck
+written to log written): 178 s before (the extraction above), 72, 82 and 70 s in the three
+runs, of which 25 to 30 s are `canvey nodeset` (at most 2.5 s a run).
+
+On a copy of the clone with tests/faults/rppd_short.patch applied and `make layout`,
+`signoff sim -j 3 signoff/ofcc.toml bias` (commit 985d98f) gave a figure at all 15 points,
+each op from dynamic gmin stepping, since no net is named: 18.93 % (ff, 125 C) to 28.18 %
+(ss, -40 C), 13.4 to 27.3 uA into IBM at 1.2 V, so spec:ibias_dev still fails at every
+point. Its 15 runs took 317 CPU s.
+
 ## Figures
 
 The figures of this section come from the sign-off run of commit 3a3fe49 (`make signoff` in
 a fresh clone, extracted cell, Magic RC).
 
 - ibias_dev: worst 1.91 % at ss_rhi, -40 C (limit 5 %); 1.05 % to 1.91 % over the 15 points.
+  The bench at reltol 1e-5 reads 0.05 to 0.7 % of each value lower (section The bias
+  bench's operating point).
   Against the run of commit 2d027dc, made before the bench's rshunt, no point moved by more
   than 4e-5 of a percentage point. `canvey size --bias` predicted 1.93 % worst (ss_rlo,
   -40 C; the bench reads 1.90 % there).
