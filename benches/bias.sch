@@ -62,8 +62,8 @@ let ibias_dev_pct = nofig
 * sizing, benches and figures, section Benches). The clean cell's figures move by
 * under 3e-4 of their value.
 option rshunt=1e13
-* reltol 1e-5, because at the default 1e-3 the op at 1.08 V, where the move is largest,
-* kept up to 8e-5 of its current from wherever Newton started, 0.7 % of ibias_dev_pct
+* reltol is 1e-5 because at the default 1e-3 the op at 1.08 V, where the move is largest,
+* can be off by 8e-5 of its current depending on where Newton starts
 option reltol=1e-5
 echo \\"bias: start = op at 1.08 V from the nodesets, rshunt 1e13, reltol 1e-5, then 10 mV steps\\"
 dc Vdd 1.08 1.32 0.01

@@ -1,7 +1,5 @@
 #!/bin/bash
-# Bench bias as signoff runs it, once for each corner and temperature, from the project's
-# root: the deck that make netlist writes from benches/bias.sch, with signoff's models and
-# cell in place of its own, and the nodesets of `canvey nodeset` at this point.
+# bench bias as signoff's script bench, one run a corner and temperature
 set -euo pipefail
 
 root=$PWD

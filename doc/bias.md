@@ -197,7 +197,8 @@ On a copy of the clone with tests/faults/rppd_short.patch applied and `make layo
 `signoff sim -j 3 signoff/ofcc.toml bias` (commit 985d98f) gave a figure at all 15 points,
 each op from dynamic gmin stepping, since no net is named: 18.93 % (ff, 125 C) to 28.18 %
 (ss, -40 C), 13.4 to 27.3 uA into IBM at 1.2 V, so spec:ibias_dev still fails at every
-point. Its 15 runs took 317 CPU s.
+point. Its 15 runs took 317 CPU s, against 318 s for the bench of commit 1db3e61 on the same
+faulted copy (the same figures within 0.02 of a percentage point).
 
 ## Figures
 
