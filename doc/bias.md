@@ -148,19 +148,21 @@ Before this change, the nodesets were those of benches/ofcc_nodeset.sym, an op o
 bench at ss, 27 C chosen by the supply alone. In a fresh clone's .ci/run of commit 1db3e61
 (6 cores), tt, -40 C was reported to fail Newton and every stepping method and to take
 ngspice's transient op (3 minutes), and five of the other 14 points needed dynamic gmin
-stepping. On the extraction of `signoff sim
--j 3 signoff/ofcc.toml bias` at commit 1db3e61 in this working copy, six points needed
-dynamic gmin stepping (tt, -40 C and five at ss), and the figures equalled
-spec/values.csv.
+stepping. On the extraction of `signoff sim -j 3 signoff/ofcc.toml bias` at commit 1db3e61
+in this working copy, six points needed dynamic gmin stepping (tt, -40 C and five at ss),
+and the figures equalled spec/values.csv.
 
 At ngspice's default reltol of 1e-3, the op at 1.08 V, where the largest move lies, kept
-up to 8e-5 of its current from wherever Newton started. On that extraction, the predicted
-nodesets found every op by Newton, but seven points moved by 3e-4 to 6.5e-3 of their value
-(ff_rlo, 27 C read 1.25387 % against 1.26208 %), the whole difference in the sweep's first
-point. With reltol 1e-5 the old and the predicted nodesets agree within 2e-5 of the value
-at all 15 points (1.25327 and 1.25329 % there), and reltol 1e-6 gives 1.25327 % from both;
-reltol 1e-4 left 1.25389 % from the old start. The bench therefore runs at reltol 1e-5, and
-every figure moves from the committed one by the error that the default left in it.
+up to 8e-5 of its current from wherever Newton started. On that extraction (copies of its
+decks with the predicted nodesets in place of the old ones), every op was found by Newton,
+but nine points moved, six of them by 3.6e-4 to 6.5e-3 of their value. At ff_rlo, 27 C the
+figure read 1.25387 % against 1.26208 %, and the whole difference lay in the sweep's first
+point (1.26814 against 1.26803 uA, every later point within 2e-7 of its current). With
+reltol 1e-5 the old and the predicted nodesets agree within 2e-5 of the value at all 15
+points (1.25327 and 1.25329 % there), and reltol 1e-6 with vntol 1e-9 and abstol 1e-15
+gives 1.25327 % from both; reltol 1e-4 left 1.25389 % from the old start. The bench
+therefore runs at reltol 1e-5, and every figure moves from the committed one by the error
+that the default left in it.
 
 `signoff sim -j 3 signoff/ofcc.toml bias --out build/sim/extN` (extracted cell, commit
 985d98f after `make netlist layout`), three times, each run extracting anew (three
@@ -185,8 +187,9 @@ transient op:
 | ss_rhi | 27 | 1.52606 | gmin stepping | 1.52529 | -0.050 % |
 | ss_rhi | 125 | 1.30728 | Newton | 1.30631 | -0.074 % |
 
-The three runs agree within 1e-5 of the value at every point. `ibias_ua` moved by at most
-2e-5 of its value (0.55979 against 0.55980 uA at ss_rhi, -40 C). The worst point is still
+The three runs agree within 1e-5 of the value at every point. Against the run before the
+change, `ibias_ua` moved by at most 1e-5 of its value (1.99949 against 1.99951 uA at
+ss_rlo, 125 C). The worst point is still
 ss_rhi, -40 C, at 1.91 % against the 5 % limit.
 
 The bench's CPU seconds, summed over its 15 runs as `make signoff-times` sums them (deck
