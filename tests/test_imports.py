@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 PACKAGE = Path(__file__).resolve().parent.parent / "canvey"
-ABOVE = {"predict": ("bias", "ia", "cell"), "bias": ("cell",), "ia": ("cell",)}
+ABOVE = {"predict": ("bias", "ia", "cell", "nodeset"), "bias": ("cell", "nodeset"), "ia": ("cell", "nodeset")}
 
 
 def imported(module: str) -> set:
