@@ -56,11 +56,9 @@ set num_threads=1
 let nofig = 1e99
 let ibias_ua = nofig
 let ibias_dev_pct = nofig
-* rshunt puts 10 TOhm from every node to ground, because the rppd_short cell, whose
-* nets the nodesets cannot name, found no operating point at ss, -40 C without it: at
-* 100 TOhm gmin and source stepping still failed on one extraction in some 80 (Bias:
-* sizing, benches and figures, section Benches). The clean cell's figures move by
-* under 3e-4 of their value.
+* rshunt puts 10 TOhm from every node to ground, so that a faulted cell whose nets the
+* nodesets cannot name (rppd_short) still finds its operating point (Bias: sizing,
+* benches and figures, section Benches)
 option rshunt=1e13
 * reltol is 1e-5 because at the default 1e-3 the op at 1.08 V, where the move is largest,
 * can be off by 8e-5 of its current depending on where Newton starts
