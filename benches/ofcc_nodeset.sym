@@ -2,12 +2,11 @@ v {xschem version=3.4.4 file_version=1.2
 * every net of xdut that is neither a port nor a device's internal node, from ngspice ops
 * of the schematic in bench app (mos_ss, res_typ, 27 C) at 1.08, 1.2 and 1.32 V ('print
 * all' on build/benches/app.spice, rounded to 1 mV), one set for each supply, chosen by vdd
-* (under 1.14 V, under 1.26 V, above). With the five bias nets alone every op needed gmin
-* stepping, and on signoff's extractions that and source stepping failed at ss, -40 C in
-* 3 of 144 runs.
+* (under 1.14 V, under 1.26 V, above). Every inner net is set, since the bias nets alone
+* leave the op to gmin stepping.
 * numbers, not expressions of vdd, because ngspice 45 stops with '.nodeset syntax
-* error' on an expression for a node that the circuit lacks, as in an extraction
-* whose nets signoff cannot name (the fault rppd_short)
+* error' on an expression for a node that the circuit lacks, as in a faulted cell
+* whose nets signoff cannot name
 * rbm, between the rppd's two bars, has none, since with KLU (the startup bench)
 * ngspice cannot set one there ('KLU mode cannot create a new element')
 * the benches' figures check the solution that these lead to
