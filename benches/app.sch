@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {app: beta, alpha, gamma, idd_ua, bw_mhz of cell ofcc, its port relations at mid-rail} -40 -640 0 0 0.5 0.5 {}
+T {app: beta, alpha, gamma, idd_ua, bw_mhz and vos_mv of cell ofcc, its port relations at mid-rail} -40 -640 0 0 0.5 0.5 {}
 C {vsource.sym} 0 -400 0 0 {name=Vdd value=\{vdd\}}
 C {lab_pin.sym} 0 -430 0 0 {name=p1 sig_type=std_logic lab=vdd}
 C {gnd.sym} 0 -370 0 0 {name=l2 lab=GND}
@@ -68,11 +68,13 @@ let gamma = nofig
 let alpha_rf10k = nofig
 let gamma_rf10k = nofig
 let bw_mhz = nofig
+let vos_mv = nofig
 let ok = 0
 
-* RF = rf, supply current at the operating point
+* RF = rf, supply current and the Y-to-X offset at the operating point
 op
 let idd_ua = -i(vdd) * 1e6
+let vos_mv = (v(x) - v(y)) * 1e3
 
 * 1 kHz to 1 GHz, the first point at 1 kHz
 * each ratio has its own name, so that a failed line leaves no old value behind
@@ -113,7 +115,7 @@ let alpha_rf10k = mag(r_alpha_rf10k) * real(r_alpha_rf10k) / abs(real(r_alpha_rf
 let gamma_rf10k = mag(r_gamma_rf10k) * real(r_gamma_rf10k) / abs(real(r_gamma_rf10k))
 
 let ok = (idd_ua lt nofig) and (beta lt nofig) and (alpha lt nofig) and (gamma lt nofig)
-let ok = ok and (alpha_rf10k lt nofig) and (gamma_rf10k lt nofig)
+let ok = ok and (alpha_rf10k lt nofig) and (gamma_rf10k lt nofig) and (vos_mv lt nofig)
 if ok eq 1
   echo \\"beta = $&beta\\"
   echo \\"alpha = $&alpha\\"
@@ -121,6 +123,7 @@ if ok eq 1
   echo \\"alpha_rf10k = $&alpha_rf10k\\"
   echo \\"gamma_rf10k = $&gamma_rf10k\\"
   echo \\"idd_ua = $&idd_ua\\"
+  echo \\"vos_mv = $&vos_mv\\"
   if bw_mhz lt nofig
     echo \\"bw_mhz = $&bw_mhz\\"
   else

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ia: cmrr_db, ad_kohm, ad_err_pct of the three-OFCC transimpedance instrumentation amplifier, and its measured terms} -40 -760 0 0 0.5 0.5 {}
+T {ia: cmrr_db, ad_kohm, ad_err_pct of the three-OFCC transimpedance instrumentation amplifier, its measured terms, and each cell's offsets and W-stage currents} -40 -760 0 0 0.5 0.5 {}
 C {vsource.sym} 0 -400 0 0 {name=Vdd value=\{vdd\}}
 C {lab_pin.sym} 0 -430 0 0 {name=p1 sig_type=std_logic lab=vdd}
 C {gnd.sym} 0 -370 0 0 {name=l2 lab=GND}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 640 360 0 1 {name=p46 sig_type=std_logic lab=zn3}
 C {lab_pin.sym} 560 220 0 0 {name=p47 sig_type=std_logic lab=vdd}
 C {gnd.sym} 560 420 0 0 {name=l48 lab=GND}
 C {sg13g2_pr/rppd.sym} 760 240 0 0 {name=R2 w=\{w_ia_r2\} l=\{l_ia_r2\} m=1 b=0 model=rppd body=GND spiceprefix=X}
-C {lab_pin.sym} 760 210 0 0 {name=p49 sig_type=std_logic lab=w1}
+C {lab_pin.sym} 760 210 0 0 {name=p49 sig_type=std_logic lab=r2}
 C {lab_pin.sym} 760 270 0 0 {name=p50 sig_type=std_logic lab=x3}
 C {sg13g2_pr/rppd.sym} 860 240 0 0 {name=RF3 w=\{w_ia_rf\} l=\{l_ia_rf\} m=1 b=0 model=rppd body=GND spiceprefix=X}
 C {lab_pin.sym} 860 210 0 0 {name=p51 sig_type=std_logic lab=w3}
@@ -74,6 +74,9 @@ C {lab_pin.sym} 960 270 0 0 {name=p54 sig_type=std_logic lab=vmid}
 C {vsource.sym} 1060 240 0 0 {name=Vzn3 value=0}
 C {lab_pin.sym} 1060 210 0 0 {name=p55 sig_type=std_logic lab=zn3}
 C {lab_pin.sym} 1060 270 0 0 {name=p56 sig_type=std_logic lab=vmid}
+C {vsource.sym} 660 240 0 0 {name=Vr2 value=0}
+C {lab_pin.sym} 660 210 0 0 {name=p57 sig_type=std_logic lab=w1}
+C {lab_pin.sym} 660 270 0 0 {name=p58 sig_type=std_logic lab=r2}
 C {code_shown.sym} 200 -560 0 0 {name=DRIVE only_toplevel=true value="
 * one ac source split by frequency, so that one operating point serves both
 * drives. The tank Lc, Cc blocks the common-mode path at 1000 Hz exactly and Ld, Cd
@@ -103,6 +106,37 @@ C {code_shown.sym} -40 700 0 0 {name=PARAMS only_toplevel=true value="
 .csparam ad_eq=\{ia_r1*ia_r3/ia_r2\}
 "}
 C {ia_nodeset.sym} 560 560 0 0 {name=NODESET}
+C {code_shown.sym} 1200 600 0 0 {name=COPIES only_toplevel=true value="
+* W-stage output devices Mop and Mon of each cell, copied
+* the extracted cells renumber their devices, so each current is read on a kit device of
+* the same size whose terminals are held at the cell's node voltages; mm_ok=0 gives the
+* copy no mismatch draw of its own, and it sits after the cells so that theirs keep
+* their order
+Bmop1g mop1g 0 v=v(xo1.x1.gpw)
+Bmop1d mop1d 0 v=v(xo1.x1.xbw.op)
+Vmop1 vdd mop1s 0
+XMop1 mop1d mop1g mop1s vdd sg13_lv_pmos w=\{w_op\} l=\{l_o\} ng=\{ng_u\} m=\{m_out\} mm_ok=0
+Bmon1g mon1g 0 v=v(xo1.x1.gnw)
+Bmon1d mon1d 0 v=v(xo1.x1.xbw.on)
+Vmon1 mon1s 0 0
+XMon1 mon1d mon1g mon1s 0 sg13_lv_nmos w=\{w_on\} l=\{l_o\} ng=\{ng_u\} m=\{m_out\} mm_ok=0
+Bmop2g mop2g 0 v=v(xo2.x1.gpw)
+Bmop2d mop2d 0 v=v(xo2.x1.xbw.op)
+Vmop2 vdd mop2s 0
+XMop2 mop2d mop2g mop2s vdd sg13_lv_pmos w=\{w_op\} l=\{l_o\} ng=\{ng_u\} m=\{m_out\} mm_ok=0
+Bmon2g mon2g 0 v=v(xo2.x1.gnw)
+Bmon2d mon2d 0 v=v(xo2.x1.xbw.on)
+Vmon2 mon2s 0 0
+XMon2 mon2d mon2g mon2s 0 sg13_lv_nmos w=\{w_on\} l=\{l_o\} ng=\{ng_u\} m=\{m_out\} mm_ok=0
+Bmop3g mop3g 0 v=v(xo3.x1.gpw)
+Bmop3d mop3d 0 v=v(xo3.x1.xbw.op)
+Vmop3 vdd mop3s 0
+XMop3 mop3d mop3g mop3s vdd sg13_lv_pmos w=\{w_op\} l=\{l_o\} ng=\{ng_u\} m=\{m_out\} mm_ok=0
+Bmon3g mon3g 0 v=v(xo3.x1.gnw)
+Bmon3d mon3d 0 v=v(xo3.x1.xbw.on)
+Vmon3 mon3s 0 0
+XMon3 mon3d mon3g mon3s 0 sg13_lv_nmos w=\{w_on\} l=\{l_o\} ng=\{ng_u\} m=\{m_out\} mm_ok=0
+"}
 C {code_shown.sym} 1200 -400 0 0 {name=NGSPICE only_toplevel=true value="
 .control
 set num_threads=1
@@ -120,12 +154,30 @@ let t_zt_re = nofig
 let t_zt_im = nofig
 let t_rest_re = nofig
 let t_rest_im = nofig
+let ios_ua = nofig
+let vos_x1_mv = nofig
+let vos_x2_mv = nofig
+let vos_x3_mv = nofig
+let vos_w1_mv = nofig
+let vos_w2_mv = nofig
+let vos_w3_mv = nofig
+let iop1_ua = nofig
+let ion1_ua = nofig
+let iop2_ua = nofig
+let ion2_ua = nofig
+let iop3_ua = nofig
+let ion3_ua = nofig
+let gain_w1 = nofig
+let gain_w2 = nofig
+let gain_w3 = nofig
 * where Newton fails from the nodesets, gmin stepping and then source stepping, with
 * 10 TOhm from every node to ground so that source stepping can finish; no transient
 * op, which can run past signoff's time-out (The instrumentation amplifier and its
 * CMRR, section Bench)
 option rshunt=1e13
 optran 1 1 1 0 1u 0
+* the ac analysis's operating point is kept as plot op1, so that no second op is run
+option keepopinfo
 
 * points 0 (1000 Hz, differential alone) and 2 (1000.02 Hz, common mode alone), each
 * node solved for a unit differential (d) and a unit common-mode (c) drive from the
@@ -165,6 +217,33 @@ let t_zt_re = real(t_zt)
 let t_zt_im = imag(t_zt)
 let t_rest_re = real(t_rest)
 let t_rest_im = imag(t_rest)
+
+* DC offsets of each cell's followers, X over Y and W over the Zt node, and the current
+* from W1 through R2 into X3
+let ios_ua = op1.i(vr2) * 1e6
+let vos_x1_mv = (op1.v(x1) - op1.v(vmid)) * 1e3
+let vos_x2_mv = (op1.v(x2) - op1.v(vmid)) * 1e3
+let vos_x3_mv = (op1.v(x3) - op1.v(w2)) * 1e3
+let vos_w1_mv = (op1.v(w1) - op1.v(xo1.x1.zt)) * 1e3
+let vos_w2_mv = (op1.v(w2) - op1.v(xo2.x1.zt)) * 1e3
+let vos_w3_mv = (op1.v(w3) - op1.v(xo3.x1.zt)) * 1e3
+
+* W-stage output currents
+let iop1_ua = op1.i(vmop1) * 1e6
+let ion1_ua = op1.i(vmon1) * 1e6
+let iop2_ua = op1.i(vmop2) * 1e6
+let ion2_ua = op1.i(vmon2) * 1e6
+let iop3_ua = op1.i(vmop3) * 1e6
+let ion3_ua = op1.i(vmon3) * 1e6
+
+* W followers' gain, W over the Zt node under common mode
+let cw3 = (v(td)[0] * v(w3)[2] - v(td)[2] * v(w3)[0]) / det
+let czt1 = (v(td)[0] * v(xo1.x1.zt)[2] - v(td)[2] * v(xo1.x1.zt)[0]) / det
+let czt2 = (v(td)[0] * v(xo2.x1.zt)[2] - v(td)[2] * v(xo2.x1.zt)[0]) / det
+let czt3 = (v(td)[0] * v(xo3.x1.zt)[2] - v(td)[2] * v(xo3.x1.zt)[0]) / det
+let gain_w1 = mag(cw1 / czt1)
+let gain_w2 = mag(cw2 / czt2)
+let gain_w3 = mag(cw3 / czt3)
 * under 1e-12, Acm/Ad is the rounding of the solve above, not a measurement
 if ad_mag gt 0 and mag(r) gt 1e-12
   let cmrr_db = -20 * log10(mag(r))
@@ -175,6 +254,10 @@ let ok = (cmrr_db lt nofig) and (ad_kohm lt nofig) and (ad_err_pct lt nofig)
 let ok = ok and (acm_ad_re lt nofig) and (acm_ad_im lt nofig)
 let ok = ok and (t_dr1_re lt nofig) and (t_dr1_im lt nofig) and (t_beta3_re lt nofig) and (t_beta3_im lt nofig)
 let ok = ok and (t_zt_re lt nofig) and (t_zt_im lt nofig) and (t_rest_re lt nofig) and (t_rest_im lt nofig)
+let ok = ok and (ios_ua lt nofig) and (vos_x1_mv lt nofig) and (vos_x2_mv lt nofig) and (vos_x3_mv lt nofig)
+let ok = ok and (vos_w1_mv lt nofig) and (vos_w2_mv lt nofig) and (vos_w3_mv lt nofig) and (iop1_ua lt nofig)
+let ok = ok and (ion1_ua lt nofig) and (iop2_ua lt nofig) and (ion2_ua lt nofig) and (iop3_ua lt nofig)
+let ok = ok and (ion3_ua lt nofig) and (gain_w1 lt nofig) and (gain_w2 lt nofig) and (gain_w3 lt nofig)
 if ok eq 1
   echo \\"cmrr_db = $&cmrr_db\\"
   echo \\"ad_kohm = $&ad_kohm\\"
@@ -189,6 +272,22 @@ if ok eq 1
   echo \\"t_zt_im = $&t_zt_im\\"
   echo \\"t_rest_re = $&t_rest_re\\"
   echo \\"t_rest_im = $&t_rest_im\\"
+  echo \\"ios_ua = $&ios_ua\\"
+  echo \\"vos_x1_mv = $&vos_x1_mv\\"
+  echo \\"vos_x2_mv = $&vos_x2_mv\\"
+  echo \\"vos_x3_mv = $&vos_x3_mv\\"
+  echo \\"vos_w1_mv = $&vos_w1_mv\\"
+  echo \\"vos_w2_mv = $&vos_w2_mv\\"
+  echo \\"vos_w3_mv = $&vos_w3_mv\\"
+  echo \\"iop1_ua = $&iop1_ua\\"
+  echo \\"ion1_ua = $&ion1_ua\\"
+  echo \\"iop2_ua = $&iop2_ua\\"
+  echo \\"ion2_ua = $&ion2_ua\\"
+  echo \\"iop3_ua = $&iop3_ua\\"
+  echo \\"ion3_ua = $&ion3_ua\\"
+  echo \\"gain_w1 = $&gain_w1\\"
+  echo \\"gain_w2 = $&gain_w2\\"
+  echo \\"gain_w3 = $&gain_w3\\"
 else
   echo \\"ia: Ad, Acm or a term could not be measured: no figure is printed\\"
   quit 1

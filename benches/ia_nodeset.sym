@@ -38,7 +38,7 @@ format="
 + v(xo3.x1.xbx.op)=0.816 v(xo3.x1.xbx.tail)=0.258 v(xo3.x1.zn1)=0.269 v(xo3.x1.zp1)=0.816 v(xo3.x1.zt)=0.540
 + v(xo3.x2.ab1)=0.378 v(xo3.x2.b2c)=0.269 v(xo3.x2.br)=0.077 v(xo3.x2.ib1)=0.000 v(xo3.x2.st)=0.000
 .nodeset v(x1)=0.540 v(w1)=0.540 v(r1a)=0.540 v(x2)=0.540 v(w2)=0.540 v(r1b)=0.540
-+ v(x3)=0.540 v(w3)=0.540 v(zp3)=0.540
++ v(x3)=0.540 v(w3)=0.540 v(zp3)=0.540 v(r2)=0.540
 "}
 V {}
 S {}
