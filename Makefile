@@ -66,7 +66,7 @@ klayout_python = \
     done; \
   fi
 
-.PHONY: all netlist layout tables bench signoff-times charts predict-check loop-gain check signoff test ia-report ia-corners cmrr-plot \
+.PHONY: all netlist layout tables bench signoff-times charts predict-check loop-gain check signoff test ia-idle ia-report ia-corners cmrr-plot \
         venv klayout-python announce-all announce-test clean
 
 all: announce-all klayout-python netlist layout signoff
@@ -321,10 +321,15 @@ signoff: netlist layout
 
 test: announce-test klayout-python check signoff signoff-times ia-report
 
-# The cmrr row's samples of the last sign-off run, each with its terms, and the worst
-# one's cause.
-ia-report: | $(VENV)/installed
-	$(CANVEY) ia-runs --runs build/signoff/ofcc/spec/ia
+# The nominal run of bench ia on the extracted cell at tt, 27 C, 1.08 V, whose W stages
+# are the idle point that ia-report and cmrr-plot hold each sample against.
+ia-idle: netlist layout
+	$(SIGNOFF) sim signoff/ofcc.toml ia --samples 0 --corner tt --at vdd=1.08 --out build/ia-idle
+
+# The cmrr row's samples of the last sign-off run, each with its terms, offsets and W
+# stages, the worst one's cause and the samples off their idle point.
+ia-report: ia-idle | $(VENV)/installed
+	$(CANVEY) ia-runs --runs build/signoff/ofcc/spec/ia --idle build/ia-idle/spec/ia
 
 # Information, not a row: the amplifier's nominal CMRR at every corner, supply and
 # temperature on the extracted cell (45 runs; off tt, 1.08 V the nodesets of bench ia
@@ -334,8 +339,8 @@ ia-corners: netlist layout
 	  --at vdd=1.08,1.2,1.32 --at temp=-40,27,125 --out build/ia-corners
 
 # The CMRR histogram of doc/cmrr.md, from the last sign-off run's samples.
-cmrr-plot: | $(VENV)/installed
-	$(CANVEY) ia-runs --runs build/signoff/ofcc/spec/ia --plot doc/cmrr_hist.png
+cmrr-plot: ia-idle | $(VENV)/installed
+	$(CANVEY) ia-runs --runs build/signoff/ofcc/spec/ia --idle build/ia-idle/spec/ia --plot doc/cmrr_hist.png
 
 clean:
 	rm -rf build

@@ -177,9 +177,14 @@ def build_parser() -> argparse.ArgumentParser:
                        help="folder of the runs, one a corner and deck (default build/predict-check)")
 
     runs = command("ia-runs", "print the ia bench's mismatch samples of a sign-off run",
-                   "Each sample's CMRR, Ad and measured terms, then the worst sample and its largest term.")
+                   "Each sample's CMRR, Ad and measured terms, then the worst sample and its largest term; "
+                   "each sample's offsets and W-stage currents and gains beside its CMRR, the samples whose W stage "
+                   "has left its idle point, and a line of t_rest against ios_ua.")
     runs.add_argument("--runs", type=Path, default=None,
                       help="folder of signoff's sample runs (default build/signoff/ofcc/spec/ia)")
+    runs.add_argument("--idle", type=Path, default=None,
+                      help="folder of bench ia's nominal run, whose W stages give the idle point (default "
+                           "build/ia-idle/spec/ia, from signoff sim ... ia --samples 0 --corner tt --at vdd=1.08)")
     runs.add_argument("--plot", type=Path, default=None, metavar="PNG", help="also draw the CMRR histogram to PNG")
     runs.add_argument("--title", default="ia bench, 40 samples, tt, 1.08 V",
                       help="the histogram's title (default 'ia bench, 40 samples, tt, 1.08 V')")
@@ -231,7 +236,8 @@ def _ia_runs(args) -> int:
 
     try:
         runs = ia_runs.read(args.runs or ia_runs.RUNS)
-        ia_runs.report(runs)
+        idle = ia_runs.read_idle(args.idle or ia_runs.IDLE)
+        ia_runs.report(runs, idle=idle)
         if args.plot is not None:
             ia_runs.plot(runs, args.plot, args.title)
             print(f"ia-runs: wrote {args.plot}")

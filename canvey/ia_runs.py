@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "ofcc" / "spec" / "ia"
+IDLE = ROOT / "build" / "ia-idle" / "spec" / "ia"
 
 FIGURES = ("cmrr_db", "ad_kohm", "ad_err_pct")
 TERMS = {
@@ -14,7 +15,18 @@ TERMS = {
     "t_zt": "OFCC1's transimpedance against OFCC2's",
     "t_rest": "the rest (OFCC3's Zt node and output stages)",
 }
-NAMES = FIGURES + ("acm_ad_re", "acm_ad_im") + tuple(f"{t}_{part}" for t in TERMS for part in ("re", "im"))
+CELLS = (1, 2, 3)
+OFFSETS = ("ios_ua",) + tuple(f"vos_x{n}_mv" for n in CELLS) + tuple(f"vos_w{n}_mv" for n in CELLS)
+DEVICES = {"op": "Mop", "on": "Mon"}
+CURRENTS = tuple(f"i{device}{n}_ua" for n in CELLS for device in DEVICES)
+GAINS = tuple(f"gain_w{n}" for n in CELLS)
+NAMES = (FIGURES + ("acm_ad_re", "acm_ad_im") + tuple(f"{t}_{part}" for t in TERMS for part in ("re", "im"))
+         + OFFSETS + CURRENTS + GAINS)
+
+# a W stage has left its idle point where an output device carries under a tenth of its
+# idle current, or its follower's gain is under 0.99 of its idle gain
+CURRENT_SHARE = 0.1
+GAIN_SHARE = 0.99
 LINE = re.compile(r"^(\w+) = (.*)$")
 
 
@@ -49,6 +61,8 @@ def read_run(log: Path) -> dict | None:
     run = {name: found[name] for name in FIGURES}
     run["acm_ad"] = complex(found["acm_ad_re"], found["acm_ad_im"])
     run["terms"] = {t: complex(found[t + "_re"], found[t + "_im"]) for t in TERMS}
+    run["offsets"] = {name: found[name] for name in OFFSETS}
+    run["stage"] = {name: found[name] for name in CURRENTS + GAINS}
     return run
 
 
@@ -63,6 +77,55 @@ def read(folder: Path = RUNS) -> dict:
     if all(sample is None for sample in samples.values()):
         raise RunsError(f"{folder}: no sample printed a figure")
     return samples
+
+
+def read_idle(folder: Path = IDLE) -> dict:
+    """The nominal run of bench ia (signoff sim ... ia --samples 0), whose output devices'
+    currents and follower gains are the idle point."""
+    folder = Path(folder)
+    runs = sorted(p for p in folder.iterdir() if p.is_dir()) if folder.is_dir() else []
+    if len(runs) != 1:
+        raise RunsError(f"{folder}: {len(runs)} runs, where the idle point needs exactly one nominal run")
+    if "_sample_" in runs[0].name:
+        raise RunsError(f"{runs[0]}: a mismatch sample, not the nominal run")
+    run = read_run(runs[0] / "run.log")
+    if run is None:
+        raise RunsError(f"{runs[0]}: the nominal run printed no figure")
+    for name in CURRENTS + GAINS:
+        if run["stage"][name] <= 0:
+            raise RunsError(f"{runs[0]}: idle {name} = {run['stage'][name]}, not a working W stage")
+    return run
+
+
+def off_idle(run: dict, idle: dict) -> list[str]:
+    """What of each W stage has left its idle point, one entry a device or follower."""
+    found = []
+    for n in CELLS:
+        for device, label in DEVICES.items():
+            name = f"i{device}{n}_ua"
+            if run["stage"][name] < CURRENT_SHARE * idle["stage"][name]:
+                found.append(f"OFCC{n} {label} {run['stage'][name]:.3g} of {idle['stage'][name]:.3g} uA")
+        name = f"gain_w{n}"
+        if run["stage"][name] < GAIN_SHARE * idle["stage"][name]:
+            found.append(f"OFCC{n} W gain {run['stage'][name]:.4g} of {idle['stage'][name]:.4g}")
+    return found
+
+
+def fit(runs: dict) -> dict | None:
+    """Least-squares line of t_rest's real part against ios_ua over the measured samples, or
+    None where there are fewer than two distinct ios_ua."""
+    points = [(run["offsets"]["ios_ua"], run["terms"]["t_rest"].real) for run in measured(runs).values()]
+    if len({x for x, _ in points}) < 2:
+        return None
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    sxx = sum((x - mean_x) ** 2 for x, _ in points)
+    sxy = sum((x - mean_x) * (y - mean_y) for x, y in points)
+    syy = sum((y - mean_y) ** 2 for _, y in points)
+    slope = sxy / sxx
+    return {"count": count, "slope": slope, "intercept": mean_y - slope * mean_x,
+            "r": sxy / math.sqrt(sxx * syy) if syy > 0 else 1.0}
 
 
 def measured(runs: dict) -> dict:
@@ -80,7 +143,7 @@ def worst(runs: dict) -> str:
     return min(runs, key=lambda name: runs[name]["cmrr_db"])
 
 
-def report(runs: dict, say=print) -> str:
+def report(runs: dict, say=print, idle: dict | None = None) -> str:
     unmeasured = sorted(name for name, run in runs.items() if run is None)
     total = len(runs)
     runs = measured(runs)
@@ -100,7 +163,43 @@ def report(runs: dict, say=print) -> str:
     if unmeasured:
         say(f"not measured: {', '.join(unmeasured)} ({len(unmeasured)} of {total} samples printed no figure, "
             f"their ngspice run failed or ran out of time; sign-off counts them against the cmrr row)")
+    if idle is not None:
+        stages(runs, idle, say)
     return name
+
+
+def stages(runs: dict, idle: dict, say=print):
+    """Each sample's offsets and W stages beside its CMRR, the samples off their idle point,
+    and t_rest against ios_ua."""
+    runs = measured(runs)
+    say("")
+    say(f"{'sample':28s} {'cmrr dB':>8s} {'ios uA':>8s}  {'X1-Y1':>7s} {'X2-Y2':>7s} {'X3-Y3':>7s}  "
+        f"{'W1-Zt1':>7s} {'W2-Zt2':>7s} {'W3-Zt3':>7s} mV  "
+        + " ".join(f"{DEVICES[d] + str(n):>6s}" for n in CELLS for d in DEVICES) + " uA  "
+        + " ".join(f"{'gain W' + str(n):>8s}" for n in CELLS) + "  off idle")
+    rows = [("idle (nominal)", None, idle)] + [(name, runs[name]["cmrr_db"], runs[name])
+                                               for name in sorted(runs, key=lambda n: runs[n]["cmrr_db"])]
+    for name, cmrr, run in rows:
+        offsets = run["offsets"]
+        off = off_idle(run, idle) if cmrr is not None else []
+        say(f"{name:28s} {'' if cmrr is None else f'{cmrr:8.2f}':>8s} {offsets['ios_ua']:8.3f}  "
+            + " ".join(f"{offsets[f'vos_x{n}_mv']:7.3f}" for n in CELLS) + "  "
+            + " ".join(f"{offsets[f'vos_w{n}_mv']:7.3f}" for n in CELLS) + "     "
+            + " ".join(f"{run['stage'][figure]:6.2f}" for figure in CURRENTS) + "     "
+            + " ".join(f"{run['stage'][figure]:8.5f}" for figure in GAINS)
+            + ("  " + "; ".join(off) if off else ""))
+    off = {name: off_idle(run, idle) for name, run in runs.items()}
+    named = sorted((name for name in off if off[name]), key=lambda n: runs[n]["cmrr_db"])
+    say(f"off the idle point: {len(named)} of {len(runs)} samples"
+        + (": " + ", ".join(f"{name} ({runs[name]['cmrr_db']:.2f} dB)" for name in named) if named else ""))
+    for label, chosen in (("all samples", runs), ("samples at their idle point",
+                                                  {name: run for name, run in runs.items() if not off[name]})):
+        line = fit(chosen)
+        if line is None:
+            say(f"t_rest against ios_ua, {label}: no fit, fewer than two distinct ios_ua")
+        else:
+            say(f"t_rest against ios_ua, {label} ({line['count']}): {line['slope']:+.3e} per uA, "
+                f"{line['intercept']:+.3e} at 0 uA, r = {line['r']:+.3f}")
 
 
 def plot(runs: dict, path: Path, title: str):

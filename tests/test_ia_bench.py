@@ -1,13 +1,24 @@
 import math
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 import bench_netlist
-from bench_netlist import control_block
+from bench_netlist import control_block, env, netlist, param_lines
 
 FIXTURE = Path(__file__).resolve().parent / "fixtures" / "ia_fixture.spice"
 TERMS = ("acm_ad", "t_dr1", "t_beta3", "t_zt", "t_rest")
+COPY = re.compile(r"^(Bmo[pn][123][gd]|Vmo[pn][123]|XMo[pn][123]) ", re.I)
+
+
+def copies(folder: Path) -> str:
+    """The bench's copies of the W-stage output devices, 24 lines."""
+    lines = [line for line in netlist(folder, "ia").read_text().splitlines() if COPY.match(line)]
+    assert len(lines) == 24, lines
+    return "\n".join(lines) + "\n"
 
 
 @pytest.fixture(scope="module")
@@ -15,9 +26,11 @@ def ia_control(tmp_path_factory):
     # rshunt, 10 TOhm from every node to ground, helps the extracted cells to their
     # operating point; here it would load the ideal nodes that the hand calculation
     # assumes, so the fixture runs the bench's measurement without it
-    control = control_block(tmp_path_factory.mktemp("ia_netlist"), "ia")
+    folder = tmp_path_factory.mktemp("ia_netlist")
+    control = control_block(folder, "ia")
     assert control.count("option rshunt=1e13\n") == 1
-    return control.replace("option rshunt=1e13\n", "")
+    return (param_lines() + ".lib cornerMOSlv.lib mos_tt\n" + copies(folder)
+            + control.replace("option rshunt=1e13\n", ""))
 
 
 def run(folder, control, edit=None, **params):
@@ -110,7 +123,105 @@ def test_missing_ammeter_fails_where_acm_is_not_zero(tmp_path, ia_control):
 
 def test_garbled_deck_fails(tmp_path, ia_control):
     text = FIXTURE.read_text()
-    assert text.count("H3 zp3 m3 Vs3 {r3}\n") == 1
-    code, f, out = run(tmp_path, ia_control, edit=lambda t: t.replace("H3 zp3 m3 Vs3 {r3}\n", "H3 zp3 m3\n"))
+    assert text.count("H3 zp3 m3 Vr2 {r3}\n") == 1
+    code, f, out = run(tmp_path, ia_control, edit=lambda t: t.replace("H3 zp3 m3 Vr2 {r3}\n", "H3 zp3 m3\n"))
     assert "\nH3 zp3 m3\n" in (tmp_path / "deck.spice").read_text()
     assert code != 0 and not f, out
+
+
+# offsets, R2's current and the W stages
+
+# y = 2e-7 leaves a common-mode error, without which the bench prints nothing
+OFFSETS = dict(y=2e-7, vos1=1.5e-3, vos2=-0.7e-3, vos3=2.2e-3, vw1=0.3e-3, vw2=-0.4e-3, vw3=0.9e-3)
+
+
+def test_offsets_and_r2_current_against_a_hand_calculation(tmp_path, ia_control):
+    # at DC W1 = W2 = 0 and X3 = vos3, so 2.2 uA flows from X3 back through R2 into W1
+    code, f, out = run(tmp_path, ia_control, **OFFSETS)
+    assert code == 0, out
+    assert f["ios_ua"] == pytest.approx(-2.2, rel=1e-6), out
+    for n in (1, 2, 3):
+        assert f[f"vos_x{n}_mv"] == pytest.approx(OFFSETS[f"vos{n}"] * 1e3, rel=1e-6), (n, out)
+        assert f[f"vos_w{n}_mv"] == pytest.approx(OFFSETS[f"vw{n}"] * 1e3, rel=1e-6), (n, out)
+    assert_figures(f, hand(y=2e-7), out)
+
+
+@pytest.mark.parametrize("vos3, ios", [(2e-3, -2.0), (-2e-3, 2.0)])
+def test_r2_current_takes_its_sign_from_w1_to_x3(tmp_path, ia_control, vos3, ios):
+    code, f, out = run(tmp_path, ia_control, vos3=vos3, y=2e-7)
+    assert code == 0 and f["ios_ua"] == pytest.approx(ios, rel=1e-6), out
+
+
+@pytest.mark.parametrize("gw1, gw3", [(0.98, 0.5), (0.5, 0.98)])
+def test_w_follower_gain_in_both_orders(tmp_path, ia_control, gw1, gw3):
+    code, f, out = run(tmp_path, ia_control, gw1=gw1, gw3=gw3, y=2e-7)
+    assert code == 0, out
+    assert (f["gain_w1"], f["gain_w2"], f["gain_w3"]) == pytest.approx((gw1, 1.0, gw3), rel=1e-6), out
+
+
+def test_copies_read_each_output_device(tmp_path, ia_control):
+    # cell 2's PMOS nearly off and cell 3's NMOS off by its gate; each copy against the
+    # drain current of the fixture's own device at the same voltages
+    params = dict(vgp2=1.0, vgn3=0.0, vop1=0.75, von1=0.3, y=2e-7)
+    probes = {f"i{d}{n}_ua": f"@n.xfo{d[1]}{n}.nsg13_lv_{'pmos' if d == 'op' else 'nmos'}[ids]"
+              for n in (1, 2, 3) for d in ("op", "on")}
+    control = ia_control.replace(".endc", "op\n" + "".join(f"print {p}\n" for p in probes.values()) + ".endc")
+    code, f, out = run(tmp_path, control, **params)
+    assert code == 0, out
+    found = dict(re.findall(r"^(@n\.\S+) = (\S+)$", out, re.M))
+    assert set(found) == set(probes.values()), out
+    for name, probe in probes.items():
+        # 1 pA apart where the device is off: gmin beside the channel
+        assert f[name] == pytest.approx(abs(float(found[probe])) * 1e6, rel=1e-4, abs=1e-6), (name, out)
+    assert 1 < f["iop1_ua"] < 20 and 1 < f["ion1_ua"] < 20, out
+    assert f["iop2_ua"] < 0.1 * f["iop1_ua"] and abs(f["ion3_ua"]) < 1e-3, out
+
+
+def test_missing_r2_ammeter_fails(tmp_path, ia_control):
+    # the ammeter under another name, so that i(vr2) reads nothing
+    code, f, out = run(tmp_path, ia_control, edit=lambda t: t.replace("Vr2", "Vq2"), y=2e-7)
+    assert "Vq2 w1 n3 0" in (tmp_path / "deck.spice").read_text()
+    assert code != 0 and not f, out
+
+
+def test_missing_zt_node_fails(tmp_path, ia_control):
+    code, f, out = run(tmp_path, ia_control, edit=lambda t: t.replace("xo2.x1.zt", "xo2.x1.zq"), y=2e-7)
+    assert "Ez2 xo2.x1.zq ez2" in (tmp_path / "deck.spice").read_text()
+    assert code != 0 and not f, out
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    """Bench ia on the schematic at tt, 27 C, 1.08 V without mismatch, with the drain current
+    of each W-stage output device read by its own probe."""
+    folder = tmp_path_factory.mktemp("ia_schematic")
+    first, rest = netlist(folder, "ia").read_text().split("\n", 1)
+    probes = {f"i{d}{n}_ua": f"@n.xo{n}.x1.xbw.xm{d}.nsg13_lv_{'pmos' if d == 'op' else 'nmos'}[ids]"
+              for n in (1, 2, 3) for d in ("op", "on")}
+    deck = first + "\n" + param_lines() + rest
+    assert deck.count(".endc") == 1 and ".lib cornerMOSlv.lib mos_tt" in deck
+    deck = deck.replace(".endc", "op\n" + "".join(f"print {p}\n" for p in probes.values()) + ".endc")
+    (folder / "ia.spice").write_text(deck.replace(".lib cornerMOSlv.lib mos_tt", ".lib cornerMOSlv.lib mos_tt\n.temp 27"))
+    shutil.copy(Path(env()["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    result = subprocess.run(["ngspice", "-b", "ia.spice"], capture_output=True, text=True, cwd=folder, env=env())
+    out = result.stdout + result.stderr
+    figures = {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)\s*$", result.stdout, re.M)}
+    found = {k: float(v) for k, v in re.findall(r"^(@n\.\S+) = (\S+)$", result.stdout, re.M)}
+    assert set(found) == set(probes.values()), out[-3000:]
+    return figures, {name: abs(found[probe]) * 1e6 for name, probe in probes.items()}, out
+
+
+def test_copies_read_the_cells_own_devices_on_the_schematic(schematic):
+    # without mismatch a copy is the cell's device at the same voltages: 3.8 to 3.9 uA each
+    figures, own, out = schematic
+    for name, current in own.items():
+        assert 2 < current < 8, (name, current)
+        assert figures[name] == pytest.approx(current, rel=1e-3), (name, out[-3000:])
+
+
+def test_r2_current_is_the_offsets_over_r2_on_the_schematic(schematic):
+    # W1 sits at X1 and W2 at X2, so R2 carries (Vos1 - Vos2 - Vos3) / R2 from W1 into X3
+    figures, _, out = schematic
+    hand = (figures["vos_x1_mv"] - figures["vos_x2_mv"] - figures["vos_x3_mv"]) / 1e3 / 1000.0 * 1e6
+    assert abs(figures["ios_ua"]) > 0.01, out[-3000:]
+    assert figures["ios_ua"] == pytest.approx(hand, rel=0.02), out[-3000:]
