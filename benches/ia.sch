@@ -155,6 +155,8 @@ let t_zt_im = nofig
 let t_rest_re = nofig
 let t_rest_im = nofig
 let ios_ua = nofig
+let ix1_ua = nofig
+let ix2_ua = nofig
 let vos_x1_mv = nofig
 let vos_x2_mv = nofig
 let vos_x3_mv = nofig
@@ -218,9 +220,11 @@ let t_zt_im = imag(t_zt)
 let t_rest_re = real(t_rest)
 let t_rest_im = imag(t_rest)
 
-* DC offsets of each cell's followers, X over Y and W over the Zt node, and the current
-* from W1 through R2 into X3
+* DC offsets of each cell's followers, X over Y and W over the Zt node, the current from
+* W1 through R2 into X3, and the currents from W1 and W2 through R1 into X1 and X2
 let ios_ua = op1.i(vr2) * 1e6
+let ix1_ua = op1.i(vr1a) * 1e6
+let ix2_ua = op1.i(vr1b) * 1e6
 let vos_x1_mv = (op1.v(x1) - op1.v(vmid)) * 1e3
 let vos_x2_mv = (op1.v(x2) - op1.v(vmid)) * 1e3
 let vos_x3_mv = (op1.v(x3) - op1.v(w2)) * 1e3
@@ -254,6 +258,7 @@ let ok = (cmrr_db lt nofig) and (ad_kohm lt nofig) and (ad_err_pct lt nofig)
 let ok = ok and (acm_ad_re lt nofig) and (acm_ad_im lt nofig)
 let ok = ok and (t_dr1_re lt nofig) and (t_dr1_im lt nofig) and (t_beta3_re lt nofig) and (t_beta3_im lt nofig)
 let ok = ok and (t_zt_re lt nofig) and (t_zt_im lt nofig) and (t_rest_re lt nofig) and (t_rest_im lt nofig)
+let ok = ok and (ix1_ua lt nofig) and (ix2_ua lt nofig)
 let ok = ok and (ios_ua lt nofig) and (vos_x1_mv lt nofig) and (vos_x2_mv lt nofig) and (vos_x3_mv lt nofig)
 let ok = ok and (vos_w1_mv lt nofig) and (vos_w2_mv lt nofig) and (vos_w3_mv lt nofig) and (iop1_ua lt nofig)
 let ok = ok and (ion1_ua lt nofig) and (iop2_ua lt nofig) and (ion2_ua lt nofig) and (iop3_ua lt nofig)
@@ -273,6 +278,8 @@ if ok eq 1
   echo \\"t_rest_re = $&t_rest_re\\"
   echo \\"t_rest_im = $&t_rest_im\\"
   echo \\"ios_ua = $&ios_ua\\"
+  echo \\"ix1_ua = $&ix1_ua\\"
+  echo \\"ix2_ua = $&ix2_ua\\"
   echo \\"vos_x1_mv = $&vos_x1_mv\\"
   echo \\"vos_x2_mv = $&vos_x2_mv\\"
   echo \\"vos_x3_mv = $&vos_x3_mv\\"

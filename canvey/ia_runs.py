@@ -16,7 +16,7 @@ TERMS = {
     "t_rest": "the rest (OFCC3's Zt node and output stages)",
 }
 CELLS = (1, 2, 3)
-OFFSETS = ("ios_ua",) + tuple(f"vos_x{n}_mv" for n in CELLS) + tuple(f"vos_w{n}_mv" for n in CELLS)
+OFFSETS = ("ios_ua", "ix1_ua", "ix2_ua") + tuple(f"vos_x{n}_mv" for n in CELLS) + tuple(f"vos_w{n}_mv" for n in CELLS)
 DEVICES = {"op": "Mop", "on": "Mon"}
 CURRENTS = tuple(f"i{device}{n}_ua" for n in CELLS for device in DEVICES)
 GAINS = tuple(f"gain_w{n}" for n in CELLS)
@@ -173,7 +173,7 @@ def stages(runs: dict, idle: dict, say=print):
     and t_rest against ios_ua."""
     runs = measured(runs)
     say("")
-    say(f"{'sample':28s} {'cmrr dB':>8s} {'ios uA':>8s}  {'X1-Y1':>7s} {'X2-Y2':>7s} {'X3-Y3':>7s}  "
+    say(f"{'sample':28s} {'cmrr dB':>8s} {'ios uA':>8s} {'Ix1':>7s} {'Ix2':>7s} uA  {'X1-Y1':>7s} {'X2-Y2':>7s} {'X3-Y3':>7s}  "
         f"{'W1-Zt1':>7s} {'W2-Zt2':>7s} {'W3-Zt3':>7s} mV  "
         + " ".join(f"{DEVICES[d] + str(n):>6s}" for n in CELLS for d in DEVICES) + " uA  "
         + " ".join(f"{'gain W' + str(n):>8s}" for n in CELLS) + "  off idle")
@@ -182,7 +182,8 @@ def stages(runs: dict, idle: dict, say=print):
     for name, cmrr, run in rows:
         offsets = run["offsets"]
         off = off_idle(run, idle) if cmrr is not None else []
-        say(f"{name:28s} {'' if cmrr is None else f'{cmrr:8.2f}':>8s} {offsets['ios_ua']:8.3f}  "
+        say(f"{name:28s} {'' if cmrr is None else f'{cmrr:8.2f}':>8s} {offsets['ios_ua']:8.3f} "
+            f"{offsets['ix1_ua']:7.3f} {offsets['ix2_ua']:7.3f}     "
             + " ".join(f"{offsets[f'vos_x{n}_mv']:7.3f}" for n in CELLS) + "  "
             + " ".join(f"{offsets[f'vos_w{n}_mv']:7.3f}" for n in CELLS) + "     "
             + " ".join(f"{run['stage'][figure]:6.2f}" for figure in CURRENTS) + "     "

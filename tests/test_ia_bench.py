@@ -136,10 +136,12 @@ OFFSETS = dict(y=2e-7, vos1=1.5e-3, vos2=-0.7e-3, vos3=2.2e-3, vw1=0.3e-3, vw2=-
 
 
 def test_offsets_and_r2_current_against_a_hand_calculation(tmp_path, ia_control):
-    # at DC W1 = W2 = 0 and X3 = vos3, so 2.2 uA flows from X3 back through R2 into W1
+    # at DC W1 = W2 = 0 and X3 = vos3, so 2.2 uA flows from X3 back through R2 into W1,
+    # 1.5 uA from X1 through R1a into W1 and 0.7 uA from W2 through R1b into X2
     code, f, out = run(tmp_path, ia_control, **OFFSETS)
     assert code == 0, out
     assert f["ios_ua"] == pytest.approx(-2.2, rel=1e-6), out
+    assert (f["ix1_ua"], f["ix2_ua"]) == pytest.approx((-1.5, 0.7), rel=1e-6), out
     for n in (1, 2, 3):
         assert f[f"vos_x{n}_mv"] == pytest.approx(OFFSETS[f"vos{n}"] * 1e3, rel=1e-6), (n, out)
         assert f[f"vos_w{n}_mv"] == pytest.approx(OFFSETS[f"vw{n}"] * 1e3, rel=1e-6), (n, out)
@@ -220,8 +222,10 @@ def test_copies_read_the_cells_own_devices_on_the_schematic(schematic):
 
 
 def test_r2_current_is_the_offsets_over_r2_on_the_schematic(schematic):
-    # W1 sits at X1 and W2 at X2, so R2 carries (Vos1 - Vos2 - Vos3) / R2 from W1 into X3
+    # W1 - X1 = R1a Ix1 and W2 - X2 = R1b Ix2, so R2 carries
+    # (Vos1 - Vos2 - Vos3 + R1a Ix1 - R1b Ix2) / R2 from W1 into X3, 1 kOhm each
     figures, _, out = schematic
-    hand = (figures["vos_x1_mv"] - figures["vos_x2_mv"] - figures["vos_x3_mv"]) / 1e3 / 1000.0 * 1e6
+    hand = (figures["vos_x1_mv"] - figures["vos_x2_mv"] - figures["vos_x3_mv"]
+            + figures["ix1_ua"] - figures["ix2_ua"]) / 1e3 / 1000.0 * 1e6
     assert abs(figures["ios_ua"]) > 0.01, out[-3000:]
     assert figures["ios_ua"] == pytest.approx(hand, rel=0.02), out[-3000:]

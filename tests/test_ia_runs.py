@@ -14,7 +14,7 @@ def log_text(cmrr=60.0, terms=None, drop=None, extra="", stage=None, ios=0.5):
     for term in ia_runs.TERMS:
         real, imaginary = terms.get(term, (1e-5, -1e-5))
         lines += [f"{term}_re = {real}", f"{term}_im = {imaginary}"]
-    lines += [f"ios_ua = {ios}", "vos_x1_mv = 0.4", "vos_x2_mv = -0.3", "vos_x3_mv = 0.2",
+    lines += [f"ios_ua = {ios}", "ix1_ua = 0.3", "ix2_ua = -0.2", "vos_x1_mv = 0.4", "vos_x2_mv = -0.3", "vos_x3_mv = 0.2",
               "vos_w1_mv = 0.1", "vos_w2_mv = 0.15", "vos_w3_mv = -0.05"]
     lines += [f"{name} = {value}" for name, value in {**IDLE, **(stage or {})}.items()]
     lines = [line for line in lines if not (drop and line.startswith(drop + " "))]
@@ -62,6 +62,7 @@ def test_sixty_db_just_inside_and_just_past(tmp_path):
     (log_text(extra="cmrr_db = 61\n"), "cmrr_db printed twice"),
     (log_text(drop="ios_ua"), "lacks ios_ua"),
     (log_text(drop="gain_w3"), "lacks gain_w3"),
+    (log_text(drop="ix2_ua"), "lacks ix2_ua"),
     (log_text().replace("ion2_ua = 3.8", "ion2_ua = 3.8e"), "ion2_ua is not a number"),
     (log_text().replace("vos_x3_mv = 0.2", "vos_x3_mv = inf"), "vos_x3_mv = inf"),
     (log_text().replace("ios_ua = 0.5", "ios_ua: 0.5"), "lacks ios_ua"),
