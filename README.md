@@ -91,9 +91,16 @@ half_w_input. doc/cmrr.md describes the amplifier, its bench and these figures.
 
 The cmrr row runs bench ia on 40 mismatch samples. `make ia-report` (`canvey ia-runs`) prints
 each sample of the last sign-off run with its measured terms and names the worst sample's
-largest term; `make test` runs it after `make signoff`. `make cmrr-plot` draws
-doc/cmrr_hist.png from the same samples, and `make ia-corners` runs the amplifier nominally at
-every corner, supply and temperature on the extracted cell (information, not a row).
+largest term; `make test` runs it after `make signoff`. It then prints each sample's offsets
+(the DC current through R2, `ios_ua`, and each follower's offset), its W stages' output
+currents and gains beside its CMRR, names each sample whose W stage has left its idle point
+(an output device under a tenth of its idle current, or a W follower's gain under 0.99 of its
+idle gain) and fits `t_rest` against `ios_ua`. The idle point is bench ia's nominal run on the
+extracted cell, which `make ia-idle` writes to build/ia-idle (16 CPU seconds) and
+`make ia-report` runs first. `make cmrr-plot` draws doc/cmrr_hist.png from the same samples,
+and `make ia-corners` runs the amplifier nominally at every corner, supply and temperature on
+the extracted cell (information, not a row). The app bench prints the cell's offset `vos_mv`
+(Vx - Vy) at each of its points.
 
 `make predict-check` (`canvey predict-check`) runs benches/predict_op.sp, predict_zt.sp and
 predict_t.sp with ngspice on build/netlist/ofcc.spice at tt, ff and ss (27 C, 1.2 V; one folder

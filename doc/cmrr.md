@@ -62,6 +62,8 @@ under common mode, each as a real and an imaginary part:
 | `t_zt` | (R1/Zt) dZt/Zt | Vw2 / R1b - Vw1 / R1a, each stage's W over its own R1 |
 | `t_rest` | R2 Ycm_zt3 / k + R2 (g_X3 + g_W3) and the rest | `acm_ad` less the three above |
 
+Each cell's offsets and W-stage currents are printed too (section Offsets).
+
 One ac source drives both inputs through two tank circuits, so that one operating point serves
 both drives: at 1000 Hz only the differential drive (+1/2 into X1, -1/2 into X2) passes, at
 1000.02 Hz only the common-mode one (1 into each). Every node is solved for a unit of each
@@ -235,6 +237,137 @@ failed, dynamic and true, and cost 6 to 7 minutes. The bench now sets rshunt = 1
 runs of `signoff sim -j 6 signoff/ofcc.toml ia --samples 40`, without and with it, each sent
 samples 7 and 15 to source stepping and found every op, and no sample's CMRR differed by more
 than 0.0003 dB.
+
+## Offsets
+
+Each cell's Y-to-X follower has an offset Vos = Vx - Vy, a systematic part and a random one.
+In the amplifier X1 and X2 sit at VMID + Vos1 and VMID + Vos2, and X3 at W2 + Vos3. The
+transimpedance loops put W1 and W2 at X1 + R1a Ix1 and X2 + R1b Ix2, where Ix is the DC
+current that each X input takes through its R1 under mismatch. R2 therefore carries, from W1
+into X3,
+
+    Ios = (Vos1 - Vos2 - Vos3 + R1a Ix1 - R1b Ix2) / R2
+
+and W1 and W3 must carry it. Their class-AB output devices Mop and Mon idle at 3.6 to 4.1 uA.
+
+### Figures
+
+| bench | figure | what | measured as |
+|---|---|---|---|
+| app | `vos_mv` | Vx - Vy of the cell | at the operating point, RF = rf |
+| ia | `ios_ua` | DC current from W1 through R2 into X3 | 0 V ammeter Vr2 in series with R2 |
+| ia | `ix1_ua`, `ix2_ua` | DC current from W1 (W2) through R1a (R1b) into X1 (X2) | the ammeters Vr1a, Vr1b |
+| ia | `vos_x1_mv` .. `vos_x3_mv` | X follower offsets: X1 - VMID, X2 - VMID, X3 - W2 | operating point |
+| ia | `vos_w1_mv` .. `vos_w3_mv` | W follower offsets: each W less its own Zt node | operating point |
+| ia | `iop1_ua`, `ion1_ua` .. `iop3_ua`, `ion3_ua` | current of each W stage's Mop and Mon | a copy of the device (below) |
+| ia | `gain_w1` .. `gain_w3` | W follower gain, abs(W / Zt node) | at 1 kHz under the unit common-mode drive |
+
+Bench ia reads its DC figures from the operating point of its own ac analysis (`option
+keepopinfo`, plot op1), so it runs no second op. The extracted cells renumber their devices,
+so a device's current is read on a copy: a kit device of the same size (w_op or w_on, l_o,
+ng_u, m_out) whose gate and drain are held by behavioural sources at the cell's node voltages
+(x1.gpw and x1.xbw.op for Mop, x1.gnw and x1.xbw.on for Mon), its source on the rail through
+a 0 V ammeter. The copy has mm_ok=0, so it draws no mismatch of its own and reads what a
+device without mismatch carries at those voltages. The error is the cell device's own draw:
+one sigma of 2.6 % of the current for Mop and 7.9 % for Mon (200 devices of each size in one
+ngspice deck with mos_tt_mismatch, gate and drain at the nominal op's voltages, 3.9 uA). The
+copies follow the cells in the netlist, so the cells' draws keep their order.
+
+The W follower's gain is loaded. Under common mode W1 and W2 drive R1 and W3 drives nothing,
+so the nominal gains are 0.9895, 0.9900 and 1.0001 (the follower's output resistance of some
+10 Ohm against R1 = 1 kOhm).
+
+### The idle point
+
+A sample's W stage has left its idle point where one of its output devices carries under a
+tenth of its idle current, or the W follower's gain is under 0.99 of its idle gain. The idle
+point is the nominal cell's: bench ia on the extracted cell without mismatch at tt, 27 C,
+1.08 V (`make ia-idle`, that is `signoff sim signoff/ofcc.toml ia --samples 0 --corner tt
+--at vdd=1.08 --out build/ia-idle`). It costs 16 CPU seconds, 8 of them the run and the rest
+the extraction. The gain is held against its idle value, not against 0.99 itself, because
+OFCC1's loaded follower is at 0.9895 without mismatch. `make ia-report` runs `make ia-idle`
+and then `canvey ia-runs --idle build/ia-idle/spec/ia`, which prints each sample's offsets,
+currents and gains beside its CMRR, names the samples off their idle point and fits the real
+part of `t_rest` against `ios_ua` by least squares, over all samples and over those at their
+idle point.
+
+The figures were checked against a second calculation and simulation
+(tests/test_ia_bench.py):
+
+- On the schematic without mismatch each copy reads its cell device's own current
+  (@n...[ids]) within 0.1 %. On copies of the 6 decks of `signoff sim --schematic
+  signoff/ofcc.toml ia --samples 6` (commit 2d5742d), where the cell devices carry their draws,
+  the copies were 2.2 % rms off for Mop (largest 4.4 %) and 6.6 % rms for Mon (largest 15 %).
+- `ios_ua` equals the equation above with the nominal 1 kOhm resistors within 0.026 uA in all
+  40 samples of the run below, and within 0.45 % wherever Ios is over 0.5 uA.
+- The app bench's `vos_mv` at tt, 27 C, 1.08 V (0.2088 mV) equals bench ia's nominal
+  `vos_x1_mv`, and its 40 samples give OFCC1's offsets in bench ia's 40 samples within
+  0.0017 mV: with the same seed the first cell of each deck draws the same numbers.
+
+### Measured
+
+Commit 9a87bf1 (the app bench as committed) and 2d5742d (bench ia as committed), on the
+extracted cell.
+
+The systematic part, `signoff sim -j 3 signoff/ofcc.toml app --out build/sim/app1`:
+`vos_mv` is positive at all 45 points, from 0.102 mV (ss_rhi, -40 C, 1.08 V) to 1.103 mV
+(ff_rlo, 125 C, 1.32 V), and 0.209 mV at tt, 27 C, 1.08 V. It grows with temperature:
+0.10 to 0.25 mV at -40 C, 0.15 to 0.37 mV at 27 C, 0.21 to 1.10 mV at 125 C.
+
+The random part, `signoff sim -j 3 signoff/ofcc.toml app --samples 40 --corner tt --at
+vdd=1.08 --at temp=27 --out build/sim/appmc`: one sigma of `vos_mv` over the 40 samples is
+2.00 mV (mean 0.35 mV, from -3.53 mV at sample 33 to 6.10 mV at sample 11). The plan asks
+about 1.4 mV, so that 4 sigma of Ios stays within 10 uA at R2 = 1 kOhm.
+
+Bench ia, `signoff sim -j 3 signoff/ofcc.toml ia --samples 40 --out build/sim/ia2` with the
+sign-off seeds, against the idle point of `make ia-idle`:
+
+| figure | sigma over 40 samples | mean | range |
+|---|---|---|---|
+| `ios_ua` | 3.58 uA | -0.22 uA | -6.18 to 8.24 uA |
+| `ix1_ua`, `ix2_ua` | 0.71, 0.64 uA | 0.01, 0.06 uA | -1.60 to 1.61 uA |
+| `vos_x1_mv`, `vos_x2_mv`, `vos_x3_mv` | 2.00, 2.05, 1.79 mV | 0.35, 0.12, 0.39 mV | -4.32 to 6.73 mV |
+| `vos_w1_mv`, `vos_w2_mv`, `vos_w3_mv` | 6.91, 2.19, 11.48 mV | 2.70, 0.58, 3.82 mV | -5.05 to 50.71 mV |
+
+The offsets' part of Ios has a sigma of 3.21 uA, the X currents' part 1.01 uA. 18 of the 40
+samples have left their idle point:
+
+| samples | CMRR | Ios | what left its idle point |
+|---|---|---|---|
+| 30, 21, 32, 8, 3, 13, 9 | 39.75 to 44.98 dB | -2.84 to -6.18 uA | OFCC1's Mop off (under 3 nA), W1's gain 0.058 to 0.100 |
+| 19, 24 | 65.70, 66.86 dB | -4.93, -3.64 uA | OFCC1's Mop at 0.08 and 0.13 uA, W1's gain 0.53 and 0.56 |
+| 27, 35, 23, 2 | 58.10, 72.62, 74.07, 77.21 dB | -2.42, -1.90, -4.02, -2.62 uA | W1's gain 0.83 to 0.977, Mop at 0.42 to 1.81 uA |
+| 14, 31, 16, 17, 26 | 53.95 to 73.97 dB | +4.52 to +8.24 uA | OFCC3's Mop off (under 0.4 nA), W3's gain 0.946 to 0.972 |
+
+Every sample with Ios under -2.4 uA has OFCC1's W stage off its idle point: W1 sinks the
+current, its PMOS is cut and the follower's gain falls, and the seven worst samples of the
+row are all of this kind. Where Ios is over +4.5 uA, W3 sinks it and OFCC3's PMOS is cut,
+with the gain still at 0.95 to 0.97. Nine of the 11 samples under 60 dB are named; samples
+12 (58.36 dB) and 36 (59.26 dB) keep their idle point and miss through `t_rest` (-5.8e-4
+and -9.3e-4). The X currents are a third of the offsets' part of Ios, and in sample 30 (Ix1 =
+-1.27 uA) they carry nearly half of it.
+
+`t_rest` against `ios_ua`: -1.42e-5 per uA (intercept -1.40e-4, r = -0.18) over all 40
+samples, and -6.63e-5 per uA (intercept -1.41e-4, r = -0.32) over the 22 at their idle point.
+Ios explains little of the spread of `t_rest`. In the nominal cell `t_rest` is -1.29e-4.
+
+The cmrr row did not move: every sample's `cmrr_db` is within 0.0004 dB and its
+`ad_err_pct` within 0.00003 points of the run of the bench before the change (`signoff sim -j
+2 signoff/ofcc.toml ia --samples 40` on commit 18ca831): 11 of 40 under 60 dB, worst 39.75 dB
+at sample 30, and the same two samples (21 and 30) on gmin or source stepping. Every figure
+of the app bench is unchanged at all 45 points except `bw_mhz`, which moves by up to 0.02 %
+between extractions whatever the bench (10.1436 and 10.1449 MHz at tt, 27 C, 1.08 V from two
+runs of the old bench).
+
+The cost, as `make signoff-times` sums it (each run's seconds from its deck to its log):
+
+| bench | runs | before (commit 18ca831, -j 2) | after (-j 3) |
+|---|---|---|---|
+| app | 45 | 173 s | 161 s (commit 9a87bf1) |
+| ia | 40 | 556 s | 587 s (commit 2d5742d) |
+
+The ia bench's DC figures cost nothing measurable, since they come from the ac analysis's own
+operating point. `make ia-report` adds the 16 s of `make ia-idle`.
 
 ## half_w_input
 
