@@ -125,7 +125,7 @@ def fit(runs: dict) -> dict | None:
     syy = sum((y - mean_y) ** 2 for _, y in points)
     slope = sxy / sxx
     return {"count": count, "slope": slope, "intercept": mean_y - slope * mean_x,
-            "r": sxy / math.sqrt(sxx * syy) if syy > 0 else 1.0}
+            "r": sxy / math.sqrt(sxx * syy) if syy > 0 else 0.0}
 
 
 def measured(runs: dict) -> dict:
@@ -173,7 +173,7 @@ def stages(runs: dict, idle: dict, say=print):
     and t_rest against ios_ua."""
     runs = measured(runs)
     say("")
-    say(f"{'sample':28s} {'cmrr dB':>8s} {'ios uA':>8s} {'Ix1':>7s} {'Ix2':>7s} uA  {'X1-Y1':>7s} {'X2-Y2':>7s} {'X3-Y3':>7s}  "
+    say(f"{'sample':28s} {'cmrr dB':>8s} {'ios uA':>8s} {'Ix1':>7s} {'Ix2':>7s} uA  {'X1-Y1':>7s} {'X2-Y2':>7s} {'X3-W2':>7s}  "
         f"{'W1-Zt1':>7s} {'W2-Zt2':>7s} {'W3-Zt3':>7s} mV  "
         + " ".join(f"{DEVICES[d] + str(n):>6s}" for n in CELLS for d in DEVICES) + " uA  "
         + " ".join(f"{'gain W' + str(n):>8s}" for n in CELLS) + "  off idle")
