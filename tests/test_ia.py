@@ -406,3 +406,21 @@ def test_offset_sigma_and_offset_current_add_the_shares(prediction):
     assert offset["ios_sigma"] == pytest.approx(math.sqrt(3) * offset["sigma"] / params.read()["ia_r2"], rel=1e-9)
     roles = {role for role, *_ in offset["devices"]}
     assert {"pair", "tops", "folded mirror", "cascodes"} <= roles
+
+
+def test_offset_sigma_against_forty_app_samples(prediction, tmp_path):
+    # bench app's vos_mv under signoff's fixed-seed mismatch, on the schematic
+    run = subprocess.run(["signoff", "sim", "-j", "2", "signoff/ofcc.toml", "app", "--schematic", "--samples",
+                          str(SAMPLES), "--corner", "tt", "--at", "vdd=1.08", "--at", "temp=27", "--out",
+                          str(tmp_path / "app")], cwd=ROOT, env=env(), capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    logs = sorted((tmp_path / "app" / "spec" / "app").glob("*_sample_*/run.log"))
+    assert len(logs) == SAMPLES
+    values = []
+    for log in logs:
+        found = re.search(r"^vos_mv = (\S+)$", log.read_text(), re.M)
+        assert found, log
+        values.append(float(found[1]))
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1)) * 1e-3
+    assert 1 / 1.2 <= prediction.offset["sigma"] / sigma <= 1.2, (prediction.offset["sigma"], sigma)
