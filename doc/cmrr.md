@@ -319,6 +319,28 @@ vdd=1.08 --at temp=27 --out build/sim/appmc`: one sigma of `vos_mv` over the 40 
 2.00 mV (mean 0.35 mV, from -3.53 mV at sample 33 to 6.10 mV at sample 11). The plan asks
 about 1.4 mV, so that 4 sigma of Ios stays within 10 uA at R2 = 1 kOhm.
 
+`canvey predict --ia` predicts one sigma of the X buffer's offset from the kit's mismatch,
+each device's threshold and current factor moved by its own sigma in the tables' model of the
+buffer (commit 7302e2e, tt, 27 C, 1.08 V):
+
+| devices | share, each (mV) |
+|---|---|
+| pair MIN1, MIN2 | 1.38 |
+| folded mirror MM1, MM2 | 0.75 |
+| tops MTOP1, MTOP2 | 0.38 |
+| cascodes MPC1, MPC2, MNC1, MNC2 | 0.03 to 0.04 |
+| tail MTAIL, class-AB device MFL | under 0.01 |
+| sum, one sigma | 2.29 |
+
+The pair's threshold share is the kit's delvto over sqrt(W L), 1.378 mV (tests/test_ia.py).
+Against it the extracted cell's 40 samples give 2.00 mV (14 % under) and the schematic's 40
+2.70 mV (15 % over; `signoff sim -j 2 signoff/ofcc.toml app --schematic --samples 40 --corner
+tt --at vdd=1.08 --at temp=27`, held within 20 % by tests/test_ia.py). The two are different
+draws, since the extraction orders the devices anew. The prediction of the offset current
+takes the three offsets as independent and leaves out the X currents: sqrt(3) 2.29 mV /
+1 kOhm = 3.97 uA, against 3.58 uA measured with them, and 15.9 uA at 4 sigma, against the
+10 uA that the W stage's precision range must hold.
+
 Bench ia, `signoff sim -j 3 signoff/ofcc.toml ia --samples 40 --out build/sim/ia2` with the
 sign-off seeds, against the idle point of `make ia-idle`:
 
