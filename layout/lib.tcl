@@ -347,8 +347,9 @@ proc ofcc::generator_params {d {nf 0}} {
 }
 
 # terminal points in the cell's own coordinates
-proc ofcc::device_cell {d {nf 0}} {
+proc ofcc::device_cell {d {nf 0} {rows 1}} {
     variable cells
+    if {$rows > 1} { return [ofcc::stacked_cell $d $nf $rows] }
     lassign [ofcc::generator_params $d $nf] generator settings
     set key "$generator $settings"
     if {[dict exists $cells $key]} { return [dict get $cells $key] }
@@ -407,6 +408,65 @@ proc ofcc::device_cell {d {nf 0}} {
     return $info
 }
 
+# rows of the same cell in one well, their rings abutted: LU.a allows 20 um
+# from any P+ Activ to a well tie, so each row keeps a tie bar above and below
+proc ofcc::stacked_cell {d nf rows} {
+    variable cells
+    variable via_reach
+    set n [dict get $d name]
+    if {$nf == 0} { set nf [expr {int(round([dict get $d ng] * [dict get $d m]))}] }
+    if {$nf % $rows != 0} {
+        error "$n: $nf fingers do not fill $rows rows evenly"
+    }
+    set row [ofcc::device_cell $d [expr {$nf / $rows}]]
+    set key "stack $rows [dict get $row cell]"
+    if {[dict exists $cells $key]} { return [dict get $cells $key] }
+    foreach t [dict get $row bottom] {
+        if {[lindex $t 3] eq "via1"} {
+            error "$n: fingers under 0.5 um have no generator via on source and drain to join the rows"
+        }
+    }
+
+    lassign [dict get $row box] x1 y1 x2 y2
+    set pitch [expr {$y2 - $y1}]
+    set cell_name "[dict get $row cell]_rows$rows"
+    load $cell_name -silent
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [ofcc::snap [expr {$r * $pitch}]]
+        box values 0um ${y}um 0um ${y}um
+        getcell [dict get $row cell] child 0 0
+    }
+
+    # source and drain columns joined in Metal2 from the bottom row's via to the top row's
+    set y_top [expr {($rows - 1) * $pitch}]
+    foreach t [dict get $row bottom] {
+        lassign $t role x y
+        ofcc::rect metal2 [expr {$x - 0.10}] $y [expr {$x + 0.10}] [expr {$y + $y_top + 0.20}]
+    }
+
+    # gates joined in Metal2 above the first finger, through each lower row's riser
+    lassign [lindex [dict get $row top] 0] role x_gate y_gate
+    lassign [dict get $row gate_pad] x_pad y_pad
+    for {set r 0} {$r < $rows} {incr r} {
+        set dy [expr {$r * $pitch}]
+        if {$r > 0} {
+            ofcc::rect metal1 [expr {$x_pad - 0.13}] [expr {$y_pad + $dy - 0.25}] [expr {$x_pad + 0.13}] [expr {$y_pad + $dy}]
+        }
+        if {$r < $rows - 1} {
+            ofcc::rect metal1 [expr {$x_gate - 0.13}] [expr {$y_gate + $dy}] [expr {$x_gate + 0.13}] [expr {$y_gate + $dy + 0.45}]
+            ofcc::via via1 $x_gate [expr {$y_gate + $dy + 0.30}] v v
+        }
+    }
+    ofcc::rect metal2 [expr {$x_gate - 0.10}] [expr {$y_gate + 0.30 - $via_reach}] \
+        [expr {$x_gate + 0.10}] [expr {$y_gate + $y_top + 0.30}]
+
+    set info [dict create cell $cell_name box [list $x1 $y1 $x2 [expr {$y2 + $y_top}]] \
+                  bottom [dict get $row bottom] top [list [list g $x_gate [ofcc::snap [expr {$y_gate + $y_top}]]]] \
+                  gate_pad [dict get $row gate_pad]]
+    dict set cells $key $info
+    return $info
+}
+
 # placement
 
 # FN mirrors left to right, R90 turns a quarter clockwise
@@ -428,7 +488,8 @@ proc ofcc::oriented_point {o x y} {
 }
 
 # LVS merges parallel fingers, so a MOS device can be drawn as several cells of
-# fewer fingers, named NAME:1, NAME:2 and so on
+# fewer fingers, named NAME:1, NAME:2 and so on, or as one cell whose fingers
+# stand in rows inside one well and ring (stack)
 proc ofcc::parts_of {d part_count} {
     set n [dict get $d name]
     if {[dict get $d type] eq "rppd"} {
@@ -459,7 +520,7 @@ proc ofcc::parts_of {d part_count} {
 }
 
 # rows bottom first, each entry a name or {name N|FN|R90}
-proc ofcc::build {top rows split} {
+proc ofcc::build {top rows split {stack {}}} {
     variable devices
     variable device_gap
     variable well_gap
@@ -468,19 +529,25 @@ proc ofcc::build {top rows split} {
     set device_of [dict create]
     set part_fingers [dict create]   ;# 0 for the device's own
     set parts [dict create]
+    set part_rows [dict create]
     foreach d $devices {
         set n [dict get $d name]
         set k [expr {[dict exists $split $n] ? [dict get $split $n] : 1}]
+        set stacked [expr {[dict exists $stack $n] ? [dict get $stack $n] : 1}]
+        if {$stacked != 1 && ([dict get $d type] eq "rppd" || ![string is integer -strict $stacked] || $stacked < 1)} {
+            error "stack: $n in $stacked rows (only a MOS device stands in a whole number of rows)"
+        }
         foreach p [ofcc::parts_of $d $k] {
             lassign $p part nf
             dict set device_of $part $d
             dict set part_fingers $part $nf
+            dict set part_rows $part $stacked
             dict lappend parts $n $part
         }
     }
     set info [dict create]
     dict for {part nf} $part_fingers {
-        dict set info $part [ofcc::device_cell [dict get $device_of $part] $nf]
+        dict set info $part [ofcc::device_cell [dict get $device_of $part] $nf [dict get $part_rows $part]]
     }
 
     set placed [dict create]
@@ -519,6 +586,11 @@ proc ofcc::build {top rows split} {
             puts stderr "layout: note: split names $n, which the netlist lacks"
         }
     }
+    dict for {n k} $stack {
+        if {![dict exists $parts $n]} {
+            puts stderr "layout: note: stack names $n, which the netlist lacks"
+        }
+    }
 
     # default rule: unplaced parts go to extra rows on top, NMOS, rppd, then PMOS,
     # as wide as the widest given row or sqrt(2 area). An rppd taller than 20 um
@@ -545,7 +617,7 @@ proc ofcc::build {top rows split} {
         set free {}
         foreach part $part_names { if {![dict exists $placed $part]} { lappend free $part } }
         if {[llength $free] == 0} { continue }
-        if {[llength $part_names] == 1 && [dict get $d type] ne "rppd"} {
+        if {[llength $part_names] == 1 && [dict get $d type] ne "rppd" && ![dict exists $stack $n]} {
             lassign [dict get $info $n box] bx1 - bx2 -
             set k [expr {int(ceil(($bx2 - $bx1) / $max_width))}]
             if {$k > 1} {
@@ -696,7 +768,7 @@ proc ofcc::track_y {channel_edge channels c net} {
 
 # Metal2 stubs to Metal3 tracks in a channel below and above each row, Metal4
 # trunks between channels, VSS and VDD straps on the left and right edges
-proc ofcc::draw {top rows {split {}}} {
+proc ofcc::draw {top rows {split {}} {stack {}}} {
     variable devices
     variable ports
     variable stub_width
@@ -710,7 +782,7 @@ proc ofcc::draw {top rows {split {}}} {
     variable shortest_track
     variable via_reach
 
-    lassign [ofcc::build $top $rows $split] row_list placed_rows info device_of
+    lassign [ofcc::build $top $rows $split $stack] row_list placed_rows info device_of
     set power {VSS VDD}
 
     # terminals at row origin 0, shifted once the rows' y is known

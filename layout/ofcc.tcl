@@ -23,11 +23,7 @@ set placement {
      x1/XMnno x1/XMnnoc}
     {{x2/XRB1 R90}}
     {{x2/XRB2 R90}}
-    {x1/XCz:1}
-    {x1/XCz:2}
-    {x1/XCz:3}
-    {x1/XCz:4}
-    {x1/XCz:5}
+    {x1/XCz}
     {x1/xbx/XMtop1 x1/xbx/XMtop2 x1/xbx/XMpc1 x1/xbx/XMpc2 x1/xbx/XMop x1/xbx/XMopc
      x1/XMzp x1/XMzpc x1/XMpp x1/XMppc x1/XMqp x1/XMqpc x1/XMqpc2 x1/XMqpm}
     {x1/xbw/XMtop1 x1/xbw/XMtop2 x1/xbw/XMpc1 x1/xbw/XMpc2 x1/xbw/XMop x1/xbw/XMopc
@@ -35,7 +31,9 @@ set placement {
     {x2/XMB3 x2/XMB4 x2/XMS3 x2/XMD1 x2/XMBCP x2/XMD3 x2/XMD4 x2/XMBCPO}
 }
 # devices drawn as several cells, and the number of parts
-set split {x1/XCz 5}
+set split {}
+# devices drawn as one cell in one well, and the number of rows of fingers
+set stack {x1/XCz 5}
 
 set placement_file [env_or OFCC_PLACEMENT ""]
 if {$placement_file ne ""} { source $placement_file }
@@ -45,7 +43,7 @@ if {[catch {
     ofcc::read_netlist $netlist ofcc
     puts "layout: [llength $ofcc::devices] devices, ports $ofcc::ports"
     load ofcc -silent
-    set size [ofcc::draw ofcc $placement $split]
+    set size [ofcc::draw ofcc $placement $split $stack]
     lassign $size w h
     puts [format "layout: ofcc %.2f x %.2f um = %.0f um2" $w $h [expr {$w * $h}]]
     file mkdir [file join $output gds] [file join $output mag]
