@@ -120,6 +120,39 @@ def layer_area(path, layer, datatype):
     return float(output)
 
 
+def nwell_gate_counts(path, side_um):
+    """Gates of side_um x side_um in each NWell that holds any, fewest first."""
+    script = ("import sys, klayout.db as db\n"
+              "layout = db.Layout(); layout.read(sys.argv[1]); top = layout.top_cell()\n"
+              "def region(layer): return db.Region(top.begin_shapes_rec(layout.layer(layer, 0))).merged()\n"
+              "nwell = region(31)\n"
+              "side = round(float(sys.argv[2]) / layout.dbu)\n"
+              "gates = [g.bbox().center() for g in (region(1) & region(5) & nwell).each()\n"
+              "         if abs(g.bbox().width() - side) <= 1 and abs(g.bbox().height() - side) <= 1]\n"
+              "for well in nwell.each():\n"
+              "    count = sum(1 for centre in gates if well.inside(centre))\n"
+              "    if count: print(count)\n")
+    output = subprocess.run([PYTHON_EXE, "-c", script, str(path), str(side_um)],
+                            capture_output=True, text=True, check=True).stdout
+    return sorted(int(line) for line in output.split())
+
+
+def design_cz():
+    """Cz's size lines of design/ofcc.param."""
+    lines = [line for line in (ROOT / "design/ofcc.param").read_text().splitlines()
+             if line.split()[1:2] in (["w_cz"], ["l_cz"], ["m_cz"], ["ng_u"])]
+    assert len(lines) == 4, lines
+    return "".join(line + "\n" for line in lines)
+
+
+def cz_trial(folder):
+    # Cz as the cell has it: gate at the high-impedance node, the rest at X
+    circuit = CIRCUIT.replace("XC1 VSS net2 VSS VSS",
+                              "XCz X net2 X X sg13_lv_pmos w={w_cz} l={l_cz} ng={ng_u} m={m_cz}\n"
+                              "XC1 VSS net2 VSS VSS")
+    trial(folder, params=PARAMS + design_cz(), circuit=circuit)
+
+
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("layout")
@@ -182,6 +215,41 @@ def test_split_device_and_turned_rppd(tmp_path):
     assert rows["x1/XC1:1"][1] < rows["x1/XC1:2"][1]          # two rows
     assert rows["x1/XC1:1"][2] == pytest.approx(rows["x1/XC1:2"][2])  # 2 + 2 fingers
     assert rows["x2/XR1"][2] > rows["x2/XR1"][3]              # lying down
+
+
+def test_cz_stands_in_one_well(tmp_path):
+    cz_trial(tmp_path)
+    run = draw(tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert nwell_gate_counts(tmp_path / "out/gds/ofcc.gds", 20.0) == [20]
+    placed = [line.split()[0] for line in (tmp_path / "out/gds/ofcc.placement").read_text().splitlines()
+              if line.startswith("x1/XCz")]
+    assert placed == ["x1/XCz"]
+
+
+def test_cz_in_five_parts_counts_five_wells(tmp_path):
+    cz_trial(tmp_path)
+    placement = tmp_path / "placement.tcl"
+    placement.write_text("set placement {{x1/XCz:1} {x1/XCz:2} {x1/XCz:3} {x1/XCz:4} {x1/XCz:5}}\n"
+                         "set split {x1/XCz 5}\nset stack {}\n")
+    run = draw(tmp_path, placement)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert nwell_gate_counts(tmp_path / "out/gds/ofcc.gds", 20.0) == [4, 4, 4, 4, 4]
+
+
+@pytest.mark.parametrize("stack, message", [
+    ("{x1/XCz 3}", "do not fill 3 rows"),
+    ("{x1/XCz five}", "x1/XCz in five rows"),
+    ("{x2/XR1 2}", "x2/XR1 in 2 rows"),
+])
+def test_bad_stack_stops(tmp_path, stack, message):
+    cz_trial(tmp_path)
+    placement = tmp_path / "placement.tcl"
+    placement.write_text(f"set stack {stack}\n")
+    run = draw(tmp_path, placement)
+    assert run.returncode != 0
+    assert message in run.stderr, run.stderr
+    assert not (tmp_path / "out/gds/ofcc.gds").exists()
 
 
 def test_turned_mos_fails(tmp_path):
