@@ -53,16 +53,41 @@ at tt, 27 C, 1.2 V (`canvey predict`, commit 18b1a37):
 
 ## Area
 
-The cell is 89.54 x 219.59 um (19662 um2). Cz's 20 gates take five of its rows, each a part
-of four gates in its own NWell and ring. Areas from build/gds/ofcc.placement (the boxes of
-the devices' guard rings) and the rows' pitch, against the lines of the plan's area budget:
+The cell was redrawn with Cz in one NWell: it is 89.54 x 208.87 um (18702 um2), where the
+five-well cell of the table above was 89.54 x 219.59 um (19662 um2). Cz's 20 gates stand in
+one block of five rows of four (x1/XCz, 82.54 x 109.90 um inside its ring). The rows' guard
+rings are abutted, so one NWell on X holds every gate inside one outer ring, and the ring
+bars shared by neighbouring rows are the well's ties. The well's junction therefore loads X
+and never the Zt node. A denser block, in which the kit generator's rows share their gate
+contacts (82.54 x 103.74 um), failed LU.a because the middle of each inner row lay more than
+20 um from a tie, so every row keeps a tie bar above and below it.
 
-| part | device boxes | its rows across the cell | plan's lines |
+Areas by the lines of the plan's area budget, from build/gds/ofcc.placement (the boxes of
+the devices' guard rings) after `make layout` at commit 67f47fe, summed with
+
+    awk '!/^#/ {a = $5 * $6; if ($1 ~ /XCz/) cz += a; else if ($1 ~ /^x2\//) bias += a;
+         else core += a} END {print cz, core, bias}' build/gds/ofcc.placement
+
+| line | devices | device boxes | plan's line |
 |---|---|---|---|
-| Cz, 20 gates | 9071 um2 | 11040 um2 | 4500 um2 |
-| core and bias, with the bias's rppd | 1876 um2 | 8622 um2 | 15500 um2 (core 8000, bias 3000, wiring 4500) |
+| Cz | x1/XCz, 20 gates in one ring | 9071 um2 | 8500 um2 |
+| core | the other 56 devices of x1 | 1310 um2 | 6000 um2 |
+| bias | the 23 devices of x2, with the two rppd bars | 566 um2 | 1500 um2 |
+| wiring and ports | the rest of the cell | 7755 um2 | 3000 um2 |
+| cell | | 18702 um2 | 19000 um2 |
 
-Cz is 2.5 times its line. The line holds some 11 gates of 20 x 20 um, while the plan's own
-estimate for the overshoot is 16 gates (about 15 pF), and 20 were drawn for the row's
-margin after extraction; each of its rows also carries a routing channel. With 16 gates the
-cell would be 17454 um2 at 18.98 % overshoot. The rest of the cell is well under its lines.
+The wiring line holds everything outside the device boxes: the routing channels above and
+below each row, the power straps at both sides, the gaps between boxes and the empty ends of
+the rows that are shorter than the cell is wide. Cz's row, with its two channels, runs from
+the top of the rppd row's box (y = 58.01 um) to the bottom of the PMOS row above it (175.05
+um), which is 117.04 um or 10480 um2 across the cell. In the five-well cell of commit
+18b1a37 the same span was 127.76 um (11440 um2), so the block saves 10.72 um of height, the
+four channel pairs and gaps between the old parts. The core and bias rows take the other
+8222 um2 in both cells.
+
+Cz is 571 um2 (6.7 %) over its line. The 20 gates alone take 8000 um2, and the source and
+drain columns, the tie bars and the ring bring the block to 9071 um2, as the plan's estimate
+of some 9000 um2 says. The core and the bias are far under their lines, while the wiring is
+2.6 times its own, since the row-by-row placement leaves a channel pair to every row. The
+cell is 1298 um2 under the 20000 um2 limit and 298 um2 under the 19000 um2 the project draws
+to.
