@@ -80,7 +80,7 @@ bench at ss_rhi, -40 C, 1.08 V, `signoff sim signoff/ofcc.toml step --schematic`
 |---|---|---|---|---|---|
 | worst case there | 53.0 % | 30.4 % | 16.6 % | 13.98 % | 11.6 % |
 
-Twenty gates were drawn (five rows of four, 19465 um2). Three attempts after extraction
+Twenty gates were drawn (five rows of four, 19465 um2). Four attempts after extraction
 (`signoff sim signoff/ofcc.toml step` over the 45 points, or the spec stage of `signoff run`):
 
 | attempt | cell | worst overshoot |
@@ -88,6 +88,7 @@ Twenty gates were drawn (five rows of four, 19465 um2). Three attempts after ext
 | 1 | Cz 20 gates, Cmp 2, Cmn 4 gates (commit ff22fd7, spec stage) | 25.73 % at ff_rhi, 27 C, 1.32 V, 3 of 45 over 20 % |
 | 2 | as 1 with five output units (k = 1/5), working copy | 14.10 % on the schematic (ff_rhi, 125 C, 1.32 V), but the amplifier's nominal CMRR fell to 69.48 dB after extraction |
 | 3 | Cz 20 gates, Cmp 1, Cmn 2 gates (commit 18b1a37) | 14.95 % at ss_rhi, -40 C, 1.08 V |
+| 4 | as 3 with Cz redrawn in one NWell (commit 67f47fe) | 15.22 % at ss_rhi, -40 C, 1.08 V |
 
 In attempt 1 the worst case is i1k at W (1 uA into X, RF = 1 kOhm), and it grows with the
 supply at ff_rhi (12.0, 16.6 and 25.7 % at 1.08, 1.2 and 1.32 V, 27 C). There the class-AB
@@ -109,6 +110,15 @@ and output devices of 1 um (32.4 %). With five output units and a tail of 4 um o
 
 With 16 gates (four rows) attempt 3 reads 18.98 % at ss_rhi, -40 C, 1.2 V after extraction
 in 17454 um2. Twenty gates keep the row's margin at the cost of area (19662 um2).
+
+Attempt 4 changes the wiring only: the same schematic, with Cz's 20 gates as one block of
+five rows in one NWell and ring (Margins, section Area). Attempt 3's layout, at commit
+18ca831 (whose layout and schematic are those of 18b1a37), read 14.97 % at the same point
+when extracted and run the same way beside it (`signoff sim signoff/ofcc.toml step -j 3`),
+so the redraw raises the worst by 0.25 points. Of the 45 points, 40 rose, by 0.14 points on
+average and by 0.38 at most (ss_rhi, -40 C, 1.32 V), and the worst case is still y1k at X.
+In the extracted netlists the Zt node carries 72 fF of wiring capacitance to nets other than
+X, where it carried 103 fF, and 882 fF to X, where it carried 874 fF.
 
 ## Time and tolerances of the step bench
 
