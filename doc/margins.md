@@ -60,7 +60,9 @@ rings are abutted, so one NWell on X holds every gate inside one outer ring, and
 bars shared by neighbouring rows are the well's ties. The well's junction therefore loads X
 and never the Zt node. A denser block, in which the kit generator's rows share their gate
 contacts (82.54 x 103.74 um), failed LU.a because the middle of each inner row lay more than
-20 um from a tie, so every row keeps a tie bar above and below it.
+20 um from a tie, so every row keeps a tie bar above and below it. After extraction the
+overshoot row stays met at 15.22 % at its worst (ss_rhi, -40 C, 1.08 V), against 14.96 % for
+the five-well cell (Sizing and predictions, section The overshoot row).
 
 Areas by the lines of the plan's area budget, from build/gds/ofcc.placement (the boxes of
 the devices' guard rings) after `make layout` at commit 67f47fe, summed with

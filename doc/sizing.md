@@ -117,8 +117,9 @@ five rows in one NWell and ring (Margins, section Area). Attempt 3's layout, at 
 when extracted and run the same way beside it (`signoff sim signoff/ofcc.toml step -j 3`),
 so the redraw raises the worst by 0.25 points. Of the 45 points, 40 rose, by 0.14 points on
 average and by 0.38 at most (ss_rhi, -40 C, 1.32 V), and the worst case is still y1k at X.
-In the extracted netlists the Zt node carries 72 fF of wiring capacitance to nets other than
-X, where it carried 103 fF, and 882 fF to X, where it carried 874 fF.
+In the extracted netlists (their capacitors summed by net) the Zt node carries 72 fF of
+wiring capacitance to nets other than X, where it carried 103 fF, and 882 fF to X, where it
+carried 874 fF.
 
 ## Time and tolerances of the step bench
 
