@@ -59,10 +59,10 @@ one block of five rows of four (x1/XCz, 82.54 x 109.90 um inside its ring). The 
 rings are abutted, so one NWell on X holds every gate inside one outer ring, and the ring
 bars shared by neighbouring rows are the well's ties. The well's junction therefore loads X
 and never the Zt node. A denser block, in which the kit generator's rows share their gate
-contacts (82.54 x 103.74 um), failed LU.a because the middle of each inner row lay more than
-20 um from a tie, so every row keeps a tie bar above and below it. After extraction the
-overshoot row stays met at 15.22 % at its worst (ss_rhi, -40 C, 1.08 V), against 14.96 % for
-the five-well cell (Sizing and predictions, section The overshoot row).
+contacts (82.54 x 103.74 um), failed LU.a, since P+ Activ in the middle fingers of the rows
+lay more than 20 um from any tie, so every row keeps a tie bar above and below it. After
+extraction the overshoot row stays met at 15.22 % at its worst (ss_rhi, -40 C, 1.08 V),
+against 14.96 % for the five-well cell (Sizing and predictions, section The overshoot row).
 
 Areas by the lines of the plan's area budget, from build/gds/ofcc.placement (the boxes of
 the devices' guard rings) after `make layout` at commit 67f47fe, summed with
