@@ -19,7 +19,7 @@ SHELL := /bin/bash
 
 KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 PORTS   := Y X W ZP ZN IBM VDD VSS
-BENCHES := app zt step bias startup ia
+BENCHES := app zt step bias startup ia range
 
 # the kit, checked before any target but clean
 ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
