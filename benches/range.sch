@@ -15,7 +15,7 @@ C {vsource.sym} 200 -400 0 0 {name=Vy value="dc 0 ac 1"}
 C {lab_pin.sym} 200 -430 0 0 {name=p5 sig_type=std_logic lab=y}
 C {lab_pin.sym} 200 -370 0 0 {name=p6 sig_type=std_logic lab=vmid}
 T {supply, VMID = vdd/2, Y = VMID + ac 1} -40 -480 0 0 0.25 0.25 {}
-T {xdut, RF = rf, Rx = 1 kOhm, loads Iw and Ix} 460 -500 0 0 0.3 0.3 {}
+T {xdut, RF = rf, Rx = 1 kOhm to Exr (VMID, or Y in the Y sweep), loads Iw and Ix} 460 -500 0 0 0.3 0.3 {}
 C {ofcc.sym} 560 -320 0 0 {name=xdut}
 C {lab_pin.sym} 480 -360 0 0 {name=p7 sig_type=std_logic lab=y}
 C {lab_pin.sym} 480 -320 0 0 {name=p8 sig_type=std_logic lab=xp}
@@ -43,9 +43,11 @@ C {lab_pin.sym} 1160 -370 0 0 {name=p24 sig_type=std_logic lab=x}
 C {res.sym} 1260 -400 0 0 {name=Rx value=1k}
 C {lab_pin.sym} 1260 -430 0 0 {name=p25 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1260 -370 0 0 {name=p26 sig_type=std_logic lab=xr}
-C {vsource.sym} 1360 -400 0 0 {name=Vxr value=0}
+C {vcvs.sym} 1360 -400 0 0 {name=Exr value=0}
 C {lab_pin.sym} 1360 -430 0 0 {name=p27 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 1360 -370 0 0 {name=p28 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1320 -420 0 0 {name=p35 sig_type=std_logic lab=y}
+C {lab_pin.sym} 1320 -380 0 0 {name=p36 sig_type=std_logic lab=vmid}
 C {isource.sym} 1460 -400 0 0 {name=Ix value="dc 0 ac 0"}
 C {lab_pin.sym} 1460 -430 0 0 {name=p29 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1460 -370 0 0 {name=p30 sig_type=std_logic lab=vmid}
@@ -123,32 +125,42 @@ C {code_shown.sym} -40 -20 0 0 {name=PARAMS only_toplevel=true value="
 "}
 C {code_shown.sym} -40 400 0 0 {name=NGSPICE only_toplevel=true value="
 .control
-* load steps of 1 uA out to 30 uA, drawn from W or from X, outward from 0 on each side
-* (sign 1 drawn from the pin, -1 pushed into it); voltage steps of 50 mV out to 0.5 V
-* from VMID. A side stops at the first step where all its ranges have ended.
+* load steps of 1 uA out to 30 uA drawn from W or from X (Iw, Ix), outward from 0 on
+* each side: sign 1 drawn from the pin, -1 pushed into it. A side stops at the first
+* step where all its ranges have ended.
 *
 * set-up a: ac 1 at Y. beta = Vx/Vy, alpha = Izp/Iw, gamma = -Izn/Iw
-* set-up b: ac 1 A into X, Y still. zt = Vw/Ix at the X pin
+* set-up b: ac 1 A drawn from X, Y still. zt = Vw/Ix at the X pin
 * a and b together give the W stage's own figures, since Vw/Iw is 2 kOhm in a and
 * 1 kOhm in b:
 *   R2 g_W from Izp = r (Iw + g_W Vw), R2 = R1 = 1 kOhm
 *   follower = the W buffer's gain from zt to W, from Vw = follower Vzt - z_W Iw
 *
 * linear: beta, alpha and gamma in 0.97 .. 1.03 and abs(zt) at 200 kOhm or more
-* precision (W load only): abs of the moves of R2 g_W, beta and R1/zt from the unloaded
-*   point summed to at most 1e-4, the follower within 1e-3 of unloaded, and each class-AB
-*   output device of xbw and xbx at 0.1 of its unloaded current or more
+* precision (W load only): linear, the moves of R2 g_W, beta and R1/zt from the
+*   unloaded point (each abs of the complex difference) summed to at most 1e-4, the
+*   follower within 1e-3 of unloaded, and each class-AB output device of xbw and xbx
+*   at 0.1 of its unloaded current or more
 * a range is the last step before its first broken one; a figure is the smaller side
-* voltage ranges (information): Y with Rx's far end following it, so that X and W
-*   follow without a DC current; W alone through Vwx in series with RF; ZP alone
-*   through Vzp. Each ends at the last step with beta, alpha and gamma in the band.
 *
-* the output devices are read through copies of their own size whose gate and drain
-* are held at the cell's nets (Bg*, Bd*), because the extracted cell's devices have
-* no schematic names
+* voltage ranges, information:
+*   Y: DC sweep of Vy in 10 mV steps to 0.5 V with Rx's far end following (Exr), so
+*      that X and W follow without a DC current; ends where dVx/dVy or dVw/dVy leaves
+*      0.97 .. 1.03
+*   W: DC sweep of Vwx, in series with RF, so W = X + Vwx; ends where dVw/dVwx leaves
+*      0.97 .. 1.03
+*   ZP: Vzp in 50 mV steps to 0.5 V, set-up a at each; ends where beta, alpha or gamma
+*      leaves the band
+*
+* The output devices are read through copies of their own size whose gate and drain
+* are held at the cell's nets (Bg*, Bd*), because the extracted cell's devices have no
+* schematic names. The voltage ranges of Y and W are DC sweeps, because an op at a
+* moved Y or W starts far from the nodesets and took gmin and source stepping on the
+* extracted cell, some 10 s each.
 * any measurement that fails stops the run with exit code 1 and no figure printed
 set num_threads=1
-save v(vmid) v(y) v(x) v(w) v(xdut.x1.zt) i(vw) i(vzp) i(vzn) i(vxa) i(vawp) i(vawn) i(vaxp) i(vaxn)
+option klu
+save v(vmid) v(y) v(x) v(w) v(wr) v(xdut.x1.zt) i(vw) i(vzp) i(vzn) i(vxa) i(vawp) i(vawn) i(vaxp) i(vaxn)
 
 * limits and steps
 let nofig = 1e99
@@ -162,18 +174,22 @@ let r_two = 1e3
 let r_one = 1e3
 let istep = 1e-6
 let isteps = 30
-let vstep = 0.05
-let vsteps = 10
+let zpstep = 0.05
+let zpsteps = 10
+let dcstep = 0.01
+let dcspan = 0.5
 
-* ends: [kind, side], kinds W load, X load, Y, W voltage, ZP voltage
-let linear_end = vector(10) * 0
+* ends, in steps: [2 kind + side] for the loads (kinds W, X) and [side] for the rest
+let linear_end = vector(4) * 0
 let precision_end = vector(2) * 0
+let zp_end = vector(2) * 0
+let y_end = vector(2) * 0
+let w_end = vector(2) * 0
 let idle = vector(4) * 0
 let device = vector(4) * 0
 let vmid_v = nofig
 let failed = 0
 let measured = 0
-let point_ok = 0
 let linear_ok = 0
 let precision_ok = 0
 let on_linear = 0
@@ -209,8 +225,18 @@ let zt_0 = nofig
 let gw_0 = nofig
 let moves = nofig
 let share = nofig
+let points = 0
+let k = 0
+let follows = 0
+let gain_x = 0
+let gain_w = 0
+let drive = 0
+let sweep_x = 0
+let sweep_w = 0
+let sweep_y = 0
 
-while kind lt 5 and failed eq 0
+* kinds: 0 W load, 1 X load, 2 ZP voltage
+while kind lt 3 and failed eq 0
   let side = 0
   while side lt 2 and failed eq 0
     let sign = 1 - 2 * side
@@ -220,13 +246,13 @@ while kind lt 5 and failed eq 0
     end
     let on_linear = 1
     let on_precision = kind eq 0
-    let step_last = vsteps
-    if kind lt 2
-      let step_last = isteps
+    let step_last = isteps
+    if kind eq 2
+      let step_last = zpsteps
     end
     while step_n le step_last and (on_linear or on_precision) and failed eq 0
       let load = sign * step_n * istep
-      let dv = sign * step_n * vstep
+      let dv = sign * step_n * zpstep
       if kind eq 0
         alter iw dc = $&load
       end
@@ -234,13 +260,6 @@ while kind lt 5 and failed eq 0
         alter ix dc = $&load
       end
       if kind eq 2
-        alter vy dc = $&dv
-        alter vxr dc = $&dv
-      end
-      if kind eq 3
-        alter vwx dc = $&dv
-      end
-      if kind eq 4
         alter vzp dc = $&dv
       end
 
@@ -283,7 +302,7 @@ while kind lt 5 and failed eq 0
       let measured = measured and mag(r_gamma) lt nofig and mag(vzt_a) lt nofig
       let measured = measured and mag(vw_a) lt nofig and mag(iw_a) lt nofig and mag(izp_a) lt nofig
 
-* set-up b, for the load sweeps
+* set-up b, for the loads
       if kind lt 2
         let zt = nofig
         let vzt_b = nofig
@@ -339,7 +358,11 @@ while kind lt 5 and failed eq 0
       if failed eq 0 and step_n gt 0
         if on_linear
           if linear_ok
-            let linear_end[2 * kind + side] = step_n
+            if kind lt 2
+              let linear_end[2 * kind + side] = step_n
+            else
+              let zp_end[side] = step_n
+            end
           else
             let on_linear = 0
           end
@@ -362,10 +385,70 @@ while kind lt 5 and failed eq 0
 
     alter iw dc = 0
     alter ix dc = 0
-    alter vy dc = 0
-    alter vxr dc = 0
-    alter vwx dc = 0
     alter vzp dc = 0
+    let side = side + 1
+  end
+  let kind = kind + 1
+end
+
+* Y and W voltage sweeps, outward from VMID
+let kind = 0
+while kind lt 2 and failed eq 0
+  let side = 0
+  while side lt 2 and failed eq 0
+    let dv = (1 - 2 * side) * dcstep
+    let value = (1 - 2 * side) * dcspan
+    let sweep_x = nofig
+    let sweep_w = nofig
+    let sweep_y = nofig
+    let drive = nofig
+    setplot new
+    if kind eq 0
+      alter exr gain = 1
+      dc vy 0 $&value $&dv
+      alter exr gain = 0
+    else
+      dc vwx 0 $&value $&dv
+    end
+    let sweep_x = v(x)
+    let sweep_w = v(w)
+    let sweep_y = v(y)
+    let drive = v(w) - v(wr)
+    destroy all
+    let points = length(sweep_x)
+    let measured = vecmax(abs(sweep_x)) lt nofig and vecmax(abs(sweep_w)) lt nofig
+    let measured = measured and vecmax(abs(sweep_y)) lt nofig and vecmax(abs(drive)) lt nofig
+    let measured = measured and points eq floor(dcspan / dcstep + 0.5) + 1
+    if measured
+      if kind eq 0
+        let y_end[side] = sweep_y[0]
+      else
+        let w_end[side] = sweep_w[0]
+      end
+      let k = 1
+      let follows = 1
+      while k lt points and follows
+        if kind eq 0
+          let gain_x = (sweep_x[k] - sweep_x[k - 1]) / (sweep_y[k] - sweep_y[k - 1])
+          let gain_w = (sweep_w[k] - sweep_w[k - 1]) / (sweep_y[k] - sweep_y[k - 1])
+        else
+          let gain_x = 1
+          let gain_w = (sweep_w[k] - sweep_w[k - 1]) / (drive[k] - drive[k - 1])
+        end
+        let follows = gain_x ge band_lo and gain_x le band_hi and gain_w ge band_lo and gain_w le band_hi
+        if follows
+          if kind eq 0
+            let y_end[side] = sweep_y[k]
+          else
+            let w_end[side] = sweep_w[k]
+          end
+        end
+        let k = k + 1
+      end
+    else
+      echo \\"range: the DC sweep of kind $&kind, side $&side failed: no figure is printed\\"
+      let failed = 1
+    end
     let side = side + 1
   end
   let kind = kind + 1
@@ -390,17 +473,17 @@ if failed eq 0
   echo \\"linear_x_ua = $&value\\"
   let value = (precision_end[0] + precision_end[1] - abs(precision_end[0] - precision_end[1])) / 2
   echo \\"precision_w_ua = $&value\\"
-  let value = vmid_v - linear_end[5] * vstep
+  let value = y_end[1]
   echo \\"y_low_v = $&value\\"
-  let value = vmid_v + linear_end[4] * vstep
+  let value = y_end[0]
   echo \\"y_high_v = $&value\\"
-  let value = vmid_v - linear_end[7] * vstep
+  let value = w_end[1]
   echo \\"w_low_v = $&value\\"
-  let value = vmid_v + linear_end[6] * vstep
+  let value = w_end[0]
   echo \\"w_high_v = $&value\\"
-  let value = vmid_v - linear_end[9] * vstep
+  let value = vmid_v - zp_end[1] * zpstep
   echo \\"zp_low_v = $&value\\"
-  let value = vmid_v + linear_end[8] * vstep
+  let value = vmid_v + zp_end[0] * zpstep
   echo \\"zp_high_v = $&value\\"
   let value = idle[0] * 1e6
   echo \\"idle_wp_ua = $&value\\"
