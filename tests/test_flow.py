@@ -161,7 +161,7 @@ def bench(name, with_dut=True):
     return "\n".join(lines) + "\n"
 
 
-BENCHES = ("app", "zt", "step", "bias", "startup", "ia")
+BENCHES = ("app", "zt", "step", "bias", "startup", "ia", "range")
 PARAMS = "* stand-in sizes\n.param w_in = 2u l_in = 0.5u\n.param w_x = 1u\n+ l_x = 1u\n.param rf = 1k\n"
 
 
