@@ -125,11 +125,9 @@ C {code_shown.sym} -40 -20 0 0 {name=PARAMS only_toplevel=true value="
 "}
 C {code_shown.sym} -40 400 0 0 {name=NGSPICE only_toplevel=true value="
 .control
-* loads drawn from W or from X (Iw, Ix) out to 30 uA, outward from 0 on each side:
-* sign 1 drawn from the pin, -1 pushed into it. Each side steps by 5 uA until all its
-* ranges have broken, then by 1 uA from each range's last good 5 uA step to its
-* broken one, so a range is the last 1 uA step before its first broken one unless a
-* break lies wholly between two good 5 uA steps.
+* load steps of 1 uA out to 30 uA drawn from W or from X (Iw, Ix), outward from 0 on
+* each side: sign 1 drawn from the pin, -1 pushed into it. A side stops at the first
+* step where all its ranges have ended.
 *
 * set-up a: ac 1 at Y. beta = Vx/Vy, alpha = Izp/Iw, gamma = -Izn/Iw
 * set-up b: ac 1 A drawn from X, Y still. zt = Vw/Ix at the X pin
@@ -176,7 +174,6 @@ let r_two = 1e3
 let r_one = 1e3
 let istep = 1e-6
 let isteps = 30
-let coarse = 5
 let zpstep = 0.1
 let zpsteps = 5
 let dcstep = 0.01
@@ -195,6 +192,8 @@ let failed = 0
 let measured = 0
 let linear_ok = 0
 let precision_ok = 0
+let on_linear = 0
+let on_precision = 0
 let kind = 0
 let side = 0
 let sign = 1
@@ -235,199 +234,155 @@ let drive = 0
 let sweep_x = 0
 let sweep_w = 0
 let sweep_y = 0
-let good = vector(2) * 0
-let bad = vector(2) * 0
-let done = vector(2) * 0
-let judge = vector(2) * 0
-let verdict = vector(2) * 0
-let stride = 1
-let phase = 0
-let r = 0
 
-* kinds: 0 W load, 1 X load, 2 ZP voltage; ranges: 0 linear, 1 precision
+* kinds: 0 W load, 1 X load, 2 ZP voltage
 while kind lt 3 and failed eq 0
   let side = 0
   while side lt 2 and failed eq 0
     let sign = 1 - 2 * side
-    let good = vector(2) * 0
-    let bad = vector(2) * 0
-    let done = vector(2) * 0
-    let done[1] = kind ne 0
-    let stride = coarse
-    let step_last = isteps
-    if kind eq 2
-      let stride = 1
-      let step_last = zpsteps
-    end
-    let phase = 0
-    let step_n = stride
+    let step_n = 1
     if kind eq 0 and side eq 0
       let step_n = 0
     end
-    while phase lt 2 and failed eq 0
-      if phase eq 0
-        let judge = (bad eq 0) and (done eq 0)
-      else
-        let judge = (done eq 0) and (step_n gt good) and (step_n lt bad)
+    let on_linear = 1
+    let on_precision = kind eq 0
+    let step_last = isteps
+    if kind eq 2
+      let step_last = zpsteps
+    end
+    while step_n le step_last and (on_linear or on_precision) and failed eq 0
+      let load = sign * step_n * istep
+      let dv = sign * step_n * zpstep
+      if kind eq 0
+        alter iw dc = $&load
       end
-      if step_n eq 0 or vecmax(judge) gt 0
-        let load = sign * step_n * istep
-        let dv = sign * step_n * zpstep
-        if kind eq 0
-          alter iw dc = $&load
-        end
-        if kind eq 1
-          alter ix dc = $&load
-        end
-        if kind eq 2
-          alter vzp dc = $&dv
-        end
+      if kind eq 1
+        alter ix dc = $&load
+      end
+      if kind eq 2
+        alter vzp dc = $&dv
+      end
 
-* output devices, while the precision range is judged
-        let measured = 1
-        if step_n eq 0 or judge[1] gt 0
-          let device = vector(4) * 0 + nofig
-          setplot new
-          op
-          let device[0] = i(vawp)
-          let device[1] = i(vawn)
-          let device[2] = i(vaxp)
-          let device[3] = i(vaxn)
-          if step_n eq 0
-            let vmid_v = v(vmid)
-          end
-          let measured = vecmax(device) lt nofig
-          destroy all
+* output devices, while the precision range runs
+      let measured = 1
+      if on_precision
+        let device = vector(4) * 0 + nofig
+        setplot new
+        op
+        let device[0] = i(vawp)
+        let device[1] = i(vawn)
+        let device[2] = i(vaxp)
+        let device[3] = i(vaxn)
+        if step_n eq 0
+          let vmid_v = v(vmid)
         end
+        let measured = vecmax(device) lt nofig
+        destroy all
+      end
 
 * set-up a
-        let r_beta = nofig
-        let r_alpha = nofig
-        let r_gamma = nofig
-        let vzt_a = nofig
-        let vw_a = nofig
-        let iw_a = nofig
-        let izp_a = nofig
-        setplot new
-        ac lin 1 1k 1k
-        let r_beta = v(x) / v(y)
-        let r_alpha = i(vzp) / i(vw)
-        let r_gamma = -i(vzn) / i(vw)
-        let vzt_a = v(xdut.x1.zt)
-        let vw_a = v(w)
-        let iw_a = i(vw)
-        let izp_a = i(vzp)
-        destroy all
-        let measured = measured and mag(r_beta) lt nofig and mag(r_alpha) lt nofig
-        let measured = measured and mag(r_gamma) lt nofig and mag(vzt_a) lt nofig
-        let measured = measured and mag(vw_a) lt nofig and mag(iw_a) lt nofig and mag(izp_a) lt nofig
+      let r_beta = nofig
+      let r_alpha = nofig
+      let r_gamma = nofig
+      let vzt_a = nofig
+      let vw_a = nofig
+      let iw_a = nofig
+      let izp_a = nofig
+      setplot new
+      ac lin 1 1k 1k
+      let r_beta = v(x) / v(y)
+      let r_alpha = i(vzp) / i(vw)
+      let r_gamma = -i(vzn) / i(vw)
+      let vzt_a = v(xdut.x1.zt)
+      let vw_a = v(w)
+      let iw_a = i(vw)
+      let izp_a = i(vzp)
+      destroy all
+      let measured = measured and mag(r_beta) lt nofig and mag(r_alpha) lt nofig
+      let measured = measured and mag(r_gamma) lt nofig and mag(vzt_a) lt nofig
+      let measured = measured and mag(vw_a) lt nofig and mag(iw_a) lt nofig and mag(izp_a) lt nofig
 
 * set-up b, for the loads
-        if kind lt 2
-          let zt = nofig
-          let vzt_b = nofig
-          let vw_b = nofig
-          let iw_b = nofig
-          let izp_b = nofig
-          alter vy acmag = 0
-          alter ix acmag = 1
-          setplot new
-          ac lin 1 1k 1k
-          let zt = v(w) / i(vxa)
-          let vzt_b = v(xdut.x1.zt)
-          let vw_b = v(w)
-          let iw_b = i(vw)
-          let izp_b = i(vzp)
-          destroy all
-          alter vy acmag = 1
-          alter ix acmag = 0
-          let measured = measured and mag(zt) lt nofig and mag(vw_b) lt nofig and mag(vzt_b) lt nofig
-          let measured = measured and mag(iw_b) lt nofig and mag(izp_b) lt nofig
-        end
-
-        if measured
-          let beta_s = mag(r_beta) * real(r_beta) / abs(real(r_beta))
-          let alpha_s = mag(r_alpha) * real(r_alpha) / abs(real(r_alpha))
-          let gamma_s = mag(r_gamma) * real(r_gamma) / abs(real(r_gamma))
-          let linear_ok = beta_s ge band_lo and beta_s le band_hi and alpha_s ge band_lo
-          let linear_ok = linear_ok and alpha_s le band_hi and gamma_s ge band_lo and gamma_s le band_hi
-          if kind lt 2
-            let linear_ok = linear_ok and mag(zt) ge zt_least
-            let gw = (izp_a * iw_b - iw_a * izp_b) / (vw_a * izp_b - izp_a * vw_b)
-            let follower = (vw_a * iw_b - vw_b * iw_a) / (vzt_a * iw_b - vzt_b * iw_a)
-          end
-        else
-          echo \\"range: a measurement failed at kind $&kind, side $&side, step $&step_n: no figure is printed\\"
-          let failed = 1
-        end
-
-* the unloaded point
-        if failed eq 0 and step_n eq 0
-          let idle = device
-          let beta_0 = r_beta
-          let follower_0 = follower
-          let zt_0 = zt
-          let gw_0 = gw
-          if vecmin(idle) le 1e-9 or vmid_v ge nofig
-            echo \\"range: an output device carries no current unloaded: no figure is printed\\"
-            let failed = 1
-          end
-        end
-
-* judge the step
-        if failed eq 0 and step_n gt 0
-          let verdict = vector(2) * 0
-          let verdict[0] = linear_ok
-          if judge[1] gt 0
-            let moves = r_two * mag(gw - gw_0) + mag(r_beta - beta_0) + r_one * mag(1 / zt - 1 / zt_0)
-            let share = vecmin(device / idle)
-            let precision_ok = linear_ok and moves le move_most
-            let precision_ok = precision_ok and mag(follower - follower_0) le follower_most
-            let verdict[1] = precision_ok and share ge share_least
-          end
-          let r = 0
-          while r lt 2
-            if judge[r] gt 0
-              if verdict[r] gt 0
-                let good[r] = step_n
-              else
-                let bad[r] = step_n
-                if phase eq 1
-                  let done[r] = 1
-                end
-              end
-            end
-            let r = r + 1
-          end
-        end
+      if kind lt 2
+        let zt = nofig
+        let vzt_b = nofig
+        let vw_b = nofig
+        let iw_b = nofig
+        let izp_b = nofig
+        alter vy acmag = 0
+        alter ix acmag = 1
+        setplot new
+        ac lin 1 1k 1k
+        let zt = v(w) / i(vxa)
+        let vzt_b = v(xdut.x1.zt)
+        let vw_b = v(w)
+        let iw_b = i(vw)
+        let izp_b = i(vzp)
+        destroy all
+        alter vy acmag = 1
+        alter ix acmag = 0
+        let measured = measured and mag(zt) lt nofig and mag(vw_b) lt nofig and mag(vzt_b) lt nofig
+        let measured = measured and mag(iw_b) lt nofig and mag(izp_b) lt nofig
       end
 
-* next step: on by the stride until every range has broken, then 1 uA steps
-* after the last good stride step of each range that broke
-      if phase eq 0
-        if vecmin((bad gt 0) or (done gt 0)) eq 0 and step_n + stride le step_last
-          let step_n = step_n + stride
-        else
-          let phase = 1
-          let done = (done gt 0) or (bad eq 0)
-          let step_n = vecmin(good + done * 1e9) + 1
+      if measured
+        let beta_s = mag(r_beta) * real(r_beta) / abs(real(r_beta))
+        let alpha_s = mag(r_alpha) * real(r_alpha) / abs(real(r_alpha))
+        let gamma_s = mag(r_gamma) * real(r_gamma) / abs(real(r_gamma))
+        let linear_ok = beta_s ge band_lo and beta_s le band_hi and alpha_s ge band_lo
+        let linear_ok = linear_ok and alpha_s le band_hi and gamma_s ge band_lo and gamma_s le band_hi
+        if kind lt 2
+          let linear_ok = linear_ok and mag(zt) ge zt_least
+          let gw = (izp_a * iw_b - iw_a * izp_b) / (vw_a * izp_b - izp_a * vw_b)
+          let follower = (vw_a * iw_b - vw_b * iw_a) / (vzt_a * iw_b - vzt_b * iw_a)
         end
       else
-        let step_n = step_n + 1
+        echo \\"range: a measurement failed at kind $&kind, side $&side, step $&step_n: no figure is printed\\"
+        let failed = 1
       end
-      if phase eq 1 and step_n ge vecmax(bad * (done eq 0))
-        let phase = 2
+
+* the unloaded point
+      if failed eq 0 and step_n eq 0
+        let idle = device
+        let beta_0 = r_beta
+        let follower_0 = follower
+        let zt_0 = zt
+        let gw_0 = gw
+        if vecmin(idle) le 1e-9 or vmid_v ge nofig
+          echo \\"range: an output device carries no current unloaded: no figure is printed\\"
+          let failed = 1
+        end
       end
+
+* judge the step
+      if failed eq 0 and step_n gt 0
+        if on_linear
+          if linear_ok
+            if kind lt 2
+              let linear_end[2 * kind + side] = step_n
+            else
+              let zp_end[side] = step_n
+            end
+          else
+            let on_linear = 0
+          end
+        end
+        if on_precision
+          let moves = r_two * mag(gw - gw_0) + mag(r_beta - beta_0) + r_one * mag(1 / zt - 1 / zt_0)
+          let share = vecmin(device / idle)
+          let precision_ok = linear_ok and moves le move_most
+          let precision_ok = precision_ok and mag(follower - follower_0) le follower_most
+          let precision_ok = precision_ok and share ge share_least
+          if precision_ok
+            let precision_end[side] = step_n
+          else
+            let on_precision = 0
+          end
+        end
+      end
+      let step_n = step_n + 1
     end
 
-    if kind lt 2
-      let linear_end[2 * kind + side] = good[0]
-    else
-      let zp_end[side] = good[0]
-    end
-    if kind eq 0
-      let precision_end[side] = good[1]
-    end
     alter iw dc = 0
     alter ix dc = 0
     alter vzp dc = 0

@@ -88,24 +88,18 @@ def test_break_at_the_first_step_gives_zero(tmp_path, range_control):
     assert values["linear_w_source_ua"] == SWEEP_END, values
 
 
-@pytest.mark.parametrize("dip, last", [(10, 9), (7, 6), (4, 30)])
-def test_a_broken_step_ends_the_range_though_later_steps_pass(tmp_path, range_control, dip, last):
-    # Zt dips under 200 kOhm at one load only. The 5 uA steps find a dip at 10 uA, and
-    # the 1 uA steps one at 7 uA once 10 uA breaks too; a dip at 4 uA lies between two
-    # good 5 uA steps (0 and 5) and is not seen, as the bench's search states.
-    dips = f"(abs(v(u) - {dip}) < 0.5 ? 900e3 : 0)"
-    if dip == 7:
-        dips += " - (v(u) > 9.5 ? 900e3 : 0)"
-    edit = lambda text: text.replace("Bzt    nzt 0 V = {zt0}", "Bzt    nzt 0 V = {zt0} - " + dips)
+def test_a_broken_step_ends_the_range_though_later_steps_pass(tmp_path, range_control):
+    # Zt dips under 200 kOhm at 4 uA only: the range is 3, though 5 to 30 pass
+    edit = lambda text: text.replace(
+        "Bzt    nzt 0 V = {zt0}", "Bzt    nzt 0 V = {zt0} - (abs(v(u) - 4) < 0.5 ? 900e3 : 0)")
     code, figures, output = run_fixture(tmp_path, range_control, edit=edit)
-    assert dips in (tmp_path / "deck.spice").read_text()
+    assert "(abs(v(u) - 4) < 0.5 ? 900e3 : 0)" in (tmp_path / "deck.spice").read_text()
     values = figures_as_numbers(code, figures, output)
-    assert values["linear_w_source_ua"] == last, values
-    assert values["linear_w_sink_ua"] == SWEEP_END, values
+    assert values["linear_w_source_ua"] == 3, values
 
 
 def test_linear_and_precision_found_in_separate_intervals(tmp_path, range_control):
-    # precision breaks at 8 uA and linear at 17: the 1 uA steps run 6 to 8 and 16 to 17
+    # precision breaks at 8 uA and linear at 17, each judged on its own
     params = {"gamma_src": -0.0301 / 17, "g_src": 1.01e-4 / 8 / 1e3}
     values = figures_as_numbers(*run_fixture(tmp_path, range_control, params))
     assert values["linear_w_source_ua"] == 16 and values["precision_w_source_ua"] == 7, values
