@@ -72,13 +72,13 @@ klayout_python = \
 all: announce-all klayout-python netlist layout signoff
 
 announce-all:
-	@echo "make: netlist, layout, then signoff run signoff/ofcc.toml: DRC, LVS and extraction, 205 ngspice runs"
-	echo "      on the extracted cell (app, zt and step at 45 points, bias and startup at 15, ia on 40 samples)"
+	@echo "make: netlist, layout, then signoff run signoff/ofcc.toml: DRC, LVS and extraction, 220 ngspice runs"
+	echo "      on the extracted cell (app, zt and step at 45 points, bias, startup and range at 15, ia on 40 samples)"
 	echo "      and the faults (some 40 runs more); some 35 minutes on 6 cores, 59 on 2"
 
 announce-test:
 	@echo "make test: make check (the tables, predict-check's 9 ngspice runs, pytest), then make signoff"
-	echo "      (DRC, LVS, extraction, 205 ngspice runs and the faults' 40), make signoff-times and make ia-report;"
+	echo "      (DRC, LVS, extraction, 220 ngspice runs and the faults' 40), make signoff-times and make ia-report;"
 	echo "      some 37 minutes on 6 cores, 61 on 2"
 
 # venv
@@ -300,7 +300,7 @@ signoff: netlist layout
 	@$(took)
 	mkdir -p build spec
 	touch build/signoff-start
-	echo "make signoff: $(SIGNOFF) run signoff/ofcc.toml: DRC, LVS and extraction, then 205 ngspice runs on the"
+	echo "make signoff: $(SIGNOFF) run signoff/ofcc.toml: DRC, LVS and extraction, then 220 ngspice runs on the"
 	echo "      extracted cell and the faults; signoff prints a line as each check ends"
 	$(SIGNOFF) run signoff/ofcc.toml 2>&1 | tee build/signoff-run.txt || true
 	verdict=$$(tail -n 1 build/signoff-run.txt)

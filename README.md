@@ -21,12 +21,12 @@ missing, so an empty HOME works.
 
 | command | what it runs | simulations | time on 6 cores |
 |---|---|---|---|
-| `make` | netlist, layout, `signoff run signoff/ofcc.toml`: DRC, LVS and extraction, then the benches on the extracted cell | 205 ngspice runs (app, zt and step at 45 points, bias and startup at 15, ia on 40 mismatch samples) and some 40 more for the faults | 35.3 min |
+| `make` | netlist, layout, `signoff run signoff/ofcc.toml`: DRC, LVS and extraction, then the benches on the extracted cell | 220 ngspice runs (app, zt and step at 45 points, bias, startup and range at 15, ia on 40 mismatch samples) and some 40 more for the faults | 35.3 min |
 | `make test` | `make check` (the tables if they are out of date, `make predict-check`, pytest), `make signoff` as above, `make ia-report` | the tables' 18 sweeps, predict-check's 9 runs, the tests' short runs, then sign-off's | 37.2 min as `bash .ci/run` |
 
-The times are those of `bash .ci/run` on a fresh clone of commit af5f5f8 under `taskset -c
-2-7`; under `taskset -c 0,1` (2 cores), run beside it, the same commit took 61.4 min, sign-off
-58.9 min.
+The times are those of `bash .ci/run` on a fresh clone of commit af5f5f8, before bench range
+(some 720 CPU seconds more, doc/range.md), under `taskset -c 2-7`; under `taskset -c 0,1` (2
+cores), run beside it, the same commit took 61.4 min, sign-off 58.9 min.
 
 Each long stage prints a line when it starts and as its runs end (`k of n`); sign-off prints
 its own lines as each check ends.
@@ -95,6 +95,12 @@ largest term; `make test` runs it after `make signoff`. `make cmrr-plot` draws
 doc/cmrr_hist.png from the same samples, and `make ia-corners` runs the amplifier nominally at
 every corner, supply and temperature on the extracted cell (information, not a row).
 
+The rows linear_w_ua, linear_x_ua and precision_w_ua run bench range at 1.08 V, every corner
+and -40, 27 and 125 C: the load current that W and X carry, sourced and sunk, while beta,
+alpha, gamma and Zt stay within the datasheet, and the load at W over which the amplifier's
+error terms and the W stage's output devices hold. doc/range.md defines every figure of the
+bench, the steps and where a range ends, and gives the last runs.
+
 `make predict-check` (`canvey predict-check`) runs benches/predict_op.sp, predict_zt.sp and
 predict_t.sp with ngspice on build/netlist/ofcc.spice at tt, ff and ss (27 C, 1.2 V; one folder
 a run under build/predict-check) and prints, a table a corner, canvey.predict's ID and gm of
@@ -142,7 +148,7 @@ signoff/pending; `make signoff` passes on PASS or OPEN and fails on anything els
     design/        targets.toml (what the designer sets), ofcc.param (every size, from `canvey
                    size`), xschemrc, ofcc.sch and ofcc.sym (the cell), ofcc_core, ofcc_buf and
                    ofcc_bias (.sch and .sym, its parts)
-    benches/       app.sch zt.sch step.sch bias.sch startup.sch ia.sch (ngspice benches drawn in
+    benches/       app.sch zt.sch step.sch bias.sch startup.sch ia.sch range.sch (ngspice benches drawn in
                    xschem), ofcc_nodeset.sym and ia_nodeset.sym (their starting guesses),
                    sweep.sp (the tables' device sweep), predict_op.sp predict_zt.sp
                    predict_t.sp (predict-check's decks), cz_cv.sp (one gate of Cz, for canvey
@@ -154,10 +160,10 @@ signoff/pending; `make signoff` passes on PASS or OPEN and fails on anything els
     doc/           design_review.rst (each fault of the reviews and what covers it), tables.md
                    and tables/ (the gm/ID charts), sizing.md (sizes and predictions), bias.md,
                    cmrr.md and cmrr_hist.png (the instrumentation amplifier and its CMRR),
-                   margins.md (each row's worst point and margin, supply and area)
+                   range.md (the current and voltage ranges), margins.md (each row's worst point and margin, supply and area)
     tests/         pytest: one file a part (test_tables, test_cli, test_predict_sizing,
                    test_fast_paths, test_predict_check, test_bias_benches, test_step_pick,
-                   test_ia, test_ia_bench, test_ia_runs, test_layout, test_flow,
+                   test_ia, test_ia_bench, test_ia_runs, test_range_bench, test_layout, test_flow,
                    test_loop_gain, test_margins) and
                    bench_netlist.py (their netlist helpers); fixtures/ (small decks and tables);
                    faults/ (the planted faults' patches)
