@@ -147,7 +147,9 @@ Sourced, gamma drifts with the load and leaves the band first (0.9685 at 13 uA a
 at ff_rhi, -40 C it starts at 1.011 and passes 1.03 at 2 uA, is back within the band from 5
 uA, and leaves again further out. The precision range is set by the output device's share
 on the sunk side and by R2 g_W on the sourced side (at tt, 27 C R2 g_W goes from 1.29e-4 at
-idle to 2.28e-4 at 10 uA on the schematic).
+idle to 2.28e-4 at 10 uA on the schematic). At ff_rlo, 125 C Zt at 1 kHz is 638 kOhm unloaded
+and rises by some 3 % a microampere sourced, so R1/Zt alone moves by 4.8e-5 at 1 uA and the
+sum passes 1e-4 at 2 uA; R2 g_W there is 1.16e-3 unloaded.
 
 The X loads give the W loads' figures, because the W stage carries both. The X stage's output
 devices stay at their idle current in every sweep.
@@ -161,8 +163,45 @@ each. A cell that meets the rows will run every side to 30 uA, some 300 analyses
 (about 30 s where Newton converges from the nodesets). Nothing was taken out of the sign-off
 for it, so the spec stage grows by about 360 s of wall time on 2 cores today.
 
-MISMATCH
+
+## Under mismatch
+
+40 samples at tt, 27 C, 1.08 V on the extracted cell, bench of commit 1ab38b5, `signoff sim
+signoff/ofcc.toml range --samples 40 --corner tt --at vdd=1.08 --at temp=27 -j 2 --out
+build/sim/range-mc` (without `--at vdd=1.08` the samples run at the corner's 1.2 V). Every
+sample printed its figures; 16 operating points of 40 runs took gmin stepping, and the samples
+took 324 CPU seconds (4 to 15 s each).
+
+| figure | nominal | samples: least, median, largest | samples at 0 |
+|---|---|---|---|
+| `linear_w_source_ua` | 12 | 0, 3, 15 | 24 |
+| `linear_w_sink_ua` | 4 | 0, 0, 10 | 24 |
+| `linear_w_ua`, `linear_x_ua` | 4 | 0, 0, 9 | 24 |
+| `precision_w_source_ua` | 9 | 0, 3, 14 | 24 |
+| `precision_w_sink_ua` | 3 | 0, 0, 9 | 24 |
+| `precision_w_ua` | 3 | 0, 0, 5 | 24 |
+| `idle_wp_ua` | 4.05 | 1.01, 4.00, 10.68 | |
+| `idle_wn_ua` | 3.84 | 2.73, 3.90, 5.57 | |
+
+The X figures equal the W figures in every sample. In 24 samples both ranges are 0, and in 21
+of them the unloaded cell itself is outside the band: sample 1 has alpha 1.0438 and gamma
+0.9370 with no load, from the mismatch of the 1:1 ZP and ZN copies against the W stage's
+output devices, so its ZP range is empty as well. The other 16 samples give `linear_w_ua`
+of 1 to 9 uA (median 2.5) and `precision_w_ua` of 1 to 5 uA (median 2), with the sunk side
+the shorter in each. The W stage's PMOS output device idles anywhere from 1.0 to 10.7 uA across
+the samples, against 4.05 uA nominal, so a sample's class-AB idle point, and with it the load
+at which one device turns off, moves with the buffer's offset. The linear range at 25 uA and
+the precision range at 10 uA need both the copies sized for mismatch and a W stage that keeps
+current in its off device.
 
 ## Open
 
-OPEN
+No row is met. The bench stands behind signoff/pending's rows for linear_w_ua, linear_x_ua
+and precision_w_ua until a W stage sinks and sources 25 uA within the criteria at every point.
+Two causes are measured here: the W buffer's class-AB control lets the PMOS output device turn
+off at some 4 uA sunk (2 uA at -40 C) while the NMOS device gains little, and gamma moves with
+the sourced load, up by 0.6 % at 5 uA and past 0.97 at 13 uA at tt, 27 C. Under mismatch the ZP and ZN
+copies put alpha or gamma outside the band before any load.
+
+The ss, -40 C points cost most of the bench's time, because every analysis there starts from
+nodesets taken at 27 C and takes gmin stepping; the same happens without the nodesets.
