@@ -59,8 +59,9 @@ read through copies: a kit device of the output device's size (w_op or w_on, l_o
 m_out) whose gate and drain are held at the cell's nets by B sources, its source and body on
 the rail. The nets are those of Mop (gate gp, drain op) and Mon (gate gn, drain on) in each
 buffer: x1.gpw, x1.xbw.op, x1.gnw, x1.xbw.on for W and x1.gpx, x1.xbx.op, x1.gnx, x1.xbx.on
-for X. Under mismatch a copy draws its own mismatch, so it reads its device within a few
-percent, which the tenth-of-idle criterion does not feel.
+for X. Nominally a copy reads its device within 1 % (the test against the schematic's own
+probes). Under mismatch a copy draws mismatch of its own, so its reading also carries the
+mismatch between copy and device, which was not measured.
 
 ## Figures
 
@@ -89,9 +90,9 @@ end of the sweep. A figure is the smaller side.
 
 The steps stay at 1 uA all the way. A search by 5 uA steps and then 1 uA steps stepped over
 breaks that recover further out: at ff_rhi, -40 C gamma leaves 1.03 from 2 to 4 uA sourced and
-is back within the band at 5 uA, and on the sink side of several points the W stage fails from
-about 5 uA and meets the criteria again from some 10 uA, where the NMOS output device finally
-takes the load.
+is back within the band at 5 uA, and on the sink side at ff_rlo, 27 C and ss_rhi, -40 C the
+criteria break at 6 and 3 uA and hold again at 10 and 15 uA and at 5 to 8 uA (the search gave
+19 and 8 uA, the 1 uA steps 5 and 2).
 
 The voltage ranges are information and are measured without load:
 
@@ -140,19 +141,20 @@ Every row is missed at every point. linear_w_ua and linear_x_ua are worst at ff_
 (1 uA against 25), precision_w_ua at ff_rlo, 125 C (1 uA against 10). The sunk side is the
 short one nearly everywhere: sinking at W, the PMOS output device of the W stage turns off
 while the NMOS device gains little (at tt, 27 C on the schematic, 3.9 to 0.23 uA and 3.84 to
-4.14 uA at 4 uA sunk), and by 5 uA the follower has lost its gain and Zt at 1 kHz falls to
-some 107 kOhm. The class-AB control of the W buffer holds no minimum current in the off
+4.14 uA at 4 uA sunk), and at 5 uA Zt at 1 kHz falls to some 107 kOhm and the follower's
+gain has moved by 3 %. The class-AB control of the W buffer holds no minimum current in the off
 device, as the mismatch samples of D25 showed, and the nominal cell shows it too at 1.08 V.
 Sourced, gamma drifts with the load and leaves the band first (0.9685 at 13 uA at tt, 27 C);
-at ff_rhi, -40 C it starts at 1.011 and passes 1.03 at 2 uA, is back within the band from 5
-uA, and leaves again further out. The precision range is set by the output device's share
-on the sunk side and by R2 g_W on the sourced side (at tt, 27 C R2 g_W goes from 1.29e-4 at
-idle to 2.28e-4 at 10 uA on the schematic). At ff_rlo, 125 C Zt at 1 kHz is 638 kOhm unloaded
+at ff_rhi, -40 C it starts at 1.011 and passes 1.03 at 2 uA, and is back within the band at
+5 uA. At tt, 27 C on the schematic the precision range is set by the PMOS output device's
+share on the sunk side (0.06 of idle at 4 uA) and by R2 g_W on the sourced side, which goes
+from 1.29e-4 unloaded to 2.28e-4 at 10 uA. At ff_rlo, 125 C Zt at 1 kHz is 638 kOhm unloaded
 and rises by some 3 % a microampere sourced, so R1/Zt alone moves by 4.8e-5 at 1 uA and the
 sum passes 1e-4 at 2 uA; R2 g_W there is 1.16e-3 unloaded.
 
-The X loads give the W loads' figures, because the W stage carries both. The X stage's output
-devices stay at their idle current in every sweep.
+The X loads give the W loads' figures, because the W stage carries both. At tt, 27 C on the
+schematic the X stage's output devices stay within 0.1 % of their idle current from 6 uA sunk
+to 20 uA sourced at W.
 
 The bench took 718 CPU seconds over the 15 points (the time from each run's deck to its log,
 as `make signoff-times` counts), 456 of them at ss_rlo and ss_rhi, -40 C, where 94 of 146
@@ -163,13 +165,12 @@ each. A cell that meets the rows will run every side to 30 uA, some 300 analyses
 (about 30 s where Newton converges from the nodesets). Nothing was taken out of the sign-off
 for it, so the spec stage grows by about 360 s of wall time on 2 cores today.
 
-
 ## Under mismatch
 
 40 samples at tt, 27 C, 1.08 V on the extracted cell, bench of commit 1ab38b5, `signoff sim
 signoff/ofcc.toml range --samples 40 --corner tt --at vdd=1.08 --at temp=27 -j 2 --out
 build/sim/range-mc` (without `--at vdd=1.08` the samples run at the corner's 1.2 V). Every
-sample printed its figures; 16 operating points of 40 runs took gmin stepping, and the samples
+sample printed its figures; 16 analyses in the 40 runs took gmin stepping, and the samples
 took 324 CPU seconds (4 to 15 s each).
 
 | figure | nominal | samples: least, median, largest | samples at 0 |
@@ -188,20 +189,21 @@ of them the unloaded cell itself is outside the band: sample 1 has alpha 1.0438 
 0.9370 with no load, from the mismatch of the 1:1 ZP and ZN copies against the W stage's
 output devices, so its ZP range is empty as well. The other 16 samples give `linear_w_ua`
 of 1 to 9 uA (median 2.5) and `precision_w_ua` of 1 to 5 uA (median 2), with the sunk side
-the shorter in each. The W stage's PMOS output device idles anywhere from 1.0 to 10.7 uA across
-the samples, against 4.05 uA nominal, so a sample's class-AB idle point, and with it the load
-at which one device turns off, moves with the buffer's offset. The linear range at 25 uA and
+the shorter in 13 of them. The W stage's PMOS output device idles anywhere from 1.0 to 10.7 uA
+across the samples, against 4.05 uA nominal, so the load at which one output device turns off
+moves from sample to sample. The linear range at 25 uA and
 the precision range at 10 uA need both the copies sized for mismatch and a W stage that keeps
 current in its off device.
 
 ## Open
 
-No row is met. The bench stands behind signoff/pending's rows for linear_w_ua, linear_x_ua
-and precision_w_ua until a W stage sinks and sources 25 uA within the criteria at every point.
-Two causes are measured here: the W buffer's class-AB control lets the PMOS output device turn
-off at some 4 uA sunk (2 uA at -40 C) while the NMOS device gains little, and gamma moves with
-the sourced load, up by 0.6 % at 5 uA and past 0.97 at 13 uA at tt, 27 C. Under mismatch the ZP and ZN
-copies put alpha or gamma outside the band before any load.
+No row is met, so linear_w_ua, linear_x_ua and precision_w_ua each need a row on
+signoff/pending until a W stage sinks and sources 25 uA within the criteria at every point.
+Two causes are measured here: the W buffer's class-AB control lets the PMOS output device
+turn off at some 4 uA sunk (2 uA at -40 C) while the NMOS device gains little, and gamma moves
+with the sourced load, up by 0.6 % at 5 uA and past 0.97 at 13 uA at tt, 27 C. Under mismatch
+the ZP and ZN copies put alpha or gamma outside the band before any load.
 
-The ss, -40 C points cost most of the bench's time, because every analysis there starts from
-nodesets taken at 27 C and takes gmin stepping; the same happens without the nodesets.
+The ss, -40 C points cost most of the bench's time: 94 of their 146 analyses took gmin
+stepping. On a copy of the ss_rlo, -40 C deck the loaded AC points stepped with the nodesets
+and without them alike, and `option itl1=1000` or `rshunt=1e13` did not spare the stepping.
