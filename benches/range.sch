@@ -127,7 +127,8 @@ C {code_shown.sym} -40 400 0 0 {name=NGSPICE only_toplevel=true value="
 .control
 * load steps of 1 uA out to 30 uA drawn from W or from X (Iw, Ix), outward from 0 on
 * each side: sign 1 drawn from the pin, -1 pushed into it. A side stops at the first
-* step where all its ranges have ended.
+* step where all its ranges have ended. The steps stay at 1 uA, because some criteria
+* break for a few uA and hold again further out, which coarser steps pass over.
 *
 * set-up a: ac 1 at Y. beta = Vx/Vy, alpha = Izp/Iw, gamma = -Izn/Iw
 * set-up b: ac 1 A drawn from X, Y still. zt = Vw/Ix at the X pin
@@ -159,6 +160,7 @@ C {code_shown.sym} -40 400 0 0 {name=NGSPICE only_toplevel=true value="
 * extracted cell, some 10 s each.
 * any measurement that fails stops the run with exit code 1 and no figure printed
 set num_threads=1
+* KLU, since the default solver took 2.4 times as long on the extracted cell
 option klu
 save v(vmid) v(y) v(x) v(w) v(wr) v(xdut.x1.zt) i(vw) i(vzp) i(vzn) i(vxa) i(vawp) i(vawn) i(vaxp) i(vaxn)
 
