@@ -224,7 +224,9 @@ sign-off then reports, and low where it costs only run time or disk space.
      - medium
      - The input range is stated per input (each within +-5 uA), 4 sigma of the offset
        current is held to 10 uA, and the linear range at W and X is at least +-25 uA.
-     - Not built (canvey:range, step 7, first part).
+     - Bench range (benches/range.sch) with the rows linear_w_ua and linear_x_ua at 15 points
+       in every sign-off run, its pick in tests/test_range_bench.py (Current and voltage
+       ranges). Both rows are unmet (ofcc:spec:linear_w_ua, ofcc:spec:linear_x_ua).
    * - D23
      - A range of 3 % is some 300 times coarser than the CMRR needs. A sample whose offset
        current is twice W3's idle current raises R2 g_W3 past its share while beta, alpha
@@ -233,8 +235,10 @@ sign-off then reports, and low where it costs only run time or disk space.
      - A second, precision range over which R2 g_W and 1 - beta stay within their shares,
        which must hold 4 sigma of the offset current, and t_rest fitted against each
        sample's offset current.
-     - Not built: the range bench's precision range and bench ia's `ios_ua` (canvey:range,
-       step 7, first part).
+     - The row precision_w_ua of bench range at 15 points in every sign-off run, unmet
+       (ofcc:spec:precision_w_ua). Bench ia prints each sample's `ios_ua`, and `make
+       ia-report` fits `t_rest` against it (The instrumentation amplifier and its CMRR, section
+       Offsets).
    * - D24
      - Cross-corner misses would have blocked every release. gamma has 0.00487 of margin at
        ff_rhi, -40 C, 1.32 V, and a miss at sf or fs written on signoff/pending would stand
@@ -253,7 +257,10 @@ sign-off then reports, and low where it costs only run time or disk space.
      - The precision range also holds R1/Zt, the W follower's gain and each class-AB
        device's current (at least a tenth of idle), and the range bench runs once under
        mismatch at tt as information.
-     - Not built (canvey:range, step 7, first part).
+     - Bench range holds the precision range to R1/Zt, the W follower's gain and each output
+       device's current (tests/test_range_bench.py), and its run under mismatch at tt is
+       recorded in Current and voltage ranges, section Under mismatch. `make ia-report` names
+       each amplifier sample whose W stage has left its idle point (tests/test_ia_runs.py).
    * - C1
      - The CMRR budget leaves out the output conductance of the X and W stages, which ZP3
        copies as if it were signal.
@@ -270,7 +277,9 @@ sign-off then reports, and low where it costs only run time or disk space.
      - A range bench at 1.08 V and every corner over the X and W currents and the Y, W and
        ZP voltages, holding beta, alpha and gamma to 3 %, with the steps repeated at the
        range ends. The datasheet states the range and the bench holds the cell to it.
-     - Not built (canvey:range, step 7).
+     - Bench range at 15 points in every sign-off run, with the rows of D22 and D23, all
+       unmet. It runs no transient, since ia_step and the step bench hold the loop's settling
+       (canvey:ia-step).
    * - C3
      - The amplifier loads W1 more heavily than the step bench did.
      - high
