@@ -296,15 +296,19 @@ def _margins(args) -> int:
         return 1
 
 
-def _nodeset(args) -> int:
+def _refused(name: str, args) -> bool:
+    """Print why a corner, temperature or supply outside the specification is refused."""
     try:
         refused = refusals(args.corner, args.temp, args.vdd, specification())
     except SpecificationError as error:
-        print(f"canvey nodeset: {error}", file=sys.stderr)
-        return 1
-    if refused:
-        for line in refused:
-            print(f"canvey nodeset: {line}", file=sys.stderr)
+        refused = [str(error)]
+    for line in refused:
+        print(f"canvey {name}: {line}", file=sys.stderr)
+    return bool(refused)
+
+
+def _nodeset(args) -> int:
+    if _refused("nodeset", args):
         return 1
 
     from . import nodeset, params, predict
@@ -342,14 +346,7 @@ def _size(args, command) -> int:
 
 
 def _predict(args) -> int:
-    try:
-        refused = refusals(args.corner, args.temp, args.vdd, specification())
-    except SpecificationError as error:
-        print(f"canvey predict: {error}", file=sys.stderr)
-        return 1
-    if refused:
-        for line in refused:
-            print(f"canvey predict: {line}", file=sys.stderr)
+    if _refused("predict", args):
         return 1
 
     from . import cell, ia, params, predict
