@@ -80,7 +80,13 @@ rppd would set another current: the bias must be resized with `canvey size --bia
   ramps from 0 in 1 us and, after reset, in 1 ms; prints the three currents and
   `ibias_ratio`, the ratio further from 1. The run is void under 0.34 uA of reference (D1).
   It runs with ngspice's KLU solver, on the extracted cell some 5 times faster than the
-  default with the same figure.
+  default with the same figure, and with Gear integration: in the `.ci/run` of commit
+  ceed895 (Cz in one NWell) the fault startup_removed's 1 ms ramp at tt, -40 C stopped with
+  'timestep too small' at 1.008 ms on the X buffer's output node, so signoff counted an error
+  and not a catch, though 6 of the 15 points failed the row. On a copy of that deck Gear
+  finished (109 s, ratio 1.18e-4), while rshunt of 10 TOhm and of 1 GOhm still stopped; the
+  clean cell reads a ratio of 1 with Gear at tt, ss_rhi and ff_rhi, -40 C, as before
+  (`signoff sim signoff/ofcc.toml startup --corner tt,ss_rhi,ff_rhi --at temp=-40`).
 - Their own measurements are tested on fixtures in tests/test_bias_benches.py (the worse
   ratio and the larger move in both orders, the void floor from both sides, the sweep's
   count and each of its ends, a missing and a garbled deck). tests/test_nodeset.py tests
