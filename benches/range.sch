@@ -158,9 +158,7 @@ C {code_shown.sym} -40 400 0 0 {name=NGSPICE only_toplevel=true value="
 * schematic names. The voltage ranges of Y and W are DC sweeps, because an op at a
 * moved Y or W starts far from the nodesets and took gmin and source stepping on the
 * extracted cell, some 10 s each.
-* a load step whose operating point ngspice cannot find ends that side's ranges at the
-* step before it, since the cell cannot hold the load there; any other measurement that
-* fails, the unloaded point's among them, stops the run with exit code 1 and no figure
+* any measurement that fails stops the run with exit code 1 and no figure printed
 set num_threads=1
 * KLU, since the default solver took 2.4 times as long on the extracted cell
 option klu
@@ -343,14 +341,8 @@ while kind lt 3 and failed eq 0
           let follower = (vw_a * iw_b - vw_b * iw_a) / (vzt_a * iw_b - vzt_b * iw_a)
         end
       else
-        if step_n gt 0
-          echo \\"range: no operating point at kind $&kind, side $&side, step $&step_n: the side's ranges end before it\\"
-          let on_linear = 0
-          let on_precision = 0
-        else
-          echo \\"range: a measurement failed at kind $&kind, side $&side, step $&step_n: no figure is printed\\"
-          let failed = 1
-        end
+        echo \\"range: a measurement failed at kind $&kind, side $&side, step $&step_n: no figure is printed\\"
+        let failed = 1
       end
 
 * the unloaded point
@@ -367,7 +359,7 @@ while kind lt 3 and failed eq 0
       end
 
 * judge the step
-      if failed eq 0 and step_n gt 0 and measured
+      if failed eq 0 and step_n gt 0
         if on_linear
           if linear_ok
             if kind lt 2

@@ -197,20 +197,6 @@ def test_garbled_transfer_fails(tmp_path, range_control):
     assert failed(code, figures), output
 
 
-def test_a_load_without_an_operating_point_ends_its_side(tmp_path, range_control):
-    # the division by zero from 6 uA sunk on: that side's ranges end at 5, the other runs on
-    edit = lambda text: text.replace("Bxa   0 xa I = (v(w) - v(vmid)) / v(nzt)",
-                                     "Bxa   0 xa I = (v(w) - v(vmid)) / (v(nzt) * (v(neg) > 5.5 ? 0 : 1))")
-    code, figures, output = run_fixture(tmp_path, range_control, edit=edit)
-    assert "(v(neg) > 5.5 ? 0 : 1)" in (tmp_path / "deck.spice").read_text()
-    values = figures_as_numbers(code, figures, output)
-    assert values["linear_w_sink_ua"] == 5 and values["linear_x_sink_ua"] == 5, values
-    assert values["precision_w_sink_ua"] == 5, values
-    assert values["linear_w_source_ua"] == SWEEP_END and values["linear_x_source_ua"] == SWEEP_END, values
-    assert values["linear_w_ua"] == 5 and values["precision_w_ua"] == 5, values
-    assert "no operating point at kind 0, side 1, step 6" in output
-
-
 def test_unparsed_line_fails(tmp_path, range_control):
     # the W ammeter's line cut short: ngspice cannot read it
     edit = lambda text: text.replace("Vw    wi 0 0\n", "Vw    wi\n")

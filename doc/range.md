@@ -63,15 +63,15 @@ for X. Nominally a copy reads its device within 1 % (the test against the schema
 probes). Under mismatch a copy draws mismatch of its own, so its reading also carries the
 mismatch between copy and device, which was not measured.
 
-A load step whose operating point ngspice cannot find (gmin and source stepping both fail;
-the bench runs no transient op) ends that side's ranges at the step before it, since the
-cell cannot hold that load, and the run prints 'no operating point at kind K, side S, step
-N'. The unloaded point must be found, else the run prints no figure. At ss_rlo and ss_rhi,
--40 C the W sweep's ops took gmin stepping at most steps, and on the extraction of the
-`.ci/run` of commit ceed895 one sunk step at each found no operating point, so those two
-points printed no figure until this rule (`signoff sim signoff/ofcc.toml range --corner
-ss_rlo,ss_rhi --at temp=-40` with it: linear 2 uA, precision 1 and 2 uA, one X step ended
-so; 280 CPU seconds a point).
+A measurement that fails at any step, its operating point among them, leaves the run
+without a figure, and signoff voids a run whose log holds an ngspice error in any case. The
+bench runs no transient op, which rescued no step. At ss_rlo and ss_rhi, -40 C the W and X
+sweeps' ops take gmin stepping at most steps, and on the extractions of the `.ci/run` of
+commits ceed895 and d1e9979 one sunk step at each found no operating point (gmin and source
+stepping failed), so those two points give no figure. On another extraction
+(`signoff sim signoff/ofcc.toml range --corner ss_rlo,ss_rhi --at temp=-40`, commit d1e9979,
+which then ended a side at such a step) they read linear 2 uA and precision 1 and 2 uA, some
+280 CPU seconds a point.
 
 ## Figures
 
