@@ -1,39 +1,43 @@
 # Margins
 
-Each binding row of the specification and the project's own rows (alpha_rf10k, gamma_rf10k)
-at its worst point, on the extracted cell of commit 18b1a37 (`signoff run
-signoff/ofcc.toml` on a fresh clone, under `taskset -c 2-7`). The margin is the distance to
-the nearer limit. Its share is taken of the band, max - min, for a two-sided row, and of the
-limit itself for a one-sided row, so that zt0's 323 % means a worst value 4.2 times its
-minimum. The table is the output of `canvey margins --values` on that run's
+Each binding row of the specification and the project's own rows (alpha_rf10k, gamma_rf10k
+and the range rows) at its worst point, on the extracted cell of commit d1e9979, with Cz in
+one NWell (the sign-off of `bash .ci/run` on a fresh clone, 8 cores). The margin is the
+distance to the nearer limit. Its share is taken of the band, max - min, for a two-sided row,
+and of the limit itself for a one-sided row, so that zt0's 323 % means a worst value 4.2
+times its minimum. The table is the output of `canvey margins` on that run's
 spec/values.csv.
 
 | row | limit | unit | worst | where | margin | share of band | points | status |
 |---|---|---|---|---|---|---|---|---|
-| beta | 0.97 to 1.03 |  | 1.0016 | ff_rlo temp=125 vdd=1.08 | 0.02841 | 47.4 % | 45 | met |
+| beta | 0.97 to 1.03 |  | 1.0016 | ff_rlo temp=125 vdd=1.08 | 0.02842 | 47.4 % | 45 | met |
 | alpha | 0.97 to 1.03 |  | 1.0026 | ff_rlo temp=125 vdd=1.08 | 0.02737 | 45.6 % | 45 | met |
-| gamma | 0.97 to 1.03 |  | 1.0251 | ff_rhi temp=-40 vdd=1.32 | 0.00487 | 8.1 % | 45 | met |
-| zt0 | at least 200 | kOhm | 846.91 | ff_rlo temp=125 vdd=1.08 | 646.9 | 323.5 % | 45 | met |
-| idd | at most 150 | uA | 117.44 | ff_rlo temp=125 vdd=1.32 | 32.56 | 21.7 % | 45 | met |
-| overshoot | at most 20 | % | 14.963 | ss_rhi temp=-40 vdd=1.08 | 5.037 | 25.2 % | 45 | met |
-| ibias_dev | at most 5 | % | 1.9106 | ss_rhi temp=-40 | 3.089 | 61.8 % | 15 | met |
-| startup | 0.95 to 1.05 |  | 0.99967 | tt temp=-40 vdd=1.08 | 0.04967 | 49.7 % | 15 | met |
-| area | at most 20000 | um2 | 19662 | the bounding box of ofcc | 337.9 | 1.7 % | 1 | met |
-| cmrr | at least 60 | dB | 39.749 | tt vdd=1.08 sample 30 | -20.25 | -33.8 % | 40 | missed |
-| alpha_rf10k | 0.97 to 1.03 |  | 1.0121 | ff_rlo temp=125 vdd=1.08 | 0.01786 | 29.8 % | 45 | met |
-| gamma_rf10k | 0.97 to 1.03 |  | 1.0265 | ff_rhi temp=-40 vdd=1.32 | 0.00355 | 5.9 % | 45 | met |
+| gamma | 0.97 to 1.03 |  | 1.025 | ff_rhi temp=-40 vdd=1.32 | 0.00503 | 8.4 % | 45 | met |
+| zt0 | at least 200 | kOhm | 846.89 | ff_rlo temp=125 vdd=1.08 | 646.9 | 323.4 % | 45 | met |
+| idd | at most 150 | uA | 117.39 | ff_rlo temp=125 vdd=1.32 | 32.61 | 21.7 % | 45 | met |
+| overshoot | at most 20 | % | 15.216 | ss_rhi temp=-40 vdd=1.08 | 4.784 | 23.9 % | 45 | met |
+| ibias_dev | at most 5 | % | 1.9096 | ss_rhi temp=-40 | 3.09 | 61.8 % | 15 | met |
+| startup | 0.95 to 1.05 |  | 1.0001 | ff_rlo temp=27 vdd=1.08 | 0.04992 | 49.9 % | 15 | met |
+| area | at most 20000 | um2 | 18702 | the bounding box of ofcc | 1298 | 6.5 % | 1 | met |
+| cmrr | at least 60 | dB | 41.26 | tt vdd=1.08 sample 19 | -18.74 | -31.2 % | 40 | missed |
+| alpha_rf10k | 0.97 to 1.03 |  | 1.0122 | ff_rlo temp=125 vdd=1.08 | 0.01784 | 29.7 % | 45 | met |
+| gamma_rf10k | 0.97 to 1.03 |  | 1.0263 | ff_rhi temp=-40 vdd=1.32 | 0.00372 | 6.2 % | 45 | met |
+| linear_w_ua | at least 25 | uA | | | | | 0 | not measured (0 of 15 points; ff_rhi temp=-40 vdd=1.08, ff_rhi temp=125 vdd=1.08, ff_rhi temp=27 vdd=1.08) |
+| linear_x_ua | at least 25 | uA | | | | | 0 | not measured (0 of 15 points; ff_rhi temp=-40 vdd=1.08, ff_rhi temp=125 vdd=1.08, ff_rhi temp=27 vdd=1.08) |
+| precision_w_ua | at least 10 | uA | | | | | 0 | not measured (0 of 15 points; ff_rhi temp=-40 vdd=1.08, ff_rhi temp=125 vdd=1.08, ff_rhi temp=27 vdd=1.08) |
 
-The tightest rows are area (1.7 %), gamma_rf10k (5.9 %) and gamma (8.1 %). gamma and
-gamma_rf10k bind at ff_rhi, -40 C, 1.32 V, as gamma did before step 6 (1.0267 there).
-overshoot, missed at 23.05 % before step 6 and at 25.73 % with Cz on X and the Miller caps
-unchanged, is met with a quarter of its band left (Sizing and predictions, section The overshoot row). cmrr is the one binding row that
-misses (The instrumentation amplifier and its CMRR, section Step 6).
+The tightest rows met are area (6.5 %), gamma_rf10k (6.2 %) and gamma (8.4 %), which bind at
+ff_rhi, -40 C, 1.32 V. Against the five-well cell of commit 18b1a37 the redraw moved the
+overshoot row from 14.96 to 15.22 % and the area from 19662 to 18702 um2. cmrr misses (The instrumentation amplifier and its
+CMRR). The three range rows read not measured, since signoff wrote none of their points
+(spec/README.md); the bench's own figures miss all three (Current and voltage ranges).
 
 ## Supply
 
-The supply current at tt, 27 C, 1.2 V is 55.50 uA after extraction, against 54.28 uA
-predicted by `canvey predict` from its branches and the 65 uA budget of the plan. The worst
-point is ff_rlo, 125 C, 1.32 V at 117.44 uA, 2.12 times typical. By branch, predicted
+The supply current at tt, 27 C, 1.2 V is 55.48 uA after extraction (the run above; 55.50 uA
+on the five-well cell of commit 18b1a37), against 54.28 uA predicted by `canvey predict` from
+its branches and the 65 uA budget of the plan. The worst point is ff_rlo, 125 C, 1.32 V at
+117.39 uA, 2.12 times typical. By branch, predicted
 at tt, 27 C, 1.2 V (`canvey predict`, commit 18b1a37):
 
 | branch | devices | uA |
