@@ -86,7 +86,11 @@ rppd would set another current: the bias must be resized with `canvey size --bia
   and not a catch, though 6 of the 15 points failed the row. On a copy of that deck Gear
   finished (109 s, ratio 1.18e-4), while rshunt of 10 TOhm and of 1 GOhm still stopped; the
   clean cell reads a ratio of 1 with Gear at tt, ss_rhi and ff_rhi, -40 C, as before
-  (`signoff sim signoff/ofcc.toml startup --corner tt,ss_rhi,ff_rhi --at temp=-40`).
+  (`signoff sim signoff/ofcc.toml startup --corner tt,ss_rhi,ff_rhi --at temp=-40`). In the
+  `.ci/run` of commit d1e9979, with Gear, the fault's deck at tt, -40 C stopped at the same
+  time on another extraction; on copies of both decks chgtol of 1e-16 (the default is 1e-14)
+  finished with the ratio 1.18e-4, while gmin of 1e-10 and abstol of 1e-10 did not, and the
+  clean cell's decks at tt and ss_rhi, -40 C read 1 with it.
 - Their own measurements are tested on fixtures in tests/test_bias_benches.py (the worse
   ratio and the larger move in both orders, the void floor from both sides, the sweep's
   count and each of its ends, a missing and a garbled deck). tests/test_nodeset.py tests
