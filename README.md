@@ -21,12 +21,12 @@ missing, so an empty HOME works.
 
 | command | what it runs | simulations | time on 6 cores |
 |---|---|---|---|
-| `make` | netlist, layout, the tables where missing, `signoff run signoff/ofcc.toml`: DRC, LVS and extraction, then the benches on the extracted cell | 220 ngspice runs (app, zt and step at 45 points, bias, startup and range at 15, ia on 40 mismatch samples) and some 40 more for the faults | 35.3 min |
-| `make test` | `make check` (the tables if they are out of date, `make predict-check`, pytest), `make signoff` as above, `make ia-report` | the tables' 18 sweeps, predict-check's 9 runs, the tests' short runs, then sign-off's | 37.2 min as `bash .ci/run` |
+| `make` | netlist, layout, the tables where missing, `signoff run signoff/ofcc.toml`: DRC, LVS and extraction, then the benches on the extracted cell | 220 ngspice runs (app, zt and step at 45 points, bias, startup and range at 15, ia on 40 mismatch samples) and some 30 more for the faults | 39.3 min |
+| `make test` | `make check` (the tables if they are out of date, `make predict-check`, pytest), `make signoff` as above, `make ia-report` | the tables' 18 sweeps, predict-check's 9 runs, the tests' short runs, then sign-off's | 41.8 min as `bash .ci/run` |
 
-The times are those of `bash .ci/run` on a fresh clone of commit af5f5f8, before bench range
-(some 720 CPU seconds more, doc/range.md), under `taskset -c 2-7`; under `taskset -c 0,1` (2
-cores), run beside it, the same commit took 61.4 min, sign-off 58.9 min.
+The times are those of `bash .ci/run` on a fresh clone of commit d1e9979 on 8 cores, with
+other runs beside it. On 2 cores the sign-off's benches and faults sum to some 75 min
+(signoff/pending, canvey:ci-time).
 
 Each long stage prints a line when it starts and as its runs end (`k of n`); sign-off prints
 its own lines as each check ends.
