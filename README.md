@@ -19,7 +19,7 @@ The first target that runs canvey makes build/venv from pyproject.toml with PATH
 3.11.7 and 3.13.5 have been run. xschem's user folder $HOME/.xschem is made where it is
 missing, so an empty HOME works.
 
-| command | what it runs | simulations | time on 6 cores |
+| command | what it runs | simulations | time on 8 cores |
 |---|---|---|---|
 | `make` | netlist, layout, the tables where missing, `signoff run signoff/ofcc.toml`: DRC, LVS and extraction, then the benches on the extracted cell | 220 ngspice runs (app, zt and step at 45 points, bias, startup and range at 15, ia on 40 mismatch samples) and some 30 more for the faults | 39.3 min |
 | `make test` | `make check` (the tables if they are out of date, `make predict-check`, pytest), `make signoff` as above, `make ia-report` | the tables' 18 sweeps, predict-check's 9 runs, the tests' short runs, then sign-off's | 41.8 min as `bash .ci/run` |
