@@ -48,9 +48,10 @@ Emid vmid 0 vdd 0 0.5
 .param t_ramp=1u
 * KLU runs this bench on the extracted cell some 5 times faster with the same figure,
 * but the step bench slower, so only this bench has it (Bias: sizing, benches and
-* figures, section Benches). Gear integration and chgtol 1e-16, because a cell whose
-* bias stays dead can stop with 'timestep too small' just after the 1 ms ramp's end.
-.options klu method=gear chgtol=1e-16
+* figures, section Benches). Backward Euler (gear of order 1) and chgtol 1e-16, because
+* a cell without its start-up can turn on by itself just after the 1 ms ramp's end, and
+* there second-order gear stopped with 'timestep too small' on some runs.
+.options klu method=gear maxord=1 chgtol=1e-16
 "}
 C {code_shown.sym} 700 -200 0 0 {name=NGSPICE only_toplevel=true value="
 .control
