@@ -99,11 +99,12 @@ rppd would set another current: the bias must be resized with `canvey size --bia
   the same 3 with itl4 of 100, and 5 of 8 with rshunt of 10 TOhm. Backward Euler (Gear with
   maxord 1) finished all 8 with the ratio 1.18e-4. It then finished every faulted deck tried
   on the three extractions at hand (the `.ci/run`s of commits ceed895, d1e9979 and 152e004):
-  the 15 points of 152e004 at their temperature and 0.003 K above, and tt and ss_rhi, -40 C of
-  the others at four temperatures each (-40, -39.997, -40.003, -39.99 C), each with the ratio
-  that run's sign-off read where it had one. Order 2 stopped in 2 of 3 of those at tt, -40 C
-  on the extraction of d1e9979. The clean cell's 15 decks of 152e004 read 1 to 1.00008 with
-  maxord 1, as in that sign-off. A run takes 90 to 130 s, as before.
+  the 15 points of 152e004 at their temperature and 0.003 K above, tt and ss_rhi, -40 C of
+  d1e9979 and tt, -40 C of ceed895 at four temperatures each (-40, -39.997, -40.003, -39.99 C),
+  each with the ratio that run's sign-off read where it had one. With the options of its own
+  sign-off (second-order Gear without chgtol), 2 of 3 of d1e9979's decks at tt, -40 C stopped.
+  The clean cell's 15 decks of 152e004 read 1 to 1.00008 with maxord 1, as in that sign-off.
+  A run takes 90 to 130 s, as before.
 - Their own measurements are tested on fixtures in tests/test_bias_benches.py (the worse
   ratio and the larger move in both orders, the void floor from both sides, the sweep's
   count and each of its ends, a missing and a garbled deck). tests/test_nodeset.py tests
