@@ -284,7 +284,7 @@ loop-gain: build/netlist/ofcc.spice $(KIT)/ngspice/.spiceinit
 	cuts=$$(grep -c '^xbx Y xfb X ' build/loop-gain/ofcc_t.spice || true)
 	if [ "$$cuts" != 1 ]; then echo "make loop-gain: $$cuts lines 'xbx Y xfb X' in the cut netlist, not one"; exit 1; fi
 	(cd build/loop-gain && ngspice -b loop_gain.sp > loop_gain.log 2>&1) || { tail -5 build/loop-gain/loop_gain.log; exit 1; }
-	grep -E '^(t_1k_db|t_1k_deg|t_1hz_db|f_unity_hz) = ' build/loop-gain/loop_gain.log
+	grep -E "^(t_1k_db|t_1k_deg|t_1hz_db|f_unity_hz|pm_deg|f_unity_stage_hz|pm_stage_deg) = " build/loop-gain/loop_gain.log
 
 # tests and sign-off
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ia: cmrr_db, ad_kohm, ad_err_pct of the three-OFCC transimpedance instrumentation amplifier, its measured terms, and each cell's offsets and W-stage currents} -40 -760 0 0 0.5 0.5 {}
+T {ia: cmrr_db, ad_kohm, ad_err_pct of the three-OFCC transimpedance instrumentation amplifier, its measured terms, each cell's offsets and W-stage currents, and its settling after a small step (settle_pct, ad_peak_db)} -40 -760 0 0 0.5 0.5 {}
 C {vsource.sym} 0 -400 0 0 {name=Vdd value=\{vdd\}}
 C {lab_pin.sym} 0 -430 0 0 {name=p1 sig_type=std_logic lab=vdd}
 C {gnd.sym} 0 -370 0 0 {name=l2 lab=GND}
@@ -93,6 +93,8 @@ Gd1 vmid x1 td 0 0.5
 Gc1 vmid x1 tc 0 1
 Gd2 vmid x2 td 0 -0.5
 Gc2 vmid x2 tc 0 1
+* the small step of the settling check into X1, idle in the 1 kHz analysis
+Istep vmid x1 dc 0 ac 0 pulse(0 \{istep\} 20n 1n 1n 1 2)
 "}
 C {code_shown.sym} -40 560 0 0 {name=MODELS only_toplevel=true value="
 * models for a plain run at tt without mismatch, which signoff drops for its own
@@ -104,6 +106,9 @@ C {code_shown.sym} -40 700 0 0 {name=PARAMS only_toplevel=true value="
 .param vdd=1.08
 * Ad = R1 R3 / R2 from the nominal resistors
 .csparam ad_eq=\{ia_r1*ia_r3/ia_r2\}
+* the settling check's step into X1, 0.5 mV at ZP3
+.param istep=0.1u
+.csparam istep=\{istep\}
 "}
 C {ia_nodeset.sym} 560 560 0 0 {name=NODESET}
 C {code_shown.sym} 1200 600 0 0 {name=COPIES only_toplevel=true value="
@@ -263,41 +268,72 @@ let ok = ok and (ios_ua lt nofig) and (vos_x1_mv lt nofig) and (vos_x2_mv lt nof
 let ok = ok and (vos_w1_mv lt nofig) and (vos_w2_mv lt nofig) and (vos_w3_mv lt nofig) and (iop1_ua lt nofig)
 let ok = ok and (ion1_ua lt nofig) and (iop2_ua lt nofig) and (ion2_ua lt nofig) and (iop3_ua lt nofig)
 let ok = ok and (ion3_ua lt nofig) and (gain_w1 lt nofig) and (gain_w2 lt nofig) and (gain_w3 lt nofig)
-if ok eq 1
-  echo \\"cmrr_db = $&cmrr_db\\"
-  echo \\"ad_kohm = $&ad_kohm\\"
-  echo \\"ad_err_pct = $&ad_err_pct\\"
-  echo \\"acm_ad_re = $&acm_ad_re\\"
-  echo \\"acm_ad_im = $&acm_ad_im\\"
-  echo \\"t_dr1_re = $&t_dr1_re\\"
-  echo \\"t_dr1_im = $&t_dr1_im\\"
-  echo \\"t_beta3_re = $&t_beta3_re\\"
-  echo \\"t_beta3_im = $&t_beta3_im\\"
-  echo \\"t_zt_re = $&t_zt_re\\"
-  echo \\"t_zt_im = $&t_zt_im\\"
-  echo \\"t_rest_re = $&t_rest_re\\"
-  echo \\"t_rest_im = $&t_rest_im\\"
-  echo \\"ios_ua = $&ios_ua\\"
-  echo \\"ix1_ua = $&ix1_ua\\"
-  echo \\"ix2_ua = $&ix2_ua\\"
-  echo \\"vos_x1_mv = $&vos_x1_mv\\"
-  echo \\"vos_x2_mv = $&vos_x2_mv\\"
-  echo \\"vos_x3_mv = $&vos_x3_mv\\"
-  echo \\"vos_w1_mv = $&vos_w1_mv\\"
-  echo \\"vos_w2_mv = $&vos_w2_mv\\"
-  echo \\"vos_w3_mv = $&vos_w3_mv\\"
-  echo \\"iop1_ua = $&iop1_ua\\"
-  echo \\"ion1_ua = $&ion1_ua\\"
-  echo \\"iop2_ua = $&iop2_ua\\"
-  echo \\"ion2_ua = $&ion2_ua\\"
-  echo \\"iop3_ua = $&iop3_ua\\"
-  echo \\"ion3_ua = $&ion3_ua\\"
-  echo \\"gain_w1 = $&gain_w1\\"
-  echo \\"gain_w2 = $&gain_w2\\"
-  echo \\"gain_w3 = $&gain_w3\\"
-else
+if ok eq 0
   echo \\"ia: Ad, Acm or a term could not be measured: no figure is printed\\"
   quit 1
+end
+set cmrr_text = \\"$&cmrr_db\\"
+echo \\"ad_kohm = $&ad_kohm\\"
+echo \\"ad_err_pct = $&ad_err_pct\\"
+echo \\"acm_ad_re = $&acm_ad_re\\"
+echo \\"acm_ad_im = $&acm_ad_im\\"
+echo \\"t_dr1_re = $&t_dr1_re\\"
+echo \\"t_dr1_im = $&t_dr1_im\\"
+echo \\"t_beta3_re = $&t_beta3_re\\"
+echo \\"t_beta3_im = $&t_beta3_im\\"
+echo \\"t_zt_re = $&t_zt_re\\"
+echo \\"t_zt_im = $&t_zt_im\\"
+echo \\"t_rest_re = $&t_rest_re\\"
+echo \\"t_rest_im = $&t_rest_im\\"
+echo \\"ios_ua = $&ios_ua\\"
+echo \\"ix1_ua = $&ix1_ua\\"
+echo \\"ix2_ua = $&ix2_ua\\"
+echo \\"vos_x1_mv = $&vos_x1_mv\\"
+echo \\"vos_x2_mv = $&vos_x2_mv\\"
+echo \\"vos_x3_mv = $&vos_x3_mv\\"
+echo \\"vos_w1_mv = $&vos_w1_mv\\"
+echo \\"vos_w2_mv = $&vos_w2_mv\\"
+echo \\"vos_w3_mv = $&vos_w3_mv\\"
+echo \\"iop1_ua = $&iop1_ua\\"
+echo \\"ion1_ua = $&ion1_ua\\"
+echo \\"iop2_ua = $&iop2_ua\\"
+echo \\"ion2_ua = $&ion2_ua\\"
+echo \\"iop3_ua = $&iop3_ua\\"
+echo \\"ion3_ua = $&ion3_ua\\"
+echo \\"gain_w1 = $&gain_w1\\"
+echo \\"gain_w2 = $&gain_w2\\"
+echo \\"gain_w3 = $&gain_w3\\"
+
+* Ad's peaking over frequency, from the step source alone: a screen beside settle_pct
+alter @vdrive[acmag] = 0
+alter @istep[acmag] = 1
+ac dec 10 100k 100meg
+let ad_f = mag(v(zp3))
+if ad_f[0] le 0
+  echo \\"ia: no response at ZP3 to the step source: no settling figure\\"
+  quit 1
+end
+let ad_peak_db = 20 * log10(vecmax(ad_f) / ad_f[0])
+echo \\"ad_peak_db = $&ad_peak_db\\"
+
+* settling: ZP3's peak to peak from 1.5 to 2 us after the step, against the step Ad istep.
+* Steps of at most 4 ns, since at 20 ns the trapezoidal rule read a growing ring of 23 MHz
+* as one that settles
+tran 4n 2u 0 4n
+let zp3_moved = vecmax(abs(v(zp3) - v(zp3)[0]))
+if zp3_moved lt 0.5 * ac1.ad_mag * istep
+  echo \\"ia: the step did not reach ZP3: no settling figure\\"
+  quit 1
+end
+meas tran zp3_late_max max v(zp3) from=1.5u to=2u
+meas tran zp3_late_min min v(zp3) from=1.5u to=2u
+let settle_pct = 100 * (zp3_late_max - zp3_late_min) / (ac1.ad_mag * istep)
+echo \\"settle_pct = $&settle_pct\\"
+* a sample that has not settled fails the cmrr row, whatever its 1 kHz figure
+if settle_pct le 10
+  echo \\"cmrr_db = $cmrr_text\\"
+else
+  echo \\"ia: ZP3 has not settled 2 us after a small step (settle_pct over 10): cmrr_db is not printed, so the sample fails the cmrr row\\"
 end
 .endc
 "}

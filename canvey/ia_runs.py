@@ -20,8 +20,12 @@ OFFSETS = ("ios_ua", "ix1_ua", "ix2_ua") + tuple(f"vos_x{n}_mv" for n in CELLS) 
 DEVICES = {"op": "Mop", "on": "Mon"}
 CURRENTS = tuple(f"i{device}{n}_ua" for n in CELLS for device in DEVICES)
 GAINS = tuple(f"gain_w{n}" for n in CELLS)
+SETTLING = ("settle_pct", "ad_peak_db")
 NAMES = (FIGURES + ("acm_ad_re", "acm_ad_im") + tuple(f"{t}_{part}" for t in TERMS for part in ("re", "im"))
-         + OFFSETS + CURRENTS + GAINS)
+         + OFFSETS + CURRENTS + GAINS + SETTLING)
+# ZP3's late peak to peak after a small step, in % of the step, past which a sample has not
+# settled; the bench then prints no cmrr_db
+SETTLE_PCT = 10.0
 
 # a W stage has left its idle point where an output device carries under a tenth of its
 # idle current, or its follower's gain is under 0.99 of its idle gain
@@ -36,7 +40,8 @@ class RunsError(Exception):
 
 def read_run(log: Path) -> dict | None:
     """The figures of one run's log: every name of NAMES once, each a finite number, or None
-    where the log holds none of them (the bench printed no figure)."""
+    where the log holds none of them (the bench printed no figure). A sample whose settle_pct
+    is over SETTLE_PCT has no cmrr_db, and its "cmrr_db" is None."""
     if not log.is_file():
         raise RunsError(f"{log}: no run log")
     found = {}
@@ -55,14 +60,18 @@ def read_run(log: Path) -> dict | None:
         found[match[1]] = value
     if not found:
         return None
-    lacking = [name for name in NAMES if name not in found]
+    unsettled = "settle_pct" in found and found["settle_pct"] > SETTLE_PCT
+    lacking = [name for name in NAMES if name not in found and not (unsettled and name == "cmrr_db")]
     if lacking:
         raise RunsError(f"{log}: lacks {', '.join(lacking)}")
-    run = {name: found[name] for name in FIGURES}
+    if unsettled and "cmrr_db" in found:
+        raise RunsError(f"{log}: cmrr_db printed though settle_pct = {found['settle_pct']:g} is over {SETTLE_PCT:g}")
+    run = {name: found.get(name) for name in FIGURES}
     run["acm_ad"] = complex(found["acm_ad_re"], found["acm_ad_im"])
     run["terms"] = {t: complex(found[t + "_re"], found[t + "_im"]) for t in TERMS}
     run["offsets"] = {name: found[name] for name in OFFSETS}
     run["stage"] = {name: found[name] for name in CURRENTS + GAINS}
+    run["settling"] = {name: found[name] for name in SETTLING}
     return run
 
 
@@ -91,6 +100,8 @@ def read_idle(folder: Path = IDLE) -> dict:
     run = read_run(runs[0] / "run.log")
     if run is None:
         raise RunsError(f"{runs[0]}: the nominal run printed no figure")
+    if run["cmrr_db"] is None:
+        raise RunsError(f"{runs[0]}: the nominal run has not settled (settle_pct = {run['settling']['settle_pct']:g})")
     for name in CURRENTS + GAINS:
         if run["stage"][name] <= 0:
             raise RunsError(f"{runs[0]}: idle {name} = {run['stage'][name]}, not a working W stage")
@@ -129,7 +140,13 @@ def fit(runs: dict) -> dict | None:
 
 
 def measured(runs: dict) -> dict:
-    return {name: run for name, run in runs.items() if run is not None}
+    """The samples with a CMRR: printed a figure and settled."""
+    return {name: run for name, run in runs.items() if run is not None and run["cmrr_db"] is not None}
+
+
+def unsettled(runs: dict) -> dict:
+    """The samples that printed their figures but had not settled after the small step."""
+    return {name: run for name, run in runs.items() if run is not None and run["cmrr_db"] is None}
 
 
 def cause(run: dict) -> str:
@@ -145,44 +162,57 @@ def worst(runs: dict) -> str:
 
 def report(runs: dict, say=print, idle: dict | None = None) -> str:
     unmeasured = sorted(name for name, run in runs.items() if run is None)
+    late = unsettled(runs)
     total = len(runs)
+    every = runs
     runs = measured(runs)
-    say(f"{'sample':28s} {'cmrr dB':>8s} {'Ad kOhm':>8s} {'Ad err %':>8s}  "
+    if not runs:
+        raise RunsError(f"no sample has a CMRR: {len(late)} not settled, {len(unmeasured)} printed no figure")
+    say(f"{'sample':28s} {'cmrr dB':>8s} {'Ad kOhm':>8s} {'Ad err %':>8s} {'settle %':>8s} {'peak dB':>7s}  "
         + "  ".join(f"{t:>19s}" for t in TERMS) + "  largest")
-    for name in sorted(runs, key=lambda n: runs[n]["cmrr_db"]):
-        run = runs[name]
+    order = sorted(runs, key=lambda n: runs[n]["cmrr_db"]) + sorted(late, key=lambda n: -late[n]["settling"]["settle_pct"])
+    for name in order:
+        run = runs.get(name) or late[name]
         terms = "  ".join(f"{z.real:+9.2e}{z.imag:+9.2e}j" for z in run["terms"].values())
-        say(f"{name:28s} {run['cmrr_db']:8.2f} {run['ad_kohm']:8.4f} {run['ad_err_pct']:8.3f}  {terms}  {cause(run)}")
+        cmrr = "unsettled" if run["cmrr_db"] is None else f"{run['cmrr_db']:8.2f}"
+        say(f"{name:28s} {cmrr:>8s} {run['ad_kohm']:8.4f} {run['ad_err_pct']:8.3f} "
+            f"{run['settling']['settle_pct']:8.2f} {run['settling']['ad_peak_db']:7.2f}  {terms}  {cause(run)}")
     name = worst(runs)
     run = runs[name]
     largest = cause(run)
     below = sum(sample["cmrr_db"] < 60 for sample in runs.values())
     say(f"worst: {name}, {run['cmrr_db']:.2f} dB, set by {TERMS[largest]} "
         f"({abs(run['terms'][largest]):.3g} of |Acm/Ad| {abs(run['acm_ad']):.3g}); "
-        f"{below} of {len(runs)} {'measured ' if unmeasured else ''}samples under 60 dB")
+        f"{below} of {len(runs)} {'measured ' if unmeasured or late else ''}samples under 60 dB")
+    if late:
+        say(f"not settled: {', '.join(sorted(late))} ({len(late)} of {total} samples over {SETTLE_PCT:g} % of the step "
+            f"at ZP3 1.5 to 2 us after it, without a cmrr_db; sign-off counts them against the cmrr row)")
     if unmeasured:
         say(f"not measured: {', '.join(unmeasured)} ({len(unmeasured)} of {total} samples printed no figure, "
             f"their ngspice run failed or ran out of time; sign-off counts them against the cmrr row)")
     if idle is not None:
-        stages(runs, idle, say)
+        stages(every, idle, say)
     return name
 
 
 def stages(runs: dict, idle: dict, say=print):
     """Each sample's offsets and W stages beside its CMRR, the samples off their idle point,
     and t_rest against ios_ua."""
+    late = unsettled(runs)
     runs = measured(runs)
     say("")
     say(f"{'sample':28s} {'cmrr dB':>8s} {'ios uA':>8s} {'Ix1':>7s} {'Ix2':>7s} uA  {'X1-Y1':>7s} {'X2-Y2':>7s} {'X3-W2':>7s}  "
         f"{'W1-Zt1':>7s} {'W2-Zt2':>7s} {'W3-Zt3':>7s} mV  "
         + " ".join(f"{DEVICES[d] + str(n):>6s}" for n in CELLS for d in DEVICES) + " uA  "
         + " ".join(f"{'gain W' + str(n):>8s}" for n in CELLS) + "  off idle")
-    rows = [("idle (nominal)", None, idle)] + [(name, runs[name]["cmrr_db"], runs[name])
-                                               for name in sorted(runs, key=lambda n: runs[n]["cmrr_db"])]
-    for name, cmrr, run in rows:
+    rows = ([("idle (nominal)", "", idle, False)]
+            + [(name, f"{runs[name]['cmrr_db']:8.2f}", runs[name], True)
+               for name in sorted(runs, key=lambda n: runs[n]["cmrr_db"])]
+            + [(name, "unsettled", late[name], True) for name in sorted(late)])
+    for name, cmrr, run, sample in rows:
         offsets = run["offsets"]
-        off = off_idle(run, idle) if cmrr is not None else []
-        say(f"{name:28s} {'' if cmrr is None else f'{cmrr:8.2f}':>8s} {offsets['ios_ua']:8.3f} "
+        off = off_idle(run, idle) if sample else []
+        say(f"{name:28s} {cmrr:>8s} {offsets['ios_ua']:8.3f} "
             f"{offsets['ix1_ua']:7.3f} {offsets['ix2_ua']:7.3f}     "
             + " ".join(f"{offsets[f'vos_x{n}_mv']:7.3f}" for n in CELLS) + "  "
             + " ".join(f"{offsets[f'vos_w{n}_mv']:7.3f}" for n in CELLS) + "     "
@@ -192,7 +222,9 @@ def stages(runs: dict, idle: dict, say=print):
     off = {name: off_idle(run, idle) for name, run in runs.items()}
     named = sorted((name for name in off if off[name]), key=lambda n: runs[n]["cmrr_db"])
     say(f"off the idle point: {len(named)} of {len(runs)} samples"
-        + (": " + ", ".join(f"{name} ({runs[name]['cmrr_db']:.2f} dB)" for name in named) if named else ""))
+        + (": " + ", ".join(f"{name} ({runs[name]['cmrr_db']:.2f} dB)" for name in named) if named else "")
+        + "".join(f"; {name} not settled" + (" and off it" if off_idle(late[name], idle) else "")
+                  for name in sorted(late)))
     for label, chosen in (("all samples", runs), ("samples at their idle point",
                                                   {name: run for name, run in runs.items() if not off[name]})):
         line = fit(chosen)

@@ -442,7 +442,7 @@ def devices(p: dict) -> list[Device]:
         add(prefix + "xmon", nmos, p["w_on"], p["l_o"], p["m_out"], f"{buffer}.on", f"{buffer}.gn", "0", "output")
         add(prefix + "xmonc", nmos, p["w_cn"], p["l_c"], p["m_out"], f"{buffer}.out", "vcno", f"{buffer}.on",
             "cascode")
-        add(prefix + "xcmp", nmos, p["w_cm"], p["l_cm"], p["m_cmp"], f"{buffer}.out", f"{buffer}.gp", f"{buffer}.out",
+        add(prefix + "xcmp", nmos, p["w_cm"], p["l_cm"], p["m_cmp"], f"{buffer}.out", f"{buffer}.f2", f"{buffer}.out",
             "cap")
         add(prefix + "xcmn", nmos, p["w_cm"], p["l_cm"], p["m_cmn"], f"{buffer}.b2", f"{buffer}.out", f"{buffer}.b2",
             "cap")

@@ -100,7 +100,7 @@ C {lab_pin.sym} 620 390 0 1 {name=p74 lab=on}
 C {lab_pin.sym} 620 360 0 1 {name=p75 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 360 0 0 {name=Cmp w=\{w_cm\} l=\{l_cm\} ng=\{ng_u\} m=\{m_cmp\} model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 330 0 1 {name=p76 lab=out}
-C {lab_pin.sym} 780 360 0 0 {name=p77 lab=gp}
+C {lab_pin.sym} 780 360 0 0 {name=p77 lab=f2}
 C {lab_pin.sym} 820 390 0 1 {name=p78 lab=out}
 C {lab_pin.sym} 820 360 0 1 {name=p79 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 360 0 0 {name=Cmn w=\{w_cm\} l=\{l_cm\} ng=\{ng_u\} m=\{m_cmn\} model=sg13_lv_nmos spiceprefix=X}
@@ -111,4 +111,4 @@ C {lab_pin.sym} 1020 360 0 1 {name=p83 lab=VSS}
 T {ofcc_buf: unity-gain buffer of the X and W stages.} -300 -250 0 0 0.3 0.3 {}
 T {NMOS pair (inp +, inn -) into a folded cascode; one NMOS floating device (Mfl, gate vabn) sets the} -300 -225 0 0 0.3 0.3 {}
 T {class-AB current of the cascoded common-source outputs Mop/Mon; gp, gn go out to the copies.} -300 -200 0 0 0.3 0.3 {}
-T {Compensation, MOS gates: Cmp from out to gp (Miller) and Cmn from out to b2, the source of the output-side NMOS cascode (cascode compensation).} -300 -175 0 0 0.3 0.3 {}
+T {Compensation, MOS gates: Cmp from out to f2 and Cmn from out to b2, the sources of the output-side cascodes (cascode compensation).} -300 -175 0 0 0.3 0.3 {}

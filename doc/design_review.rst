@@ -6,7 +6,8 @@ severity, the fix or the reason for none, and the test or run that covers it. D1
 the faults of "Design review of the plan": D15 to D19 from its second round on the
 amplifier's CMRR, D20 to D24 from its third round on step 7, and D25 found by measurement
 after that round. C1 to C4 are the cases of the review of the plan held for issue 7, each
-shown by the shortest simulation of the first-cut cell.
+shown by the shortest simulation of the first-cut cell, and C5 was found on the amplifier in
+transient.
 
 Where the covering test or run is not built yet, the row names the step of the order of work
 (architecture, section 12) that brings it and the key that stands on signoff/pending.
@@ -293,3 +294,9 @@ sign-off then reports, and low where it costs only run time or disk space.
      - The app bench prints alpha_rf10k and gamma_rf10k, held to 0.97 to 1.03 at every
        corner as the project's own rows (signoff/ofcc.toml).
      - Both rows at 45 points in every sign-off run.
+   * - C5
+     - Bench ia read CMRR in ac only, so an amplifier sample that oscillated (23 MHz) passed.
+     - high
+     - Cascode compensation holds the X follower's margin in a transimpedance stage.
+       Unsettled samples fail cmrr.
+     - Row ia_settle, 40 samples, every sign-off; tests/test_ia_bench.py.

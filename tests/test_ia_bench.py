@@ -4,6 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import bench_netlist
@@ -123,9 +124,9 @@ def test_missing_ammeter_fails_where_acm_is_not_zero(tmp_path, ia_control):
 
 def test_garbled_deck_fails(tmp_path, ia_control):
     text = FIXTURE.read_text()
-    assert text.count("H3 zp3 m3 Vr2 {r3}\n") == 1
-    code, f, out = run(tmp_path, ia_control, edit=lambda t: t.replace("H3 zp3 m3 Vr2 {r3}\n", "H3 zp3 m3\n"))
-    assert "\nH3 zp3 m3\n" in (tmp_path / "deck.spice").read_text()
+    assert text.count("H3 zp3a m3 Vr2 {r3}\n") == 1
+    code, f, out = run(tmp_path, ia_control, edit=lambda t: t.replace("H3 zp3a m3 Vr2 {r3}\n", "H3 zp3a m3\n"))
+    assert "\nH3 zp3a m3\n" in (tmp_path / "deck.spice").read_text()
     assert code != 0 and not f, out
 
 
@@ -190,6 +191,87 @@ def test_missing_zt_node_fails(tmp_path, ia_control):
     code, f, out = run(tmp_path, ia_control, edit=lambda t: t.replace("xo2.x1.zt", "xo2.x1.zq"), y=2e-7)
     assert "Ez2 xo2.x1.zq ez2" in (tmp_path / "deck.spice").read_text()
     assert code != 0 and not f, out
+
+
+# settling after a small step, and Ad's peaking
+
+def ring_by_hand(fz, zeta, istep=0.1e-6, ad=5000.0, start=20e-9, rise=1e-9, window=(1.5e-6, 2e-6)):
+    """ZP3's peak to peak over the window, in % of the step, for the fixture's second-order
+    section driven by the bench's step (its ramp taken as 201 steps a ramp apart)."""
+    w0 = 2 * math.pi * fz
+    wd = w0 * math.sqrt(1 - zeta ** 2)
+    t = np.linspace(*window, 20001)
+    out = np.zeros_like(t)
+    for delay in np.linspace(0, rise, 201):
+        tau = t - start - delay
+        out += 1 - np.exp(-zeta * w0 * tau) * (np.cos(wd * tau) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * tau))
+    out *= ad * istep / 201
+    return 100 * (out.max() - out.min()) / (ad * istep)
+
+
+def test_ring_against_a_hand_calculation(tmp_path, ia_control):
+    # a 5 MHz ring, some 14 steps a period: 20 % left after 1.5 us
+    code, f, out = run(tmp_path, ia_control, y=2e-7, fz="5meg", zeta=0.0465)
+    expected = ring_by_hand(5e6, 0.0465)
+    assert 15 < expected < 25, expected
+    assert code == 0, out
+    assert f["settle_pct"] == pytest.approx(expected, rel=0.03), out
+    assert "cmrr_db" not in f, out
+
+
+@pytest.mark.parametrize("zeta, settles", [(0.0625, True), (0.0605, False)])
+def test_ring_just_inside_and_just_past_ten_percent(tmp_path, ia_control, zeta, settles):
+    expected = ring_by_hand(5e6, zeta)
+    assert (8 < expected < 10) if settles else (10 < expected < 12), expected
+    code, f, out = run(tmp_path, ia_control, y=2e-7, fz="5meg", zeta=zeta)
+    assert code == 0, out
+    assert f["settle_pct"] == pytest.approx(expected, rel=0.03), out
+    # a sample that has not settled prints no cmrr_db and so fails the cmrr row
+    assert ("cmrr_db" in f) == settles, out
+    if settles:
+        assert f["cmrr_db"] == pytest.approx(hand(y=2e-7)["cmrr_db"], rel=1e-4), out
+
+
+def test_growing_ring_of_23_mhz_fails_the_row(tmp_path, ia_control):
+    # negative damping: the ring grows from the step on, as in the amplifier that oscillates
+    code, f, out = run(tmp_path, ia_control, y=2e-7, fz="23meg", zeta=-0.005)
+    assert code == 0, out
+    assert f["settle_pct"] > 100 and "cmrr_db" not in f, out
+    assert "cmrr_db is not printed" in out, out
+
+
+def test_well_damped_step_settles(tmp_path, ia_control):
+    code, f, out = run(tmp_path, ia_control, y=2e-7, fz="23meg", zeta=0.7)
+    assert code == 0, out
+    assert f["settle_pct"] < 0.01 and "cmrr_db" in f, out
+
+
+def peak_by_hand(fz, zeta):
+    """20 log10 of the greatest |H| over the bench's sweep (100 kHz to 100 MHz, 10 points a
+    decade) against |H| at 100 kHz."""
+    f = 1e5 * 10 ** (np.arange(31) / 10)
+    s = 2j * np.pi * f / (2 * math.pi * fz)
+    h = np.abs(1 / (1 + 2 * zeta * s + s ** 2))
+    return 20 * math.log10(h.max() / h[0])
+
+
+@pytest.mark.parametrize("fz, zeta", [("19.9526231meg", 0.2), ("3.16227766meg", 0.2), ("20meg", 1.0)])
+def test_ad_peak_against_a_hand_calculation(tmp_path, ia_control, fz, zeta):
+    # the peak at a sweep point near the top and near the bottom of the sweep, and no peak
+    # (the greatest |Ad| at the first point)
+    expected = peak_by_hand(float(fz.replace("meg", "e6")), zeta)
+    code, f, out = run(tmp_path, ia_control, y=2e-7, fz=fz, zeta=zeta)
+    assert code == 0, out
+    assert f["ad_peak_db"] == pytest.approx(expected, abs=1e-3), out
+    assert (expected > 6) if zeta < 0.5 else (expected == 0), expected
+
+
+def test_missing_step_source_fails(tmp_path, ia_control):
+    text = FIXTURE.read_text()
+    assert text.count("Istep vmid s1 ") == 1
+    code, f, out = run(tmp_path, ia_control, edit=lambda t: t.replace("Istep vmid s1 ", "Iq vmid s1 "), y=2e-7)
+    assert "Iq vmid s1 " in (tmp_path / "deck.spice").read_text()
+    assert code != 0 and "settle_pct" not in f and "cmrr_db" not in f, out
 
 
 @pytest.fixture(scope="module")

@@ -7,7 +7,7 @@ IDLE = {"iop1_ua": 4.0, "ion1_ua": 3.8, "iop2_ua": 4.0, "ion2_ua": 3.8, "iop3_ua
         "gain_w1": 0.9895, "gain_w2": 0.9900, "gain_w3": 1.0001}
 
 
-def log_text(cmrr=60.0, terms=None, drop=None, extra="", stage=None, ios=0.5):
+def log_text(cmrr=60.0, terms=None, drop=None, extra="", stage=None, ios=0.5, settle=0.04):
     terms = terms or {}
     lines = ["Note: ngspice chatter", f"cmrr_db = {cmrr}", "ad_kohm = 4.99", "ad_err_pct = 0.2",
              "acm_ad_re = 1e-4", "acm_ad_im = 9e-4"]
@@ -17,6 +17,7 @@ def log_text(cmrr=60.0, terms=None, drop=None, extra="", stage=None, ios=0.5):
     lines += [f"ios_ua = {ios}", "ix1_ua = 0.3", "ix2_ua = -0.2", "vos_x1_mv = 0.4", "vos_x2_mv = -0.3", "vos_x3_mv = 0.2",
               "vos_w1_mv = 0.1", "vos_w2_mv = 0.15", "vos_w3_mv = -0.05"]
     lines += [f"{name} = {value}" for name, value in {**IDLE, **(stage or {})}.items()]
+    lines += ["ad_peak_db = 1.5", f"settle_pct = {settle}"]
     lines = [line for line in lines if not (drop and line.startswith(drop + " "))]
     return "\n".join(lines) + "\n" + extra
 
@@ -184,6 +185,7 @@ def test_no_fit_without_two_distinct_currents(tmp_path):
     ({"tt_vdd_1.08": "Note: source stepping failed\n"}, "printed no figure"),
     ({"tt_vdd_1.08": log_text(drop="ion1_ua")}, "lacks ion1_ua"),
     ({"tt_vdd_1.08": log_text(stage={"ion1_ua": 0.0})}, "idle ion1_ua = 0.0"),
+    ({"tt_vdd_1.08": log_text(drop="cmrr_db", settle=35.0)}, "the nominal run has not settled"),
 ])
 def test_missing_or_wrong_idle_run_fails(tmp_path, runs, says):
     (tmp_path / "idle").mkdir()
@@ -191,3 +193,50 @@ def test_missing_or_wrong_idle_run_fails(tmp_path, runs, says):
         write(tmp_path / "idle", name, text)
     with pytest.raises(ia_runs.RunsError, match=says):
         ia_runs.read_idle(tmp_path / "idle")
+
+
+# samples not settled after the small step
+
+def test_settling_just_past_ten_percent_has_no_cmrr(tmp_path):
+    write(tmp_path, "s1", log_text(58.0))
+    write(tmp_path, "s2", log_text(drop="cmrr_db", settle=10.01))
+    runs = ia_runs.read(tmp_path)
+    assert runs["s2"]["cmrr_db"] is None and runs["s2"]["settling"]["settle_pct"] == 10.01
+    assert list(ia_runs.measured(runs)) == ["s1"] and list(ia_runs.unsettled(runs)) == ["s2"]
+    lines = []
+    assert ia_runs.report(runs, lines.append) == "s1"
+    assert any(line.startswith("s2 ") and " unsettled " in line for line in lines), lines
+    assert "1 of 1 measured samples under 60 dB" in lines[-2], lines
+    assert lines[-1].startswith("not settled: s2 (1 of 2 samples over 10 % of the step"), lines
+
+
+@pytest.mark.parametrize("text, says", [
+    (log_text(drop="cmrr_db", settle=9.99), "lacks cmrr_db"),
+    (log_text(settle=10.01), "cmrr_db printed though settle_pct = 10.01"),
+    (log_text(drop="settle_pct"), "lacks settle_pct"),
+    (log_text(drop="ad_peak_db"), "lacks ad_peak_db"),
+    (log_text().replace("settle_pct = 0.04", "settle_pct = 0.04%"), "settle_pct is not a number"),
+])
+def test_settling_figures_missing_garbled_or_against_the_cmrr(tmp_path, text, says):
+    write(tmp_path, "s1", text)
+    with pytest.raises(ia_runs.RunsError, match=says):
+        ia_runs.read(tmp_path)
+
+
+@pytest.mark.parametrize("first, second", [(11.0, 40.0), (40.0, 11.0)])
+def test_unsettled_samples_are_listed_latest_first_and_never_the_worst(tmp_path, first, second):
+    write(tmp_path, "s1", log_text(drop="cmrr_db", settle=first))
+    write(tmp_path, "s2", log_text(drop="cmrr_db", settle=second))
+    write(tmp_path, "s3", log_text(65.0))
+    runs = ia_runs.read(tmp_path)
+    lines = []
+    assert ia_runs.report(runs, lines.append, idle=write_idle(tmp_path / "idle")) == "s3"
+    table = [line.split()[0] for line in lines[1:4]]
+    assert table == ["s3", "s1", "s2"] if first > second else ["s3", "s2", "s1"], lines
+    assert any(line.startswith("off the idle point: 0 of 1 samples; s1 not settled; s2 not settled") for line in lines), lines
+
+
+def test_every_sample_unsettled_fails_the_report(tmp_path):
+    write(tmp_path, "s1", log_text(drop="cmrr_db", settle=25.0))
+    with pytest.raises(ia_runs.RunsError, match="no sample has a CMRR: 1 not settled"):
+        ia_runs.report(ia_runs.read(tmp_path), lambda line: None)

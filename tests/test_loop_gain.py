@@ -33,6 +33,7 @@ def injected(folder: Path) -> tuple[float, float]:
     (folder / "ofcc_t.spice").write_text(cut.replace("Lfb X xfb 1G\nCfb xfb VSS 1\n", "Vinj xfb X dc 0 ac 1\n"))
     deck = (ROOT / "benches" / "loop_gain.sp").read_text()
     deck = deck[:deck.index(".control")].replace("Vy y vmid dc 0 ac 1", "Vy y vmid dc 0")
+    deck = deck.replace("Vys ys vmid dc 0 ac 1", "Vys ys vmid dc 0")
     deck += "\n".join([".control", "set num_threads=1", "ac lin 1 1k 1k",
                        "let t = -v(x) / v(xdut.x1.xfb)", "let t_db = db(t)", "let t_deg = 180 / pi * cph(t)",
                        'echo "t_db = $&t_db"', 'echo "t_deg = $&t_deg"', ".endc", ".end", ""])
@@ -53,6 +54,36 @@ def test_loop_gain_agrees_with_voltage_injection(measured, tmp_path):
     log = (ROOT / "build" / "loop-gain" / "loop_gain.log").read_text()
     phase = float(re.search(r"^t_1k_deg = (\S+)$", log, re.M)[1])
     assert abs(phase - deg) < 3, (phase, deg)
+
+
+def margin_injected(folder: Path, node: str, inner: str) -> tuple[float, float]:
+    """The unity-gain frequency and phase margin of T = -V(node) / V(inner) by the voltage
+    injection of injected(), from an ac sweep and interpolated."""
+    deck = (folder / "injected.sp").read_text()
+    sweep = "\n".join([".control", "set num_threads=1", "ac dec 200 1meg 100meg",
+                       f"let t = -v({node}) / v({inner})", "wrdata t.txt db(t) 180/pi*cph(t)", ".endc", ".end", ""])
+    (folder / "margin.sp").write_text(deck[:deck.index(".control")] + sweep)
+    run = subprocess.run(["ngspice", "-b", "margin.sp"], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    rows = [[float(x) for x in line.split()] for line in (folder / "t.txt").read_text().splitlines()]
+    for (f1, db1, _, deg1), (f2, db2, _, deg2) in zip(rows, rows[1:]):
+        if db1 >= 0 > db2:
+            share = db1 / (db1 - db2)
+            return f1 + share * (f2 - f1), 180 + deg1 + share * (deg2 - deg1)
+    raise AssertionError("T never falls through 0 dB between 1 and 100 MHz")
+
+
+def test_phase_margins_agree_with_voltage_injection(measured, tmp_path):
+    injected(tmp_path)
+    log = (ROOT / "build" / "loop-gain" / "loop_gain.log").read_text()
+    figure = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M)}
+    for node, inner, f_name, pm_name in (("x", "xdut.x1.xfb", "f_unity_hz", "pm_deg"),
+                                         ("xs", "xstage.x1.xfb", "f_unity_stage_hz", "pm_stage_deg")):
+        frequency, margin = margin_injected(tmp_path, node, inner)
+        # a factor of 2 in frequency or a sign in the phase is far outside
+        assert figure[f_name] == pytest.approx(frequency, rel=0.03), (f_name, frequency)
+        assert abs(figure[pm_name] - margin) < 2, (pm_name, margin)
+        assert 30 < margin < 120, (pm_name, margin)
 
 
 def test_cut_that_misses_the_buffer_fails(tmp_path):

@@ -90,9 +90,13 @@ every corner and temperature), the predicted CMRR nominal and at 3 sigma, the X 
 (systematic, and one sigma from the kit's mismatch with each device's share) with the offset
 current through R2 that it gives, and the fault half_w_input. doc/cmrr.md describes the amplifier, its bench and these figures.
 
-The cmrr row runs bench ia on 40 mismatch samples. `make ia-report` (`canvey ia-runs`) prints
-each sample of the last sign-off run with its measured terms and names the worst sample's
-largest term; `make test` runs it after `make signoff`. It then prints each sample's offsets
+The cmrr row runs bench ia on 40 mismatch samples. Each sample also takes a 0.1 uA step into
+X1 in transient, and the project's row ia_settle holds ZP3's peak to peak from 1.5 to 2 us after
+it to a tenth of the step (`settle_pct`); a sample over it prints no `cmrr_db`, so it fails the
+cmrr row too. Beside it the bench prints `ad_peak_db`, the peaking of Ad from 100 kHz to
+100 MHz. `make ia-report` (`canvey ia-runs`) prints each sample of the last sign-off run with
+its measured terms and settling figures, names the worst sample's largest term and lists the
+samples that ring; `make test` runs it after `make signoff`. It then prints each sample's offsets
 (the DC current through R2, `ios_ua`, and each follower's offset), its W stages' output
 currents and gains beside its CMRR, names each sample whose W stage has left its idle point
 (an output device under a tenth of its idle current, or a W follower's gain under 0.99 of its
@@ -121,10 +125,12 @@ without failing (signoff/pending); a gate capacitor (Cz and the Miller capacitor
 not predicted, and its drain current at or over 10 nA fails as 'capacitor conducts'; T at 1 Hz
 is printed only.
 
-`make loop-gain` measures T, the loop gain of the Y-to-X follower, at 1 kHz, tt, 27 C, 1.08 V
-on the schematic (benches/loop_gain.sp): the X buffer's inverting input is cut from X and fed
-back through 1 GH, so the loop keeps its operating point and is open at AC. It prints T in dB
-and degrees, T at 1 Hz and the unity-gain frequency.
+`make loop-gain` measures T, the loop gain of the Y-to-X follower, at tt, 27 C, 1.08 V on the
+schematic (benches/loop_gain.sp): the X buffer's inverting input is cut from X and fed back
+through 1 GH, so the loop keeps its operating point and is open at AC. It prints T at 1 kHz in
+dB and degrees, T at 1 Hz, the unity-gain frequency and the phase margin with the app bench's
+loads, and the unity-gain frequency and phase margin in the amplifier's first stage, where R1
+joins W to X and nothing else loads X (`f_unity_stage_hz`, `pm_stage_deg`).
 
 `canvey nodeset --corner C --temp T --vdd V --netlist FILE --out FILE` writes the .nodeset
 lines of the bias bench at one point: the predicted voltage of every inner net of the cell,
