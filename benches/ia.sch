@@ -320,8 +320,10 @@ echo \\"ad_peak_db = $&ad_peak_db\\"
 * Steps of at most 4 ns, since at 20 ns the trapezoidal rule read a growing ring of 23 MHz
 * as one that settles
 tran 4n 2u 0 4n
+* a sample whose W stage has left its idle point can creep to its step for microseconds, so
+* only a step that moved ZP3 by under a tenth of Ad istep is taken as missing
 let zp3_moved = vecmax(abs(v(zp3) - v(zp3)[0]))
-if zp3_moved lt 0.5 * ac1.ad_mag * istep
+if zp3_moved lt 0.1 * ac1.ad_mag * istep
   echo \\"ia: the step did not reach ZP3: no settling figure\\"
   quit 1
 end

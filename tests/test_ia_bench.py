@@ -266,6 +266,16 @@ def test_ad_peak_against_a_hand_calculation(tmp_path, ia_control, fz, zeta):
     assert (expected > 6) if zeta < 0.5 else (expected == 0), expected
 
 
+def test_step_without_its_pulse_fails(tmp_path, ia_control):
+    # the source still drives the ac sweep, but the transient has no step
+    text = FIXTURE.read_text()
+    assert text.count("Istep vmid s1 dc 0 ac 0 pulse(0 {istep} 20n 1n 1n 1 2)") == 1
+    code, f, out = run(tmp_path, ia_control, y=2e-7,
+                       edit=lambda t: t.replace("ac 0 pulse(0 {istep} 20n 1n 1n 1 2)", "ac 0"))
+    assert code != 0 and "settle_pct" not in f and "cmrr_db" not in f, out
+    assert "the step did not reach ZP3" in out, out
+
+
 def test_missing_step_source_fails(tmp_path, ia_control):
     text = FIXTURE.read_text()
     assert text.count("Istep vmid s1 ") == 1
