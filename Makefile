@@ -74,13 +74,13 @@ all: announce-all klayout-python netlist layout tables signoff
 announce-all:
 	@echo "make: netlist, layout, the tables where missing, then signoff run signoff/ofcc.toml: DRC, LVS and"
 	echo "      extraction, 220 ngspice runs on the extracted cell (app, zt and step at 45 points, bias,"
-	echo "      startup and range at 15, ia on 40 samples) and the faults (some 30 runs more); some 40 minutes"
-	echo "      on 8 cores, 75 on 2"
+	echo "      startup and range at 15, ia on 40 samples) and the faults (some 30 runs more); some 55 minutes"
+	echo "      on 8 cores, over two hours on 2"
 
 announce-test:
 	@echo "make test: make check (the tables, predict-check's 9 ngspice runs, pytest), then make signoff"
 	echo "      (DRC, LVS, extraction, 220 ngspice runs and the faults' 40), make signoff-times and make ia-report;"
-	echo "      some 42 minutes on 8 cores, 78 on 2"
+	echo "      some 61 minutes on 8 cores, over two hours on 2"
 
 # venv
 

@@ -21,12 +21,12 @@ missing, so an empty HOME works.
 
 | command | what it runs | simulations | time on 8 cores |
 |---|---|---|---|
-| `make` | netlist, layout, the tables where missing, `signoff run signoff/ofcc.toml`: DRC, LVS and extraction, then the benches on the extracted cell | 220 ngspice runs (app, zt and step at 45 points, bias, startup and range at 15, ia on 40 mismatch samples) and some 30 more for the faults | 39.3 min |
-| `make test` | `make check` (the tables if they are out of date, `make predict-check`, pytest), `make signoff` as above, `make ia-report` | the tables' 18 sweeps, predict-check's 9 runs, the tests' short runs, then sign-off's | 41.8 min as `bash .ci/run` |
+| `make` | netlist, layout, the tables where missing, `signoff run signoff/ofcc.toml`: DRC, LVS and extraction, then the benches on the extracted cell | 220 ngspice runs (app, zt and step at 45 points, bias, startup and range at 15, ia on 40 mismatch samples, each with a transient) and some 30 more for the faults | 53.8 min |
+| `make test` | `make check` (the tables if they are out of date, `make predict-check`, pytest), `make signoff` as above, `make ia-report` | the tables' 18 sweeps, predict-check's 9 runs, the tests' short runs, then sign-off's | 60.9 min as `bash .ci/run` |
 
-The times are those of `bash .ci/run` on a fresh clone of commit d1e9979 on 8 cores, with
-other runs beside it. On 2 cores the sign-off's benches and faults sum to some 75 min
-(signoff/pending, canvey:ci-time).
+The times are those of `bash .ci/run` on a fresh clone of commit 5562a50 on 8 cores. On 2
+cores the sign-off's benches and faults sum to over two hours, longer than the 120 minutes
+after which CI is stopped (signoff/pending, canvey:ci-time).
 
 Each long stage prints a line when it starts and as its runs end (`k of n`); sign-off prints
 its own lines as each check ends.
@@ -101,7 +101,7 @@ samples that ring; `make test` runs it after `make signoff`. It then prints each
 currents and gains beside its CMRR, names each sample whose W stage has left its idle point
 (an output device under a tenth of its idle current, or a W follower's gain under 0.99 of its
 idle gain) and fits `t_rest` against `ios_ua`. The idle point is bench ia's nominal run on the
-extracted cell, which `make ia-idle` writes to build/ia-idle (16 CPU seconds) and
+extracted cell, which `make ia-idle` writes to build/ia-idle (some 2 CPU minutes) and
 `make ia-report` runs first. `make cmrr-plot` draws doc/cmrr_hist.png from the same samples,
 and `make ia-corners` runs the amplifier nominally at every corner, supply and temperature on
 the extracted cell (information, not a row). The app bench prints the cell's offset `vos_mv`

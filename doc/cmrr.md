@@ -83,6 +83,55 @@ and 121 s), and no figure moved by more than 0.0003 dB from the committed run. T
 measurement is tested on tests/fixtures/ia_fixture.spice, an amplifier of controlled sources
 with known terms (tests/test_ia_bench.py).
 
+## Settling
+
+An ac analysis gives a finite CMRR for an amplifier that oscillates, so bench ia also steps
+the amplifier in transient. After its 1 kHz points it drives 0.1 uA into X1 (Istep, a 1 ns
+edge at 20 ns, X2's input at 0) for 2 us with steps of at most 4 ns, and prints `settle_pct`,
+ZP3's peak to peak from 1.5 to 2 us over the step Ad istep (0.5 mV), in %. The project's row
+ia_settle holds it to 10 % in every sample (signoff/ofcc.toml). A sample over 10 % prints no
+`cmrr_db`, so it fails the cmrr row as well, and `make ia-report` lists it as not settled.
+Before the transient an ac sweep of the step source alone, from 100 kHz to 100 MHz at 10
+points a decade, prints `ad_peak_db`, the greatest |Ad| over its value at 100 kHz. It is a
+screen, not a check: a growing mode can sit nearly cancelled by a zero, and a narrow peak can
+fall between the sweep's points.
+
+The measurement is tested on tests/fixtures/ia_fixture.spice, whose ZP3 passes through a
+second-order low pass of chosen corner and damping (tests/test_ia_bench.py): a 5 MHz ring
+against a hand calculation of its step response (within 3 %), 9.5 and 10.5 % on either side
+of the limit, a 23 MHz ring that grows, a damped step, the peaking at two corners and without
+one against |H| on the sweep's own points, and a deck without the step source, which must
+fail.
+
+The check was written for the cell of commit 6cfbc19, whose X follower kept 5.7 degrees of
+phase margin in a transimpedance stage (Sizing and predictions, The compensation). Its
+amplifier rang at 22 to 24 MHz after a small step, and in sample 1 of the row's draw, at
+69.37 dB at 1 kHz, the ring grew. Bench ia of commit 34e3075, run on that commit's extraction
+(the sample decks of `signoff sim signoff/ofcc.toml ia --samples 2`, with the cells of commit
+6cfbc19 in place of their own), read `settle_pct` = 44.41 in sample 1 and 0.042 in sample 2.
+There `ad_peak_db` was only 2.93 dB: in ac the growing mode is nearly cancelled, a notch of a
+few % in |Vx1/I1| near 24.3 MHz.
+
+The cell with cascode compensation, in the sign-off of `bash .ci/run` on a fresh clone of
+commit 5562a50 (`make ia-report` against `make ia-idle`): no sample rings. The nominal cell
+reads `settle_pct` 0 and 70.99 dB.
+
+| samples | W stages | `settle_pct` | `ad_peak_db` | `cmrr_db` |
+|---|---|---|---|---|
+| 24 | at their idle point | 0 to 0.16 % | 0 to 2.11 dB | 55.08 to 77.72 dB |
+| 10 | one off its idle point | 0.02 to 9.12 % | 0 to 2.46 dB | 37.93 to 74.79 dB |
+| 6 | OFCC1's Mop cut in five, OFCC3's in one | 10.74 to 11.99 % | 0 | not printed |
+
+Off its idle point a W stage barely drives its loop, and ZP3 creeps to its step without a
+ring. In sample 3, whose OFCC1 has its Mop cut and W1's gain at 0.078, a copy of the deck run
+to 6 us showed a time constant of some 2.2 us. The six samples over 10 % fail ia_settle and,
+printing no `cmrr_db`, the cmrr row too; the W stages' range past the offset current is the
+work of step 7, first part (b) (signoff/pending).
+
+Bench ia's 40 runs took 5392 CPU seconds in that run (`make signoff-times`, 8 cores), against
+613 s in the `.ci/run` of commit a80fcea before the check. The transient is most of it, some
+100 s a sample at 0.2 s a time point on three extracted cells; steps of 2 ns would double it.
+
 ## Nominal terms, predicted and measured
 
 At tt, 27 C, 1.08 V, 1 kHz, without mismatch. Predicted: `canvey predict --ia` on commit
@@ -283,8 +332,8 @@ A sample's W stage has left its idle point where one of its output devices carri
 tenth of its idle current, or the W follower's gain is under 0.99 of its idle gain. The idle
 point is the nominal cell's: bench ia on the extracted cell without mismatch at tt, 27 C,
 1.08 V (`make ia-idle`, that is `signoff sim signoff/ofcc.toml ia --samples 0 --corner tt
---at vdd=1.08 --out build/ia-idle`). It costs 16 CPU seconds, 8 of them the run and the rest
-the extraction. The gain is held against its idle value, not against 0.99 itself, because
+--at vdd=1.08 --out build/ia-idle`). With the settling check it took 126 s at commit 34e3075,
+most of it the transient (16 CPU seconds before it). The gain is held against its idle value, not against 0.99 itself, because
 OFCC1's loaded follower is at 0.9895 without mismatch. `make ia-report` runs `make ia-idle`
 and then `canvey ia-runs --idle build/ia-idle/spec/ia`, which prints each sample's offsets,
 currents and gains beside its CMRR, names the samples off their idle point and fits the real
@@ -389,7 +438,8 @@ The cost, as `make signoff-times` sums it (each run's seconds from its deck to i
 | ia | 40 | 556 s | 587 s (commit 2d5742d) |
 
 The ia bench's DC figures cost nothing measurable, since they come from the ac analysis's own
-operating point. `make ia-report` adds the 16 s of `make ia-idle`.
+operating point. `make ia-report` adds the time of `make ia-idle`, 16 s then and some
+2 minutes since the settling check (section Settling).
 
 ## half_w_input
 

@@ -64,6 +64,56 @@ res_bcs, 125 C) on the same commit, as predict-check runs its decks. There
 the prediction is 24 % low at 1.08 and 1.2 V (1402 against 1861 kOhm) and 19 % low at 1.32 V
 (2517 against 3101 kOhm), further off than at 27 C, where predict-check holds it.
 
+## The compensation
+
+Each buffer (design/ofcc_buf.sch) is compensated at the sources of its output-side cascodes:
+Cmp runs from the output to f2, the source of MPC2, and Cmn from the output to b2, the source
+of MNC2. Both are NMOS gates of w_cm x l_cm, m_cmp and m_cmn of them. Their current enters the
+folded stage at a low-impedance node and reaches the class-AB gates through the cascodes, so
+neither leaves a path from the output straight back to a gate (cascode compensation).
+
+The X follower must hold its phase margin with nothing but capacitance on X. In a
+transimpedance stage, OFCC1 and OFCC2 of the amplifier, R1 joins W to X and nothing else loads
+X. W follows X through Cz and the W buffer, so R1 carries next to no current, and X carries
+R1's body capacitance (some 1 pF at each end of the 74.2 x 285.2 um bar) and, through Cz, the
+Zt node's. Up to commit 6cfbc19 Cmp ran from the output to gp, the PMOS output's gate, with one
+gate of Cmp and two of Cmn, 4 x 4 um each. The follower then kept 71.3 degrees with the app
+bench's 1 kOhm from X to mid-rail but 5.7 degrees in the first stage, and on the extracted
+cell the amplifier rang at 22 to 24 MHz after a small step, growing in one sample of the cmrr
+row's draw (The instrumentation amplifier and its CMRR, section Settling).
+
+`make loop-gain` on the schematic at tt, 27 C, 1.08 V (commit 34e3075, with the first row on
+the netlist of commit 6cfbc19 and the others on its own netlist with the sizes edited in):
+
+| Cmp | Cmn | gate | T at 1 kHz | app bench: unity, margin | first stage: unity, margin |
+|---|---|---|---|---|---|
+| 1 gate on gp | 2 gates | 4 x 4 um | 91.94 dB | 10.7 MHz, 71.3 deg | 31.7 MHz, 5.7 deg |
+| 1 gate on f2 | 4 gates | 4 x 4 um | 85.49 dB | 10.7 MHz, 72.6 deg | 25.8 MHz, 52.7 deg |
+| 2 gates on f2 | 4 gates | 4 x 4 um | 84.27 dB | 9.26 MHz, 71.2 deg | 19.5 MHz, 59.3 deg |
+| 2 gates on f2 | 4 gates | 5 x 4 um | 82.34 dB | 7.97 MHz, 73.7 deg | 15.9 MHz, 68.2 deg |
+| 2 gates on f2 | 4 gates | 6 x 4 um | 80.73 dB | 6.96 MHz, 75.7 deg | 13.3 MHz, 75.1 deg |
+
+With cascode compensation the loop falls at one slope from some 200 Hz to its crossover, so
+T at 1 kHz is close to the unity-gain frequency over 1 kHz, and each gate that buys phase
+margin in the first stage costs loop gain. The amplifier's budget asks T of at least 80 dB at
+1 kHz (1/(1 + T3) within 1e-4). The cell draws the fourth row: two gates of Cmp and four of
+Cmn, 5 x 4 um, which fit the rows as placed and add 188 um2 (18890 um2). The slower X buffer
+takes the stretch row bw from 5.26 to 4.60 MHz at its worst point (ss_rhi, -40 C, 1.08 V;
+`bash .ci/run` on fresh clones of commits d1e9979 and 5562a50).
+
+The extracted cell keeps less margin than the schematic. The X buffer's net gpx runs from the
+PMOS rows down to MFL in the first NMOS row beside vabn, the class-AB bias line: the extraction
+holds 28.7 fF between the two and 27.2 fF between vabn and X, where that of commit 6cfbc19
+held none and 10.3 fF. With cascode compensation the capacitance of gpx and gnx sets the
+follower's second pole. An ngspice deck of the
+app bench's set-up on the extracted cell of commit 34e3075, its X buffer's input cut as `make
+loop-gain` cuts it (not committed), read 48.4 degrees at ss_rhi, -40 C, 1.08 V, against 62.5
+degrees on the extraction of commit 6cfbc19, and 69.5 degrees with the extracted capacitors
+of gpx and gnx left out. The same deck in the first stage's set-up read 56.3 degrees at tt,
+27 C and 38.5 degrees at ss_rhi, 125 C, 1.08 V, where the extraction of commit 6cfbc19 read
+3.2 and -8.2 degrees. The step bench's worst overshoot rose with it (section The overshoot
+row, attempt 5).
+
 ## The overshoot row
 
 Cz closes the W-X loop, a current-feedback loop through RF whose crossover is about
@@ -89,6 +139,7 @@ Twenty gates were drawn (five rows of four, 19465 um2). Four attempts after extr
 | 2 | as 1 with five output units (k = 1/5), working copy | 14.10 % on the schematic (ff_rhi, 125 C, 1.32 V), but the amplifier's nominal CMRR fell to 69.48 dB after extraction |
 | 3 | Cz 20 gates, Cmp 1, Cmn 2 gates (commit 18b1a37) | 14.95 % at ss_rhi, -40 C, 1.08 V |
 | 4 | as 3 with Cz redrawn in one NWell (commit 67f47fe) | 15.22 % at ss_rhi, -40 C, 1.08 V |
+| 5 | as 4 with cascode compensation, Cmp 2 and Cmn 4 gates of 5 x 4 um (commit 34e3075) | 17.73 % at ss_rhi, -40 C, 1.2 V |
 
 In attempt 1 the worst case is i1k at W (1 uA into X, RF = 1 kOhm), and it grows with the
 supply at ff_rhi (12.0, 16.6 and 25.7 % at 1.08, 1.2 and 1.32 V, 27 C). There the class-AB

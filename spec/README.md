@@ -5,12 +5,15 @@ build/signoff/ofcc/spec/, and `make signoff` copies them here. They are generate
 must not be edited.
 
 The committed copies come from the sign-off of `bash .ci/run` on a fresh clone of commit
-d1e9979 (extracted cell with Cz in one NWell, 8 cores). Every binding row of the
+5562a50 (extracted cell with cascode compensation, 8 cores). Every binding row of the
 specification is met at all its points except cmrr, which is listed in signoff/pending with
-the stretch rows and the project's three range rows. Those three have no line here: at
-ss_rlo and ss_rhi, -40 C a run of bench range held an ngspice error, and signoff voids such a
-run and then writes none of the row's points. The bench's own figures of that run, in its
-logs, are linear 1 uA at worst (ff_rhi, -40 C) and precision 1 uA (ff_rhi, -40 and 125 C).
+the stretch rows, the project's three range rows and its row ia_settle. cmrr and the range
+rows have no line here, since signoff writes none of a row's points where one of its runs
+gave no value. Six samples of bench ia had not settled after the small step and printed no
+`cmrr_db`, and at tt, ff_rlo, ss_rlo and ss_rhi, -40 C a run of bench range held an ngspice
+error. The benches' own figures of that run, in their logs, are 8 of the 34 printed CMRRs
+under 60 dB (worst 37.93 dB, sample 16), linear 1 uA at worst (ff_rhi, -40 C) and precision
+1 uA (ff_rhi, -40 and 125 C, ff_rlo, 125 C).
 
 signoff extracts the layout anew on each run, and its RC netlists split nets differently from
 run to run, so the last digits of a figure can move between runs.
