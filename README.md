@@ -7,6 +7,11 @@ signoff/ofcc.limits.toml (beta, alpha, gamma, Zt0, supply current, overshoot, bi
 area and the amplifier's CMRR), each binding row held after extraction at 45 points: five
 corners, 1.08 / 1.2 / 1.32 V, -40 / 27 / 125 C.
 
+Every use closes the W-X loop with a resistor RF from W to X, and RF must be 1 to 10 kOhm,
+the range that the benches hold. A smaller RF, or a wire, is not supported: the W-X loop then
+rings, and at the slow corner and -40 C it oscillates (Sizing and predictions, section The
+overshoot row).
+
 ## Set-up
 
 On a machine with the tools below, a fresh clone needs two commands and nothing else:

@@ -21,6 +21,10 @@ Ad = R1 R3 / R2 (thesis, eq. 32).
 | RF3 | W3 | X3 | rf = 1 kOhm, 4 x 15.16 um |
 | R3 | ZP3 | VMID | ia_r3 = 5 kOhm, 4 x 76.88 um |
 
+R1a, R1b and RF3 are the RF of their cells, which must be 1 to 10 kOhm, the range that the
+benches hold. A smaller RF, or a wire, is not supported: the W-X loop then rings, and at the
+slow corner and -40 C it oscillates (Sizing and predictions, section The overshoot row).
+
 | port | OFCC1 | OFCC2 | OFCC3 |
 |---|---|---|---|
 | Y | VMID | VMID | W2 |

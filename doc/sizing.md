@@ -123,6 +123,35 @@ X in an NWell of their own on X, so that it carries no common-mode current in th
 it, a 20 x 20 um gate sits near flat band at 0.93 pF (tt, 27 C), against some 4.4 pF for the
 same gate from the Zt node to VDD, where it sat in inversion before step 6.
 
+The step bench's figure is the overshoot of the rising edge of a 10 mV step at Y. Smaller
+steps and the falling edge ring more. Measured at X on the
+extracted cell of commit 34e3075 with the step bench's wiring (Y from the step source on VMID,
+RF = 1 kOhm from W to X, 1 kOhm from X to VMID, ZP and ZN at VMID), Y stepped up at 1 us and
+back at 21 us, steps of at most 10 ns (ngspice decks made from the sign-off's step decks, not
+committed):
+
+| point | step | rising edge | falling edge |
+|---|---|---|---|
+| ss_rhi, -40 C, 1.08 V | 1 mV | 23.9 % | 30.0 % |
+| ss_rhi, -40 C, 1.2 V | 1 mV | 22.7 % | 28.5 % |
+| ff_rhi, -40 C, 1.32 V | 1 mV | 19.7 % | 23.5 % |
+| ss_rhi, -40 C, 1.08 V | 10 mV | 17.3 % | 31.2 % |
+| tt, 27 C, 1.2 V | 10 mV | 11.4 % | 33.6 % |
+
+So a 1 mV step overshoots by more than 20 % on both edges at ss_rhi, -40 C (1.08 and 1.2 V)
+and on its falling edge at ff_rhi, -40 C, 1.32 V, and the falling edge of the 10 mV step by
+more than 20 % already at tt, 27 C. The customer's requirements set no overshoot or settling
+limit, every step above settled, and the step bench's cases settle at all 45 points, so the
+design stands, but the overshoot row's margin is that of one edge of one step.
+
+The step bench holds RF at 1 and 10 kOhm, and the datasheet supports RF from 1 to 10 kOhm.
+The W-X loop's crossover is about k / (2 pi Cz RF), so a smaller RF leaves it less phase
+margin. With a 1 mV step in the same decks, RF = 500 Ohm at ss_rhi, -40 C, 1.08 V overshot by
+44.1 % at X and 58.9 % at W and settled within 8 us; with RF = 250 Ohm there X oscillated
+from the step on, 13.7 mV peak to peak to the end of the run, and at tt, 27 C, 1.2 V it
+overshot by 51.9 % at X and 74.9 % at W. A smaller RF than 1 kOhm, or a wire, is therefore
+not a supported use.
+
 Gate counts on the schematic of commit 3f170de (Miller caps Cmp 2 and Cmn 4 gates), step
 bench at ss_rhi, -40 C, 1.08 V, `signoff sim signoff/ofcc.toml step --schematic`:
 

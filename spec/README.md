@@ -4,6 +4,12 @@ table.md and values.csv are written by `signoff run signoff/ofcc.toml`, which le
 build/signoff/ofcc/spec/, and `make signoff` copies them here. They are generated files and
 must not be edited.
 
+The overshoot row's figure is the step bench's: the overshoot of the rising edge of a 10 mV
+step at Y. Smaller steps and the falling edge ring more: a 1 mV step overshoots by more than
+20 % at ss_rhi, -40 C (1.08 and 1.2 V, both edges) and ff_rhi, -40 C, 1.32 V (its falling
+edge), and the falling edge of the 10 mV step by more than 20 % already at tt, 27 C (Sizing
+and predictions, section The overshoot row).
+
 The committed copies come from the sign-off of `bash .ci/run` on a fresh clone of commit
 5562a50 (extracted cell with cascode compensation, 8 cores). Every binding row of the
 specification is met at all its points except cmrr, which is listed in signoff/pending with
