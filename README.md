@@ -101,7 +101,7 @@ it to a tenth of the step (`settle_pct`); a sample over it prints no `cmrr_db`, 
 cmrr row too. Beside it the bench prints `ad_peak_db`, the peaking of Ad from 100 kHz to
 100 MHz. `make ia-report` (`canvey ia-runs`) prints each sample of the last sign-off run with
 its measured terms and settling figures, names the worst sample's largest term and lists the
-samples that ring; `make test` runs it after `make signoff`. It then prints each sample's offsets
+samples that have not settled; `make test` runs it after `make signoff`. It then prints each sample's offsets
 (the DC current through R2, `ios_ua`, and each follower's offset), its W stages' output
 currents and gains beside its CMRR, names each sample whose W stage has left its idle point
 (an output device under a tenth of its idle current, or a W follower's gain under 0.99 of its
